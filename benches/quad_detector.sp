@@ -1,0 +1,192 @@
+Quadrature-error detector testbench
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vdet vdet 0 {vdd}
+
+* Case settings
+* The averagers are preset with .ic to the values the spacings give, because
+* settling them from rest takes about 50 ns of 1 ps steps. Each run then only
+* covers the reset, the start of the toggles and one decision. The averager
+* drives are measured over whole cycles of every run, so the spacings they
+* read are checked independently of the presets. spacing_a and spacing_b are
+* the spacings sel and sel+1, and with chop high they trade averagers.
+.param sel1_bit=0 sel0_bit=0 chop_bit=0 spacing_a=103p spacing_b=97p
+.param wrong=0 rst_on=10p release=0.3n clk_first=2.4n
+.param held_a={spacing_a*(1-chop_bit)+spacing_b*chop_bit}
+.param held_b={spacing_b*(1-chop_bit)+spacing_a*chop_bit}
+
+* Phases
+* Pulse sources with 15 ps edges through inverters into 10 fF, like the phase
+* buffers. q is 3 ps late, so i-q is 103 ps and q-ib 97 ps. ib stays high
+* 4 ps longer with its rising edge in place, which a detector of rising edges
+* must not see.
+Vi src_i 0 pulse({vdd} 0 100p 15p 15p 185p 400p)
+Vq src_q 0 pulse({vdd} 0 203p 15p 15p 185p 400p)
+Vib src_ib 0 pulse({vdd} 0 300p 15p 15p 189p 400p)
+Vqb src_qb 0 pulse({vdd} 0 400p 15p 15p 185p 400p)
+Nn_i i src_i 0 0 nmos_lvt l=21n nfin=4
+Np_i i src_i vdd vdd pmos_lvt l=21n nfin=4
+Nn_q q src_q 0 0 nmos_lvt l=21n nfin=4
+Np_q q src_q vdd vdd pmos_lvt l=21n nfin=4
+Nn_ib ib src_ib 0 0 nmos_lvt l=21n nfin=4
+Np_ib ib src_ib vdd vdd pmos_lvt l=21n nfin=4
+Nn_qb qb src_qb 0 0 nmos_lvt l=21n nfin=4
+Np_qb qb src_qb vdd vdd pmos_lvt l=21n nfin=4
+Cl_i i 0 10f
+Cl_q q 0 10f
+Cl_ib ib 0 10f
+Cl_qb qb 0 10f
+
+* Controls from the logic
+* rst is held from rst_on to release, and clk rises once in each run at
+* clk_first.
+Vsel1 src_sel1 0 {vdd*(1-sel1_bit)}
+Vsel0 src_sel0 0 {vdd*(1-sel0_bit)}
+Vchop src_chop 0 {vdd*(1-chop_bit)}
+Vrst src_rst 0 pwl(0 {vdd} {rst_on} {vdd} {rst_on+15p} 0 {release} 0 {release+15p} {vdd})
+Vclk src_clk 0 pulse({vdd} 0 {clk_first} 15p 15p 1985p 4n)
+Nn_sel1 sel1 src_sel1 0 0 nmos_lvt l=21n nfin=2
+Np_sel1 sel1 src_sel1 vdd vdd pmos_lvt l=21n nfin=2
+Nn_sel0 sel0 src_sel0 0 0 nmos_lvt l=21n nfin=2
+Np_sel0 sel0 src_sel0 vdd vdd pmos_lvt l=21n nfin=2
+Nn_chop chop src_chop 0 0 nmos_lvt l=21n nfin=2
+Np_chop chop src_chop vdd vdd pmos_lvt l=21n nfin=2
+Nn_rst rst src_rst 0 0 nmos_lvt l=21n nfin=2
+Np_rst rst src_rst vdd vdd pmos_lvt l=21n nfin=2
+Nn_clk clk src_clk 0 0 nmos_lvt l=21n nfin=4
+Np_clk clk src_clk vdd vdd pmos_lvt l=21n nfin=4
+
+* Detector and the logic input it drives
+Xdet i q ib qb sel1 sel0 chop clk rst dout vdet 0 quad_detector
+Nn_load dout_load dout 0 0 nmos_lvt l=21n nfin=1
+Np_load dout_load dout vdd vdd pmos_lvt l=21n nfin=1
+
+* Wire loads
+Cw_i i 0 {cwire}
+Cw_q q 0 {cwire}
+Cw_ib ib 0 {cwire}
+Cw_qb qb 0 {cwire}
+Cw_sel1 sel1 0 {cwire}
+Cw_sel0 sel0 0 {cwire}
+Cw_chop chop 0 {cwire}
+Cw_rst rst 0 {cwire}
+Cw_clk clk 0 {cwire}
+Cw_dout dout 0 {cwire}
+Cw_dout_load dout_load 0 {cwire}
+
+* Start state
+* Averagers at vdd*(1 - spacing/400 ps). The toggles start in their reset
+* state, or with wrong = 1 with the q toggle inverted and every release latch
+* set, as after a bad power-up, so the averagers take the wrong spacings
+* until rst.
+.ic v(xdet.a1)={vdd*(1-held_a/400p)} v(xdet.a2)={vdd*(1-held_a/400p)}
+.ic v(xdet.b1)={vdd*(1-held_b/400p)} v(xdet.b2)={vdd*(1-held_b/400p)}
+.ic v(xdet.x_i)={vdd} v(xdet.y_i)=0 v(xdet.x_ib)={vdd} v(xdet.y_ib)=0 v(xdet.x_qb)={vdd} v(xdet.y_qb)=0
+.ic v(xdet.x_q)={vdd*(1-wrong)} v(xdet.y_q)={vdd*wrong}
+.ic v(xdet.en_q)={vdd*wrong} v(xdet.rst_q)={vdd*(1-wrong)}
+.ic v(xdet.en_ib)={vdd*wrong} v(xdet.rst_ib)={vdd*(1-wrong)}
+.ic v(xdet.en_qb)={vdd*wrong} v(xdet.rst_qb)={vdd*(1-wrong)}
+.ic v(xdet.run)={vdd*wrong} v(xdet.hold)={vdd*(1-wrong)}
+
+.options method=trap
+
+.control
+* Run sel 0, chop 0
+* The run starts from the .ic state (uic), because the operating point of
+* the latches needs source stepping and costs as much as the run.
+tran 2p 2.8n uic
+meas tran supply find v(vdd) at=1n
+meas tran out_00 find v(dout) at=2.7n
+meas tran drive_a_00 avg v(xdet.va) from=1.2n to=2.8n
+meas tran drive_b_00 avg v(xdet.vb) from=1.2n to=2.8n
+meas tran current avg i(vdet) from=1.2n to=2.8n
+let decision = out_00 gt supply/2
+let reading = (drive_b_00 - drive_a_00)/supply*400
+let power = -current*supply*1e3
+set d00 = $&decision
+set r00 = $&reading
+set power = $&power
+set vsupply = $&supply
+
+* Run sel 0, chop 1
+alterparam chop_bit=1
+reset
+tran 2p 2.8n uic
+meas tran out_01 find v(dout) at=2.7n
+meas tran drive_a_01 avg v(xdet.va) from=1.2n to=2.8n
+meas tran drive_b_01 avg v(xdet.vb) from=1.2n to=2.8n
+let decision = out_01 gt $vsupply/2
+let reading = (drive_a_01 - drive_b_01)/$vsupply*400
+set d01 = $&decision
+set r01 = $&reading
+
+* Run sel 3, qb-i (100 ps) against i-q (103 ps), chop 1
+alterparam sel1_bit=1
+alterparam sel0_bit=1
+alterparam spacing_a=100p
+alterparam spacing_b=103p
+reset
+tran 2p 2.8n uic
+meas tran out_31 find v(dout) at=2.7n
+meas tran drive_a_31 avg v(xdet.va) from=1.2n to=2.8n
+meas tran drive_b_31 avg v(xdet.vb) from=1.2n to=2.8n
+let decision = out_31 gt $vsupply/2
+let reading = (drive_a_31 - drive_b_31)/$vsupply*400
+set d31 = $&decision
+set r31 = $&reading
+
+* Run sel 3, chop 0
+alterparam chop_bit=0
+reset
+tran 2p 2.8n uic
+meas tran out_30 find v(dout) at=2.7n
+meas tran drive_a_30 avg v(xdet.va) from=1.2n to=2.8n
+meas tran drive_b_30 avg v(xdet.vb) from=1.2n to=2.8n
+let decision = out_30 gt $vsupply/2
+let reading = (drive_b_30 - drive_a_30)/$vsupply*400
+set d30 = $&decision
+set r30 = $&reading
+
+* Run the start-up case at sel 0, chop 0
+* The q toggle starts inverted and runs so until rst, held from 0.25 ns, is
+* released just after an i edge, where an ungated q toggle would start first.
+alterparam sel1_bit=0
+alterparam sel0_bit=0
+alterparam spacing_a=103p
+alterparam spacing_b=97p
+alterparam wrong=1
+alterparam rst_on=0.25n
+alterparam release=0.55n
+reset
+tran 2p 2.8n uic
+meas tran out_s find v(dout) at=2.7n
+meas tran drive_a_s avg v(xdet.va) from=1.6n to=2.8n
+meas tran drive_b_s avg v(xdet.vb) from=1.6n to=2.8n
+let decision_startup = out_s gt $vsupply/2
+let spacing_diff_startup_ps = (drive_b_s - drive_a_s)/$vsupply*400
+
+* Score the decisions
+* dout = 1 means A longer with chop 0 and B longer with chop 1. A is longer
+* at sel 0 and shorter at sel 3. The spacing differences are spacing sel
+* minus spacing sel+1 as the averager drives read them, averaged over chop
+* (6 ps at sel 0, -3 ps at sel 3).
+let decisions_run = 5
+let decisions_right = $d00 + (1 - $d01) + (1 - $d30) + $d31 + decision_startup
+let spacing_diff_sel0_ps = ($r00 + $r01)/2
+let spacing_diff_sel3_ps = ($r30 + $r31)/2
+
+echo "decision_sel0_chop0 = $d00"
+echo "decision_sel0_chop1 = $d01"
+echo "decision_sel3_chop0 = $d30"
+echo "decision_sel3_chop1 = $d31"
+echo "decision_startup = $&decision_startup"
+echo "decisions_right = $&decisions_right"
+echo "decisions_run = $&decisions_run"
+echo "spacing_diff_sel0_ps = $&spacing_diff_sel0_ps"
+echo "spacing_diff_sel3_ps = $&spacing_diff_sel3_ps"
+echo "spacing_diff_startup_ps = $&spacing_diff_startup_ps"
+echo "detector_power_mw = $power"
+.endc
+
+.end

@@ -1,0 +1,7 @@
+# Behavioural oscillator model
+
+# The model is compiled under a private name and then renamed, because
+# parallel benches can ask for it at the same time.
+build/model/vco.osdi: model/vco.va
+	mkdir -p $(@D)
+	openvaf $< -o $(@D)/vco.$$$$.osdi && mv -f $(@D)/vco.$$$$.osdi $@

@@ -1,0 +1,1 @@
+"""magquadclock measurements and loop model"""

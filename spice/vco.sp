@@ -1,0 +1,146 @@
+* Three-stage pseudo-differential ring oscillator
+
+.subckt vco vbp vbn band3 band2 band1 band0 p1 n1 p2 n2 p3 n3 vdd vss
+
+* Every ring node has its own starving header and footer, shared by its main
+* inverter and its half of the cross-coupled pair.
+
+* stage 1
+Nh_p1 h_p1 vbp vdd vdd pmos_lvt l=42n nfin=192  $ starving source, 8x the replica header; sets the rising slew
+Npm_p1 p1 p3 h_p1 vdd pmos_lvt l=42n nfin=48  $ main inverter, 4x the cross pair, which only holds the phases
+Npc_p1 p1 n1 h_p1 vdd pmos_lvt l=42n nfin=12  $ cross-coupled half, holds p and n in anti-phase
+Nnm_p1 p1 p3 f_p1 vss nmos_lvt l=42n nfin=48  $ main inverter, wide so the footer and not this device limits
+Nnc_p1 p1 n1 f_p1 vss nmos_lvt l=42n nfin=12  $ cross-coupled half
+Nf_p1 f_p1 vbn vss vss nmos_lvt l=42n nfin=192  $ starving sink, 8x the replica footer; sets the falling slew
+Nh_n1 h_n1 vbp vdd vdd pmos_lvt l=42n nfin=192
+Npm_n1 n1 n3 h_n1 vdd pmos_lvt l=42n nfin=48
+Npc_n1 n1 p1 h_n1 vdd pmos_lvt l=42n nfin=12
+Nnm_n1 n1 n3 f_n1 vss nmos_lvt l=42n nfin=48
+Nnc_n1 n1 p1 f_n1 vss nmos_lvt l=42n nfin=12
+Nf_n1 f_n1 vbn vss vss nmos_lvt l=42n nfin=192
+
+* stage 2
+Nh_p2 h_p2 vbp vdd vdd pmos_lvt l=42n nfin=192
+Npm_p2 p2 p1 h_p2 vdd pmos_lvt l=42n nfin=48
+Npc_p2 p2 n2 h_p2 vdd pmos_lvt l=42n nfin=12
+Nnm_p2 p2 p1 f_p2 vss nmos_lvt l=42n nfin=48
+Nnc_p2 p2 n2 f_p2 vss nmos_lvt l=42n nfin=12
+Nf_p2 f_p2 vbn vss vss nmos_lvt l=42n nfin=192
+Nh_n2 h_n2 vbp vdd vdd pmos_lvt l=42n nfin=192
+Npm_n2 n2 n1 h_n2 vdd pmos_lvt l=42n nfin=48
+Npc_n2 n2 p2 h_n2 vdd pmos_lvt l=42n nfin=12
+Nnm_n2 n2 n1 f_n2 vss nmos_lvt l=42n nfin=48
+Nnc_n2 n2 p2 f_n2 vss nmos_lvt l=42n nfin=12
+Nf_n2 f_n2 vbn vss vss nmos_lvt l=42n nfin=192
+
+* stage 3
+Nh_p3 h_p3 vbp vdd vdd pmos_lvt l=42n nfin=192
+Npm_p3 p3 p2 h_p3 vdd pmos_lvt l=42n nfin=48
+Npc_p3 p3 n3 h_p3 vdd pmos_lvt l=42n nfin=12
+Nnm_p3 p3 p2 f_p3 vss nmos_lvt l=42n nfin=48
+Nnc_p3 p3 n3 f_p3 vss nmos_lvt l=42n nfin=12
+Nf_p3 f_p3 vbn vss vss nmos_lvt l=42n nfin=192
+Nh_n3 h_n3 vbp vdd vdd pmos_lvt l=42n nfin=192
+Npm_n3 n3 n2 h_n3 vdd pmos_lvt l=42n nfin=48
+Npc_n3 n3 p3 h_n3 vdd pmos_lvt l=42n nfin=12
+Nnm_n3 n3 n2 f_n3 vss nmos_lvt l=42n nfin=48
+Nnc_n3 n3 p3 f_n3 vss nmos_lvt l=42n nfin=12
+Nf_n3 f_n3 vbn vss vss nmos_lvt l=42n nfin=192
+
+* band bank on every ring node
+* Code k adds k units of about 1.1 fF, so the frequency falls as the code rises.
+* The low bits are drawn above their binary weight because the wire and
+* switch capacitance left on an open bit is a larger share of a small capacitor.
+Cb0_p1 p1 s0_p1 {1.48f*cscale}
+Ns0_p1 s0_p1 band0 vss vss nmos_lvt l=21n nfin=1  $ 21 nm for the least on-resistance; one fin a unit, so every bit has the same time constant
+Cb1_p1 p1 s1_p1 {2.6f*cscale}
+Ns1_p1 s1_p1 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_p1 p1 s2_p1 {4.8f*cscale}
+Ns2_p1 s2_p1 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_p1 p1 s3_p1 {9.1f*cscale}
+Ns3_p1 s3_p1 band3 vss vss nmos_lvt l=21n nfin=8
+Cb0_n1 n1 s0_n1 {1.48f*cscale}
+Ns0_n1 s0_n1 band0 vss vss nmos_lvt l=21n nfin=1
+Cb1_n1 n1 s1_n1 {2.6f*cscale}
+Ns1_n1 s1_n1 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_n1 n1 s2_n1 {4.8f*cscale}
+Ns2_n1 s2_n1 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_n1 n1 s3_n1 {9.1f*cscale}
+Ns3_n1 s3_n1 band3 vss vss nmos_lvt l=21n nfin=8
+Cb0_p2 p2 s0_p2 {1.48f*cscale}
+Ns0_p2 s0_p2 band0 vss vss nmos_lvt l=21n nfin=1
+Cb1_p2 p2 s1_p2 {2.6f*cscale}
+Ns1_p2 s1_p2 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_p2 p2 s2_p2 {4.8f*cscale}
+Ns2_p2 s2_p2 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_p2 p2 s3_p2 {9.1f*cscale}
+Ns3_p2 s3_p2 band3 vss vss nmos_lvt l=21n nfin=8
+Cb0_n2 n2 s0_n2 {1.48f*cscale}
+Ns0_n2 s0_n2 band0 vss vss nmos_lvt l=21n nfin=1
+Cb1_n2 n2 s1_n2 {2.6f*cscale}
+Ns1_n2 s1_n2 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_n2 n2 s2_n2 {4.8f*cscale}
+Ns2_n2 s2_n2 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_n2 n2 s3_n2 {9.1f*cscale}
+Ns3_n2 s3_n2 band3 vss vss nmos_lvt l=21n nfin=8
+Cb0_p3 p3 s0_p3 {1.48f*cscale}
+Ns0_p3 s0_p3 band0 vss vss nmos_lvt l=21n nfin=1
+Cb1_p3 p3 s1_p3 {2.6f*cscale}
+Ns1_p3 s1_p3 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_p3 p3 s2_p3 {4.8f*cscale}
+Ns2_p3 s2_p3 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_p3 p3 s3_p3 {9.1f*cscale}
+Ns3_p3 s3_p3 band3 vss vss nmos_lvt l=21n nfin=8
+Cb0_n3 n3 s0_n3 {1.48f*cscale}
+Ns0_n3 s0_n3 band0 vss vss nmos_lvt l=21n nfin=1
+Cb1_n3 n3 s1_n3 {2.6f*cscale}
+Ns1_n3 s1_n3 band1 vss vss nmos_lvt l=21n nfin=2
+Cb2_n3 n3 s2_n3 {4.8f*cscale}
+Ns2_n3 s2_n3 band2 vss vss nmos_lvt l=21n nfin=4
+Cb3_n3 n3 s3_n3 {9.1f*cscale}
+Ns3_n3 s3_n3 band3 vss vss nmos_lvt l=21n nfin=8
+
+* start-up kick
+* A supply ramp lifts p3 and holds n3, which seeds the differential mode. Both
+* capacitors go to a rail, so the two nodes carry the same load in operation.
+Ckick_p p3 vdd {0.5f*cscale}
+Ckick_n n3 vss {0.5f*cscale}
+
+* wire load
+Cw_h_p1 h_p1 vss {cwire}
+Cw_f_p1 f_p1 vss {cwire}
+Cw_s0_p1 s0_p1 vss {cwire}
+Cw_s1_p1 s1_p1 vss {cwire}
+Cw_s2_p1 s2_p1 vss {cwire}
+Cw_s3_p1 s3_p1 vss {cwire}
+Cw_h_n1 h_n1 vss {cwire}
+Cw_f_n1 f_n1 vss {cwire}
+Cw_s0_n1 s0_n1 vss {cwire}
+Cw_s1_n1 s1_n1 vss {cwire}
+Cw_s2_n1 s2_n1 vss {cwire}
+Cw_s3_n1 s3_n1 vss {cwire}
+Cw_h_p2 h_p2 vss {cwire}
+Cw_f_p2 f_p2 vss {cwire}
+Cw_s0_p2 s0_p2 vss {cwire}
+Cw_s1_p2 s1_p2 vss {cwire}
+Cw_s2_p2 s2_p2 vss {cwire}
+Cw_s3_p2 s3_p2 vss {cwire}
+Cw_h_n2 h_n2 vss {cwire}
+Cw_f_n2 f_n2 vss {cwire}
+Cw_s0_n2 s0_n2 vss {cwire}
+Cw_s1_n2 s1_n2 vss {cwire}
+Cw_s2_n2 s2_n2 vss {cwire}
+Cw_s3_n2 s3_n2 vss {cwire}
+Cw_h_p3 h_p3 vss {cwire}
+Cw_f_p3 f_p3 vss {cwire}
+Cw_s0_p3 s0_p3 vss {cwire}
+Cw_s1_p3 s1_p3 vss {cwire}
+Cw_s2_p3 s2_p3 vss {cwire}
+Cw_s3_p3 s3_p3 vss {cwire}
+Cw_h_n3 h_n3 vss {cwire}
+Cw_f_n3 f_n3 vss {cwire}
+Cw_s0_n3 s0_n3 vss {cwire}
+Cw_s1_n3 s1_n3 vss {cwire}
+Cw_s2_n3 s2_n3 vss {cwire}
+Cw_s3_n3 s3_n3 vss {cwire}
+.ends vco
