@@ -51,11 +51,19 @@ Cl0 count0 0 {0.5f+cwire}
 + v(xdut.xbit4.sh)={vdd} v(xdut.xbit5.sh)=0 v(xdut.xbit6.sh)={vdd} v(xdut.xbit7.sh)=0
 + v(xdut.xbit8.sh)={vdd} v(xdut.xbit9.sh)=0 v(xdut.xbit10.sh)={vdd}
 
+* Set the masters and the retiming flip-flops too, and start with uic: the
+* operating point of all these latches fails to converge at ff_m40c.
+.ic v(xdut.xbit0.mh)={vdd} v(xdut.xbit1.mh)=0 v(xdut.xbit2.mh)=0 v(xdut.xbit3.mh)=0
++ v(xdut.xbit4.mh)=0 v(xdut.xbit5.mh)=0 v(xdut.xbit6.mh)=0 v(xdut.xbit7.mh)=0
++ v(xdut.xbit8.mh)=0 v(xdut.xbit9.mh)=0 v(xdut.xbit10.mh)=0
+.ic v(xdut.xsync1.sh)=0 v(xdut.xsync2.sh)=0 v(xdut.xsync3.sh)=0
++ v(xdut.xsync1.mh)={vdd} v(xdut.xsync2.mh)={vdd} v(xdut.xsync3.mh)={vdd}
+
 .options method=trap
 
 .control
 * count one window with ck2 running; ASAP7 needs steps of 2 ps or less
-tran 1p 148n 0 2p
+tran 1p 148n 0 2p uic
 
 meas tran vsupply find v(vdd) at=100n
 let vhalf = vsupply / 2
@@ -87,7 +95,7 @@ echo "counter_power_mw = $&counter_power_mw"
 alterparam running=0
 alterparam tck=1u
 reset
-tran 1p 560n 0 100p
+tran 1p 560n 0 100p uic
 meas tran vheld find v(vdd) at=100n
 let vheld = vheld / 2
 let count_held = 0

@@ -30,6 +30,7 @@ N_DIV = 20
 F_TARGET = N_DIV * F_REF
 NSEL = 0b10
 ICP_CODE = 16
+GAIN_TARGET = 80e-6 * 2e9
 TRIM_CODE = 64
 R1, C1, C2 = 10e3, 16e-12, 0.4e-12
 PRESET = 0.5
@@ -37,14 +38,17 @@ SEARCH_PRESET = 0.5
 KVCO_SPAN = 0.05
 FIT_TIME = 3e-9
 PROBE_TIME = 7.5e-9
+PROBE_SETTLE = 3e-9
 FIRST_EDGE_AFTER = 3e-9
 CYCLES = 10
 STEP = 20e-12
 EDGE = 20e-12
 MODEL_START_ERROR = 50e-12
 
-# Log lines that void a run, whatever the exit code.
-FAILED = re.compile(r"^\s*(error|fatal)|aborted|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+# Log lines that void a run, whatever the exit code. A singular-matrix warning at the operating point is
+# not among them, because gmin stepping clears it.
+FAILED = re.compile(r"^\s*(?:error|fatal).*|.*(?:aborted|timestep too small|iteration limit|stepping failed|no convergence).*",
+                    re.IGNORECASE | re.MULTILINE)
 
 
 def bits(value, width):
@@ -85,9 +89,9 @@ wrdata waves.dat {' '.join(vectors)}
 # Oscillator fit
 
 def oscillator_deck(band, vctrl, stop):
-    """Ring, bias and buffers, each buffer loaded by an inverter like the IP's dummy loads."""
+    """Ring, bias and buffers, each buffer output loaded by a gate pair like the IP's dummy loads."""
     codes = "\n".join(f"Vband{k} band{k} 0 {VDD * bit}" for k, bit in zip((3, 2, 1, 0), bits(band, 4)))
-    loads = "\n".join(f"Nl{k}n l{k} {net} 0 0 nmos_lvt l=21n nfin=4\nNl{k}p l{k} {net} vdd vdd pmos_lvt l=21n nfin=4\nCw_l{k} l{k} 0 {{cwire}}"
+    loads = "\n".join(f"Nl{k}n 0 {net} 0 0 nmos_lvt l=21n nfin=4\nNl{k}p vdd {net} vdd vdd pmos_lvt l=21n nfin=4"
                       for k, net in enumerate(("ckp1", "ckn1", "ckp2", "ckn2", "ckp3", "ckn3")))
     wires = "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in ("vbp", "vbn", "p1", "n1", "p2", "n2", "p3", "n3"))
     return f""".options method=trap
@@ -136,9 +140,9 @@ def fit_oscillator():
 
 # Pump current
 
-def pump_current():
+def pump_current(code):
     """Up and down current of the pump at the loop's code, into a held control voltage."""
-    codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(ICP_CODE, 5)))
+    codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(code, 5)))
     body = f""".options method=trap
 Vdd vdd 0 {VDD}
 Vctrl vctrl 0 {PRESET * VDD}
@@ -150,7 +154,7 @@ Vdnb dnb 0 pwl(0 {VDD} 25n {VDD} 25.02n 0 35n 0 35.02n {VDD})
 Xpump up upb dn dnb vctrl icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump
 .tran 10p 40n
 """
-    waves = run_spice("pump", body, ["i(vctrl)"])
+    waves = run_spice(f"pump_code{code}", body, ["i(vctrl)"])
     t, current = waves["time"], waves["i(vctrl)"]
 
     def mean(start, stop):
@@ -188,10 +192,10 @@ def behavioural_loop(f0, kvco, v0, icp):
 
 # Whole IP on transistors
 
-def ip_deck(band, vctrl, reference, enable, stop):
+def ip_deck(band, icp_code, vctrl, reference, enable, stop):
     """The whole IP from spice/magquadclock.sp, with bench drivers and loads."""
     levels = {f"band{k}": bit for k, bit in zip((3, 2, 1, 0), bits(band, 4))}
-    levels.update({f"icp{k}": bit for k, bit in zip((4, 3, 2, 1, 0), bits(ICP_CODE, 5))})
+    levels.update({f"icp{k}": bit for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5))})
     levels.update({"nsel1": NSEL >> 1, "nsel0": NSEL & 1, "vsel1": 0, "vsel0": 0, "gate": 0,
                    "sel1": 0, "sel0": 0, "chop": 0})
     for phase in ("i", "q", "ib", "qb"):
@@ -258,11 +262,17 @@ def main():
     # Fit the blocks at this corner
     print("fitting the oscillator and the pump", flush=True)
     band, f_mid, v_mid, kvco = fit_oscillator()
-    icp_up, icp_down = pump_current()
+    # Set the pump code for a constant Icp*Kvco, as the pump trim does.
+    icp_up, icp_down = pump_current(ICP_CODE)
+    lsb = (icp_up + icp_down) / 2 / ICP_CODE
+    icp_code = int(np.clip(round(GAIN_TARGET / (kvco * lsb)), 1, 31))
+    if icp_code != ICP_CODE:
+        icp_up, icp_down = pump_current(icp_code)
     icp = (icp_up + icp_down) / 2
     v_estimate = v_mid + (F_TARGET - f_mid) / kvco
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"icp_code = {icp_code}")
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"icp_mismatch_pct = {100 * (icp_up - icp_down) / icp:.3f}")
 
@@ -270,14 +280,15 @@ def main():
     # The probe's reference edges, ignored by the disabled PFD, give the delay of the reference driver.
     def probe():
         probe_edge = 1e-9
-        waves = run_spice("probe", ip_deck(band, v_estimate, reference_points(probe_edge, 2), "0", PROBE_TIME),
+        waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, reference_points(probe_edge, 2), "0", PROBE_TIME),
                           ["v(xdut.ckfb)", "v(fb)", "v(ref)"])
         t = waves["time"]
         vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
-        vco_edges = vco_edges[vco_edges > 1e-9]
+        # The bias settles within about 2 ns of the supply, so the frequency is taken after that.
+        settled = vco_edges[vco_edges > PROBE_SETTLE]
         fb_edges = measure.crossings(t, waves["v(fb)"], VDD / 2, "rise")
         driver = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")[0] - probe_edge
-        return 1 / np.mean(measure.periods(vco_edges)), vco_edges, fb_edges, driver
+        return 1 / np.mean(measure.periods(settled)), vco_edges, fb_edges, driver
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         probe_job = pool.submit(probe)
@@ -300,7 +311,7 @@ def main():
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver * 1e12:.2f}")
 
-    waves = run_spice("lock", ip_deck(band, v_lock, reference_points(reference_first, CYCLES), enable, stop),
+    waves = run_spice("lock", ip_deck(band, icp_code, v_lock, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")

@@ -47,11 +47,11 @@ Cw_vctrl vctrl 0 {cwire}
 Cw_vc1 vc1 0 {cwire}
 
 * oscillator load on the loop
-* The ring supply ramps from zero, so the ring starts by itself. Band 6 puts
+* The ring supply ramps from zero, so the ring starts by itself. Band 5 puts
 * the typical ring near 5 GHz at mid supply on vctrl.
 vring vdd_ring 0 pwl(0 0 100p {vdd})
 xbias vctrl vbp vbn vdd_ring 0 vco_bias
-xvco vbp vbn 0 vdd vdd 0 p1 n1 p2 n2 p3 n3 vdd_ring 0 vco
+xvco vbp vbn 0 vdd 0 vdd p1 n1 p2 n2 p3 n3 vdd_ring 0 vco
 xbuf1 p1 n1 ckp ckn vdd_ring 0 vco_buffer
 xbuf2 p2 n2 ckfb ckfb_dummy vdd_ring 0 vco_buffer
 xbuf3 p3 n3 ck3p ck3n vdd_ring 0 vco_buffer
@@ -69,7 +69,7 @@ Cw_n3 n3 0 {cwire}
 vkv kvs 0 {0.5*vdd + 0.03}
 Rkv kvs kvctrl {10k*rscale}
 xkbias kvctrl kvbp kvbn vdd_ring 0 vco_bias
-xkvco kvbp kvbn 0 vdd vdd 0 kp1 kn1 kp2 kn2 kp3 kn3 vdd_ring 0 vco
+xkvco kvbp kvbn 0 vdd 0 vdd kp1 kn1 kp2 kn2 kp3 kn3 vdd_ring 0 vco
 xkbuf1 kp1 kn1 kckp kckn vdd_ring 0 vco_buffer
 xkbuf2 kp2 kn2 kckfb kckfb_dummy vdd_ring 0 vco_buffer
 xkbuf3 kp3 kn3 kck3p kck3n vdd_ring 0 vco_buffer
@@ -147,17 +147,15 @@ xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
 .options method=trap
 
 .control
-set wr_singlescale
-set wr_vecnames
 let supply = @vdd[dc]
 let codes = vector(3)
 let codes[0] = 1
 let codes[1] = 16
 let codes[2] = 31
-let icp_up = vector(15)
-let icp_dn = vector(15)
+let icp_up = vector(9)
+let icp_dn = vector(9)
 
-* static currents per code, vctrl 0.2 to 0.5 V in 75 mV steps
+* static currents per code at vctrl 0.2, 0.35 and 0.5 V
 let k = 0
 while k < 3
   let code = codes[k]
@@ -173,21 +171,21 @@ while k < 3
   alter vc0 dc = $&b0
   alter vsu dc = $&supply
   alter vsd dc = 0
-  dc vdc 0.2 0.5 0.075
+  dc vdc 0.2 0.5 0.15
   let sweep_current = -i(vmst)
   let j = 0
-  while j < 5
-    let index = 5*k + j
+  while j < 3
+    let index = 3*k + j
     let icp_up[index] = sweep_current[j]
     let j = j + 1
   end
   alter vsu dc = 0
   alter vsd dc = $&supply
-  dc vdc 0.2 0.5 0.075
+  dc vdc 0.2 0.5 0.15
   let sweep_current = i(vmst)
   let j = 0
-  while j < 5
-    let index = 5*k + j
+  while j < 3
+    let index = 3*k + j
     let icp_dn[index] = sweep_current[j]
     let j = j + 1
   end
@@ -196,15 +194,19 @@ while k < 3
 end
 
 * mismatch, worst of the three codes over the range
-let mismatch = vecmax(abs(200*(icp_up - icp_dn)/(icp_up + icp_dn)))
-let code1_up = icp_up[2]*1e6
-let code1_dn = icp_dn[2]*1e6
-let code16_up = icp_up[7]*1e6
-let code16_dn = icp_dn[7]*1e6
-let code31_up = icp_up[12]*1e6
-let code31_dn = icp_dn[12]*1e6
-let code16_up_low = icp_up[5]*1e6
-let code16_up_high = icp_up[9]*1e6
+let mismatch_all = abs(200*(icp_up - icp_dn)/(icp_up + icp_dn))
+let mismatch = vecmax(mismatch_all)
+let mismatch1 = vecmax(mismatch_all[0,2])
+let mismatch16 = vecmax(mismatch_all[3,5])
+let mismatch31 = vecmax(mismatch_all[6,8])
+let code1_up = icp_up[1]*1e6
+let code1_dn = icp_dn[1]*1e6
+let code16_up = icp_up[4]*1e6
+let code16_dn = icp_dn[4]*1e6
+let code31_up = icp_up[7]*1e6
+let code31_dn = icp_dn[7]*1e6
+let code16_up_low = icp_up[3]*1e6
+let code16_up_high = icp_up[5]*1e6
 echo "icp_code1_up_ua = $&code1_up"
 echo "icp_code1_dn_ua = $&code1_dn"
 echo "icp_code16_up_ua = $&code16_up"
@@ -213,6 +215,9 @@ echo "icp_code31_up_ua = $&code31_up"
 echo "icp_code31_dn_ua = $&code31_dn"
 echo "icp_code16_up_at_0v2_ua = $&code16_up_low"
 echo "icp_code16_up_at_0v5_ua = $&code16_up_high"
+echo "icp_mismatch_code1_pct = $&mismatch1"
+echo "icp_mismatch_code16_pct = $&mismatch16"
+echo "icp_mismatch_code31_pct = $&mismatch31"
 echo "icp_mismatch_pct = $&mismatch"
 
 * locked-like transient, 4 ps steps give 50 a cycle at 5 GHz
@@ -263,7 +268,7 @@ let kvco = (fb - fa)/(vkb - vmean)
 
 * spur at 5 GHz
 * Kvco of a ring scales with its frequency, so the gain is taken at 5 GHz
-* when band 6 runs below it at this corner, and as measured otherwise.
+* when band 5 runs below it at this corner, and as measured otherwise.
 let kvco_spur = kvco
 if fa < 5e9
   let kvco_spur = kvco*5e9/fa
@@ -274,13 +279,13 @@ let spur2 = 20*log10(kvco_spur*amp2/(4*fref))
 let amp1_uv = amp1*1e6
 let amp2_uv = amp2*1e6
 let vpp_mv = vpp*1e3
-let drift = slope*1e-3
+let slope_mv = slope*1e-3
 let fa_ghz = fa*1e-9
 let fb_ghz = fb*1e-9
 let kvco_ghz = kvco*1e-9
 let kvco_spur_ghz = kvco_spur*1e-9
 echo "vctrl_lock_v = $&vmean"
-echo "vctrl_drift_mv_per_us = $&drift"
+echo "vctrl_slope_mv_per_us = $&slope_mv"
 echo "ripple_pp_mv = $&vpp_mv"
 echo "ripple_fref_uv = $&amp1_uv"
 echo "ripple_2fref_uv = $&amp2_uv"

@@ -103,9 +103,11 @@ meas tran drive_b_00 avg v(xdet.vb) from=1.2n to=2.8n
 meas tran current avg i(vdet) from=1.2n to=2.8n
 let decision = out_00 gt supply/2
 let reading = (drive_b_00 - drive_a_00)/supply*400
+let right = decision*(reading gt 0)
 let power = -current*supply*1e3
 set d00 = $&decision
 set r00 = $&reading
+set ok00 = $&right
 set power = $&power
 set vsupply = $&supply
 
@@ -118,8 +120,10 @@ meas tran drive_a_01 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_01 avg v(xdet.vb) from=1.2n to=2.8n
 let decision = out_01 gt $vsupply/2
 let reading = (drive_a_01 - drive_b_01)/$vsupply*400
+let right = (1 - decision)*(reading gt 0)
 set d01 = $&decision
 set r01 = $&reading
+set ok01 = $&right
 
 * Run sel 3, qb-i (100 ps) against i-q (103 ps), chop 1
 alterparam sel1_bit=1
@@ -133,8 +137,10 @@ meas tran drive_a_31 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_31 avg v(xdet.vb) from=1.2n to=2.8n
 let decision = out_31 gt $vsupply/2
 let reading = (drive_a_31 - drive_b_31)/$vsupply*400
+let right = decision*(reading lt 0)
 set d31 = $&decision
 set r31 = $&reading
+set ok31 = $&right
 
 * Run sel 3, chop 0
 alterparam chop_bit=0
@@ -145,8 +151,10 @@ meas tran drive_a_30 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_30 avg v(xdet.vb) from=1.2n to=2.8n
 let decision = out_30 gt $vsupply/2
 let reading = (drive_b_30 - drive_a_30)/$vsupply*400
+let right = (1 - decision)*(reading lt 0)
 set d30 = $&decision
 set r30 = $&reading
+set ok30 = $&right
 
 * Run the start-up case at sel 0, chop 0
 * The q toggle starts inverted and runs so until rst, held from 0.25 ns, is
@@ -165,14 +173,17 @@ meas tran drive_a_s avg v(xdet.va) from=1.6n to=2.8n
 meas tran drive_b_s avg v(xdet.vb) from=1.6n to=2.8n
 let decision_startup = out_s gt $vsupply/2
 let spacing_diff_startup_ps = (drive_b_s - drive_a_s)/$vsupply*400
+let right_startup = decision_startup*(spacing_diff_startup_ps gt 0)
 
 * Score the decisions
 * dout = 1 means A longer with chop 0 and B longer with chop 1. A is longer
-* at sel 0 and shorter at sel 3. The spacing differences are spacing sel
-* minus spacing sel+1 as the averager drives read them, averaged over chop
-* (6 ps at sel 0, -3 ps at sel 3).
+* at sel 0 and shorter at sel 3. A decision counts as right only when the
+* averager drives also read the spacing difference with the right sign,
+* because the presets alone hold dout for the length of a run. The spacing
+* differences are spacing sel minus spacing sel+1 as the drives read them,
+* averaged over chop (6 ps at sel 0, -3 ps at sel 3).
 let decisions_run = 5
-let decisions_right = $d00 + (1 - $d01) + (1 - $d30) + $d31 + decision_startup
+let decisions_right = $ok00 + $ok01 + $ok30 + $ok31 + right_startup
 let spacing_diff_sel0_ps = ($r00 + $r01)/2
 let spacing_diff_sel3_ps = ($r30 + $r31)/2
 

@@ -11,3 +11,158 @@ that the same slip is not made twice.
    * - Block and run
      - Cause
      - Fix
+   * - ``vco_bias``, first cut at tt_25c
+     - The replica inverter had its input tied to its output, so it ran at
+       half-supply gate drive with the full header current. The starving
+       devices went into triode, vbn came out at 0.27 V and the ring ran at
+       2 GHz.
+     - The replica's main devices are held fully on, as they are during a
+       transition.
+   * - ``vco``, start-up from a supply ramp
+     - A perfectly symmetric ring sat at its mid point and started only from
+       round-off, after 0.3 ns to more than 3 ns (band 15 did not start within
+       3 ns).
+     - A 0.5 fF capacitor from p3 to vdd and one from n3 to vss seed the
+       differential mode. Both go to a rail, so the loads stay equal in
+       operation.
+   * - ``vco`` bench at ff_m40c
+     - ngspice aborted with "Timestep too small" at vctrl when each buffer
+       output drove a kit inverter whose own output carried only the wire
+       load. Tolerances, gmin, KLU, gear and a smaller step did not help.
+     - Buffer outputs are loaded by gate pairs with drain and source on the
+       rails, in the bench and in ``magquadclock.sp``.
+   * - ``vco`` tuning at ss_125c
+     - Tuning fell to 7.2 % of the band centre (11.4 % at tt), because the
+       slow inverters, not the starving devices, limited the current.
+     - Main inverters widened from 16 to 48 fins with more current, so the
+       header and footer set the current at every corner.
+   * - ``vco`` band steps
+     - Steps at the carries were about 8 % against 5 % elsewhere, because the
+       switch and wire capacitance left on an open bit is a larger share of a
+       small unit.
+     - The low bits are drawn above binary weight (1.48, 2.6, 4.8 and 9.1 fF).
+   * - ``vco_bias`` slope at ss_125c
+     - The slope fell 12 % at the low end, because the PMOS tuning half ran
+       out of headroom against vbp.
+     - Diode shrunk from 24 to 18 fins and headers from 192 to 144 fins, with
+       the 8:1 mirror ratio to the replica kept.
+   * - ``vco`` bench windows
+     - Windows were read before the bias settled after a vctrl step, so band
+       0 at 0.2 V read 4.4 GHz instead of about 6.6 GHz.
+     - A 0.5 ns settling slot in the bench and a faster bias (30 fF
+       compensation, 8-fin amplifier tail).
+   * - ``divider`` bench, time step
+     - The 3 GHz sweep aborted with "timestep too small" at the VCO buffer
+       input with a 6.7 ps step. At ff_m40c the VCO buffer needs a step of
+       1.5 ps or less.
+     - The divider bench holds the step at 1 ps and runs fewer cycles.
+   * - ``divider`` bench, a0 measurement
+     - Driving one output of a shared-source cell alone gave a negative output
+       conductance, because the shared source couples the two halves.
+     - Both halves are driven in opposite phase, and the feed-forward
+       conductance is the difference between the cell on and off.
+   * - ``phase_buffer`` trim step at ss_125c
+     - The step grew from 0.170 to 0.213 ps at high codes, above the 0.2 ps
+       LSB.
+     - A fixed 36-fin capacitor on the trim node. 24 fins still gave
+       0.204 ps, and 48 fins cut the ff range to 11.9 ps.
+   * - Sampled loop model
+     - A half-period delay in front of a continuous loop reproduces the design
+       review's figures but adds phase lag that a pump of narrow pulses does
+       not have. A pulse-level loop agrees with the exact z-domain model to
+       2e-4 and departs from the delay model by up to 0.27 of the step.
+     - ``mqc/loopmodel.py`` uses the exact z-domain form by default. The
+       delay form is kept for the design review's figures.
+   * - Behavioural loop, edge timing
+     - The adc_bridge into the divider moved edges in whole time steps.
+       ngspice also wrote repeated time points at events.
+     - The Verilog-A oscillator places a time point 10 fs after each output
+       edge with ``$bound_step``. The deck resamples with ``linearize`` before
+       ``wrdata``.
+   * - Loop bench, CPU time at tt_25c
+     - The whole IP on transistors runs at about 25 s of CPU for each
+       nanosecond of simulated time, so a settling run of 400 ns would take
+       close to three hours a corner.
+     - The loop bench takes the two-run form: the settling run on the
+       behavioural loop fitted at the corner, and ten reference cycles on
+       transistors started in lock with a phase step.
+   * - Loop bench, start alignment
+     - The first transistor run put the reference 20 ps late against the
+       predicted divider edge, because the reference driver's delay was not
+       counted.
+     - The probe run measures the driver's delay, and the reference is
+       placed ahead by that much.
+   * - ``quad_detector``, qb–i XOR
+     - The complement inputs were swapped in the pull-up network only, so the
+       gate fought itself and read 20 ps off.
+     - Wiring corrected.
+   * - ``quad_detector``, toggle outputs
+     - The complement came from one inverter and the true output from two, so
+       the XOR on the inverted i toggle read 1.8 ps short.
+     - The slave latch is a cross-coupled pair written from both sides, so
+       both outputs have the same timing.
+   * - ``quad_detector``, reset release
+     - With a NOR reset in both latches, releasing rst while a phase is high
+       flips its toggle. This was found by working through the release by
+       hand, not in a simulation.
+     - The master latch resets through a NAND.
+   * - ``quad_detector``, averager during reset
+     - The qb–i XOR is high while the toggles are held in reset, so it pulled
+       its averager down and one decision came out wrong.
+     - The averager drivers stay off from rst until qb has toggled.
+   * - ``quad_detector``, comparator hysteresis
+     - A NAND latch loaded the comparator's outputs differently after each
+       decision, which gave more than 5 mV of hysteresis.
+     - Matched inverters and a NOR latch behind the StrongARM stage.
+   * - ``quad_detector``, shared enables
+     - Enable lines shared by the two multiplexers carried a kick from one
+       path to the other, 1.4 ps of offset with equal spacings.
+     - Each multiplexer and driver has its own enable gates.
+   * - ``quad_detector``, mismatch
+     - With one-fin devices the reading error was 1.6 ps σ from the toggles
+       and the path offset 2 ps. Chopping at the comparator inputs left the
+       path mismatch uncancelled.
+     - chop swaps the two spacings before the averagers, and the toggles,
+       XORs and multiplexers were sized up.
+   * - ``quad_detector`` at ss_125c, toggle order
+     - After sizing up, a one-fin master drove 24-fin write gates, so q's
+       first toggle came 58 ps late and two XORs read 400 ps minus their
+       spacing. The bench still scored every decision right, because the
+       averager presets held dout.
+     - A 4-fin master and a 2-fin release chain. The bench now also checks
+       the sign of the averager drive.
+   * - ``pfd``, operating point
+     - With a clock high, the dynamic latches and the reset loop have no
+       stable state, so the operating point failed.
+     - Benches start with en low, which holds both latches in reset.
+   * - ``pfd``, output parity
+     - upb was two stages from its latch and dn one, which gave −4.2 ps of
+       static offset and an apparent 2 ps dead zone.
+     - An always-on transmission gate in the odd paths, so every output is two
+       stages from its latch. The offset is now −2.3 ps with no dead zone.
+   * - ``vctrl_preset`` taps
+     - The taps came out at 0.284, 0.358 and 0.433 V instead of 0.245, 0.35
+       and 0.455 V, because the enable switches' resistance was ignored.
+     - Wider enable switches, and end resistors shortened by the switches'
+       on-resistance.
+   * - ``vctrl_preset`` at ss_125c, leakage
+     - When released, the PMOS enable leaked 86 nA into vc1, about 5 ps of
+       static phase offset.
+     - The NMOS enable is sized to match the PMOS leakage, leaving −0.4 nA.
+   * - ``charge_pump``, code 31 at 0.5 V
+     - Up and down currents differed by 5 %.
+     - PMOS steering switch 16 to 24 fins, replica switch 2 to 3 fins, now
+       1.6 %.
+   * - ``pump`` bench, CPU time
+     - Six static pump copies were evaluated at every transient step, 7.5
+       minutes of CPU.
+     - One static copy, with the code changed between DC sweeps.
+   * - ``pump`` bench, vector names
+     - Control vectors named up and dn were shadowed by the node voltages of
+       the same names, and the bench read garbage without an error.
+     - The vectors were renamed.
+   * - Loop bench, probe frequency
+     - The probe's frequency was averaged from 1 ns, while the bias was still
+       settling, and read 5.4 MHz high. The transistor run then started about
+       20 MHz below 5 GHz and drifted 93 ps in ten cycles.
+     - The frequency is taken from 3 ns on.

@@ -13,7 +13,7 @@ Nnref vref vbn vss vss nmos_lvt l=42n nfin=4 $ one NMOS unit, as in the array
 * reference amplifier
 * PMOS pair, because vref and vhalf sit at 0.2 V. The resistor tail needs no
 * bias, so the pump has no start-up state.
-Rta vdd sra {50k*rscale} $ about 4 uA tail
+Rta vdd sra {50k*rscale} $ about 5 uA tail at tt
 Npa1 ma vref sra vdd pmos_lvt l=42n nfin=8 $ + input, diode side
 Npa2 vbn vhalf sra vdd pmos_lvt l=42n nfin=8 $ - input
 Nna1 ma ma vss vss nmos_lvt l=42n nfin=4 $ mirror load
@@ -32,7 +32,7 @@ Nnrs vrn vbn vss vss nmos_lvt l=42n nfin=8 $ two NMOS units
 * replica amplifier
 * NMOS pair in weak inversion with a resistor tail, so the input reaches
 * down to 0.2 V. The gain falls there but stays well above the need.
-Rtb stb vss {40k*rscale} $ about 5 uA tail at vctrl 0.35 V
+Rtb stb vss {40k*rscale} $ about 3.5 uA tail at vctrl 0.35 V
 Nnb1 mb vrep stb vss nmos_lvt l=42n nfin=16 $ + input, diode side
 Nnb2 vbp vctrl stb vss nmos_lvt l=42n nfin=16 $ - input
 Npb1 mb mb vdd vdd pmos_lvt l=42n nfin=4 $ mirror load
@@ -41,7 +41,7 @@ Cbp vbp vdd {2p*cscale} $ dominant pole, the replica midpoint is high impedance
 
 * dummy buffer
 * Unity-gain follower that holds the dummy node at vctrl.
-Rtc stc vss {20k*rscale} $ about 10 uA tail at vctrl 0.35 V
+Rtc stc vss {20k*rscale} $ about 5 uA tail at vctrl 0.35 V, above the idle mismatch it must absorb
 Nnc1 mc vctrl stc vss nmos_lvt l=42n nfin=16 $ + input
 Nnc2 vdum vdum stc vss nmos_lvt l=42n nfin=16 $ - input tied to the output
 Npc1 mc mc vdd vdd pmos_lvt l=42n nfin=6 $ mirror load
@@ -112,9 +112,9 @@ Nns3 sn gn3 vss vss nmos_lvt l=42n nfin=32
 Nns4 sn gn4 vss vss nmos_lvt l=42n nfin=64
 
 * steering switches
-Npsw1 vctrl upb sp vdd pmos_lvt l=21n nfin=24 $ wider than the NMOS switch, which has more mobility
+Npsw1 vctrl upb sp vdd pmos_lvt l=21n nfin=24 $ about 60 mV drop at 80 uA, wider than the NMOS switch for a like drop
 Npsw2 vdum up sp vdd pmos_lvt l=21n nfin=24 $ matched dummy side
-Nnsw1 vctrl dn sn vss nmos_lvt l=21n nfin=16 $ about 25 mV drop at 80 uA
+Nnsw1 vctrl dn sn vss nmos_lvt l=21n nfin=16 $ about 60 mV drop at 80 uA
 Nnsw2 vdum dnb sn vss nmos_lvt l=21n nfin=16 $ matched dummy side
 
 * wire load

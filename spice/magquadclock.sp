@@ -38,13 +38,15 @@ Xbuf_qb qb trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_qb
 Xdet clk_i clk_q clk_ib clk_qb sel1 sel0 chop ref det_rst dout vdd vss quad_detector
 
 * dummy loads
-* Buffers 2 and 3 carry gate loads equal to the SHIL divider's clock input, so all three ring stages see one load.
-Nload_fb_n load_fb_out ckfb_dummy vss vss nmos_lvt l=21n nfin=4
-Nload_fb_p load_fb_out ckfb_dummy vdd vdd pmos_lvt l=21n nfin=4
-Nload_3p_n load_3p_out ck3p vss vss nmos_lvt l=21n nfin=4
-Nload_3p_p load_3p_out ck3p vdd vdd pmos_lvt l=21n nfin=4
-Nload_3n_n load_3n_out ck3n vss vss nmos_lvt l=21n nfin=4
-Nload_3n_p load_3n_out ck3n vdd vdd pmos_lvt l=21n nfin=4
+* Buffers 2 and 3 carry gate loads equal to the SHIL divider's clock input (4 + 4 fins), so all three
+* ring stages see one load. Drains and sources sit on the rails, because a dummy inverter with a
+* floating output made ngspice abort at ff_m40c.
+Nload_fb_n vss ckfb_dummy vss vss nmos_lvt l=21n nfin=4
+Nload_fb_p vdd ckfb_dummy vdd vdd pmos_lvt l=21n nfin=4
+Nload_3p_n vss ck3p vss vss nmos_lvt l=21n nfin=4
+Nload_3p_p vdd ck3p vdd vdd pmos_lvt l=21n nfin=4
+Nload_3n_n vss ck3n vss vss nmos_lvt l=21n nfin=4
+Nload_3n_p vdd ck3n vdd vdd pmos_lvt l=21n nfin=4
 
 * wire loads between blocks
 Cw_up up vss {cwire}
@@ -71,7 +73,4 @@ Cw_i i vss {cwire}
 Cw_q q vss {cwire}
 Cw_ib ib vss {cwire}
 Cw_qb qb vss {cwire}
-Cw_load_fb load_fb_out vss {cwire}
-Cw_load_3p load_3p_out vss {cwire}
-Cw_load_3n load_3n_out vss {cwire}
 .ends magquadclock

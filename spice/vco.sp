@@ -6,13 +6,13 @@
 * inverter and its half of the cross-coupled pair.
 
 * stage 1
-Nh_p1 h_p1 vbp vdd vdd pmos_lvt l=42n nfin=192  $ starving source, 8x the replica header; sets the rising slew
+Nh_p1 h_p1 vbp vdd vdd pmos_lvt l=42n nfin=144  $ starving source, 8x the replica header; sets the rising slew
 Npm_p1 p1 p3 h_p1 vdd pmos_lvt l=42n nfin=48  $ main inverter, 4x the cross pair, which only holds the phases
 Npc_p1 p1 n1 h_p1 vdd pmos_lvt l=42n nfin=12  $ cross-coupled half, holds p and n in anti-phase
 Nnm_p1 p1 p3 f_p1 vss nmos_lvt l=42n nfin=48  $ main inverter, wide so the footer and not this device limits
 Nnc_p1 p1 n1 f_p1 vss nmos_lvt l=42n nfin=12  $ cross-coupled half
 Nf_p1 f_p1 vbn vss vss nmos_lvt l=42n nfin=192  $ starving sink, 8x the replica footer; sets the falling slew
-Nh_n1 h_n1 vbp vdd vdd pmos_lvt l=42n nfin=192
+Nh_n1 h_n1 vbp vdd vdd pmos_lvt l=42n nfin=144
 Npm_n1 n1 n3 h_n1 vdd pmos_lvt l=42n nfin=48
 Npc_n1 n1 p1 h_n1 vdd pmos_lvt l=42n nfin=12
 Nnm_n1 n1 n3 f_n1 vss nmos_lvt l=42n nfin=48
@@ -20,13 +20,13 @@ Nnc_n1 n1 p1 f_n1 vss nmos_lvt l=42n nfin=12
 Nf_n1 f_n1 vbn vss vss nmos_lvt l=42n nfin=192
 
 * stage 2
-Nh_p2 h_p2 vbp vdd vdd pmos_lvt l=42n nfin=192
+Nh_p2 h_p2 vbp vdd vdd pmos_lvt l=42n nfin=144
 Npm_p2 p2 p1 h_p2 vdd pmos_lvt l=42n nfin=48
 Npc_p2 p2 n2 h_p2 vdd pmos_lvt l=42n nfin=12
 Nnm_p2 p2 p1 f_p2 vss nmos_lvt l=42n nfin=48
 Nnc_p2 p2 n2 f_p2 vss nmos_lvt l=42n nfin=12
 Nf_p2 f_p2 vbn vss vss nmos_lvt l=42n nfin=192
-Nh_n2 h_n2 vbp vdd vdd pmos_lvt l=42n nfin=192
+Nh_n2 h_n2 vbp vdd vdd pmos_lvt l=42n nfin=144
 Npm_n2 n2 n1 h_n2 vdd pmos_lvt l=42n nfin=48
 Npc_n2 n2 p2 h_n2 vdd pmos_lvt l=42n nfin=12
 Nnm_n2 n2 n1 f_n2 vss nmos_lvt l=42n nfin=48
@@ -34,13 +34,13 @@ Nnc_n2 n2 p2 f_n2 vss nmos_lvt l=42n nfin=12
 Nf_n2 f_n2 vbn vss vss nmos_lvt l=42n nfin=192
 
 * stage 3
-Nh_p3 h_p3 vbp vdd vdd pmos_lvt l=42n nfin=192
+Nh_p3 h_p3 vbp vdd vdd pmos_lvt l=42n nfin=144
 Npm_p3 p3 p2 h_p3 vdd pmos_lvt l=42n nfin=48
 Npc_p3 p3 n3 h_p3 vdd pmos_lvt l=42n nfin=12
 Nnm_p3 p3 p2 f_p3 vss nmos_lvt l=42n nfin=48
 Nnc_p3 p3 n3 f_p3 vss nmos_lvt l=42n nfin=12
 Nf_p3 f_p3 vbn vss vss nmos_lvt l=42n nfin=192
-Nh_n3 h_n3 vbp vdd vdd pmos_lvt l=42n nfin=192
+Nh_n3 h_n3 vbp vdd vdd pmos_lvt l=42n nfin=144
 Npm_n3 n3 n2 h_n3 vdd pmos_lvt l=42n nfin=48
 Npc_n3 n3 p3 h_n3 vdd pmos_lvt l=42n nfin=12
 Nnm_n3 n3 n2 f_n3 vss nmos_lvt l=42n nfin=48

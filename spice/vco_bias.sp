@@ -18,11 +18,11 @@ Rp vdd sp {82k*rscale}
 Nvp vbp vctrl sp vdd pmos_lvt l=42n nfin=16  $ wide, so 1/gm is small against Rp
 
 * ring current diode
-Nd vbp vbp vdd vdd pmos_lvt l=42n nfin=24  $ low |Vgs| leaves headroom for both tuning halves
+Nd vbp vbp vdd vdd pmos_lvt l=42n nfin=18  $ sets vbp so that both tuning halves keep their headroom at ss
 Cbp vbp vdd {30f*cscale}
 
 * replica half stage, one eighth of a ring node with its main devices on
-Nrh rh vbp vdd vdd pmos_lvt l=42n nfin=24  $ 1/8 of a ring header
+Nrh rh vbp vdd vdd pmos_lvt l=42n nfin=18  $ 1/8 of a ring header
 Nrp rep vss rh vdd pmos_lvt l=42n nfin=6  $ 1/8 of a main inverter PMOS, gate low as while it charges
 Nrn rep vdd rf vss nmos_lvt l=42n nfin=6  $ 1/8 of a main inverter NMOS, gate high as while it discharges
 Nrf rf vbn vss vss nmos_lvt l=42n nfin=24  $ 1/8 of a ring footer

@@ -42,7 +42,7 @@ Ra ltop t65 {364*rscale}
 Rb t65 t50 {180*rscale}
 Rc t50 t35 {180*rscale}
 Rd t35 lbot {403*rscale}
-Nnen lbot on vss vss nmos_lvt l=21n nfin=320 $ leakage matches the PMOS switch at ss, so the idle ladder floats near mid supply
+Nnen lbot on vss vss nmos_lvt l=21n nfin=320 $ leaks like the PMOS switch at ss, so the idle ladder leaks almost nothing into vc1
 
 * tap switches
 * A tap sits 0.23 to 0.48 V from either rail, so both halves of a gate
