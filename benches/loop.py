@@ -168,6 +168,51 @@ Xpump up upb dn dnb vctrl icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump
     return up, down
 
 
+# Bias preset
+
+def bias_state(icp_code, vctrl):
+    """Operating point of the pump and the oscillator bias at the start voltage, idle pump.
+
+    The pump's reference and replica loops settle through 1 to 2 pF, over about 100 ns from zero, far
+    longer than the transistor run. Their nodes start at this operating point instead.
+    """
+    folder = WORK / "bias"
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5)))
+    text = f"""bias operating point
+.include {HEADER}
+.include {NETLIST}
+Vdd vdd 0 {VDD}
+Vctrl vctrl 0 {vctrl:.6f}
+{codes}
+Vup up 0 0
+Vupb upb 0 {VDD}
+Vdn dn 0 0
+Vdnb dnb 0 {VDD}
+Xpump up upb dn dnb vctrl icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump
+Xbias vctrl vbp vbn vdd 0 vco_bias
+.control
+op
+print all > op.txt
+.endc
+.end
+"""
+    (folder / "run.sp").write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or FAILED.findall(log_text) or not (folder / "op.txt").exists():
+        sys.exit(f"error: bias operating point failed in {folder}")
+    state = {}
+    for line in (folder / "op.txt").read_text().splitlines():
+        match = re.match(r"^(x(?:pump|bias)\.[\w.]+) = (\S+)$", line.strip())
+        if match:
+            state[match[1]] = float(match[2])
+    if not any(name.startswith("xpump.") for name in state):
+        sys.exit(f"error: no pump nodes in {folder / 'op.txt'}")
+    return state
+
+
 # Behavioural settling run
 
 def behavioural_loop(f0, kvco, v0, icp):
@@ -192,7 +237,7 @@ def behavioural_loop(f0, kvco, v0, icp):
 
 # Whole IP on transistors
 
-def ip_deck(band, icp_code, vctrl, reference, enable, stop):
+def ip_deck(band, icp_code, vctrl, state, reference, enable, stop):
     """The whole IP from spice/magquadclock.sp, with bench drivers and loads."""
     levels = {f"band{k}": bit for k, bit in zip((3, 2, 1, 0), bits(band, 4))}
     levels.update({f"icp{k}": bit for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5))})
@@ -201,6 +246,12 @@ def ip_deck(band, icp_code, vctrl, reference, enable, stop):
     for phase in ("i", "q", "ib", "qb"):
         levels.update({f"trim_{phase}{k}": bit for k, bit in zip(range(6, -1, -1), bits(TRIM_CODE, 7))})
     controls = "\n".join(f"V{name} {name} 0 {VDD * value}" for name, value in levels.items())
+    # With uic, a node without .ic starts at 0 V, supplies included, so a capacitor to vdd would start
+    # charged to the wrong voltage and knock the pump's bias off for about 100 ns.
+    starts = {"vdd": VDD, "vdrv": VDD, "det_rst": VDD}
+    starts.update({name: VDD * value for name, value in levels.items()})
+    preset = "\n".join(f".ic v({name})={value:.6f}" for name, value in starts.items())
+    preset += "\n" + "\n".join(f".ic v(xdut.{name})={value:.6f}" for name, value in sorted(state.items()))
     return f""".include {ROOT}/spice/magquadclock.sp
 .options method=trap
 Vip vdd 0 {VDD}
@@ -239,6 +290,7 @@ Cw_vctrl vctrl 0 {{cwire}}
 Cl_dout dout 0 0.5f
 
 .ic v(vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
+{preset}
 .tran 2p {stop:.6e} uic
 """
 
@@ -270,6 +322,7 @@ def main():
         icp_up, icp_down = pump_current(icp_code)
     icp = (icp_up + icp_down) / 2
     v_estimate = v_mid + (F_TARGET - f_mid) / kvco
+    state = bias_state(icp_code, v_estimate)
     print(f"band = {band}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_code = {icp_code}")
@@ -280,7 +333,7 @@ def main():
     # The probe's reference edges, ignored by the disabled PFD, give the delay of the reference driver.
     def probe():
         probe_edge = 1e-9
-        waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, reference_points(probe_edge, 2), "0", PROBE_TIME),
+        waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
                           ["v(xdut.ckfb)", "v(fb)", "v(ref)"])
         t = waves["time"]
         vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
@@ -311,7 +364,7 @@ def main():
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver * 1e12:.2f}")
 
-    waves = run_spice("lock", ip_deck(band, icp_code, v_lock, reference_points(reference_first, CYCLES), enable, stop),
+    waves = run_spice("lock", ip_deck(band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")

@@ -83,7 +83,9 @@ First review
      - costs CI time
      - Seeds in parallel, preset averagers, and the loop bench's route chosen
        from its measured CPU time.
-     - CI prints each bench's time.
+     - The whole IP on transistors runs at about 25 s of CPU a simulated
+       nanosecond at tt, so the ``loop`` bench takes the two-run form. CI
+       prints each bench's time.
 
 Second review
 -------------

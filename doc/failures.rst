@@ -166,3 +166,35 @@ that the same slip is not made twice.
        settling, and read 5.4 MHz high. The transistor run then started about
        20 MHz below 5 GHz and drifted 93 ps in ten cycles.
      - The frequency is taken from 3 ns on.
+   * - ``feedback_divider`` and ``freq_counter``, operating point
+     - The operating point failed with NaN, because TSPC storage nodes float
+       in DC and the many bistable latches defeat gmin and source stepping.
+     - The benches set ``.ic`` on the state nodes and start with ``uic``.
+   * - ``feedback_divider`` bench, time step
+     - The transient aborted with "Timestep too small" at ck2 whenever the
+       largest step was 4 ps or more, and ngspice still exited with 0.
+     - The benches hold the largest step at 2 ps.
+   * - ``feedback_divider``, lock-up
+     - A plain five-stage Johnson ring locks up in 16, 4 and 22 of its 32
+       states at ÷8, ÷9 and ÷10.
+     - Stage 2 takes q1·(q0 + q2), which makes the ring self-starting from
+       every state. The bench starts from a state that locks up a plain ring.
+   * - ``freq_counter`` bench, preset
+     - A preset equal to the expected count of 320 would let a counter that
+       neither clears nor counts pass.
+     - The counter is preset to 1365 before the window.
+   * - Cell files, helper subcircuits
+     - signoff writes every listed cell into one file, so helper subcircuits
+       with generic names (tspc, inv) would clash between cells.
+     - Helper subcircuits carry their cell's prefix (``fbdiv_tspc``,
+       ``fcnt_dff``).
+   * - Loop bench, start with ``uic``
+     - The transistor run settled about 40 ps late and drifted, because the
+       pump sank about 0.6 µA. With ``uic`` every node without ``.ic`` starts
+       at 0 V, supplies included, so the pump's 2 pF bias capacitor to vdd
+       started charged to the wrong voltage and its replica loop needed about
+       100 ns to recover. The pump bench, which starts from an operating
+       point, showed no such offset.
+     - The loop bench sets ``.ic`` on the supplies and static controls, and
+       starts the pump and oscillator bias at an operating point computed at
+       the start voltage.

@@ -32,7 +32,50 @@ All figures are from the schematic with estimated wire loads (0.15 fF a net)
 at tt_25c unless a row says otherwise, and each names its bench. A bench is
 run with `signoff sim signoff/magquadclock.toml BENCH --corner tt_25c`.
 
-RESULTS_TABLE
+| figure | limit | tt_25c | bench, source |
+|---|---|---|---|
+| lowest VCO frequency, any band | ≤ 4.0 GHz | 2.83 GHz | `vco`, schematic |
+| highest VCO frequency, any band | ≥ 5.0 GHz | 7.15 GHz | `vco`, schematic |
+| least overlap of adjacent bands | ≥ 20 % | 54.8 % | `vco`, schematic |
+| Kvco of band 5 near 5 GHz | | 2.57 GHz/V | `vco`, schematic |
+| ring, bias and VCO buffers at 5 GHz | | 0.53 mW | `vco`, schematic |
+| divider locked range, injection | 3.6 to 5.5 GHz | 3.0 to 6.5 GHz (ends of the sweep) | `divider`, schematic |
+| runs with the undesired divider mode | 0 | 0 of 14 | `divider`, schematic |
+| duty cycle at the phase-buffer outputs | | 47.5 % | `divider`, schematic |
+| reference spur | ≤ −35 dBc | −64.8 dBc | `pump`, schematic |
+| pump current at code 16, up and down | | 82.4 µA, 82.4 µA | `pump`, schematic |
+| PFD dead zone | ≤ 1 ps | 0 ps | `pfd`, schematic |
+| PFD and pump static offset | | −2.3 ps | `pfd`, schematic |
+| feedback ratio errors (16, 18, 20 at 3, 5, 7 GHz) | 0 | 0 | `fbdiv`, schematic |
+| count over 32 reference cycles, less 320 | ±1 | 0 | `counter`, schematic |
+| right detector decisions | 5 of 5 | 5 of 5 | `detector`, schematic |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 3.7 ps | `loop`, transistors: ten reference cycles started in lock with a 20 ps reference step |
+| step response, transistors against the model | ≤ 20 % | 11.5 % | `loop`, the same transistor run against the behavioural loop fitted at tt |
+| supply power of the locked IP at 5 GHz | ≤ 20 mW | 0.84 mW | `loop`, transistors |
+| settling from the preset with a 50 ps phase error | | within 10 ps after 452 ns | `loop`, behavioural loop fitted at tt |
+| pump code for Icp·Kvco of 80 µA × 2 GHz/V | | 12 (62 µA) | `loop`, pump and oscillator fits on transistors |
+
+Every row above also holds at ss_125c and ff_m40c in the block benches' own
+runs, except where `signoff/pending` says otherwise. The loop's bandwidth,
+peaking, lock time and jitter rows need the model bench, and the quadrature
+row needs the quadrature bench and the skew loop, none of which are built
+yet.
+
+The whole IP on transistors takes about 25 s of CPU for each nanosecond of
+simulated time at tt, so a settling run of several hundred nanoseconds would
+take hours. The loop bench therefore uses two runs: the settling run on the
+behavioural loop (Verilog-A oscillator, XSPICE dividers and PFD) fitted to the
+transistor oscillator and pump at the same corner, and ten reference cycles of
+the whole IP on transistors, started in lock with a reference phase step, which
+show the divider count of 20 and a first correction of the right sign. Each
+figure that the bench prints names its run.
+
+![VCO tuning curves](doc/plots/tuning_curves.png)
+
+![Settling and phase step](doc/plots/lock_transient.png)
+
+The plots are made by `scripts/plots.py` from the `vco` and `loop` runs at
+tt_25c.
 
 Figures that are not met yet, and every part of the specification that is not
 built yet, are listed in `signoff/pending`.
