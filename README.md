@@ -49,8 +49,8 @@ run with `signoff sim signoff/magquadclock.toml BENCH --corner tt_25c`.
 | feedback ratio errors (16, 18, 20 at 3, 5, 7 GHz) | 0 | 0 | `fbdiv`, schematic |
 | count over 32 reference cycles, less 320 | ±1 | 0 | `counter`, schematic |
 | right detector decisions | 5 of 5 | 5 of 5 | `detector`, schematic |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 3.7 ps | `loop`, transistors: ten reference cycles started in lock with a 20 ps reference step |
-| step response, transistors against the model | ≤ 20 % | 11.5 % | `loop`, the same transistor run against the behavioural loop fitted at tt |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 3.7 ps (2.9 ps ss_125c, 3.7 ps ff_m40c) | `loop`, transistors: ten reference cycles started in lock with a 20 ps reference step |
+| step response, transistors against the model | ≤ 20 % | 11.5 % (20.97 % at ss_125c, pending) | `loop`, the same transistor run against the behavioural loop fitted at the corner |
 | supply power of the locked IP at 5 GHz | ≤ 20 mW | 0.84 mW | `loop`, transistors |
 | settling from the preset with a 50 ps phase error | | within 10 ps after 452 ns | `loop`, behavioural loop fitted at tt |
 | pump code for Icp·Kvco of 80 µA × 2 GHz/V | | 12 (62 µA) | `loop`, pump and oscillator fits on transistors |
