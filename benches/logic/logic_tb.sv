@@ -1,0 +1,446 @@
+// Self-checking testbench of the control logic
+
+`timescale 1ps/1fs
+module logic_tb;
+
+    localparam real REF_PERIOD = 4000.0;
+    localparam real LOCK_LIMIT = 5.0e6;
+
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        reg_we = 1'b0;
+    logic [3:0]  reg_addr = 4'h0;
+    logic [7:0]  reg_wdata = 8'h00;
+    logic        fb_forced = 1'b0;
+    int          fb_mode = 0;
+
+    wire  [7:0]  reg_rdata;
+    wire         en, gate, chop, det_rst, locked, cal_fail;
+    wire  [1:0]  vsel, nsel, sel;
+    wire  [4:0]  icp;
+    wire  [3:0]  band;
+    wire  [6:0]  trim_i, trim_q, trim_ib, trim_qb;
+    wire         fb_plant, dout;
+    wire  [10:0] count;
+    wire         fb = (fb_mode != 0) ? fb_forced : fb_plant;
+
+    int          failures = 0;
+    int          cases = 0;
+    string       case_name = "";
+    real         release_ps;
+    int          seed = 7;
+
+    always #(REF_PERIOD / 2.0) clk = ~clk;
+
+    mqc_logic dut (
+        .clk (clk), .rst_n (rst_n), .fb (fb), .count (count), .dout (dout),
+        .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
+        .en (en), .vsel (vsel), .icp (icp), .band (band), .nsel (nsel), .gate (gate),
+        .trim_i (trim_i), .trim_q (trim_q), .trim_ib (trim_ib), .trim_qb (trim_qb),
+        .sel (sel), .chop (chop), .det_rst (det_rst), .locked (locked), .cal_fail (cal_fail)
+    );
+
+    mqc_plant plant (
+        .en (en), .vsel (vsel), .icp (icp), .band (band), .nsel (nsel), .gate (gate),
+        .trim_i (trim_i), .trim_q (trim_q), .trim_ib (trim_ib), .trim_qb (trim_qb),
+        .sel (sel), .chop (chop), .det_rst (det_rst),
+        .fb (fb_plant), .count (count), .dout (dout)
+    );
+
+    // force the feedback clock beside the reference edge, one edge for each reference edge
+    always @(posedge clk) begin
+        if (fb_mode == 1 || (fb_mode == 3 && ($random(seed) & 1))) begin
+            fb_forced <= #(REF_PERIOD + 1.0) 1'b1;
+            fb_forced <= #(REF_PERIOD + 1001.0) 1'b0;
+        end else if (fb_mode != 0) begin
+            fb_forced <= #(REF_PERIOD - 1.0) 1'b1;
+            fb_forced <= #(REF_PERIOD + 999.0) 1'b0;
+        end
+    end
+
+    // count checks and cases
+    task automatic check(input logic ok, input string what);
+        if (ok !== 1'b1) begin
+            failures++;
+            $display("  FAIL in %s: %s", case_name, what);
+        end
+    endtask
+
+    task automatic start_case(input string name);
+        cases++;
+        case_name = name;
+        $display("case %0d: %s", cases, name);
+    endtask
+
+    task automatic end_case();
+        check(plant.nsel_violations == 0, $sformatf("nsel changed %0d times while en was high", plant.nsel_violations));
+        check(plant.preset_violations == 0, $sformatf("a preset tap was on with en high at %0d edges", plant.preset_violations));
+    endtask
+
+    function automatic string us(input real ps);
+        return $sformatf("%0.3f us", ps * 1.0e-6);
+    endfunction
+
+    // access the registers between clock edges
+    task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge clk);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+        @(negedge clk);
+        reg_addr = address;
+        #(1.0);
+        data = reg_rdata;
+    endtask
+
+    // power up on one corner's plant
+    task automatic power_up(input string corner, input real scale);
+        rst_n = 1'b0;
+        fb_mode = 0;
+        plant.load_corner(corner);
+        plant.freq_scale = scale;
+        plant.forced_ghz = 0.0;
+        plant.pump_dead = 1'b0;
+        plant.leak_ua = 0.0;
+        plant.vc1 = 0.0;
+        #(20000.0);
+        plant.nsel_violations = 0;
+        plant.preset_violations = 0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        release_ps = $realtime;
+    endtask
+
+    task automatic wait_locked(input real limit_ps, output real taken_ps);
+        real start_ps;
+        start_ps = $realtime;
+        while (!locked && $realtime - start_ps < limit_ps) @(posedge clk);
+        taken_ps = $realtime - start_ps;
+    endtask
+
+    task automatic wait_unlocked(input real limit_ps, output real taken_ps);
+        real start_ps;
+        start_ps = $realtime;
+        while (locked && $realtime - start_ps < limit_ps) @(posedge clk);
+        taken_ps = $realtime - start_ps;
+    endtask
+
+    task automatic wait_cycles(input int cycles);
+        repeat (cycles) @(posedge clk);
+    endtask
+
+    // find the target and the nearest band at the mid tap for the present N
+    function automatic real target_ghz();
+        return 0.25 * ((nsel == 2'b00) ? 16 : ((nsel == 2'b01) ? 18 : 20));
+    endfunction
+
+    function automatic int nearest_band();
+        int  best;
+        real error, best_error;
+        best = 0;
+        best_error = 1.0e9;
+        for (int b = 0; b < 16; b++) begin
+            error = plant.mid_ghz(b) * plant.freq_scale - target_ghz();
+            if (error < 0.0) error = -error;
+            if (error < best_error) begin
+                best_error = error;
+                best = b;
+            end
+        end
+        return best;
+    endfunction
+
+    // check a lock and the codes that led to it
+    task automatic check_lock(input real taken_ps, input real limit_ps);
+        logic [7:0] low, high, msb;
+        int  count_low, count_high, delta, modulus, expected_icp;
+        real chosen_error, best_error, target;
+        check(locked === 1'b1, $sformatf("no lock within %s", us(limit_ps)));
+        if (locked !== 1'b1) return;
+        check(taken_ps <= limit_ps, $sformatf("lock took %s, limit %s", us(taken_ps), us(limit_ps)));
+        read_reg(4'hA, low);
+        read_reg(4'hB, high);
+        read_reg(4'hC, msb);
+        count_low = {msb[2:0], low};
+        count_high = {msb[6:4], high};
+        delta = count_high - count_low;
+        modulus = (nsel == 2'b00) ? 16 : ((nsel == 2'b01) ? 18 : 20);
+        expected_icp = (delta > 0) ? (2 * 1720 * modulus / 20 + delta) / (2 * delta) : 0;
+        if (!dut.icp_override) begin
+            check(icp == expected_icp, $sformatf("pump code %0d, nearest to 1720 x N / 20 over %0d counts is %0d",
+                                                 icp, delta, expected_icp));
+        end
+        target = target_ghz();
+        chosen_error = plant.mid_ghz(band) * plant.freq_scale / target - 1.0;
+        best_error = plant.mid_ghz(nearest_band()) * plant.freq_scale / target - 1.0;
+        if (chosen_error < 0.0) chosen_error = -chosen_error;
+        if (best_error < 0.0) best_error = -best_error;
+        if (!dut.band_override) begin
+            check(chosen_error <= best_error + 0.004,
+                  $sformatf("band %0d is %0.2f %% off at the mid tap, band %0d only %0.2f %%",
+                            band, 100.0 * chosen_error, nearest_band(), 100.0 * best_error));
+        end
+        wait_cycles(250);
+        check(plant.vc1 >= 0.2 && plant.vc1 <= 0.5, $sformatf("lock vctrl %0.3f V outside 0.2 to 0.5 V", plant.vc1));
+        check(plant.average_ghz() / target - 1.0 < 0.002 && plant.average_ghz() / target - 1.0 > -0.002,
+              $sformatf("oscillator at %0.4f GHz 1 us after lock, N x 250 MHz is %0.4f GHz",
+                        plant.average_ghz(), target));
+        $display("  locked after %s: band %0d, pump code %0d, counts %0d and %0d, vctrl %0.3f V, %0.4f GHz",
+                 us(taken_ps), band, icp, count_low, count_high, plant.vc1, plant.average_ghz());
+    endtask
+
+    // run the cases
+    task automatic cold_start(input string corner);
+        real taken;
+        start_case({"cold start on the ", corner, " plant"});
+        power_up(corner, 1.0);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check_lock(taken, LOCK_LIMIT);
+        end_case();
+    endtask
+
+    task automatic band_case(input string name, input real scale, input int expected);
+        real taken;
+        start_case(name);
+        power_up("tt_25c", scale);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check(band == expected, $sformatf("band %0d chosen, expected %0d", band, expected));
+        check_lock(taken, LOCK_LIMIT);
+        end_case();
+    endtask
+
+    task automatic ratio_case(input logic [1:0] code, input int modulus);
+        real taken;
+        start_case($sformatf("N from 20 to %0d while locked", modulus));
+        power_up("tt_25c", 1.0);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check(locked === 1'b1, "no first lock at N = 20");
+        wait_cycles(100);
+        write_reg(4'h0, {6'b000000, code});
+        wait_cycles(2);
+        check(en === 1'b0 && locked === 1'b0, "loop not opened by the write");
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check(nsel == code, $sformatf("nsel %b, written %b", nsel, code));
+        check_lock(taken, LOCK_LIMIT);
+        end_case();
+    endtask
+
+    task automatic aperture_case();
+        real taken, en_ps;
+        string name;
+        start_case("feedback edge beside the reference edge");
+        power_up("tt_25c", 1.0);
+        wait_cycles(50);
+        write_reg(4'h1, 8'd5);
+        write_reg(4'h2, 8'd12);
+
+        // Random sides are tried several times, because each lock from them
+        // samples only three window boundaries.
+        for (int trial = 0; trial < 8; trial++) begin
+            fb_mode = (trial < 2) ? trial + 1 : 3;
+            if (fb_mode == 1) name = "fb 1 ps after the reference";
+            else if (fb_mode == 2) name = "fb 1 ps before the reference";
+            else name = $sformatf("fb 1 ps either side at random, try %0d", trial - 1);
+            write_reg(4'h0, 8'h0E);
+            en_ps = $realtime;
+            while (en !== 1'b1 && $realtime - en_ps < 1.0e6) @(posedge clk);
+            check(en === 1'b1, $sformatf("%s: en not raised within 1 us of the restart", name));
+            en_ps = $realtime;
+            wait_locked(2.0e6, taken);
+            taken = $realtime - en_ps;
+            check(locked === 1'b1 && taken <= 67.0 * REF_PERIOD,
+                  $sformatf("%s: lock %0.0f cycles after en, two windows are 64 cycles and 2 of latency",
+                            name, taken / REF_PERIOD));
+            $display("  %s: locked %0.0f reference cycles after en", name, taken / REF_PERIOD);
+            wait_cycles(200);
+            check(locked === 1'b1, $sformatf("%s: lock lost while fb stayed beside the reference", name));
+        end
+        fb_mode = 0;
+        write_reg(4'h0, 8'h02);
+        end_case();
+    endtask
+
+    task automatic fault_case(input string name, input logic dead);
+        real taken;
+        start_case(name);
+        power_up("tt_25c", 1.0);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check(locked === 1'b1, "no lock before the fault");
+        wait_cycles(250);
+        if (dead) begin
+            plant.pump_dead = 1'b1;
+            plant.leak_ua = 0.5;
+        end else begin
+            plant.forced_ghz = 1.02 * plant.average_ghz();
+        end
+        wait_unlocked(5.0e6, taken);
+        check(locked === 1'b0, "fault not flagged within 5 us");
+        $display("  loss of lock flagged %s after the fault", us(taken));
+        plant.pump_dead = 1'b0;
+        plant.leak_ua = 0.0;
+        plant.forced_ghz = 0.0;
+        write_reg(4'h0, 8'h02);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check_lock(taken, LOCK_LIMIT);
+        end_case();
+    endtask
+
+    task automatic skew_case();
+        real taken, worst, spacing, limit;
+        logic [7:0] state;
+        start_case("skew loop, detector offset 3 ps and common offset 0.8 ps");
+        plant.offset_ps = 3.0;
+        plant.common_ps = 0.8;
+        plant.skew_ps[0] = 0.0;  plant.skew_ps[1] = 2.6;  plant.skew_ps[2] = -1.8; plant.skew_ps[3] = 1.1;
+
+        // Trim steps are estimates: about 0.2 ps a code in the phase_buffer netlist,
+        // 0.170 to 0.213 ps in its trim sweeps at ss_125c.
+        plant.lsb_ps[0] = 0.19;  plant.lsb_ps[1] = 0.20;  plant.lsb_ps[2] = 0.21;  plant.lsb_ps[3] = 0.18;
+        power_up("tt_25c", 1.0);
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check(locked === 1'b1, "no lock, so the skew loop never starts");
+        taken = $realtime;
+        state = 8'h00;
+        while (!state[1] && $realtime - taken < 60.0e6) begin
+            wait_cycles(25);
+            read_reg(4'hE, state);
+        end
+        check(state[1] === 1'b1, "skew loop not frozen within 60 us of lock");
+        // largest trim step plus a margin of 0.1 ps
+        limit = 0.21 + 0.1;
+        worst = 0.0;
+        for (int k = 0; k < 4; k++) begin
+            spacing = plant.spacing(k);
+            if (spacing - 100.0 > worst) worst = spacing - 100.0;
+            if (100.0 - spacing > worst) worst = 100.0 - spacing;
+        end
+        check(worst <= limit, $sformatf("worst spacing %0.3f ps from 100 ps, limit %0.2f ps", worst, limit));
+        $display("  frozen %s after lock in %0d rounds: trims %0d %0d %0d %0d, spacings %0.2f %0.2f %0.2f %0.2f ps",
+                 us($realtime - taken), state[5:2], trim_i, trim_q, trim_ib, trim_qb,
+                 plant.spacing(0), plant.spacing(1), plant.spacing(2), plant.spacing(3));
+        plant.offset_ps = 0.0;
+        plant.common_ps = 0.0;
+        for (int k = 0; k < 4; k++) plant.skew_ps[k] = 0.0;
+        end_case();
+    endtask
+
+    task automatic register_case();
+        logic [7:0] value;
+        start_case("register write and read");
+        power_up("tt_25c", 1.0);
+        wait_cycles(4);
+        read_reg(4'h0, value); check(value == 8'h02, $sformatf("CONTROL reset value %h", value));
+        read_reg(4'h1, value); check(value == 8'h08, $sformatf("BAND_VALUE reset value %h", value));
+        read_reg(4'h2, value); check(value == 8'h10, $sformatf("ICP_VALUE reset value %h", value));
+        read_reg(4'h3, value); check(value == 8'h00, $sformatf("SKEW reset value %h", value));
+        for (int k = 4; k < 8; k++) begin
+            read_reg(4'(k), value); check(value == 8'd64, $sformatf("trim register %0d reset value %h", k, value));
+        end
+        read_reg(4'hF, value); check(value == 8'h00, $sformatf("unused address reads %h", value));
+        write_reg(4'h1, 8'hFB);
+        read_reg(4'h1, value); check(value == 8'h0B, $sformatf("BAND_VALUE reads %h after writing FB", value));
+        write_reg(4'h2, 8'hF3);
+        read_reg(4'h2, value); check(value == 8'h13, $sformatf("ICP_VALUE reads %h after writing F3", value));
+        write_reg(4'h0, 8'h0D);
+        read_reg(4'h0, value); check(value == 8'h0D, $sformatf("CONTROL reads %h after writing 0D", value));
+        wait_cycles(30);
+        check(band == 4'hB && icp == 5'h13 && nsel == 2'b01, $sformatf("overrides not applied: band %0d icp %0d nsel %b", band, icp, nsel));
+        write_reg(4'h3, 8'h01);
+        write_reg(4'h5, 8'hD0);
+        read_reg(4'h5, value); check(value == 8'h50 && trim_q == 7'h50, $sformatf("TRIM_Q reads %h, output %h after writing D0 on hold", value, trim_q));
+        write_reg(4'h8, 8'h03);
+        read_reg(4'h8, value); check(value == 8'h0B, $sformatf("read-only BAND changed to %h by a write", value));
+        read_reg(4'hD, value); check(value[3:0] != 4'd0 && value[5] == 1'b0, $sformatf("STATUS reads %h", value));
+        write_reg(4'h3, 8'h00);
+        write_reg(4'h0, 8'h02);
+        $display("  reset values, read-back, overrides, trim hold and a read-only write checked");
+        end_case();
+    endtask
+
+    task automatic reset_case();
+        real taken;
+        logic [7:0] status;
+        start_case("reset during the band search");
+        power_up("tt_25c", 1.0);
+        status = 8'h00;
+        for (int cycle = 0; cycle < 1000 && status[3:0] != 4'd2; cycle++) read_reg(4'hD, status);
+        check(status[3:0] == 4'd2, "band search not reached within 1000 cycles");
+        wait_cycles(100);
+        #(1234.0);
+        rst_n = 1'b0;
+        #(10.0);
+        check(en === 1'b0 && gate === 1'b0 && vsel === 2'b10 && locked === 1'b0 && cal_fail === 1'b0
+              && det_rst === 1'b1 && band === 4'd8 && icp === 5'd16 && nsel === 2'b10,
+              "outputs not at their reset values 10 ps into reset");
+        #(20000.0);
+        @(negedge clk);
+        rst_n = 1'b1;
+        wait_locked(2.0 * LOCK_LIMIT, taken);
+        check_lock(taken, LOCK_LIMIT);
+        end_case();
+    endtask
+
+    task automatic impossible_case();
+        real start_ps;
+        logic [7:0] status;
+        start_case("calibration that cannot succeed: every band far below the target");
+        power_up("tt_25c", 0.5);
+        start_ps = $realtime;
+        while (!cal_fail && !locked && $realtime - start_ps < 40.0e6) @(posedge clk);
+        check(cal_fail === 1'b1 && locked === 1'b0, "cal_fail not set within 40 us");
+        read_reg(4'hD, status);
+        check(status[7:6] == 2'd3, $sformatf("STATUS shows %0d tries", status[7:6]));
+        check(en === 1'b0, "PFD left enabled after cal_fail");
+        $display("  cal_fail after %s and %0d tries", us($realtime - start_ps), status[7:6]);
+        wait_cycles(100);
+        check(cal_fail === 1'b1, "cal_fail not sticky");
+        write_reg(4'h0, 8'h02);
+        wait_cycles(2);
+        check(cal_fail === 1'b0, "cal_fail not cleared by a restart");
+        end_case();
+    endtask
+
+    // stop a run that never finishes, so that its figures are missing
+    initial begin
+        #(1.0e9);
+        $display("logic bench: no result after 1 ms of simulated time");
+        $fatal(1);
+    end
+
+    initial begin
+        real f5, f6;
+        $display("logic bench: mqc_logic against the behavioural plant");
+        cold_start("tt_25c");
+        cold_start("ss_125c");
+        cold_start("ff_m40c");
+
+        // scale the tt_25c plant so that the target sits at the band ends and between bands
+        plant.load_corner("tt_25c");
+        band_case("target just above band 0, the fastest", 5.0 / (1.01 * plant.mid_ghz(0)), 0);
+        band_case("target just below band 15, the slowest", 5.0 / (0.99 * plant.mid_ghz(15)), 15);
+        f5 = plant.mid_ghz(5);
+        f6 = plant.mid_ghz(6);
+        band_case("target 0.9 of a step from band 5 towards band 6", 5.0 / (f5 - 0.9 * (f5 - f6)), 6);
+        band_case("target 0.1 of a step from band 5 towards band 6", 5.0 / (f5 - 0.1 * (f5 - f6)), 5);
+
+        ratio_case(2'b00, 16);
+        ratio_case(2'b01, 18);
+        aperture_case();
+        fault_case("oscillator 2 % fast after lock", 1'b0);
+        fault_case("dead pump after lock, 0.5 uA leakage", 1'b1);
+        skew_case();
+        register_case();
+        reset_case();
+        impossible_case();
+
+        $display("failures = %0d", failures);
+        $display("cases = %0d", cases);
+        $finish;
+    end
+
+endmodule

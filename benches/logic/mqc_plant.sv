@@ -1,0 +1,402 @@
+// Behavioural plant of magquadclock for the logic testbench
+
+`timescale 1ps/1fs
+module mqc_plant (
+    input  logic        en,
+    input  logic [1:0]  vsel,
+    input  logic [4:0]  icp,
+    input  logic [3:0]  band,
+    input  logic [1:0]  nsel,
+    input  logic        gate,
+    input  logic [6:0]  trim_i,
+    input  logic [6:0]  trim_q,
+    input  logic [6:0]  trim_ib,
+    input  logic [6:0]  trim_qb,
+    input  logic [1:0]  sel,
+    input  logic        chop,
+    input  logic        det_rst,
+    output logic        fb,
+    output logic [10:0] count,
+    output logic        dout
+);
+
+    localparam real REF_PERIOD = 4000.0;
+    localparam real FIRST_EDGE = 2000.0;
+    localparam real PUMP_STEP = 10.0;
+    localparam real PRESET_STEP = 200.0;
+    localparam real DRIFT_STEP = 500.0;
+    localparam real SETTLE_TIME = 30000.0;
+    localparam real PRESET_OHMS = 1.0e3;
+
+    // corner data, loaded by load_corner
+    real    table_ghz [0:63];
+    real    pump_ua_1, pump_ua_16, pump_ua_31;
+    real    vdd, rscale, cscale;
+    string  corner_name;
+
+    // test settings
+    real    freq_scale;
+    real    forced_ghz;
+    logic   pump_dead;
+    real    leak_ua;
+    real    skew_ps [0:3];
+    real    lsb_ps [0:3];
+    real    offset_ps;
+    real    common_ps;
+
+    // state
+    real    now_ps;
+    real    next_ref_ps;
+    real    vc1;
+    real    phase_total;
+    real    divider_phase;
+    logic   up, dn;
+    real    gate_phase;
+    logic   gate_seen;
+    int     modulus;
+    real    last_fb_ps;
+    real    fb_period_ps;
+    int     nsel_violations;
+    int     preset_violations;
+    int     fb_edges;
+
+    // detector state
+    logic   en_s, det_rst_s, chop_s;
+    logic [1:0] vsel_s, nsel_s, sel_s;
+    logic [4:0] icp_s;
+    logic [3:0] band_s;
+    logic [6:0] trim_s [0:3];
+    real    change_ps;
+    logic   decision;
+
+    // load one corner's block-bench figures
+    task automatic set_band(input int b, input real f20, input real f30, input real f40, input real f50);
+        table_ghz[4 * b]     = f20;
+        table_ghz[4 * b + 1] = f30;
+        table_ghz[4 * b + 2] = f40;
+        table_ghz[4 * b + 3] = f50;
+    endtask
+
+    task automatic load_corner(input string name);
+        corner_name = name;
+        if (name == "tt_25c") begin
+                // vco bench, signoff sim at tt_25c: each band at vctrl 0.2, 0.3, 0.4 and 0.5 V
+                vdd = 0.70; rscale = 1.0; cscale = 1.0;
+                set_band( 0, 6.246, 6.553, 6.868, 7.151);
+                set_band( 1, 5.842, 6.145, 6.455, 6.735);
+                set_band( 2, 5.470, 5.760, 6.056, 6.325);
+                set_band( 3, 5.121, 5.398, 5.684, 5.944);
+                set_band( 4, 4.839, 5.099, 5.368, 5.613);
+                set_band( 5, 4.544, 4.793, 5.050, 5.284);
+                set_band( 6, 4.294, 4.527, 4.772, 4.993);
+                set_band( 7, 4.047, 4.270, 4.501, 4.713);
+                set_band( 8, 3.905, 4.117, 4.342, 4.540);
+                set_band( 9, 3.701, 3.903, 4.112, 4.303);
+                set_band(10, 3.528, 3.720, 3.919, 4.101);
+                set_band(11, 3.352, 3.536, 3.726, 3.899);
+                set_band(12, 3.230, 3.405, 3.587, 3.753);
+                set_band(13, 3.081, 3.248, 3.422, 3.581);
+                set_band(14, 2.959, 3.119, 3.285, 3.437);
+                set_band(15, 2.830, 2.983, 3.143, 3.289);
+                // pump bench, signoff sim at tt_25c: mean of up and down currents
+                pump_ua_1 = 5.240; pump_ua_16 = 82.43; pump_ua_31 = 157.21;
+        end else if (name == "ss_125c") begin
+                // vco bench, signoff sim at ss_125c: each band at vctrl 0.2, 0.3, 0.4 and 0.5 V
+                vdd = 0.665; rscale = 1.2; cscale = 1.2;
+                set_band( 0, 5.882, 6.119, 6.347, 6.552);
+                set_band( 1, 5.546, 5.764, 5.999, 6.206);
+                set_band( 2, 5.139, 5.348, 5.574, 5.776);
+                set_band( 3, 4.784, 4.983, 5.206, 5.406);
+                set_band( 4, 4.427, 4.614, 4.818, 5.001);
+                set_band( 5, 4.122, 4.296, 4.492, 4.668);
+                set_band( 6, 3.837, 3.999, 4.182, 4.345);
+                set_band( 7, 3.576, 3.728, 3.901, 4.056);
+                set_band( 8, 3.399, 3.547, 3.706, 3.849);
+                set_band( 9, 3.195, 3.328, 3.478, 3.612);
+                set_band(10, 3.014, 3.137, 3.278, 3.404);
+                set_band(11, 2.837, 2.953, 3.086, 3.205);
+                set_band(12, 2.710, 2.820, 2.945, 3.057);
+                set_band(13, 2.565, 2.668, 2.787, 2.893);
+                set_band(14, 2.444, 2.542, 2.654, 2.755);
+                set_band(15, 2.321, 2.415, 2.521, 2.617);
+                // pump bench, signoff sim at ss_125c: mean of up and down currents
+                pump_ua_1 = 4.364; pump_ua_16 = 65.21; pump_ua_31 = 123.10;
+        end else begin
+                // vco bench, signoff sim at ff_m40c: each band at vctrl 0.2, 0.3, 0.4 and 0.5 V
+                vdd = 0.735; rscale = 0.8; cscale = 0.8;
+                set_band( 0, 6.337, 6.683, 7.052, 7.388);
+                set_band( 1, 6.012, 6.351, 6.707, 7.034);
+                set_band( 2, 5.728, 6.053, 6.397, 6.711);
+                set_band( 3, 5.451, 5.763, 6.093, 6.397);
+                set_band( 4, 5.235, 5.536, 5.853, 6.146);
+                set_band( 5, 4.996, 5.285, 5.591, 5.872);
+                set_band( 6, 4.793, 5.069, 5.362, 5.633);
+                set_band( 7, 4.584, 4.850, 5.133, 5.394);
+                set_band( 8, 4.469, 4.726, 4.999, 5.250);
+                set_band( 9, 4.289, 4.535, 4.799, 5.043);
+                set_band(10, 4.134, 4.375, 4.628, 4.862);
+                set_band(11, 3.976, 4.206, 4.451, 4.677);
+                set_band(12, 3.863, 4.087, 4.325, 4.542);
+                set_band(13, 3.721, 3.937, 4.166, 4.377);
+                set_band(14, 3.604, 3.814, 4.036, 4.241);
+                set_band(15, 3.480, 3.682, 3.897, 4.095);
+                // pump bench, signoff sim at ff_m40c: mean of up and down currents
+                pump_ua_1 = 6.850; pump_ua_16 = 108.09; pump_ua_31 = 206.76;
+        end
+    endtask
+
+    // model the oscillator, pump and preset
+    function automatic real vco_ghz(input real v);
+        real position, f;
+        int  segment, b;
+        if (forced_ghz > 0.0) return forced_ghz;
+        b = band_s;
+        position = (v - 0.2) / 0.1;
+        segment = (position < 1.0) ? 0 : ((position < 2.0) ? 1 : 2);
+        f = table_ghz[4 * b + segment]
+            + (position - segment) * (table_ghz[4 * b + segment + 1] - table_ghz[4 * b + segment]);
+        f = f * freq_scale;
+        return (f < 0.1) ? 0.1 : f;
+    endfunction
+
+    function automatic real pump_amps();
+        real ua;
+        if (pump_dead || icp_s == 5'd0) return 0.0;
+        if (icp_s <= 5'd16) ua = pump_ua_1 + (icp_s - 1) * (pump_ua_16 - pump_ua_1) / 15.0;
+        else ua = pump_ua_16 + (icp_s - 16) * (pump_ua_31 - pump_ua_16) / 15.0;
+        return ua * 1.0e-6;
+    endfunction
+
+    function automatic real tap_volts();
+        case (vsel_s)
+            2'b01:   return 0.35 * vdd;
+            2'b10:   return 0.50 * vdd;
+            default: return 0.65 * vdd;
+        endcase
+    endfunction
+
+    function automatic real pump_net();
+        if (!en_s) return 0.0;
+        if (up && !dn) return pump_amps();
+        if (dn && !up) return -pump_amps();
+        return 0.0;
+    endfunction
+
+    function automatic real vctrl_now();
+        if (vsel_s != 2'b00) return vc1;
+        return vc1 + pump_net() * 1.0e4 * rscale;
+    endfunction
+
+    // predict the control voltages after dt picoseconds of the present drive
+    function automatic real vc1_after(input real dt);
+        real c1, v;
+        c1 = 16.0e-12 * cscale;
+        if (vsel_s != 2'b00) begin
+            v = tap_volts() + (vc1 - tap_volts()) * $exp(-dt * 1.0e-12 / (PRESET_OHMS * c1));
+        end else begin
+            v = vc1 + (pump_net() - leak_ua * 1.0e-6) * dt * 1.0e-12 / c1;
+        end
+        if (v < 0.0) v = 0.0;
+        if (v > vdd) v = vdd;
+        return v;
+    endfunction
+
+    function automatic real vctrl_after(input real dt);
+        if (vsel_s != 2'b00) return vc1_after(dt);
+        return vc1_after(dt) + pump_net() * 1.0e4 * rscale;
+    endfunction
+
+    function automatic logic varying();
+        return (vsel_s != 2'b00) || (pump_net() != 0.0) || (leak_ua != 0.0);
+    endfunction
+
+    function automatic real step_limit();
+        if (pump_net() != 0.0) return PUMP_STEP;
+        if (vsel_s != 2'b00) return PRESET_STEP;
+        return DRIFT_STEP;
+    endfunction
+
+    // decide as the detector does from the four spacings
+    function automatic real spacing(input int k);
+        real edge_a, edge_b;
+        edge_a = 100.0 * k + skew_ps[k] - lsb_ps[k] * (trim_s[k] - 64.0);
+        edge_b = 100.0 * ((k + 1) % 4) + skew_ps[(k + 1) % 4] - lsb_ps[(k + 1) % 4] * (trim_s[(k + 1) % 4] - 64.0);
+        if (k == 3) edge_b = edge_b + 400.0;
+        return edge_b - edge_a;
+    endfunction
+
+    function automatic logic detector_decision();
+        real a, b;
+        if (det_rst_s) return 1'b0;
+        a = spacing(sel_s);
+        b = spacing((sel_s + 1) % 4);
+        if (!chop_s) return (a - b + common_ps + offset_ps) > 0.0;
+        return (b - a - common_ps + offset_ps) > 0.0;
+    endfunction
+
+    task automatic reset_state();
+        now_ps = $realtime;
+        next_ref_ps = FIRST_EDGE + REF_PERIOD * $ceil((now_ps - FIRST_EDGE + 1.0) / REF_PERIOD);
+        vc1 = 0.0;
+        phase_total = 0.0;
+        divider_phase = 0.0;
+        up = 1'b0;
+        dn = 1'b0;
+        gate_seen = 1'b0;
+        gate_phase = 0.0;
+        last_fb_ps = 0.0;
+        fb_period_ps = 0.0;
+        fb_edges = 0;
+        nsel_violations = 0;
+        preset_violations = 0;
+        change_ps = now_ps;
+        decision = 1'b0;
+    endtask
+
+    initial begin
+        fb = 1'b0;
+        count = '0;
+        dout = 1'b0;
+        freq_scale = 1.0;
+        forced_ghz = 0.0;
+        pump_dead = 1'b0;
+        leak_ua = 0.0;
+        offset_ps = 0.0;
+        common_ps = 0.0;
+        for (int k = 0; k < 4; k++) begin
+            skew_ps[k] = 0.0;
+            lsb_ps[k] = 0.2;
+            trim_s[k] = 7'd64;
+        end
+        en_s = 1'b0; det_rst_s = 1'b1; chop_s = 1'b0;
+        vsel_s = 2'b10; nsel_s = 2'b10; sel_s = 2'b00; icp_s = 5'd16; band_s = 4'd8;
+        modulus = 20;
+        load_corner("tt_25c");
+        reset_state();
+    end
+
+    // sample the logic just after each reference edge
+    task automatic sample_controls();
+        logic changed;
+        if (en_s && nsel != nsel_s) nsel_violations++;
+        if (en && vsel != 2'b00) preset_violations++;
+        changed = (sel != sel_s) || (chop != chop_s) || (det_rst != det_rst_s)
+                  || (trim_i != trim_s[0]) || (trim_q != trim_s[1])
+                  || (trim_ib != trim_s[2]) || (trim_qb != trim_s[3]);
+        if (changed) change_ps = now_ps;
+        if (!en) begin
+            up = 1'b0;
+            dn = 1'b0;
+        end
+        en_s = en; vsel_s = vsel; icp_s = icp; band_s = band; nsel_s = nsel;
+        sel_s = sel; chop_s = chop; det_rst_s = det_rst;
+        trim_s[0] = trim_i; trim_s[1] = trim_q; trim_s[2] = trim_ib; trim_s[3] = trim_qb;
+        modulus = (nsel_s == 2'b00) ? 16 : ((nsel_s == 2'b01) ? 18 : 20);
+
+        // count VCO/2 edges while the gate is open
+        if (gate && !gate_seen) begin
+            gate_phase = phase_total;
+            count = 'x;
+        end else if (!gate && gate_seen) begin
+            count <= #(6000.0) 11'(($rtoi($floor(phase_total / 2.0)) - $rtoi($floor(gate_phase / 2.0))) % 2048);
+        end
+        gate_seen = gate;
+    endtask
+
+    // advance the oscillator and filter by dt picoseconds
+    task automatic advance(input real dt);
+        real f0, f1;
+        f0 = vco_ghz(vctrl_now());
+        f1 = vco_ghz(vctrl_after(dt));
+        vc1 = vc1_after(dt);
+        phase_total = phase_total + 0.5 * (f0 + f1) * dt * 1.0e-3;
+        divider_phase = divider_phase + 0.5 * (f0 + f1) * dt * 1.0e-3;
+        now_ps = now_ps + dt;
+    endtask
+
+    // find the next divider edge within dt, or return a negative number
+    function automatic real crossing(input real dt);
+        real f0, f1, need, slope, root;
+        f0 = vco_ghz(vctrl_now()) * 1.0e-3;
+        f1 = vco_ghz(vctrl_after(dt)) * 1.0e-3;
+        need = modulus - divider_phase;
+        if (need <= 0.0) return 0.0;
+        if (0.5 * (f0 + f1) * dt < need) return -1.0;
+        slope = (f1 - f0) / dt;
+        if (slope > -1.0e-12 && slope < 1.0e-12) return need / f0;
+        root = f0 * f0 + 2.0 * slope * need;
+        if (root < 0.0) root = 0.0;
+        return (-f0 + $sqrt(root)) / slope;
+    endfunction
+
+    // step from event to event: reference edges, divider edges and steps while vctrl moves
+    initial begin
+        real dt, hit;
+        int  kind;
+        #1;
+        reset_state();
+        forever begin
+            dt = next_ref_ps - now_ps;
+            kind = 0;
+            if (varying() && dt > step_limit()) begin
+                dt = step_limit();
+                kind = 2;
+            end
+            hit = crossing(dt);
+            if (hit >= 0.0) begin
+                dt = hit;
+                kind = 1;
+            end
+            if (dt < 0.0) dt = 0.0;
+            #(dt);
+            advance($realtime - now_ps);
+            case (kind)
+                0: begin
+                    // compare at the reference edge, then read the logic's new outputs
+                    if (en_s) begin
+                        if (dn) dn = 1'b0;
+                        else up = 1'b1;
+                    end
+                    if ($realtime - change_ps >= SETTLE_TIME) decision = detector_decision();
+                    dout <= #(100.0) decision;
+                    next_ref_ps = next_ref_ps + REF_PERIOD;
+                    #(0.001);
+                    advance($realtime - now_ps);
+                    sample_controls();
+                end
+                1: begin
+                    divider_phase = divider_phase - modulus;
+                    if (divider_phase < 0.0) divider_phase = 0.0;
+                    fb_edges++;
+                    if (last_fb_ps > 0.0) fb_period_ps = $realtime - last_fb_ps;
+                    last_fb_ps = $realtime;
+                    fb = 1'b1;
+                    fb <= #(1000.0) 1'b0;
+                    if (en_s) begin
+                        if (up) up = 1'b0;
+                        else dn = 1'b1;
+                    end
+                end
+                default: ;
+            endcase
+        end
+    end
+
+    // report figures for the checks
+    function automatic real vctrl_volts();
+        return vc1;
+    endfunction
+
+    // give the frequency between pump pulses
+    function automatic real average_ghz();
+        return vco_ghz(vc1);
+    endfunction
+
+    function automatic real mid_ghz(input int b);
+        real position, f;
+        position = (0.5 * vdd - 0.2) / 0.1;
+        f = table_ghz[4 * b + 1] + (position - 1.0) * (table_ghz[4 * b + 2] - table_ghz[4 * b + 1]);
+        return f;
+    endfunction
+
+endmodule

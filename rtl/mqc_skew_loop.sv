@@ -1,0 +1,226 @@
+// Quadrature skew loop
+
+`timescale 1ps/1ps
+module mqc_skew_loop #(
+    parameter int SETTLE_CYCLES = 8,
+    parameter int MAX_ROUNDS    = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       enable,
+    input  logic       hold,
+    input  logic [3:0] trim_we,
+    input  logic [6:0] trim_wdata,
+    input  logic       dout,
+    output logic [6:0] trim_i,
+    output logic [6:0] trim_q,
+    output logic [6:0] trim_ib,
+    output logic [6:0] trim_qb,
+    output logic [1:0] sel,
+    output logic       chop,
+    output logic       det_rst,
+    output logic       running,
+    output logic       frozen,
+    output logic [3:0] rounds
+);
+
+    // Spacing k runs from the rising edge of phase k to that of phase k + 1
+    // (i, q, ib, qb). Pair k compares spacing k with spacing k + 1, and the edge
+    // between them is phase k + 1: raising its trim moves that edge earlier, which
+    // shortens spacing k and lengthens spacing k + 1 by one step each. Pair k
+    // therefore searches on trim k + 1, and a longer spacing A asks for a higher code.
+    //
+    // A flip code is the sum of the two codes either side of a reversal, twice
+    // their mean. Each pair's null is the mean of its flips at chop 0 and chop 1,
+    // which cancels the comparator and averager offsets, and is kept in quarter
+    // codes relative to the trim it started from. An offset common to every pair
+    // shifts all four nulls alike. The correction is the pseudo-inverse of the ring
+    // of pairs, (5, -1, -3, -1) / 16, times two because one code moves the pair's
+    // difference by two steps. Its rows sum to zero, so it ignores the common shift
+    // and holds the mean of the four trims to within rounding.
+
+    typedef enum logic [2:0] {
+        IDLE   = 3'd0,
+        START  = 3'd1,
+        WAIT   = 3'd2,
+        DECIDE = 3'd3,
+        SOLVE  = 3'd4,
+        FROZEN = 3'd5
+    } phase_t;
+
+    phase_t            phase;
+    logic [3:0][6:0]   trim;
+    logic [3:0][10:0]  measured;
+    logic [1:0]        solve_pair;
+    logic              moved;
+    logic signed [13:0] weighted;
+    logic signed [13:0] step;
+    logic signed [9:0] target;
+    logic [6:0]        corrected;
+    logic [4:0]        timer;
+    logic [1:0]        owner;
+    logic [6:0]        base;
+    logic [6:0]        code;
+    logic [7:0]        flip_chop0;
+    logic [7:0]        flip;
+    logic              first;
+    logic              last_longer;
+    logic              longer;
+    logic              at_end;
+
+    assign trim_i  = trim[0];
+    assign trim_q  = trim[1];
+    assign trim_ib = trim[2];
+    assign trim_qb = trim[3];
+    assign running = (phase != IDLE) && (phase != FROZEN);
+    assign frozen  = (phase == FROZEN);
+
+    // decode the decision and flip code of the current search
+    always @(*) begin
+        owner  = sel + 2'd1;
+        code   = trim[owner];
+        longer = dout ^ chop;
+        at_end = (longer && code == 7'd127) || (!longer && code == 7'd0);
+        if (first || longer == last_longer) begin
+            flip = {code, 1'b0};
+        end else if (last_longer) begin
+            flip = {code, 1'b0} - 8'd1;
+        end else begin
+            flip = {code, 1'b0} + 8'd1;
+        end
+    end
+
+    // correct one pair's trim, in codes rounded to the nearest
+    function automatic logic signed [13:0] widen(input logic [10:0] value);
+        return {{3{value[10]}}, value};
+    endfunction
+
+    always @(*) begin
+        weighted = 14'sd5 * widen(measured[solve_pair]) - widen(measured[solve_pair - 2'd1])
+                 - widen(measured[solve_pair + 2'd1]) - 14'sd3 * widen(measured[solve_pair + 2'd2]);
+        step = (weighted + 14'sd16) >>> 5;
+        target = $signed({3'b000, trim[solve_pair + 2'd1]}) + step[9:0];
+        if (target < 10'sd0) begin
+            corrected = 7'd0;
+        end else if (target > 10'sd127) begin
+            corrected = 7'd127;
+        end else begin
+            corrected = target[6:0];
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase       <= IDLE;
+            trim        <= {4{7'd64}};
+            measured    <= '0;
+            solve_pair  <= '0;
+            moved       <= 1'b0;
+            timer       <= '0;
+            base        <= 7'd64;
+            flip_chop0  <= '0;
+            first       <= 1'b1;
+            last_longer <= 1'b0;
+            sel         <= 2'd0;
+            chop        <= 1'b0;
+            det_rst     <= 1'b1;
+            rounds      <= '0;
+        end else begin
+            case (phase)
+                IDLE: begin
+                    det_rst <= 1'b1;
+                    chop    <= 1'b0;
+                    sel     <= 2'd0;
+                    if (hold) begin
+                        if (trim_we[0]) trim[0] <= trim_wdata;
+                        if (trim_we[1]) trim[1] <= trim_wdata;
+                        if (trim_we[2]) trim[2] <= trim_wdata;
+                        if (trim_we[3]) trim[3] <= trim_wdata;
+                    end else if (enable) begin
+                        det_rst <= 1'b0;
+                        rounds  <= '0;
+                        phase   <= START;
+                    end
+                end
+
+                // start the first pair of a round
+                START: begin
+                    sel   <= 2'd0;
+                    chop  <= 1'b0;
+                    base  <= trim[1];
+                    first <= 1'b1;
+                    timer <= '0;
+                    phase <= WAIT;
+                end
+
+                // let the averagers settle, then one cycle for the comparator
+                WAIT: begin
+                    if (timer == 5'(SETTLE_CYCLES - 1)) begin
+                        timer <= '0;
+                        phase <= DECIDE;
+                    end else begin
+                        timer <= timer + 5'd1;
+                    end
+                end
+
+                DECIDE: begin
+                    phase <= WAIT;
+                    if ((first || longer == last_longer) && !at_end) begin
+                        trim[owner] <= longer ? code + 7'd1 : code - 7'd1;
+                        first       <= 1'b0;
+                        last_longer <= longer;
+                    end else if (!chop) begin
+                        flip_chop0 <= flip;
+                        chop       <= 1'b1;
+                        first      <= 1'b1;
+                    end else begin
+                        measured[sel] <= 11'({3'b000, flip_chop0} + {3'b000, flip}) - {2'b00, base, 2'b00};
+                        trim[owner]   <= base;
+                        chop          <= 1'b0;
+                        first         <= 1'b1;
+                        if (sel == 2'd3) begin
+                            solve_pair <= 2'd0;
+                            moved      <= 1'b0;
+                            phase      <= SOLVE;
+                        end else begin
+                            sel  <= sel + 2'd1;
+                            base <= trim[owner + 2'd1];
+                        end
+                    end
+                end
+
+                // apply one pair's correction a cycle
+                SOLVE: begin
+                    trim[solve_pair + 2'd1] <= corrected;
+                    solve_pair <= solve_pair + 2'd1;
+                    if (solve_pair == 2'd3) begin
+                        rounds <= rounds + 4'd1;
+                        if ((!moved && step == 14'sd0) || rounds == 4'(MAX_ROUNDS - 1)) begin
+                            phase <= FROZEN;
+                        end else begin
+                            phase <= START;
+                        end
+                    end else if (step != 14'sd0) begin
+                        moved <= 1'b1;
+                    end
+                end
+
+                FROZEN: begin
+                    chop <= 1'b0;
+                end
+
+                default: phase <= IDLE;
+            endcase
+
+            // stop on loss of lock or hold, and put back a trim left mid-search
+            if ((!enable || hold) && phase != IDLE) begin
+                if (phase == WAIT || phase == DECIDE) begin
+                    trim[owner] <= base;
+                end
+                chop  <= 1'b0;
+                phase <= IDLE;
+            end
+        end
+    end
+
+endmodule
