@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from mqc import measure  # noqa: E402
+from mqc import measure, spice  # noqa: E402
 
 LAMBDA0 = 0.5
 LAMBDA1 = 2 / math.pi
@@ -42,8 +41,6 @@ TRIM_MID = (1, 0, 0, 0, 0, 0, 0)
 SEEDS = (11,)
 
 JOBS = int(os.environ.get("DIVIDER_JOBS", "1"))
-LOG_ERRORS = re.compile(r"^\s*(error|fatal)|aborted|timestep too small|iteration limit|stepping failed|no convergence",
-                        re.IGNORECASE | re.MULTILINE)
 
 
 class RunFailed(Exception):
@@ -65,20 +62,8 @@ def environment():
 
 def run_deck(folder, text, data_name=None):
     """Run one deck in its own folder; return the log and the wrdata vectors."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "-o", "run.log", "run.sp"], cwd=folder,
-                              capture_output=True, text=True, timeout=900)
-    except subprocess.TimeoutExpired:
-        raise RunFailed(f"{folder.name}: ngspice timed out") from None
-    log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    log += done.stdout + done.stderr
-    if done.returncode != 0:
-        raise RunFailed(f"{folder.name}: ngspice exit {done.returncode}")
-    found = LOG_ERRORS.search(log)
-    if found:
-        raise RunFailed(f"{folder.name}: log holds '{found.group(0).strip()}'")
+    outputs = (data_name,) if data_name else ()
+    log, _ = spice.run(folder, text, outputs=outputs, done_mark="No. of Data Rows")
     if data_name is None:
         return log, None
     try:
@@ -498,5 +483,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RunFailed, ValueError) as error:
+    except (RunFailed, spice.SpiceError, ValueError) as error:
         sys.exit(f"divider: {error}")

@@ -1,16 +1,19 @@
 feedback divider bench
 
-* Each run steps nsel through 00, 01, 10 and 11, one segment of 88 ck
-* cycles each, and starts the Johnson counter in state 00100, which locks
-* up a plain Johnson ring at every ratio. The ratio is taken over the last
-* two fb periods of each segment.
+* Each run steps nsel through 00, 01, 10 and 11, one segment each, and
+* starts the Johnson counter in state 00100, which locks up a plain Johnson
+* ring at every ratio. The ratio is taken over the last two fb periods of
+* each segment, so a segment holds 4N + 8 ck cycles: up to one fb period to
+* settle after the change of nsel, up to one more before the first measured
+* rise, the two measured periods and a margin. Codes 10 and 11 decode to
+* the same selects, so the last segment needs no time to settle.
 *
 * ck2 drives only one 2-fin inverter inside freq_counter, so that inverter
 * stands in for the counter here. The whole counter has about five times
 * the devices of the divider, and the run time grows with them.
 
 .param fck=5g
-.param tseg={88/fck}
+.param tsel0={72/fck} tsel1={152/fck} tsel2={240/fck}
 
 * supplies
 Vsource vdd 0 {vdd}
@@ -30,8 +33,8 @@ Cw_ck ck 0 {cwire}
 Cw_ckn ckn 0 {cwire}
 
 * nsel from the logic: 00, 01, 10, 11
-Vsel1 sel1src 0 pwl(0 {vdd} {2*tseg} {vdd} {2*tseg+20p} 0)
-Vsel0 sel0src 0 pwl(0 {vdd} {tseg} {vdd} {tseg+20p} 0 {2*tseg} 0 {2*tseg+20p} {vdd} {3*tseg} {vdd} {3*tseg+20p} 0)
+Vsel1 sel1src 0 pwl(0 {vdd} {tsel1} {vdd} {tsel1+20p} 0)
+Vsel0 sel0src 0 pwl(0 {vdd} {tsel0} {vdd} {tsel0+20p} 0 {tsel1} 0 {tsel1+20p} {vdd} {tsel2} {vdd} {tsel2+20p} 0)
 Nsel1n nsel1 sel1src 0 0 nmos_lvt l=21n nfin=1
 Nsel1p nsel1 sel1src vdd vdd pmos_lvt l=21n nfin=1
 Nsel0n nsel0 sel0src 0 0 nmos_lvt l=21n nfin=1
@@ -63,13 +66,17 @@ Cw_ck2l ck2l 0 {cwire}
 .options method=trap
 
 .control
-* one run per ck frequency; ASAP7 needs steps of 2 ps or less
+* keep only the measured vectors
+save v(vdd) v(ck) v(fb) i(vdivider)
+
+* One run per ck frequency. Steps of 5 ps stop ngspice with 'timestep too
+* small' on the VCO buffer's input within the first nanosecond at ff_m40c,
+* so the step is held at 4 ps.
 foreach f 5e9 7e9 3e9
   alterparam fck=$f
   reset
-  let tseg = 88 / $f
-  let tstop = 4 * tseg
-  tran 1p $&tstop 0 2p
+  let tstop = 312 / $f
+  tran 4p $&tstop 0 4p
   meas tran vsupply find v(vdd) at=1n
   let vhalf = vsupply / 2
   let ghz = $f / 1e9
@@ -80,18 +87,23 @@ foreach f 5e9 7e9 3e9
   let tck = (ckb - cka) / 40
 
   let errors = 0
-  let seg = 0
   foreach code 00 01 10 11
     let n = 20
+    let segment_end = 312
     if $code eq 0
       let n = 16
+      let segment_end = 72
     end
     if $code eq 1
       let n = 18
+      let segment_end = 152
+    end
+    if $code eq 10
+      let segment_end = 240
     end
 
     * last two whole fb periods of the segment
-    let tfrom = (seg + 1) * tseg - 3.2 * n * tck
+    let tfrom = segment_end / $f - 3.2 * n * tck
     let fba = -1
     let fbc = -1
     meas tran fba when v(fb)=$&vhalf rise=1 td=$&tfrom
@@ -115,7 +127,6 @@ foreach f 5e9 7e9 3e9
         set fbdiv_power_mw = "$&power"
       end
     end
-    let seg = seg + 1
   end
   set errors$&ghz = "$&errors"
 end

@@ -4,14 +4,13 @@ frequency counter bench
 * edges, so the count is exactly 320.
 *
 * The 512 ns hold is a second transient with ck2 stopped and the gate low,
-* started from the count set by .ic. ASAP7 needs steps of 2 ps or less
-* while anything switches, and the window alone takes about 6 s of CPU per
-* simulated nanosecond, so a hold with the clock running would add about
-* 50 minutes. The counter's flip-flops are static and their clock is gated
-* off during a hold, so a running ck2 would reach only the retiming
-* flip-flops.
+* started from the count set by .ic. ASAP7 needs short steps while anything
+* switches, and the window takes about 3.5 s of CPU per simulated
+* nanosecond, so a hold with the clock running would add about 30 minutes.
+* The counter's flip-flops are static and their clock is gated off during a
+* hold, so a running ck2 would reach only the retiming flip-flops.
 
-.param tck=400p topen=10.2n twindow=128n
+.param tck=400p topen=2.2n twindow=128n
 .param running=1
 
 * supplies
@@ -62,8 +61,14 @@ Cl0 count0 0 {0.5f+cwire}
 .options method=trap
 
 .control
-* count one window with ck2 running; ASAP7 needs steps of 2 ps or less
-tran 1p 148n 0 2p uic
+* keep only the measured vectors
+save v(vdd) i(vcounter) v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10)
+
+* Count one window with ck2 running. Steps of 10 ps stop ngspice with
+* 'timestep too small' on ck2 at ff_m40c, so the step is held at 5 ps.
+* The gate closes at 130.2 ns, and the count is read 2.3 ns later, after
+* the three-stage gate synchroniser and the ripple.
+tran 5p 132.6n 0 5p uic
 
 meas tran vsupply find v(vdd) at=100n
 let vhalf = vsupply / 2
@@ -71,8 +76,8 @@ let count_window32 = 0
 let count_start = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10
-  meas tran start$bit find v(count$bit) at=5n
-  meas tran close$bit find v(count$bit) at=147.5n
+  meas tran start$bit find v(count$bit) at=2n
+  meas tran close$bit find v(count$bit) at=132.5n
   let count_start = count_start + weight * (start$bit gt vhalf)
   let count_window32 = count_window32 + weight * (close$bit gt vhalf)
   let weight = weight * 2
@@ -81,7 +86,7 @@ let count_expected = 320
 let count_error = count_window32 - count_expected
 
 * average supply power while counting
-meas tran icounter avg i(vcounter) from=12.2n to=136.2n
+meas tran icounter avg i(vcounter) from=4.2n to=128.2n
 let counter_power_mw = -icounter * vsupply * 1e3
 
 echo "count_window32 = $&count_window32"
@@ -90,12 +95,13 @@ echo "count_error = $&count_error"
 echo "count_start = $&count_start"
 echo "counter_power_mw = $&counter_power_mw"
 
-* hold 512 ns with the gate low, from the same count; the slow period
-* leaves no source breakpoints in the hold
+* Hold 512 ns with the gate low, from the same count. With ck2 stopped
+* nothing switches, so the step may grow to 1 ns. The slow period leaves no
+* source breakpoints in the hold.
 alterparam running=0
 alterparam tck=1u
 reset
-tran 1p 560n 0 100p uic
+tran 1n 560n 0 1n uic
 meas tran vheld find v(vdd) at=100n
 let vheld = vheld / 2
 let count_held = 0

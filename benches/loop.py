@@ -7,36 +7,29 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from mqc import loopmodel, measure  # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import model as model_bench  # noqa: E402
+from mqc import measure, spice  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "loop")).resolve()
 HEADER = os.environ.get("SIGNOFF_HEADER")
 NETLIST = os.environ.get("SIGNOFF_NETLIST")
 VDD = float(os.environ.get("SIGNOFF_VDD", "0.7"))
-RSCALE = float(os.environ.get("SIGNOFF_RSCALE", "1.0"))
-CSCALE = float(os.environ.get("SIGNOFF_CSCALE", "1.0"))
 
 F_REF = 250e6
 T_REF = 1 / F_REF
 N_DIV = 20
 F_TARGET = N_DIV * F_REF
 NSEL = 0b10
-ICP_CODE = 16
-GAIN_TARGET = 80e-6 * 2e9
 TRIM_CODE = 64
-R1, C1, C2 = 10e3, 16e-12, 0.4e-12
 PRESET = 0.5
-SEARCH_PRESET = 0.5
-KVCO_SPAN = 0.05
-FIT_TIME = 3e-9
 PROBE_TIME = 7.5e-9
 PROBE_SETTLE = 3e-9
 FIRST_EDGE_AFTER = 3e-9
@@ -45,127 +38,17 @@ STEP = 20e-12
 EDGE = 20e-12
 MODEL_START_ERROR = 50e-12
 
-# Log lines that void a run, whatever the exit code. A singular-matrix warning at the operating point is
-# not among them, because gmin stepping clears it.
-FAILED = re.compile(r"^\s*(?:error|fatal).*|.*(?:aborted|timestep too small|iteration limit|stepping failed|no convergence).*",
-                    re.IGNORECASE | re.MULTILINE)
-
-
 def bits(value, width):
     """Return the bits of value, most significant first."""
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
 def run_spice(name, body, vectors):
-    """Run one deck in its own folder, check the log and return its waveforms."""
-    folder = WORK / name
-    folder.mkdir(parents=True, exist_ok=True)
-    text = f"{name}\n.include {HEADER}\n.include {NETLIST}\n{body}\n"
-    text += f""".control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(vectors)}
-run
-linearize {' '.join(vectors)}
-wrdata waves.dat {' '.join(vectors)}
-.endc
-.end
-"""
-    (folder / "run.sp").write_text(text)
-    data = folder / "waves.dat"
-    if data.exists():
-        data.unlink()
-    started = time.time()
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    bad = FAILED.findall(log_text)
-    if done.returncode != 0 or bad or "No. of Data Rows" not in log_text:
-        sys.exit(f"error: ngspice failed in {folder}: exit {done.returncode}, {bad[:3]}")
-    print(f"{name}: {time.time() - started:.0f} s", flush=True)
-    return measure.load_wrdata(data)
-
-
-# Oscillator fit
-
-def oscillator_deck(band, vctrl, stop):
-    """Ring, bias and buffers, each buffer output loaded by a gate pair like the IP's dummy loads."""
-    codes = "\n".join(f"Vband{k} band{k} 0 {VDD * bit}" for k, bit in zip((3, 2, 1, 0), bits(band, 4)))
-    loads = "\n".join(f"Nl{k}n 0 {net} 0 0 nmos_lvt l=21n nfin=4\nNl{k}p vdd {net} vdd vdd pmos_lvt l=21n nfin=4"
-                      for k, net in enumerate(("ckp1", "ckn1", "ckp2", "ckn2", "ckp3", "ckn3")))
-    wires = "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in ("vbp", "vbn", "p1", "n1", "p2", "n2", "p3", "n3"))
-    return f""".options method=trap
-Vdd vdd 0 {VDD}
-Vctrl vsrc 0 {vctrl:.5f}
-Rctrl vsrc vctrl {{1k*rscale}}
-{codes}
-Xbias vctrl vbp vbn vdd 0 vco_bias
-Xvco vbp vbn band3 band2 band1 band0 p1 n1 p2 n2 p3 n3 vdd 0 vco
-Xb1 p1 n1 ckp1 ckn1 vdd 0 vco_buffer
-Xb2 p2 n2 ckp2 ckn2 vdd 0 vco_buffer
-Xb3 p3 n3 ckp3 ckn3 vdd 0 vco_buffer
-{loads}
-{wires}
-.tran 2p {stop:.4e}
-"""
-
-
-def oscillator_frequency(band, vctrl):
-    """Frequency of the ring at one band and control voltage."""
-    waves = run_spice(f"fit_b{band}_{vctrl * 1000:.0f}mv", oscillator_deck(band, vctrl, FIT_TIME), ["v(ckp2)"])
-    t = waves["time"]
-    edges = measure.crossings(t, waves["v(ckp2)"], VDD / 2, "rise")
-    edges = edges[edges > FIT_TIME / 3]
-    return 1 / np.mean(measure.periods(edges))
-
-
-def fit_oscillator():
-    """Binary band search at the mid tap, then the nearer neighbour and the local gain."""
-    vmid = SEARCH_PRESET * VDD
-    band = 0
-    for bit in (8, 4, 2, 1):
-        trial = band | bit
-        # Frequency falls as the band code rises.
-        if oscillator_frequency(trial, vmid) > F_TARGET:
-            band = trial
-    candidates = {band: oscillator_frequency(band, vmid)}
-    if band < 15:
-        candidates[band + 1] = oscillator_frequency(band + 1, vmid)
-    band = min(candidates, key=lambda code: abs(candidates[code] - F_TARGET))
-    f_low = oscillator_frequency(band, vmid - KVCO_SPAN)
-    f_high = oscillator_frequency(band, vmid + KVCO_SPAN)
-    kvco = (f_high - f_low) / (2 * KVCO_SPAN)
-    return band, candidates[band], vmid, kvco
-
-
-# Pump current
-
-def pump_current(code):
-    """Up and down current of the pump at the loop's code, into a held control voltage."""
-    codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(code, 5)))
-    body = f""".options method=trap
-Vdd vdd 0 {VDD}
-Vctrl vctrl 0 {PRESET * VDD}
-{codes}
-Vup up 0 pwl(0 0 5n 0 5.02n {VDD} 15n {VDD} 15.02n 0)
-Vupb upb 0 pwl(0 {VDD} 5n {VDD} 5.02n 0 15n 0 15.02n {VDD})
-Vdn dn 0 pwl(0 0 25n 0 25.02n {VDD} 35n {VDD} 35.02n 0)
-Vdnb dnb 0 pwl(0 {VDD} 25n {VDD} 25.02n 0 35n 0 35.02n {VDD})
-Xpump up upb dn dnb vctrl icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump
-.tran 10p 40n
-"""
-    waves = run_spice(f"pump_code{code}", body, ["i(vctrl)"])
-    t, current = waves["time"], waves["i(vctrl)"]
-
-    def mean(start, stop):
-        window = (t > start) & (t < stop)
-        return float(np.mean(current[window]))
-
-    idle = mean(40e-9 - 4e-9, 40e-9)
-    # Current that the pump sources into vctrl flows into the held source's positive node.
-    up = mean(10e-9, 15e-9) - idle
-    down = -(mean(30e-9, 35e-9) - idle)
-    return up, down
+    """Run one deck in its own folder and return its waveforms."""
+    try:
+        return spice.transient(WORK / name, body, vectors, header=(HEADER, NETLIST))
+    except spice.SpiceError as error:
+        sys.exit(f"error: {error}")
 
 
 # Bias preset
@@ -177,9 +60,8 @@ def bias_state(icp_code, vctrl):
     longer than the transistor run. Their nodes start at this operating point instead.
     """
     folder = WORK / "bias"
-    folder.mkdir(parents=True, exist_ok=True)
     codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5)))
-    text = f"""bias operating point
+    deck = f"""bias operating point
 .include {HEADER}
 .include {NETLIST}
 Vdd vdd 0 {VDD}
@@ -197,12 +79,10 @@ print all > op.txt
 .endc
 .end
 """
-    (folder / "run.sp").write_text(text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or FAILED.findall(log_text) or not (folder / "op.txt").exists():
-        sys.exit(f"error: bias operating point failed in {folder}")
+    try:
+        spice.run(folder, deck, outputs=("op.txt",), done_mark=None)
+    except spice.SpiceError as error:
+        sys.exit(f"error: bias operating point: {error}")
     state = {}
     for line in (folder / "op.txt").read_text().splitlines():
         match = re.match(r"^(x(?:pump|bias)\.[\w.]+) = (\S+)$", line.strip())
@@ -215,24 +95,48 @@ print all > op.txt
 
 # Behavioural settling run
 
-def behavioural_loop(f0, kvco, v0, icp):
-    """Settle the fitted behavioural loop from the preset with a phase error, then take the step."""
-    folder = WORK / "model"
+def behavioural_loop(name, f0, kvco, v0, icp, mismatch, offset, filter_values, step):
+    """Settle the fitted behavioural loop from the preset with a phase error, then take the step.
+
+    Returns the figures of the run, the mean phase error over the five cycles before the step, and the
+    times and phase errors from the step on.
+    """
+    folder = WORK / name
     command = [sys.executable, str(ROOT / "model" / "run_loop.py"), "--run-dir", str(folder),
                "--f0-ghz", f"{f0 / 1e9:.6f}", "--kvco-ghz-per-v", f"{kvco / 1e9:.6f}", "--v0", f"{v0:.6f}",
-               "--icp-ua", f"{icp * 1e6:.4f}", "--n", str(N_DIV), "--rscale", str(RSCALE), "--cscale", str(CSCALE),
-               "--vdd", str(VDD), "--vpreset", f"{PRESET * VDD:.4f}", "--start-error-ps", f"{MODEL_START_ERROR * 1e12:.1f}",
-               "--step-ps", f"{STEP * 1e12:.1f}", "--cycles-after", str(CYCLES)]
+               "--icp-ua", f"{icp * 1e6:.4f}", "--mismatch-pct", f"{mismatch * 100:.4f}",
+               "--offset-ps", f"{offset * 1e12:.4f}", "--n", str(N_DIV),
+               "--r1-kohm", f"{filter_values[0] / 1e3:.6g}", "--c1-pf", f"{filter_values[1] * 1e12:.6g}",
+               "--c2-pf", f"{filter_values[2] * 1e12:.6g}", "--vdd", str(VDD), "--vpreset", f"{PRESET * VDD:.4f}",
+               "--start-error-ps", f"{MODEL_START_ERROR * 1e12:.1f}", "--step-ps", f"{step * 1e12:.4f}",
+               "--cycles-after", str(CYCLES)]
     done = subprocess.run(command, capture_output=True, text=True)
-    (WORK / "model.log").write_text(done.stdout + done.stderr)
+    (WORK / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        sys.exit(f"error: behavioural loop failed, see {WORK / 'model.log'}")
+        sys.exit(f"error: behavioural loop failed, see {WORK / name}.log")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", done.stdout, re.MULTILINE))
-    rows = list(csv.DictReader(open(folder / "loop_step.csv")))
+    with open(folder / "loop_step.csv") as handle:
+        rows = [row for row in csv.DictReader(handle)]
     after = [row for row in rows if int(row["cycle"]) >= 0]
+    locked = [float(row["phase_error_ps"]) * 1e-12 for row in rows if -5 <= int(row["cycle"]) < 0]
+    if len(after) < CYCLES or len(locked) != 5:
+        sys.exit(f"error: {len(after)} cycles after the step in {folder / 'loop_step.csv'}, {CYCLES} expected")
     times = np.array([float(row["time_ns"]) for row in after]) * 1e-9
-    errors = np.array([float(row["error_change_ps"]) for row in after]) * 1e-12
-    return figures, times, errors
+    errors = np.array([float(row["phase_error_ps"]) for row in after]) * 1e-12
+    return figures, float(np.mean(locked)), times, errors
+
+
+# Logic drivers
+
+def driver(name, source):
+    """Two inverters from an ideal source onto an IP input, as the logic's output cells drive it."""
+    return f"""V{name}_src {name}_src 0 {source}
+N{name}1n {name}_mid {name}_src 0 0 nmos_lvt l=21n nfin=2
+N{name}1p {name}_mid {name}_src vdrv vdrv pmos_lvt l=21n nfin=2
+N{name}2n {name} {name}_mid 0 0 nmos_lvt l=21n nfin=4
+N{name}2p {name} {name}_mid vdrv vdrv pmos_lvt l=21n nfin=4
+Cw_{name}_mid {name}_mid 0 {{cwire}}
+Cw_{name} {name} 0 {{cwire}}"""
 
 
 # Whole IP on transistors
@@ -248,7 +152,8 @@ def ip_deck(band, icp_code, vctrl, state, reference, enable, stop):
     controls = "\n".join(f"V{name} {name} 0 {VDD * value}" for name, value in levels.items())
     # With uic, a node without .ic starts at 0 V, supplies included, so a capacitor to vdd would start
     # charged to the wrong voltage and knock the pump's bias off for about 100 ns.
-    starts = {"vdd": VDD, "vdrv": VDD, "det_rst": VDD}
+    starts = {"vdd": VDD, "vdrv": VDD, "det_rst": VDD, "det_rst_mid": 0, "en": 0, "en_mid": VDD,
+              "ref": 0, "ref_mid": VDD}
     starts.update({name: VDD * value for name, value in levels.items()})
     preset = "\n".join(f".ic v({name})={value:.6f}" for name, value in starts.items())
     preset += "\n" + "\n".join(f".ic v(xdut.{name})={value:.6f}" for name, value in sorted(state.items()))
@@ -257,19 +162,13 @@ def ip_deck(band, icp_code, vctrl, state, reference, enable, stop):
 Vip vdd 0 {VDD}
 Vdrv vdrv 0 {VDD}
 
-* reference through a two-inverter driver
-Vref_src ref_src 0 pwl({reference})
-Nref1n ref_mid ref_src 0 0 nmos_lvt l=21n nfin=2
-Nref1p ref_mid ref_src vdrv vdrv pmos_lvt l=21n nfin=2
-Nref2n ref ref_mid 0 0 nmos_lvt l=21n nfin=4
-Nref2p ref ref_mid vdrv vdrv pmos_lvt l=21n nfin=4
-Cw_ref_mid ref_mid 0 {{cwire}}
-Cw_ref ref 0 {{cwire}}
+* reference, enable and detector reset through two-inverter drivers
+{driver("ref", f"pwl({reference})")}
+{driver("en", enable)}
+{driver("det_rst", f"pwl(0 {VDD} 1n {VDD} 1.02n 0)")}
 
 * static codes from the logic
 {controls}
-Ven en 0 {enable}
-Vdet_rst det_rst 0 pwl(0 {VDD} 1n {VDD} 1.02n 0)
 
 Xdut ref en vsel1 vsel0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 nsel1 nsel0 gate
 + trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
@@ -311,43 +210,42 @@ def main():
     WORK.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    # Fit the blocks at this corner
-    print("fitting the oscillator and the pump", flush=True)
-    band, f_mid, v_mid, kvco = fit_oscillator()
-    # Set the pump code for a constant Icp*Kvco, as the pump trim does.
-    icp_up, icp_down = pump_current(ICP_CODE)
-    lsb = (icp_up + icp_down) / 2 / ICP_CODE
-    icp_code = int(np.clip(round(GAIN_TARGET / (kvco * lsb)), 1, 31))
-    if icp_code != ICP_CODE:
-        icp_up, icp_down = pump_current(icp_code)
-    icp = (icp_up + icp_down) / 2
-    v_estimate = v_mid + (F_TARGET - f_mid) / kvco
+    # Calibrate as the logic does
+    # The band and the pump code come from mqc_logic's own search and trim in the model's cold start,
+    # run on block measurements made here at this corner.
+    print("measuring the blocks on transistors", flush=True)
+    blocks = model_bench.measure_blocks(WORK / "blocks")
+    print("cold start of the behavioural loop with the logic", flush=True)
+    calibration = model_bench.cold_start(WORK / "cold_start", blocks)
+    band = calibration["band"]
+    icp_code = calibration["icp_code"]
+    kvco = calibration["kvco"]
+    icp = calibration["icp"]
+    mismatch = calibration["icp_mismatch"]
+    offset = calibration["pfd_offset"]
+    v_estimate = calibration["lock_vctrl"]
     state = bias_state(icp_code, v_estimate)
     print(f"band = {band}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_code = {icp_code}")
+    print(f"count_difference = {calibration['count_difference']}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"icp_mismatch_pct = {100 * (icp_up - icp_down) / icp:.3f}")
+    print(f"icp_mismatch_pct = {100 * mismatch:.3f}")
+    print(f"pfd_offset_ps = {offset * 1e12:.3f}")
 
     # Probe the IP's own frequency and divider phase with the pump disabled
     # The probe's reference edges, ignored by the disabled PFD, give the delay of the reference driver.
-    def probe():
-        probe_edge = 1e-9
-        waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
-                          ["v(xdut.ckfb)", "v(fb)", "v(ref)"])
-        t = waves["time"]
-        vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
-        # The bias settles within about 2 ns of the supply, so the frequency is taken after that.
-        settled = vco_edges[vco_edges > PROBE_SETTLE]
-        fb_edges = measure.crossings(t, waves["v(fb)"], VDD / 2, "rise")
-        driver = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")[0] - probe_edge
-        return 1 / np.mean(measure.periods(settled)), vco_edges, fb_edges, driver
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        probe_job = pool.submit(probe)
-        model_job = pool.submit(behavioural_loop, f_mid, kvco, v_mid, icp)
-        f_probe, vco_edges, fb_edges, driver = probe_job.result()
-        model_figures, model_times, model_errors = model_job.result()
+    print("probing the IP with the pump disabled", flush=True)
+    probe_edge = 1e-9
+    waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
+                      ["v(xdut.ckfb)", "v(fb)", "v(ref)"])
+    t = waves["time"]
+    vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
+    # The bias settles within about 2 ns of the supply, so the frequency is taken after that.
+    settled = vco_edges[vco_edges > PROBE_SETTLE]
+    f_probe = 1 / np.mean(measure.periods(settled))
+    fb_edges = measure.crossings(t, waves["v(fb)"], VDD / 2, "rise")
+    driver_delay = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")[0] - probe_edge
 
     # Start in lock: vctrl for the target frequency, reference on the predicted divider edge plus the step
     v_lock = v_estimate + (F_TARGET - f_probe) / kvco
@@ -356,13 +254,13 @@ def main():
         sys.exit(f"error: no divider edge after {FIRST_EDGE_AFTER * 1e9:.1f} ns in the probe run")
     start = vco_edges[0]
     fb_first = start + (later[0] - start) * f_probe / F_TARGET
-    reference_first = fb_first + STEP - driver
+    reference_first = fb_first + STEP - driver_delay
     enable_at = fb_first - 1e-9
     stop = reference_first + (CYCLES - 0.5) * T_REF
     enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {VDD})"
     print(f"probe_frequency_ghz = {f_probe / 1e9:.5f}")
     print(f"start_vctrl_v = {v_lock:.5f}")
-    print(f"reference_driver_ps = {driver * 1e12:.2f}")
+    print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
 
     waves = run_spice("lock", ip_deck(band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
@@ -392,17 +290,25 @@ def main():
     power = measure.supply_power(t, waves["i(vip)"], VDD, ref_edges[-5], ref_edges[-1])
 
     # Compare the step responses of transistors and model
-    # The transistor response is scaled to its own first error, so the start's alignment error is not
-    # counted as disagreement.
+    # The model settles from the preset first, then takes a step that puts its first error after the
+    # step where the transistor run's first error is. Both are compared unscaled, offsets included.
+    print("settling the behavioural loop", flush=True)
+    # The filter values are the corner's, as measured, so the model takes no scale factors.
+    filter_values = (calibration["r1"], calibration["c1"], calibration["c2"])
+    model_args = (f_probe, kvco, v_estimate, icp, mismatch, offset, filter_values)
+    model_figures, model_locked, _, _ = behavioural_loop("model_settle", *model_args, STEP)
+    _, _, model_times, model_errors = behavioural_loop("model_step", *model_args, errors[0] - model_locked)
     times = ref_edges - ref_edges[0]
-    transistor_response = errors * STEP / abs(errors[0])
-    agreement = step_error_pct(times, transistor_response, model_times[:CYCLES], model_errors[:CYCLES], STEP)
+    agreement = step_error_pct(times, errors, model_times[:CYCLES], model_errors[:CYCLES], STEP)
 
     # Figures, each named with its run
     print("# model_*: behavioural loop fitted at this corner, settling run from the preset with a phase error")
     for name in ("start_error_ps", "phase_error_ps", "lock_vctrl_v", "settle_time_ns"):
         if name in model_figures:
             print(f"model_{name} = {model_figures[name]}")
+    print(f"model_locked_error_ps = {model_locked * 1e12:.3f}")
+    for k, (value, other) in enumerate(zip(errors, model_errors[:CYCLES])):
+        print(f"cycle {k}: transistors {value * 1e12:.3f} ps, model {other * 1e12:.3f} ps")
     print("# phase_error_ps, power_mw, fb_count_*, correction_right: transistor run, ten reference cycles started in lock with the step")
     print(f"fb_count_min = {min(counts)}")
     print(f"fb_count_max = {max(counts)}")
@@ -410,7 +316,7 @@ def main():
     print(f"correction_right = {right_sign}")
     print(f"phase_error_ps = {abs(measure.worst(errors[-5:])) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step")
+    print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step, unscaled")
     print(f"step_error_pct = {agreement:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 

@@ -5,8 +5,10 @@ The plan was reviewed before any design work by readers who had no part in it
 and who saw only the requirements and the plan. They worked concrete cases
 through it by hand and reported the faults that they could show. A second
 reading of the plan and the specification added the cases R1 to R6. Nothing in
-either reading was simulated. This table keeps the result and says where each
-case is covered now.
+either reading was simulated. A third reading took the first closed loop on
+transistors, its benches and the logs of a whole sign-off run, and added the
+cases L1 to L7. These tables keep the results and say where each case is
+covered now.
 
 First review
 ------------
@@ -28,28 +30,31 @@ First review
      - blocks peaking
      - R1 10 kΩ, C1 16 pF, C2 0.4 pF. The loop model is sampled.
      - ``tests/test_loopmodel.py`` reads the first filter's peaking and the
-       plan filter's bandwidth and peaking at the three passive corners. The
-       model bench rows come later.
+       plan filter's bandwidth and peaking at the three passive corners;
+       ``model`` bench bandwidth and peaking rows at every corner.
    * - D2
      - Counting the feedback clock resolves Icp·Kvco to ±9 % only.
      - blocks bandwidth
      - ``freq_counter`` counts VCO/2 (about 107 counts between the taps in
        128 cycles).
-     - ``counter`` bench (count over a 32-cycle window). The logic and model
-       cases come with the logic.
+     - ``counter`` bench (count over a 32-cycle window); the pump-trim cases of
+       the ``logic`` bench; the ``model`` bench prints the chosen code, the
+       count difference and the bandwidth at every corner.
    * - D3
      - A band search on feedback counts can end 11 % off at ss, so lock needs
        a control voltage outside the pump's range.
      - blocks lock at ss
      - Counts from ``freq_counter``, then the chosen band and its neighbour
        are counted again.
-     - Not built yet: the band search is part of the logic.
+     - ``logic`` bench cases with the target near each end of the band range
+       and 0.9 of a step from a band edge; the ``model`` bench prints the lock
+       vctrl at every corner.
    * - D4
      - The preset charged C1 through R1, about 300 ns at ss.
      - costs margin
      - ``vctrl_preset`` drives vctrl and vc1 together, at most 1 kΩ.
-     - ``vctrl_preset`` is transistors. The settling count comes with the
-       model bench.
+     - ``vctrl_preset`` is transistors. The ``model`` bench prints the counts
+       at both taps after the preset wait.
    * - D5
      - h sized at h_GM leaves the undesired mode at the available gain.
      - blocks divider_mode
@@ -60,12 +65,15 @@ First review
        aperture.
      - costs lock-time margin
      - Capture on the falling reference edge.
-     - Not built yet: logic.
+     - ``logic`` bench case with fb at ref ± 1 ps and six random relocks,
+       each locking two windows after the PFD is enabled.
    * - D7
      - A write to nsel while locked rails vctrl and nothing restarts.
      - failure in use
      - Restart at the band search on a write, an override or a loss of lock.
-     - Not built yet: logic.
+     - ``logic`` bench cases: N written from 20 to 16 and to 18 while locked,
+       a reset during the band search, and a calibration that cannot
+       succeed, which ends in cal_fail after three tries.
    * - D8
      - An XOR of two phases nulls pulse centres, not rising edges.
      - blocks quadrature
@@ -77,7 +85,8 @@ First review
        on the fourth.
      - blocks quadrature
      - Adjacent spacings are compared by two matched, chopped averagers.
-     - ``detector`` bench decisions. The skew loop comes with the logic.
+     - ``detector`` bench decisions; the ``logic`` bench's skew case with a
+       0.8 ps common offset. The quadrature bench comes later.
    * - D10
      - The plan's benches need more CPU time than CI allows.
      - costs CI time
@@ -114,7 +123,8 @@ Second review
      - For each pair, find the trim code where the decision flips at each
        chop state and take the mean; remove the common error of the four
        pairs.
-     - Not built yet: skew loop in the logic.
+     - ``mqc_skew_loop``; the ``logic`` bench's skew case with a 3 ps
+       comparator offset and a 0.8 ps common offset.
    * - R3
      - The quadrature row would be computed from detector offset and an
        assumed trim step, never simulated at the trimmed codes.
@@ -126,7 +136,8 @@ Second review
        a VCO 1 to 3 % off frequency.
      - failure in use
      - Accumulate the count error across windows after lock.
-     - Not built yet: logic.
+     - ``mqc_lock_detect``; ``logic`` bench cases with the oscillator 2 %
+       fast and a dead pump after lock, both flagged.
    * - R5
      - Dynamic TSPC counter bits lose their state at 125 °C during a long
        count or hold.
@@ -138,4 +149,65 @@ Second review
        N = 16.
      - blocks bandwidth at N = 16
      - Scale the trim target by N/20.
-     - Not built yet: logic.
+     - ``mqc_pump_trim``; the ``model`` bench prints the bandwidth after trim
+       at N = 16 and 18.
+
+Review of the first loop
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The loop bench chose the pump code from the measured pump current,
+       which undoes the Icp·R1 tracking: loop gain 20 % high at ss_125c and
+       20 % low at ff_m40c before the code step.
+     - blocks bandwidth at ss and ff
+     - The band and the code come from ``mqc_logic`` in the model's cold
+       start, counted on the oscillator measured at the corner. The loop
+       bench prints the code and the count difference it came from.
+     - ``model`` bench bandwidth rows at every corner; ``loop`` bench.
+   * - L2
+     - The step comparison scaled the transistor response by its own first
+       error, and the behavioural loop had no static offset.
+     - blocks model_agreement at ss
+     - Unscaled comparison. The model settles, then takes a step that puts
+       its first error where the transistor run's first error is, and it
+       carries the PFD-and-pump offset and the up/down mismatch measured in
+       the same bench run.
+     - ``model_agreement`` at every corner.
+   * - L3
+     - The divider count and the sign of the first correction gated nothing.
+     - a broken divider or reversed pump could pass
+     - Rows of the project's own.
+     - ``loop_count``, ``loop_count_max`` and ``loop_correction`` at every
+       corner.
+   * - L4
+     - The divider's theoretical ranges used the bare inverter's τ and the
+       sweep never lost lock.
+     - blocks the datasheet's margins
+     - τ from the loaded divider's own free-running frequency, and a sweep
+       until lock is lost at both ends.
+     - Open: comes with the quadrature bench.
+   * - L5
+     - The counter and fbdiv benches took 38 % of CI's bench time.
+     - risks every later landing
+     - Both benches cut to what their rows need, and one ngspice runner in
+       ``mqc/spice.py`` serves every script.
+     - CI prints each bench's time and the sum.
+   * - L6
+     - det_rst and en came from ideal sources straight onto the IP.
+     - bench realism
+     - Both pass through two-inverter drivers, as the reference does.
+     - ``loop`` bench.
+   * - L7
+     - The detector reads 0.60 ps σ from toggle and XOR mismatch.
+     - blocks quadrature
+     - Size the toggles and XORs for 0.3 ps σ.
+     - Open: comes with the quadrature bench.

@@ -5,6 +5,8 @@
 .param kvco = 2e9
 .param v0 = 0.35
 .param icp = 80u
+.param mismatch = 0
+.param offset = 0
 .param n = 20
 .param fref = 250e6
 .param r1 = 10k
@@ -60,6 +62,16 @@ Nvco vctrl vcop vcon vco_model
 Aref_in [ref vcop] [ref_d vco_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tbridge} fall_delay={tbridge})
 
+* static offset
+* The PFD sees each clock one tgate late, and one of them later by the part
+* of the measured offset that the pump mismatch does not explain.
+.param tpulse = {treset + 2*tgate}
+.param tskew = {offset + tpulse*mismatch/(1 + mismatch/2)}
+Aref_pfd ref_d ref_p delay_ref
+.model delay_ref d_buffer(rise_delay={tgate + max(tskew, 0)} fall_delay={tgate + max(tskew, 0)})
+Afb_pfd fb_d fb_p delay_fb
+.model delay_fb d_buffer(rise_delay={tgate + max(-tskew, 0)} fall_delay={tgate + max(-tskew, 0)})
+
 * feedback divider
 Adiv vco_d fb_d divider
 .model divider d_fdiv(div_factor={n} high_cycles={n/2} i_count=1
@@ -68,8 +80,8 @@ Adiv vco_d fb_d divider
 * phase-frequency detector
 Ahigh high pullup
 .model pullup d_pullup(load=1f)
-Aup high ref_d NULL pfd_reset up_d NULL pfd_flop
-Adn high fb_d NULL pfd_reset dn_d NULL pfd_flop
+Aup high ref_p NULL pfd_reset up_d NULL pfd_flop
+Adn high fb_p NULL pfd_reset dn_d NULL pfd_flop
 .model pfd_flop d_dff(clk_delay={tgate} set_delay={tgate} reset_delay={tgate}
 + rise_delay={tgate} fall_delay={tgate} ic=0)
 Areset [up_d dn_d] pfd_reset reset_gate
@@ -79,7 +91,8 @@ Areset [up_d dn_d] pfd_reset reset_gate
 Apump [up_d dn_d] [up dn] bridge_pump
 .model bridge_pump dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f
 + t_rise={tedge} t_fall={tedge})
-Bpump 0 vctrl i = icp*(v(up) - v(dn))
+* mismatch is (up - down)/mean of the two currents
+Bpump 0 vctrl i = icp*((1 + mismatch/2)*v(up) - (1 - mismatch/2)*v(dn))
 
 * loop filter
 R1 vctrl vc1 {r1*rscale}

@@ -5,3 +5,7 @@
 build/model/vco.osdi: model/vco.va
 	mkdir -p $(@D)
 	openvaf $< -o $(@D)/vco.$$$$.osdi && mv -f $(@D)/vco.$$$$.osdi $@
+
+build/model/vco_bands.osdi: model/vco_bands.va
+	mkdir -p $(@D)
+	openvaf $< -o $(@D)/vco_bands.$$$$.osdi && mv -f $(@D)/vco_bands.$$$$.osdi $@

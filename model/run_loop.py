@@ -37,7 +37,12 @@ def parse_arguments(argv=None):
     parser.add_argument("--kvco-ghz-per-v", type=float, default=2.0)
     parser.add_argument("--v0", type=float, default=0.35,
                         help="control voltage at which the oscillator runs at f0")
-    parser.add_argument("--icp-ua", type=float, default=80.0)
+    parser.add_argument("--icp-ua", type=float, default=80.0,
+                        help="mean of the up and down currents")
+    parser.add_argument("--mismatch-pct", type=float, default=0.0,
+                        help="up less down current, in percent of their mean")
+    parser.add_argument("--offset-ps", type=float, default=0.0,
+                        help="static phase offset of PFD and pump, feedback minus reference")
     parser.add_argument("--n", type=int, default=20)
     parser.add_argument("--fref-mhz", type=float, default=250.0)
     parser.add_argument("--r1-kohm", type=float, default=10.0)
@@ -81,6 +86,8 @@ def deck_parameters(arguments):
         "kvco": arguments.kvco_ghz_per_v * 1e9,
         "v0": arguments.v0,
         "icp": arguments.icp_ua * 1e-6,
+        "mismatch": arguments.mismatch_pct / 100,
+        "offset": arguments.offset_ps * 1e-12,
         "n": arguments.n,
         "fref": arguments.fref_mhz * 1e6,
         "r1": arguments.r1_kohm * 1e3,

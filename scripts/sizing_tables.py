@@ -3,11 +3,13 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from mqc import spice  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
 CORNERS = {"tt": ("TT", 0.70, 25), "ss": ("SS", 0.665, 125), "ff": ("FF", 0.735, -40)}
@@ -19,15 +21,9 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(text)
 
 
-def run(folder, deck):
+def run(folder, deck, outputs=()):
     """Run one deck in its folder and fail on any error in the log."""
-    path = folder / "deck.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    bad = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
-    if done.returncode != 0 or bad:
-        sys.exit(f"ngspice failed in {folder}: {bad[:3]}")
+    log, _ = spice.run(folder, deck, outputs=outputs, done_mark="No. of Data Rows", quiet=True)
     return log
 
 
@@ -55,7 +51,7 @@ wrdata sweep2.dat id2
 .endc
 .end
 """
-    run(folder, deck)
+    run(folder, deck, outputs=("sweep.dat", "sweep2.dat"))
     first = np.loadtxt(folder / "sweep.dat", skiprows=1)
     second = np.loadtxt(folder / "sweep2.dat", skiprows=1)
     vgs = np.abs(first[:, 0])
@@ -91,8 +87,10 @@ echo "result $&tphl $&tplh"
 .end
 """
     log = run(folder, deck)
-    line = [line for line in log.splitlines() if line.startswith("result")][-1]
-    fall, rise = (float(word) for word in line.split()[1:3])
+    lines = [line for line in log.splitlines() if line.startswith("result")]
+    if len(lines) != 1:
+        raise spice.SpiceError(f"inverter delay in {folder}: expected one result line, found {len(lines)}")
+    fall, rise = (float(word) for word in lines[0].split()[1:3])
     return fall, rise
 
 
@@ -129,4 +127,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except spice.SpiceError as error:
+        sys.exit(f"sizing tables: {error}")

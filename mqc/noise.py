@@ -1,0 +1,928 @@
+"""Random jitter budget"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from mqc import loopmodel, measure, spice
+
+BOLTZMANN = 1.380649e-23
+F_LOW = 10e3
+F_HIGH = 100e6
+GRID_POINTS = 1201
+SOURCES = ("ring_thermal", "ring_flicker", "pump", "resistor")
+
+# .noise sweep, one decade beyond the band at each end
+NOISE_START = 1e3
+NOISE_STOP = 10e9
+NOISE_PER_DECADE = 10
+
+# Impulse sensitivity run
+STEPS_PER_CYCLE = 200
+KICKS = 20
+KICK_SPACING = 4
+KICK_START = 3.2e-9
+KICK_CHARGE = 80e-18
+KICK_RISE = 0.5e-12
+KICK_FLAT = 1.0e-12
+SETTLE_CYCLES = 2.5
+FIT_START = 2.6e-9
+DRIFT_ORDER = 8
+RING_NODES = ("p1", "n1", "p2", "n2", "p3", "n3")
+BIAS_NODES = ("vbp", "vbn")
+
+# Cycle points held for .noise
+POINTS = 16
+
+# A held ring leaves the open band switches' nodes with no DC path but
+# leakage, and gmin stepping then fails at some points. The shunt gives
+# every node 1 TOhm to ground, which moves no current that the runs read.
+HELD_OPTIONS = ".options rshunt=1e12"
+
+# Frequency of the AC runs that give the bias sensitivities
+SENSE_FREQUENCY = 1e3
+
+# PFD reset pulse, during which up and dn both conduct
+PUMP_OVERLAP = 50e-12
+PUMP_LSB_CODE = 16
+
+# Flicker generators in the noise plot. Every other generator of a device
+# (channel, gate current, series resistance) is white, and corl is zero here.
+FLICKER = re.compile(r"_1overf$")
+
+
+def bits(value, width):
+    """Bits of value, most significant first."""
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+# Spectrum checks
+
+def _grid(frequency, name="frequency", minimum=2):
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or frequency.size < minimum:
+        raise ValueError(f"{name} must be one-dimensional with at least {minimum} points")
+    if not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise ValueError(f"{name} must be finite and positive")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return frequency
+
+
+def _spectrum(frequency, values, name):
+    values = np.asarray(values, dtype=float)
+    if values.shape != frequency.shape:
+        raise ValueError(f"{name}: {values.size} values against {frequency.size} frequencies")
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds a non-finite value")
+    if np.any(values < 0):
+        raise ValueError(f"{name} holds a negative density")
+    return values
+
+
+def resample(frequency, values, grid, name="spectrum"):
+    """Log-log interpolation of a density onto grid, which must lie inside frequency."""
+    frequency = _grid(frequency)
+    grid = _grid(grid, "grid", minimum=1)
+    values = _spectrum(frequency, values, name)
+    if grid[0] < frequency[0] * (1 - 1e-9) or grid[-1] > frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"{name} covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                         f"not {grid[0]:.4g} to {grid[-1]:.4g} Hz")
+    floor = np.finfo(float).tiny
+    logs = np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(values, floor)))
+    result = np.exp(logs)
+    result[result <= floor * 10] = 0.0
+    return result
+
+
+def band_grid(points=GRID_POINTS):
+    return np.logspace(np.log10(F_LOW), np.log10(F_HIGH), points)
+
+
+# Integration
+
+def phase_variance(frequency, ssb, low=F_LOW, high=F_HIGH):
+    """Phase variance (rad^2) from single-sideband phase noise L(f) (1/Hz).
+
+    L is half the one-sided phase spectrum, so the variance is twice its
+    integral. The spectrum must cover [low, high] and is integrated on its
+    own points in log-log segments, which are exact for power laws.
+    """
+    frequency = _grid(frequency)
+    ssb = _spectrum(frequency, ssb, "phase noise")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ValueError(f"phase noise covers {frequency[0]:.4g} to {frequency[-1]:.4g} Hz, "
+                         f"not {low:.4g} to {high:.4g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    edges = np.concatenate(([low], frequency[inside], [high]))
+    values = resample(frequency, ssb, edges, "phase noise")
+
+    # integrate each segment as a power law
+    total = 0.0
+    for f1, f2, s1, s2 in zip(edges[:-1], edges[1:], values[:-1], values[1:]):
+        if s1 <= 0 or s2 <= 0:
+            total += 0.5 * (s1 + s2) * (f2 - f1)
+            continue
+        slope = math.log(s2 / s1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            total += s1 * f1 * math.log(f2 / f1)
+        else:
+            total += s1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+    return 2 * total
+
+
+def jitter_seconds(frequency, ssb, f0, low=F_LOW, high=F_HIGH):
+    """Integrated rms jitter of a carrier at f0 from its L(f)."""
+    if not (math.isfinite(f0) and f0 > 0):
+        raise ValueError("carrier frequency must be finite and positive")
+    return math.sqrt(phase_variance(frequency, ssb, low, high)) / (2 * math.pi * f0)
+
+
+def shares(variances):
+    """Fraction of the total variance for each source, and the largest source.
+
+    A tie goes to the name that sorts first, so the answer does not depend
+    on the order of the dict.
+    """
+    if not variances:
+        raise ValueError("no sources")
+    for name, value in variances.items():
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value >= 0):
+            raise ValueError(f"variance of {name} must be finite and not negative, not {value!r}")
+    total = sum(variances.values())
+    if total <= 0:
+        raise ValueError("total variance is zero")
+    fractions = {name: variances[name] / total for name in sorted(variances)}
+    largest = max(sorted(variances), key=lambda name: variances[name])
+    return fractions, largest
+
+
+# Oscillator phase noise from the impulse sensitivity
+
+def free_running(frequency, gamma, white, flicker, nodes=len(RING_NODES)):
+    """Free-running L(f) of the ring from one node's sensitivity and noise.
+
+    gamma: phase shift per injected charge (rad/C) at each cycle point, as
+    an array of POINTS. white: dict of device to one-sided white current
+    density (A^2/Hz) at each cycle point. flicker: dict of device to an
+    array (points, frequencies) of one-sided flicker density (A^2/Hz).
+    Each device is its own source, fully correlated over the cycle with
+    itself and uncorrelated with the others, and every ring node carries
+    the same set, shifted in phase. A white source diffuses the phase with
+    the cycle mean of gamma^2 S, a flicker source moves the frequency with
+    the cycle mean of gamma sqrt(S).
+
+    Returns the thermal and flicker parts of L(f) (1/Hz).
+    """
+    frequency = _grid(frequency)
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.ndim != 1 or gamma.size < 2 or not np.all(np.isfinite(gamma)):
+        raise ValueError("gamma must be a finite array over the cycle points")
+    thermal = 0.0
+    for device, density in white.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != gamma.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+            raise ValueError(f"white density of {device} must match the cycle points")
+        thermal += np.mean(gamma ** 2 * density)
+    slow = np.zeros(frequency.size)
+    for device, density in flicker.items():
+        density = np.asarray(density, dtype=float)
+        if density.shape != (gamma.size, frequency.size) or not np.all(np.isfinite(density)) \
+                or np.any(density < 0):
+            raise ValueError(f"flicker density of {device} must be (points, frequencies)")
+        slow += np.mean(gamma[:, None] * np.sqrt(density), axis=0) ** 2
+    scale = nodes / (8 * math.pi ** 2 * frequency ** 2)
+    return thermal * scale, slow * scale
+
+
+# Loop transfers
+
+def transfers(loop, frequency):
+    """Squared magnitudes from each source to the output phase (rad).
+
+    ring: VCO phase, through 1/(1 + G). pump: pump current (rad/A).
+    resistor: R1's series noise voltage (rad/V). G is the sampled loop
+    gain at z = exp(sT), and the output follows the continuous path between
+    samples, as in the loop model. VCO noise above f_ref/2 would alias in
+    the sampled loop, which this form leaves out. The band stops at 100 MHz,
+    below f_ref/2.
+    """
+    values = loopmodel.check(loop)
+    frequency = _grid(frequency)
+    s = 2j * np.pi * frequency
+    sampled = loopmodel.open_loop(values, sampled=True)
+    path = loopmodel.open_loop(values, sampled=False)
+    gain = np.asarray(sampled(np.exp(s / values["f_ref"])), dtype=complex)
+    forward = np.asarray(path(s), dtype=complex)
+    error = 1 / (1 + gain)
+    closed = forward * error
+    r1, c1, c2 = values["r1"], values["c1"], values["c2"]
+    divider = c1 / (c1 + c2 + s * r1 * c1 * c2)
+    vco = 2 * np.pi * values["kvco"] / s
+    return {
+        "ring": np.abs(error) ** 2,
+        "pump": np.abs(2 * np.pi * values["n"] / values["icp"] * closed) ** 2,
+        "resistor": np.abs(vco * divider * error) ** 2,
+    }
+
+
+# Decks
+
+def _include(header, netlist):
+    return f".include {header}\n.include {netlist}\n"
+
+
+def _band_sources(band, vdd):
+    return "\n".join(f"Vband{k} band{k} 0 {vdd * bit}" for k, bit in zip((3, 2, 1, 0), bits(band, 4)))
+
+
+def _loads():
+    return "\n".join(f"Nl{k}n 0 {net} 0 0 nmos_lvt l=21n nfin=4\nNl{k}p vdd {net} vdd vdd pmos_lvt l=21n nfin=4"
+                     for k, net in enumerate(("ckp1", "ckn1", "ckp2", "ckn2", "ckp3", "ckn3")))
+
+
+def _ring(band, vdd, buffers=True, wires=("vbp", "vbn", "p1", "n1", "p2", "n2", "p3", "n3")):
+    """Ring, and its buffers with the dummy loads of the IP, without supply or bias.
+
+    The held-node decks leave the buffers out. Their latches make the
+    operating point at a held mid-swing input ambiguous, and they load the
+    ring by gate capacitance alone, which no held node sees.
+    """
+    wire = "\n".join(f"Cw_{net} {net} 0 {{cwire}}" for net in wires)
+    buffers = f"""Xb1 p1 n1 ckp1 ckn1 vdd 0 vco_buffer
+Xb2 p2 n2 ckp2 ckn2 vdd 0 vco_buffer
+Xb3 p3 n3 ckp3 ckn3 vdd 0 vco_buffer
+{_loads()}""" if buffers else ""
+    return f"""{_band_sources(band, vdd)}
+Xvco vbp vbn band3 band2 band1 band0 p1 n1 p2 n2 p3 n3 vdd 0 vco
+{buffers}
+{wire}
+"""
+
+
+def kick_times(f0, kicks, offset):
+    """Start times of the kicks, KICK_SPACING and a golden-ratio fraction
+    of a nominal cycle apart, so that their phases spread over the cycle
+    whatever the true period. offset (in cycles) shifts the whole set."""
+    spacing = KICK_SPACING + (math.sqrt(5) - 1) / 2
+    return KICK_START + (np.arange(kicks) * spacing + offset) / f0
+
+
+def isf_deck(band, vctrl, vdd, f0, starts):
+    period = 1 / f0
+    amplitude = KICK_CHARGE / (KICK_FLAT + KICK_RISE)
+    points = ["0 0"]
+    for start in starts:
+        corners = (start, start + KICK_RISE, start + KICK_RISE + KICK_FLAT, start + 2 * KICK_RISE + KICK_FLAT)
+        points += [f"{corners[0]:.6e} 0", f"{corners[1]:.6e} {amplitude:.6e}",
+                   f"{corners[2]:.6e} {amplitude:.6e}", f"{corners[3]:.6e} 0"]
+    stop = starts[-1] + (KICK_SPACING + 0.2) * period
+    step = period / STEPS_PER_CYCLE
+    return f""".options method=trap
+Vdd vdd 0 {vdd}
+Vctrl vsrc 0 {vctrl:.6f}
+Rctrl vsrc vctrl {{1k*rscale}}
+Xbias vctrl vbp vbn vdd 0 vco_bias
+{_ring(band, vdd)}
+* charge kicks into p1
+Ikick 0 p1 pwl({' '.join(points)})
+.tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}
+"""
+
+
+# Impulse sensitivity
+
+def read_kicks(waves, starts, f0, first=FIT_START):
+    """Phase shift per charge (rad/C) and cycle phase (0 to 1, from the
+    rising mid-swing crossing of p1) of each kick, and the rms residual of
+    the edge fit (s).
+
+    The zero crossings of the three differential pairs, rising and falling,
+    are fitted together: an offset for each series, a period, a smooth
+    drift of the period (polynomial in time, for the bias that is still
+    settling) and a step of each series at each kick. A kick also moves the
+    pairs' skew and duty cycle, which relax far more slowly than the
+    amplitude, so each series has its own steps and the phase step is their
+    mean. Edges within SETTLE_CYCLES after a kick are left out while the
+    amplitude disturbance decays.
+    """
+    t = waves["time"]
+    starts = np.asarray(starts, dtype=float)
+    period = 1 / f0
+    kick_length = 2 * KICK_RISE + KICK_FLAT
+    series = []
+    for stage in (1, 2, 3):
+        difference = waves[f"v(p{stage})"] - waves[f"v(n{stage})"]
+        for edge in ("rise", "fall"):
+            series.append(measure.crossings(t, difference, 0.0, edge))
+
+    # collect the edges that the fit uses
+    steps = len(series) + DRIFT_ORDER
+    columns = steps + len(series) * starts.size
+    rows, times = [], []
+    span_start, span_stop = first, t[-1]
+    for number, edges in enumerate(series):
+        edges = edges[edges > first]
+        if edges.size < 4:
+            raise ValueError(f"edge series {number}: only {edges.size} edges after {first:.3g} s")
+        settling = np.zeros(edges.size, dtype=bool)
+        for start in starts:
+            settling |= (edges > start) & (edges < start + kick_length + SETTLE_CYCLES * period)
+        local = np.median(np.diff(edges))
+        cycles = np.round((edges - edges[0]) / local)
+        if np.any(np.diff(cycles) != 1):
+            raise ValueError(f"edge series {number}: a cycle is missing or doubled")
+        for value, cycle, skip in zip(edges, cycles, settling):
+            if skip:
+                continue
+            row = np.zeros(columns)
+            row[number] = 1.0
+            row[len(series)] = cycle
+            position = 2 * (value - span_start) / (span_stop - span_start) - 1
+            for order in range(2, DRIFT_ORDER + 1):
+                row[len(series) + order - 1] = np.polynomial.legendre.legval(position, [0] * order + [1])
+            row[steps + number * starts.size:steps + (number + 1) * starts.size] = value > starts + kick_length
+            rows.append(row)
+            times.append(value - span_start)
+    matrix, times = np.array(rows), np.array(times)
+
+    # every kick needs edges of its own before the next one
+    absolute = times + span_start
+    bounds = np.append(starts[1:], np.inf)
+    for index, (start, following) in enumerate(zip(starts, bounds)):
+        own = np.count_nonzero((absolute > start) & (absolute < following))
+        if own < len(series):
+            raise ValueError(f"kick {index}: {own} settled edges before the next kick or the end, "
+                             f"{len(series)} needed")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, times, rcond=None)
+    if rank < columns or matrix.shape[0] < columns + len(series) * starts.size:
+        raise ValueError(f"{matrix.shape[0]} edges (rank {rank}) for {columns} unknowns in the kick fit")
+    residual = float(np.sqrt(np.mean((matrix @ solution - times) ** 2)))
+    shifts = solution[steps:].reshape(len(series), starts.size).mean(axis=0)
+    gains = -2 * np.pi * f0 * shifts / KICK_CHARGE
+
+    # phase of each kick's centre from the last p1 rise before it
+    level = 0.5 * (np.max(waves["v(p1)"]) + np.min(waves["v(p1)"]))
+    rises = measure.crossings(t, waves["v(p1)"], level, "rise")
+    phases = []
+    for index, start in enumerate(starts):
+        previous = rises[rises < start]
+        if previous.size < 2:
+            raise ValueError(f"kick {index}: no whole p1 cycle before it")
+        phases.append(((start + kick_length / 2 - previous[-1]) / (previous[-1] - previous[-2])) % 1.0)
+    return np.array(phases), gains, residual
+
+
+def cycle_points(waves, starts, points=POINTS):
+    """Node voltages at evenly spaced phases of the last whole cycle of p1
+    before the first kick, from its rising mid-swing crossing."""
+    t = waves["time"]
+    level = 0.5 * (np.max(waves["v(p1)"]) + np.min(waves["v(p1)"]))
+    rises = measure.crossings(t, waves["v(p1)"], level, "rise")
+    rises = rises[rises < starts[0]]
+    if rises.size < 2:
+        raise ValueError("no whole cycle of p1 before the first kick")
+    begin, period = rises[-2], rises[-1] - rises[-2]
+    times = begin + period * np.arange(points) / points
+    nodes = RING_NODES + BIAS_NODES
+    return {node: np.interp(times, t, waves[f"v({node})"]) for node in nodes}, 1 / period
+
+
+# Noise plots
+
+def read_raw(path):
+    """Vectors of an ascii raw file as (name, array) pairs in file order.
+
+    The noise plot can hold one name twice (two generators of one kind in
+    a device), so the pairs are not merged.
+    """
+    text = Path(path).read_text(errors="replace")
+    match = re.search(r"No\. Variables:\s*(\d+)\s*\nNo\. Points:\s*(\d+)", text)
+    if not match or "\nValues:\n" not in text:
+        raise ValueError(f"{path}: not an ascii raw file")
+    count, length = int(match[1]), int(match[2])
+    head, body = text.split("\nValues:\n", 1)
+    if "\nVariables:\n" not in head:
+        raise ValueError(f"{path}: no variable list")
+    names = re.findall(r"^[ \t]+\d+[ \t]+(\S+)", head.split("\nVariables:\n", 1)[1], re.MULTILINE)
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variable names, header says {count}")
+    numbers = body.split()
+    if len(numbers) != length * (count + 1):
+        raise ValueError(f"{path}: {len(numbers)} values, {length * (count + 1)} expected")
+    table = np.array(numbers, dtype=float).reshape(length, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: non-finite value")
+    return [(name.lower(), table[:, column]) for column, name in enumerate(names)]
+
+
+def device_spectra(path):
+    """Frequency, and per device the white and flicker densities (A^2/Hz
+    or V^2/Hz, one-sided), from a noise plot written with generators.
+
+    A generator vector is named after its device's total with a suffix;
+    the totals themselves and the spectra of the whole output are skipped.
+    """
+    pairs = read_raw(path)
+    if not pairs or pairs[0][0] != "frequency":
+        raise ValueError(f"{path}: first vector is not frequency")
+    frequency = pairs[0][1]
+    names = {name for name, _ in pairs}
+    white, flicker = {}, {}
+    for name, density in pairs[1:]:
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        device = name[len("onoise_"):].rpartition("_")[0]
+        if not device or f"onoise_{device}" not in names:
+            continue
+        target = flicker if FLICKER.search(name) else white
+        target[device] = target.get(device, 0.0) + density ** 2
+    if not white:
+        raise ValueError(f"{path}: no device generators in the noise plot")
+    return frequency, white, flicker
+
+
+def _noise_line(output, source):
+    decades = NOISE_PER_DECADE
+    return f"noise v({output}) {source} dec {decades} {NOISE_START:.4g} {NOISE_STOP:.4g} 1"
+
+
+def ring_noise_deck(band, vdd, points):
+    """Ring with its six nodes, vbp and vbn held, at each cycle point.
+
+    .noise gives the short-circuit noise current of p1's holding source,
+    and AC at a low frequency its response to vbp and to vbn. An AC run at
+    1 GHz on p1 at the first point gives the node's capacitance.
+    """
+    lines = ["set filetype=ascii"]
+    for index in range(len(points["p1"])):
+        lines += [f"alter vh_{node} dc = {points[node][index]:.6f}" for node in RING_NODES + BIAS_NODES]
+        lines += [_noise_line("current", "vh_p1"), "setplot previous", f"write point{index}.raw"]
+        lines.append("alter vh_p1 ac = 0")
+        for bias in BIAS_NODES:
+            lines += [f"alter vh_{bias} ac = 1", f"ac lin 1 {SENSE_FREQUENCY:.4g} {SENSE_FREQUENCY:.4g}",
+                      f"echo sense {index} {bias}", "print real(i(vh_p1))", f"alter vh_{bias} ac = 0"]
+        lines.append("alter vh_p1 ac = 1")
+        if index == 0:
+            lines += ["ac lin 1 1e9 1e9", "echo capacitance", "print imag(i(vh_p1))"]
+    lines.append("echo ring noise done")
+    return _held_ring(band, vdd, points, "ring noise at the cycle points", "\n".join(lines))
+
+
+def _held_ring(band, vdd, points, title, control):
+    holds = "\n".join(f"Vh_{node} {node} 0 {points[node][0]:.6f}" + (" ac 1" if node == "p1" else "")
+                      for node in RING_NODES + BIAS_NODES)
+    return f"""{title}
+{{include}}
+{HELD_OPTIONS}
+Vdd vdd 0 {vdd}
+{holds}
+{_ring(band, vdd, buffers=False)}
+Hcurrent current 0 Vh_p1 1
+.control
+{control}
+.endc
+.end
+"""
+
+
+def bias_noise_deck(band, vctrl, vdd, points, gain_vbp, gain_vbn):
+    """Replica bias into the ring held at its first cycle point. The output
+    is the frequency deviation (Hz) that the noise on vbp and vbn makes."""
+    holds = "\n".join(f"Vh_{node} {node} 0 {points[node][0]:.6f}" for node in RING_NODES)
+    return f"""bias noise
+{{include}}
+{HELD_OPTIONS}
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 {vctrl:.6f} ac 1
+Xbias vctrl vbp vbn vdd 0 vco_bias
+{holds}
+{_ring(band, vdd, buffers=False)}
+Bdeviation deviation 0 v = {gain_vbp:.6e}*v(vbp) + {gain_vbn:.6e}*v(vbn)
+.control
+set filetype=ascii
+{_noise_line("deviation", "vctrl")}
+setplot noise1
+write bias.raw
+echo bias noise done
+.endc
+.end
+"""
+
+
+def pump_deck(vctrl, vdd, code, noise):
+    """Pump into a held vctrl. With noise, up and dn both on, as in the PFD
+    reset pulse, and the output is the pump's short-circuit current noise.
+    Without, up alone, and the log holds the up current."""
+    codes = "\n".join(f"Vicp{k} icp{k} 0 {vdd * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(code, 5)))
+    dn = vdd if noise else 0.0
+    if noise:
+        control = f"""set filetype=ascii
+{_noise_line("current", "vh_ctrl")}
+setplot noise1
+write pump.raw
+echo pump noise done"""
+    else:
+        control = "op\necho pump current\nprint i(vh_ctrl)\necho pump current done"
+    return f"""pump {'noise' if noise else 'current'}
+{{include}}
+Vdd vdd 0 {vdd}
+Vh_ctrl vctrl 0 {vctrl:.6f} ac 1
+{codes}
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 {dn}
+Vdnb dnb 0 {vdd - dn}
+Xpump up upb dn dnb vctrl icp4 icp3 icp2 icp1 icp0 vdd 0 charge_pump
+Cw_vctrl vctrl 0 {{cwire}}
+Hcurrent current 0 Vh_ctrl 1
+.control
+{control}
+.endc
+.end
+"""
+
+
+def _printed(log, marker, name):
+    """Value printed as 'name = value' after an echo line marker."""
+    match = re.search(rf"^{re.escape(marker)}\s*\n(?:.*\n)*?\s*{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no {name} after '{marker}' in the log")
+    value = float(match[1])
+    if not math.isfinite(value):
+        raise ValueError(f"{name} after '{marker}' is not finite")
+    return value
+
+
+def _run_deck(folder, deck, header, netlist, outputs, done):
+    text = deck.replace("{include}", _include(header, netlist))
+    return spice.run(folder, text, outputs=outputs, done_mark=done)
+
+
+# Budget
+
+def _temperature(header):
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"{header} sets no .temp")
+    return float(match[1])
+
+
+def _periodic(phases, values, grid):
+    """Linear interpolation over one cycle, wrapping at its ends."""
+    order = np.argsort(phases)
+    phases, values = np.asarray(phases)[order], np.asarray(values)[order]
+    return np.interp(grid, np.concatenate((phases - 1, phases, phases + 1)),
+                     np.concatenate((values, values, values)))
+
+
+def _isf_run(folder, header, netlist, vdd, band, vctrl, f0, offset):
+    starts = kick_times(f0, KICKS // 2, offset)
+    vectors = [f"v({node})" for node in RING_NODES + BIAS_NODES]
+    waves = spice.transient(folder, isf_deck(band, vctrl, vdd, f0, starts), vectors,
+                            title="ring impulse sensitivity", header=(header, netlist))
+    phases, gains, residual = read_kicks(waves, starts, f0)
+    return starts, waves, phases, gains, residual
+
+
+def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code=None, overlap=PUMP_OVERLAP):
+    """Integrated random jitter of the locked loop at one corner, by source.
+
+    work is a folder for the runs, header and netlist are included in
+    every deck, band and vctrl give the lock point and loop holds the
+    parameters of mqc.loopmodel at the corner. icp_code is the pump code,
+    found from the pump's current at code 16 when not given, and overlap
+    the time for which up and dn both conduct in each reference period.
+    Returns the figures, the spectra by source (L(f), 1/Hz, one-sided
+    densities throughout) and the lines to print. Raises ValueError or
+    SpiceError when a run fails or reads wrong.
+    """
+    values = loopmodel.check(loop)
+    if not (math.isfinite(overlap) and 0 < overlap < 0.5 / values["f_ref"]):
+        raise ValueError(f"overlap must be positive and under half a reference period, not {overlap!r}")
+    vdd, vctrl = float(vdd), float(vctrl)
+    if int(band) != band or not 0 <= band <= 15:
+        raise ValueError(f"band must be a code from 0 to 15, not {band!r}")
+    band = int(band)
+    if not (math.isfinite(vdd) and vdd > 0 and math.isfinite(vctrl) and 0 < vctrl < vdd):
+        raise ValueError("vdd and vctrl must be finite, with 0 < vctrl < vdd")
+    if power_w is not None and not (math.isfinite(power_w) and power_w > 0):
+        raise ValueError("power_w must be finite and positive")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    temperature = _temperature(header)
+    f_lock = values["n"] * values["f_ref"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Run the impulse sensitivity transients
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(_isf_run, work / f"isf{k}", header, netlist, vdd, band, vctrl, f_lock, 0.5 * k)
+                for k in (0, 1)]
+        runs = [job.result() for job in jobs]
+    kick_phases = np.concatenate([run[2] for run in runs])
+    kick_gains = np.concatenate([run[3] for run in runs])
+    residual = max(run[4] for run in runs)
+    points, f0 = cycle_points(runs[0][1], runs[0][0])
+
+    # Run .noise at the cycle points and of the pump
+    if icp_code is None:
+        log, _ = _run_deck(work / "pump_current", pump_deck(vctrl, vdd, PUMP_LSB_CODE, noise=False),
+                           header, netlist, (), "pump current done")
+        lsb = _printed(log, "pump current", "i(vh_ctrl)") / PUMP_LSB_CODE
+        if not lsb > 0:
+            raise ValueError(f"pump up current reads {lsb * PUMP_LSB_CODE:.3g} A at code {PUMP_LSB_CODE}")
+        icp_code = int(np.clip(round(values["icp"] / lsb), 1, 31))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(_run_deck, work / "ring_noise", ring_noise_deck(band, vdd, points), header,
+                               netlist, [f"point{k}.raw" for k in range(POINTS)], "ring noise done")
+        pump_job = pool.submit(_run_deck, work / "pump_noise", pump_deck(vctrl, vdd, icp_code, noise=True),
+                               header, netlist, ("pump.raw",), "pump noise done")
+        ring_log, _ = ring_job.result()
+        pump_job.result()
+
+    # Put sensitivity and node noise on one phase grid
+    phase = np.arange(4 * POINTS) / (4 * POINTS)
+    point_phase = np.arange(POINTS) / POINTS
+    gamma = _periodic(kick_phases, kick_gains, phase)
+    grid = band_grid()
+    white, flicker = {}, {}
+    # The white densities are flat from 10 MHz up, and are read at the
+    # carrier, where the sensitivity's fundamental folds them down.
+    for index in range(POINTS):
+        frequency, device_white, device_flicker = device_spectra(work / "ring_noise" / f"point{index}.raw")
+        for device, density in device_white.items():
+            white.setdefault(device, np.zeros(POINTS))[index] = resample(frequency, density, [f0], device)[0]
+        for device, density in device_flicker.items():
+            flicker.setdefault(device, np.zeros((POINTS, grid.size)))[index] = resample(frequency, density, grid,
+                                                                                       device)
+    white = {device: _periodic(point_phase, density, phase) for device, density in white.items()}
+    flicker = {device: np.array([_periodic(point_phase, np.sqrt(density[:, k]), phase) ** 2
+                                 for k in range(grid.size)]).T for device, density in flicker.items()}
+    # The ring is symmetric, so every node has p1's sensitivity and noise, shifted by its own phase.
+    ring_thermal, ring_flicker = free_running(grid, gamma, white, flicker)
+
+    # Find the bias gains from the held-node currents
+    slopes = {}
+    for bias in BIAS_NODES:
+        # A current that the circuit drives into p1 flows on into the holding source's positive terminal.
+        sense = np.array([_printed(ring_log, f"sense {k} {bias}", "real(i(vh_p1))") for k in range(POINTS)])
+        slopes[bias] = len(RING_NODES) * np.mean(gamma * _periodic(point_phase, sense, phase)) / (2 * np.pi)
+    capacitance = -_printed(ring_log, "capacitance", "imag(i(vh_p1))") / (2 * np.pi * 1e9)
+    _run_deck(work / "bias_noise", bias_noise_deck(band, vctrl, vdd, points, slopes["vbp"], slopes["vbn"]),
+              header, netlist, ("bias.raw",), "bias noise done")
+    frequency, bias_white, bias_flicker = device_spectra(work / "bias_noise" / "bias.raw")
+    raw = dict(read_raw(work / "bias_noise" / "bias.raw"))
+    if not {"onoise_spectrum", "inoise_spectrum"} <= set(raw):
+        raise ValueError(f"{work / 'bias_noise' / 'bias.raw'}: no output or input spectrum")
+    kvco_estimate = float(resample(frequency, raw["onoise_spectrum"] / raw["inoise_spectrum"], [1e6])[0])
+    bias_thermal = resample(frequency, sum(bias_white.values()), grid, "bias white") / (2 * grid ** 2)
+    bias_slow = resample(frequency, sum(bias_flicker.values()), grid, "bias flicker") / (2 * grid ** 2) \
+        if bias_flicker else np.zeros(grid.size)
+
+    # Gate the pump noise to the reset pulse
+    # White noise passes in proportion to the on-time, and flicker, which is
+    # slow against the reference period, in proportion to its square.
+    frequency, pump_white, pump_flicker = device_spectra(work / "pump_noise" / "pump.raw")
+    duty = overlap * values["f_ref"]
+    pump_current = duty * resample(frequency, sum(pump_white.values()), grid, "pump white")
+    if pump_flicker:
+        pump_current = pump_current + duty ** 2 * resample(frequency, sum(pump_flicker.values()), grid,
+                                                           "pump flicker")
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Take each source through its loop transfer
+    # The pump and resistor densities are one-sided, and L(f) is half the
+    # one-sided phase spectrum.
+    gains = transfers(values, grid)
+    resistor_density = 4 * BOLTZMANN * (temperature + 273.15) * values["r1"]
+    parts = {
+        "ring_devices_thermal": ring_thermal * gains["ring"],
+        "ring_devices_flicker": ring_flicker * gains["ring"],
+        "bias_thermal": bias_thermal * gains["ring"],
+        "bias_flicker": bias_slow * gains["ring"],
+        "pump": pump_current * gains["pump"] / 2,
+        "resistor": resistor_density * gains["resistor"] / 2,
+    }
+    spectra = {
+        "ring_thermal": parts["ring_devices_thermal"] + parts["bias_thermal"],
+        "ring_flicker": parts["ring_devices_flicker"] + parts["bias_flicker"],
+        "pump": parts["pump"],
+        "resistor": parts["resistor"],
+    }
+    variances = {name: phase_variance(grid, density) for name, density in spectra.items()}
+    part_variances = {name: phase_variance(grid, density) for name, density in parts.items()}
+    fractions, largest = shares(variances)
+    total = sum(variances.values())
+    omega = 2 * np.pi * f_lock
+
+    def ps(variance):
+        return math.sqrt(variance) / omega * 1e12
+
+    jitter_ps = ps(total)
+    devices_variance = part_variances["ring_devices_thermal"] + part_variances["ring_devices_flicker"]
+    bias_variance = part_variances["bias_thermal"] + part_variances["bias_flicker"]
+    free_devices = ring_thermal + ring_flicker
+    free_bias = bias_thermal + bias_slow
+    result = {
+        "jitter_ps": jitter_ps,
+        "jitter_ring_ps": ps(variances["ring_thermal"] + variances["ring_flicker"]),
+        "jitter_ring_devices_ps": ps(devices_variance),
+        "jitter_bias_ps": ps(bias_variance),
+        "jitter_pump_ps": ps(variances["pump"]),
+        "jitter_resistor_ps": ps(variances["resistor"]),
+        "shares": fractions,
+        "largest": largest,
+        "frequency": grid,
+        "spectra": spectra,
+        "parts": parts,
+        "total": sum(spectra.values()),
+        "free_running": free_devices + free_bias,
+        "free_running_devices": free_devices,
+        "free_running_bias": free_bias,
+        "f0": f0,
+        "f_lock": f_lock,
+        "kvco_estimate": kvco_estimate,
+        "icp_code": icp_code,
+        "cpu_s": cpu,
+    }
+    gamma_rms = math.sqrt(np.mean(gamma ** 2))
+    swing = float(np.ptp(points["p1"]))
+
+    def dbc(values, offset):
+        return 10 * math.log10(float(np.interp(math.log(offset), np.log(grid), values)))
+
+    lines = [
+        "# jitter_*, share_*: estimate from simulated impulse sensitivity and .noise device spectra (ngspice has no"
+        " periodic noise analysis and its devices are silent in transient); reference taken as noiseless;"
+        " 10 kHz to 100 MHz at the VCO output; VCO buffers, divider and phase buffers not included",
+        f"# ring at band {band}, vctrl {vctrl:.4f} V: {f0 / 1e9:.4f} GHz free-running, {KICKS} kicks of"
+        f" {KICK_CHARGE * 1e18:.0f} aC on p1 ({100 * KICK_CHARGE / (capacitance * swing):.2f} % of"
+        f" {capacitance * 1e15:.1f} fF x {swing:.3f} V), edge fit residual {residual * 1e15:.1f} fs",
+        f"# impulse sensitivity: rms {gamma_rms * 1e-15:.4f} rad/fC, mean {np.mean(gamma) * 1e-15:.5f} rad/fC,"
+        f" normalised rms {gamma_rms * capacitance * swing:.3f}",
+        f"# ring free-running L(1 MHz): {dbc(free_devices + free_bias, 1e6):.1f} dBc/Hz, ring devices alone"
+        f" {dbc(free_devices, 1e6):.1f}, replica bias alone {dbc(free_bias, 1e6):.1f}",
+        f"# ring jitter by part: devices {ps(devices_variance):.3f} ps, replica bias {ps(bias_variance):.3f} ps",
+        f"# bias: Kvco from the sensitivities {kvco_estimate / 1e9:.3f} GHz/V against {values['kvco'] / 1e9:.3f}"
+        " in the loop",
+        f"# pump: code {icp_code}, noise with up and dn on for {overlap * 1e12:.0f} ps of each reference"
+        f" period (white x {duty:.4f}, flicker x {duty ** 2:.2e})",
+        f"# resistor: 4kT R1 at {temperature:g} C, R1 = {values['r1'] / 1e3:.2f} kOhm",
+        f"# loop: sampled, {values['icp'] * 1e6:.1f} uA, {values['kvco'] / 1e9:.3f} GHz/V, N {values['n']:g};"
+        f" largest source {largest}; noise CPU {cpu:.0f} s",
+        f"jitter_ps = {jitter_ps:.4f}",
+        f"jitter_ring_ps = {result['jitter_ring_ps']:.4f}",
+        f"jitter_pump_ps = {result['jitter_pump_ps']:.4f}",
+        f"jitter_resistor_ps = {result['jitter_resistor_ps']:.4f}",
+    ]
+    lines += [f"share_{name} = {fractions[name]:.4f}" for name in SOURCES]
+    if power_w is not None:
+        result["fom_db"] = 10 * math.log10((jitter_ps * 1e-12) ** 2 * (power_w / 1e-3))
+        lines.append(f"fom_db = {result['fom_db']:.2f}")
+    result["lines"] = lines
+    write_spectra(work / "spectra.csv", result, {
+        "corner": os.environ.get("SIGNOFF_CORNER", Path(header).parent.name), "band": band,
+        "vctrl_v": f"{vctrl:.4f}", "f_lock_hz": f"{f_lock:.6e}", "jitter_ps": f"{jitter_ps:.4f}",
+        "source": "schematic; estimate from impulse sensitivity and .noise"})
+    return result
+
+
+# Spectra file and plot
+
+COLUMNS = ("frequency_hz",) + SOURCES + ("bias", "total", "free_running")
+LABELS = {"ring_thermal": "ring, thermal", "ring_flicker": "ring, flicker", "pump": "charge pump",
+          "resistor": "filter resistor"}
+
+
+def write_spectra(path, result, notes):
+    """L(f) (1/Hz) by source as CSV, after '# key = value' lines."""
+    bias = result["parts"]["bias_thermal"] + result["parts"]["bias_flicker"]
+    table = np.column_stack([result["frequency"]] + [result["spectra"][name] for name in SOURCES]
+                            + [bias, result["total"], result["free_running"]])
+    lines = [f"# {key} = {value}" for key, value in notes.items()]
+    lines.append(",".join(COLUMNS))
+    lines += [",".join(f"{value:.6e}" for value in row) for row in table]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_spectra(path):
+    """Notes and columns of a spectra file, checked for shape and values."""
+    text = Path(path).read_text()
+    notes = dict(re.findall(r"^# (\w+) = (.*)$", text, re.MULTILINE))
+    rows = [line for line in text.splitlines() if line and not line.startswith("#")]
+    if not rows or rows[0].split(",") != list(COLUMNS):
+        raise ValueError(f"{path}: header is not {','.join(COLUMNS)}")
+    fields = [row.split(",") for row in rows[1:]]
+    if len(fields) < 2 or any(len(row) != len(COLUMNS) for row in fields):
+        raise ValueError(f"{path}: rows must hold {len(COLUMNS)} values, two rows at least")
+    try:
+        table = np.array([[float(field) for field in row] for row in fields])
+    except ValueError:
+        raise ValueError(f"{path}: a row does not parse") from None
+    columns = {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    frequency = _grid(columns["frequency_hz"])
+    for name in COLUMNS[1:]:
+        _spectrum(frequency, columns[name], name)
+    if frequency[0] > F_LOW * (1 + 1e-9) or frequency[-1] < F_HIGH * (1 - 1e-9):
+        raise ValueError(f"{path}: spectra stop short of {F_LOW:.0f} to {F_HIGH:.0f} Hz")
+    return notes, columns
+
+
+def plot(spectra, out, title):
+    """Closed-loop L(f) by source and in total, with the free-running ring."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    notes, columns = read_spectra(spectra)
+    frequency = columns["frequency_hz"]
+    floor = 1e-30
+
+    def dbc(values):
+        return 10 * np.log10(np.maximum(values, floor))
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.semilogx(frequency, dbc(columns["free_running"]), color="0.6", linestyle="--",
+                  label="ring, free-running")
+    for name in SOURCES:
+        axes.semilogx(frequency, dbc(columns[name]), label=LABELS[name])
+    axes.semilogx(frequency, dbc(columns["bias"]), color="tab:blue", linestyle=":",
+                  label="of the ring, replica bias")
+    axes.semilogx(frequency, dbc(columns["total"]), color="black", linewidth=2,
+                  label=f"total, {float(notes.get('jitter_ps', 'nan')):.2f} ps rms")
+    top = 10 * np.ceil(dbc(columns["total"]).max() / 10) + 20
+    axes.set_ylim(top - 90, top)
+    axes.set_xlim(frequency[0], frequency[-1])
+    axes.set_xlabel("offset from the carrier (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"{title}\nestimate from impulse sensitivity and .noise, schematic", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+    print(f"wrote {out}")
+
+
+# Command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m mqc.noise",
+                                     description="Run the noise budget at a lock point, or plot a run's spectra.")
+    parser.add_argument("--band", type=int, help="band code of the lock point")
+    parser.add_argument("--vctrl", type=float, help="control voltage of the lock point (V)")
+    parser.add_argument("--icp-ua", type=float, help="pump current (uA)")
+    parser.add_argument("--kvco-ghz-per-v", type=float, help="oscillator gain at the lock point (GHz/V)")
+    parser.add_argument("--n", type=int, default=20)
+    parser.add_argument("--power-mw", type=float)
+    parser.add_argument("--plot", help="PNG to draw a run's phase noise in")
+    parser.add_argument("--run", help="folder of a budget run (its spectra.csv) for --plot")
+    parser.add_argument("--title", help="first title line of the plot, naming the run")
+    args = parser.parse_args(argv)
+
+    # plot a finished run
+    if args.plot:
+        if not args.run:
+            sys.exit("error: --plot needs --run FOLDER")
+        folder = Path(args.run)
+        try:
+            notes, _ = read_spectra(folder / "spectra.csv")
+            title = args.title or (f"Locked phase noise, {notes.get('corner', folder)}, band {notes.get('band')},"
+                                   f" vctrl {notes.get('vctrl_v')} V")
+            plot(folder / "spectra.csv", args.plot, title)
+        except (OSError, ValueError) as error:
+            sys.exit(f"error: {error}")
+        return
+
+    # run the budget in a sign-off bench's environment
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not (header and netlist):
+        sys.exit("error: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    if None in (args.band, args.vctrl, args.icp_ua, args.kvco_ghz_per_v):
+        sys.exit("error: --band, --vctrl, --icp-ua and --kvco-ghz-per-v are needed")
+    rscale = float(os.environ.get("SIGNOFF_RSCALE", "1.0"))
+    cscale = float(os.environ.get("SIGNOFF_CSCALE", "1.0"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0.7"))
+    loop = dict(icp=args.icp_ua * 1e-6, kvco=args.kvco_ghz_per_v * 1e9, n=args.n, r1=10e3 * rscale,
+                c1=16e-12 * cscale, c2=0.4e-12 * cscale, f_ref=250e6)
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/noise")) / "noise"
+    power = args.power_mw * 1e-3 if args.power_mw else None
+    try:
+        result = budget(work, header, netlist, vdd, args.band, args.vctrl, loop, power)
+    except (ValueError, spice.SpiceError) as error:
+        sys.exit(f"error: {error}")
+    for line in result["lines"]:
+        print(line, flush=True)
+
+
+if __name__ == "__main__":
+    main()

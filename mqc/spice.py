@@ -1,0 +1,80 @@
+"""ngspice runs"""
+
+import re
+import resource
+import subprocess
+import time
+from pathlib import Path
+
+from mqc import measure
+
+# Log lines that void a run, whatever the exit code, because ngspice can abort
+# and still exit 0. A singular matrix at the operating point is not among them,
+# because gmin stepping clears it and the log says so only in passing.
+FAILED = re.compile(
+    r"^\s*(?:error|fatal).*|.*(?:aborted|timestep too small|iteration limit|stepping failed"
+    r"|no convergence|can't find|cannot open|not found|unknown (?:subckt|model)).*",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or left no usable output."""
+
+
+def run(folder, deck, outputs=(), done_mark="Total analysis time", env=None, quiet=False):
+    """Run one deck in its own folder and check its log.
+
+    deck is the whole text of run.sp. outputs are file names the run must write.
+    Returns the log text and the CPU seconds of the run.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / "run.sp").write_text(deck)
+
+    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # check the log and the outputs
+    text = (folder / "run.log").read_text(errors="replace")
+    bad = [line.strip() for line in FAILED.findall(text)]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"ngspice failed in {folder}: exit {done.returncode}, {bad[:3]}")
+    if done_mark and done_mark not in text:
+        raise SpiceError(f"ngspice did not finish in {folder}: no '{done_mark}' in run.log")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise SpiceError(f"ngspice wrote no {', '.join(missing)} in {folder}")
+    if not quiet:
+        print(f"{folder.name}: {time.time() - started:.0f} s", flush=True)
+    return text, cpu
+
+
+def transient(folder, body, vectors, title=None, header=(), quiet=False):
+    """Run a transient deck and return its waveforms, resampled on the print step.
+
+    body holds the circuit and the .tran line; header lists files to .include first.
+    """
+    title = title or Path(folder).name
+    includes = "".join(f".include {path}\n" for path in header)
+    names = " ".join(vectors)
+    deck = f"""{title}
+{includes}{body}
+.control
+set wr_singlescale
+set wr_vecnames
+save {names}
+run
+linearize {names}
+wrdata waves.dat {names}
+.endc
+.end
+"""
+    run(folder, deck, outputs=("waves.dat",), done_mark="No. of Data Rows", quiet=quiet)
+    return measure.load_wrdata(Path(folder) / "waves.dat")

@@ -1,0 +1,81 @@
+"""ngspice runner tests"""
+
+import shutil
+
+import pytest
+
+from mqc import spice
+
+
+RC = """rc low-pass
+v1 a 0 pulse(0 1 0 10p 10p 1n 2n)
+r1 a b 1k
+c1 b 0 1p
+"""
+
+
+def deck(control):
+    return RC + ".control\nset num_threads=1\n" + control + "\n.endc\n.end\n"
+
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    # fail rather than skip: without ngspice no bench can run
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+
+
+# Good runs
+
+def test_clean_run_returns_its_log(tmp_path):
+    print("rc transient with one output file")
+    text, cpu = spice.run(tmp_path, deck("tran 10p 4n\nwrdata out.dat v(b)\necho \"mark 42\""),
+                          outputs=("out.dat",), done_mark="No. of Data Rows", quiet=True)
+    assert "mark 42" in text
+    assert (tmp_path / "out.dat").is_file()
+    assert cpu >= 0
+
+
+def test_transient_returns_waves(tmp_path):
+    print("rc transient through transient()")
+    waves = spice.transient(tmp_path, RC + ".tran 10p 4n\n", ["v(a)", "v(b)"], quiet=True)
+    assert waves["time"][-1] == pytest.approx(4e-9)
+    assert waves["b"].max() < waves["a"].max()
+
+
+# Failed runs
+
+def test_deck_error_raises(tmp_path):
+    print("deck with an unknown subcircuit")
+    broken = RC.replace("c1 b 0 1p", "x1 b 0 no_such_cell")
+    with pytest.raises(spice.SpiceError, match="no_such_cell"):
+        spice.run(tmp_path, broken + ".control\ntran 10p 4n\n.endc\n.end\n",
+                  done_mark="No. of Data Rows", quiet=True)
+
+
+def test_missing_output_raises(tmp_path):
+    print("deck that writes no out.dat")
+    with pytest.raises(spice.SpiceError, match="out.dat"):
+        spice.run(tmp_path, deck("tran 10p 4n"), outputs=("out.dat",),
+                  done_mark="No. of Data Rows", quiet=True)
+
+
+def test_stale_output_is_removed(tmp_path):
+    print("out.dat left by an earlier run")
+    (tmp_path / "out.dat").write_text("time v(b)\n0 0\n")
+    with pytest.raises(spice.SpiceError, match="out.dat"):
+        spice.run(tmp_path, deck("tran 10p 4n"), outputs=("out.dat",),
+                  done_mark="No. of Data Rows", quiet=True)
+
+
+def test_abort_with_exit_zero_raises(tmp_path):
+    # ngspice exits 0 after 'timestep too small', so the log alone must void the run
+    print("log that holds 'timestep too small' after exit 0")
+    with pytest.raises(spice.SpiceError, match="(?i)timestep too small"):
+        spice.run(tmp_path, deck("tran 10p 4n\necho \"doAnalyses: TRAN:  Timestep too small\""),
+                  done_mark="No. of Data Rows", quiet=True)
+
+
+def test_missing_done_mark_raises(tmp_path):
+    print("log without its closing line")
+    with pytest.raises(spice.SpiceError, match="did not finish"):
+        spice.run(tmp_path, deck("tran 10p 4n"), done_mark="Total analysis time", quiet=True)
