@@ -23,7 +23,7 @@ tables: venv
 	$(PYTHON) scripts/sizing_tables.py --out build/tables
 
 # Behavioural oscillator
-model: build/model/vco.osdi
+model: build/model/vco.osdi build/model/vco_bands.osdi
 
 include model/model.mk
 
@@ -33,7 +33,7 @@ test: venv
 
 # Control logic: lint, Icarus compile and synthesis
 RTL := rtl/mqc_registers.sv rtl/mqc_sequencer.sv rtl/mqc_band_search.sv rtl/mqc_pump_trim.sv \
-       rtl/mqc_lock_detect.sv rtl/mqc_skew_loop.sv rtl/mqc_logic.sv
+       rtl/mqc_count_window.sv rtl/mqc_lock_detect.sv rtl/mqc_skew_loop.sv rtl/mqc_logic.sv
 
 .PHONY: rtl logic
 

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
-from mqc import measure, spice  # noqa: E402
+from mqc import measure, noise, spice  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "loop")).resolve()
@@ -262,6 +263,13 @@ def main():
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
 
+    # Start the noise budget at the lock point beside the transistor run, for the FoM
+    loop = {"icp": icp, "kvco": kvco, "n": N_DIV, "r1": calibration["r1"], "c1": calibration["c1"],
+            "c2": calibration["c2"], "f_ref": F_REF}
+    pool = ThreadPoolExecutor(max_workers=1)
+    noise_job = pool.submit(noise.budget, WORK / "noise", HEADER, NETLIST, VDD, band, v_estimate, loop,
+                            icp_code=icp_code, overlap=blocks["reset_pulse"])
+
     waves = run_spice("lock", ip_deck(band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
@@ -297,7 +305,7 @@ def main():
     filter_values = (calibration["r1"], calibration["c1"], calibration["c2"])
     model_args = (f_probe, kvco, v_estimate, icp, mismatch, offset, filter_values)
     model_figures, model_locked, _, _ = behavioural_loop("model_settle", *model_args, STEP)
-    _, _, model_times, model_errors = behavioural_loop("model_step", *model_args, errors[0] - model_locked)
+    _, _, model_times, model_errors = behavioural_loop("model_step", *model_args, model_locked - errors[0])
     times = ref_edges - ref_edges[0]
     agreement = step_error_pct(times, errors, model_times[:CYCLES], model_errors[:CYCLES], STEP)
 
@@ -316,6 +324,14 @@ def main():
     print(f"correction_right = {right_sign}")
     print(f"phase_error_ps = {abs(measure.worst(errors[-5:])) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    try:
+        jitter = noise_job.result()["jitter_ps"] * 1e-12
+    except (spice.SpiceError, ValueError) as error:
+        sys.exit(f"error: noise budget: {error}")
+    print("# jitter_ps, fom_db: estimate from simulated sensitivities and device noise at the model's lock point, "
+          "reference taken as noiseless, with the power of the transistor run")
+    print(f"jitter_ps = {jitter * 1e12:.4f}")
+    print(f"fom_db = {10 * np.log10(jitter ** 2 * power / 1e-3):.2f}")
     print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step, unscaled")
     print(f"step_error_pct = {agreement:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")

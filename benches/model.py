@@ -673,7 +673,7 @@ def main():
         from mqc import noise
         print("noise budget at the lock point", flush=True)
         budget = noise.budget(WORK / "noise", HEADER, NETLIST, VDD, result["band"], result["lock_vctrl"], trimmed,
-                              power_w=None, icp_code=result["icp_code"])
+                              power_w=None, icp_code=result["icp_code"], overlap=blocks["reset_pulse"])
     except (spice.SpiceError, ValueError) as error:
         sys.exit(f"error: {error}")
 

@@ -198,3 +198,97 @@ that the same slip is not made twice.
      - The loop bench sets ``.ic`` on the supplies and static controls, and
        starts the pump and oscillator bias at an operating point computed at
        the start voltage.
+   * - ``vco_bias``, noise budget at every corner
+     - The jitter estimate came to 12.2 ps at tt_25c and 12.7 ps at ss_125c,
+       97 % of it from the replica bias. The ring's headers and footers mirror
+       the 18-fin diode and the reference branch with a gain of about 48, so
+       the bias's device and resistor noise became white frequency noise of
+       about 9e5 Hz²/Hz on all six nodes at once, which the loop does not
+       suppress above its bandwidth.
+     - The fixed share is a resistor in series with a triode NMOS instead of
+       a 4× mirror of the reference. The diode, the fixed share and the
+       replica carry about 0.9 mA each at tt (23 times the first cut), with
+       the tuning halves in weak inversion at gm·R of 3 to 4, 5 pF on each
+       side of the mid-level divider and a replica amplifier four times
+       wider. The estimate fell to 2.2 ps at tt and 2.8 ps at ss_125c, the
+       bias's part to 1.4 ps at most.
+   * - ``vco_bias`` redesign, plain-resistor fixed share
+     - At ss_125c the band overlap fell to 14 % and Kvco to 1.57 GHz/V (2.48
+       at ff_m40c), because a resistor does not track process as the
+       mirrored reference did.
+     - A triode NMOS in series with the resistor.
+   * - ``vco_bias`` redesign, triode share too strong
+     - With 32 fins and 150 Ω the lowest frequency at ff_m40c was 4.40 GHz.
+       With the level cut by 15 % the ss_125c bench failed with "band 13 at
+       0.2 V does not oscillate", although the ring ran at about 2.1 GHz,
+       because the bench's 0.55 ns window then holds one period.
+     - A weaker triode share and about 10 % more tuning gain. Below about
+       2.2 GHz the vco bench cannot read a window.
+   * - Noise budget, held ring at tt_25c
+     - One held point of the ring returned a sensitivity of +151 A/V instead
+       of about −2e-4 A/V, and the budget printed 7.5e5 ps without an error.
+     - The budget now stops when the tuning slope from the sensitivities is
+       more than 25 % from the measured Kvco (the two agree within 2 to 6 %
+       otherwise).
+   * - ``mqc_sequencer``, first reading of the code
+     - The band search and pump trim could not be aborted, so a restart would
+       leave a stale pump-trim gate ORed into the next band search. vsel was
+       decoded from the state and could glitch to 00 between two states.
+     - Each step runs only while its own state is active. vsel comes from
+       registers, and so does locked.
+   * - Control logic, synthesis size
+     - Four parallel correction datapaths in the skew loop and an 18×18
+       multiplier in the pump trim gave 4163 cells.
+     - One pair a cycle and a shift-and-add product, 2981 cells.
+   * - Control logic, Icarus
+     - Icarus warned that constant selects in ``always_comb`` are not fully
+       supported, and a variable named ``before`` is a keyword.
+     - Combinational blocks use ``always @(*)``, and the variable was renamed.
+   * - ``logic`` bench, first runs
+     - A ``case`` on a string failed silently in Icarus, so every corner ran
+       on the tt plant. The divider-edge finder could return a negative time,
+       which stopped fb. The forced-fb generator blocked for more than a
+       reference period and dropped edges. The first random D6 case passed
+       with a rising-edge capture too.
+     - if/else on the corner name, an edge due at once in that case,
+       non-blocking delayed assignments, and six random relocks, which a
+       rising-edge capture fails.
+   * - ``model`` bench, cold-start deck
+     - ngspice did not parse a ``pwl()`` in a B-source without commas between
+       the pairs. After the run stopped at lock, ``linearize`` filled the
+       rest of the run with zeros, so the locked vctrl read 0.015 V.
+     - The bench writes the commas, and the deck writes its last simulated
+       time, where the bench cuts the waveform.
+   * - ``model`` bench, echoed values
+     - Notes on stderr split echoed lines in the log at ss_125c, and values
+       were lost. A gate going from x to 0 at reset gave a false count
+       record.
+     - The decks echo into their own files, and a count is recorded only
+       after a gate has opened.
+   * - ``model`` bench, divider delay
+     - The feedback divider run alone failed its operating point, and its
+       first fb periods are irregular while the counter leaves its start
+       state.
+     - The Johnson counter starts from the fbdiv bench's ``.ic``, and only
+       the last period is measured.
+   * - Noise budget, held ring
+     - Plot numbers shift once ``op`` or ``ac`` plots are made in between.
+       Buffers held at mid-swing made gmin stepping fail, and open band
+       switches had no DC path.
+     - ``setplot previous``, the held decks leave the buffers out, and
+       ``rshunt=1e12`` (sensitivities unchanged to 8 digits).
+   * - Noise budget, kick reading
+     - The bias still settled in the first 2 to 3 ns, and at ff_m40c a kick
+       also moved the pairs' skew, which relaxes slowly.
+     - Kicks start at 3.2 ns, and each edge series gets its own step, whose
+       mean is the phase step. The fit residual is 0.3 to 5.7 fs.
+   * - ``fbdiv`` bench, 5 ps step at ff_m40c
+     - Every run aborted on the VCO buffer input within the first
+       nanosecond, with gear too.
+     - The largest step is 4 ps, which passes at every corner. The earlier
+       entry's limit of 2 ps no longer holds for the present circuits.
+   * - ``counter`` bench, 10 ps step at ff_m40c
+     - "Timestep too small" on ck2 at 2.845 ns, also with gear, 20 ps or a
+       tighter charge tolerance.
+     - The largest step is 5 ps in the window and 1 ns in the hold, where
+       nothing switches.

@@ -21,6 +21,9 @@ through two flip-flops on the reference clock.
      - Oscillator band from frequency counts at the mid preset tap
    * - ``mqc_pump_trim``
      - Pump code from counts at the low and high preset taps
+   * - ``mqc_count_window``
+     - Settling, gate and read of one ``freq_counter`` window, for the band
+       search and the pump trim
    * - ``mqc_lock_detect``
      - Lock and loss of lock from feedback edge counts
    * - ``mqc_skew_loop``

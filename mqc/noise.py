@@ -682,6 +682,11 @@ def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code
     if not {"onoise_spectrum", "inoise_spectrum"} <= set(raw):
         raise ValueError(f"{work / 'bias_noise' / 'bias.raw'}: no output or input spectrum")
     kvco_estimate = float(resample(frequency, raw["onoise_spectrum"] / raw["inoise_spectrum"], [1e6])[0])
+    # A held point that settled on a wrong operating point shows first as a tuning slope far from the
+    # measured one, so the budget stops there rather than print a wrong jitter.
+    if not 0.75 < kvco_estimate / values["kvco"] < 1.25:
+        raise ValueError(f"Kvco from the sensitivities is {kvco_estimate / 1e9:.4g} GHz/V against "
+                         f"{values['kvco'] / 1e9:.4g} measured, so a held point of the ring is off")
     bias_thermal = resample(frequency, sum(bias_white.values()), grid, "bias white") / (2 * grid ** 2)
     bias_slow = resample(frequency, sum(bias_flicker.values()), grid, "bias flicker") / (2 * grid ** 2) \
         if bias_flicker else np.zeros(grid.size)

@@ -19,16 +19,15 @@ module mqc_band_search #(
     output logic        fail
 );
 
-    typedef enum logic [2:0] {
-        IDLE   = 3'd0,
-        SETTLE = 3'd1,
-        COUNT  = 3'd2,
-        READ   = 3'd3,
-        DECIDE = 3'd4
+    typedef enum logic [1:0] {
+        IDLE    = 2'd0,
+        MEASURE = 2'd1,
+        DECIDE  = 2'd2
     } phase_t;
 
     phase_t      phase;
-    logic [5:0]  timer;
+    logic        window_start;
+    logic        window_done;
     logic [2:0]  step;
     logic [3:0]  code;
     logic [3:0]  neighbour;
@@ -56,16 +55,36 @@ module mqc_band_search #(
         error_neighbour = (reading >= target) ? reading - target : target - reading;
     end
 
+    // begin a window on start and after each decision but the last
+    always @(*) begin
+        case (phase)
+            IDLE:    window_start = start;
+            DECIDE:  window_start = step < 3'd5;
+            default: window_start = 1'b0;
+        endcase
+    end
+
+    mqc_count_window #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .WINDOW_CYCLES (WINDOW_CYCLES),
+        .READ_CYCLES   (READ_CYCLES)
+    ) window (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .enable (enable),
+        .start  (window_start),
+        .gate   (gate),
+        .done   (window_done)
+    );
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
-            timer      <= '0;
             step       <= '0;
             code       <= '0;
             neighbour  <= '0;
             count_code <= '0;
             reading    <= '0;
-            gate       <= 1'b0;
             band       <= 4'd8;
             done       <= 1'b0;
             fail       <= 1'b0;
@@ -73,52 +92,26 @@ module mqc_band_search #(
             done <= 1'b0;
             if (!enable) begin
                 phase <= IDLE;
-                gate  <= 1'b0;
             end else case (phase)
                 IDLE: begin
-                    gate <= 1'b0;
                     if (start) begin
                         step  <= 3'd0;
                         code  <= 4'd0;
                         band  <= 4'b1000;
                         fail  <= 1'b0;
-                        timer <= '0;
-                        phase <= SETTLE;
+                        phase <= MEASURE;
                     end
                 end
 
-                SETTLE: begin
-                    if (timer == 6'(SETTLE_CYCLES - 1)) begin
-                        timer <= '0;
-                        gate  <= 1'b1;
-                        phase <= COUNT;
-                    end else begin
-                        timer <= timer + 6'd1;
-                    end
-                end
-
-                COUNT: begin
-                    if (timer == 6'(WINDOW_CYCLES - 1)) begin
-                        timer <= '0;
-                        gate  <= 1'b0;
-                        phase <= READ;
-                    end else begin
-                        timer <= timer + 6'd1;
-                    end
-                end
-
-                READ: begin
-                    if (timer == 6'(READ_CYCLES - 1)) begin
-                        timer   <= '0;
+                MEASURE: begin
+                    if (window_done) begin
                         reading <= count;
                         phase   <= DECIDE;
-                    end else begin
-                        timer <= timer + 6'd1;
                     end
                 end
 
                 DECIDE: begin
-                    phase <= SETTLE;
+                    phase <= MEASURE;
                     step  <= step + 3'd1;
                     case (step)
                         // Frequency falls as the code rises, so a bit stays set while the

@@ -31,17 +31,16 @@ module mqc_pump_trim #(
     localparam logic [17:0] TARGET_18 = 18'(PUMP_TARGET * 18 / 20);
     localparam logic [17:0] TARGET_20 = 18'(PUMP_TARGET);
 
-    typedef enum logic [2:0] {
-        IDLE    = 3'd0,
-        SETTLE  = 3'd1,
-        COUNT   = 3'd2,
-        READ    = 3'd3,
-        DIVIDE  = 3'd4,
-        ROUND   = 3'd5
+    typedef enum logic [1:0] {
+        IDLE    = 2'd0,
+        MEASURE = 2'd1,
+        DIVIDE  = 2'd2,
+        ROUND   = 2'd3
     } phase_t;
 
     phase_t      phase;
-    logic [7:0]  timer;
+    logic        window_start;
+    logic        window_done;
     logic        high_tap;
     logic [2:0]  bit_index;
     logic [4:0]  code;
@@ -66,15 +65,35 @@ module mqc_pump_trim #(
         half_step_product = {product[16:0], 1'b0} + {7'd0, delta};
     end
 
+    // start the low tap window on start and the high tap window as the low count is read
+    always @(*) begin
+        case (phase)
+            IDLE:    window_start = start;
+            MEASURE: window_start = window_done && !high_tap;
+            default: window_start = 1'b0;
+        endcase
+    end
+
+    mqc_count_window #(
+        .SETTLE_CYCLES (SETTLE_CYCLES),
+        .WINDOW_CYCLES (WINDOW_CYCLES),
+        .READ_CYCLES   (READ_CYCLES)
+    ) window (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .enable (enable),
+        .start  (window_start),
+        .gate   (gate),
+        .done   (window_done)
+    );
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase      <= IDLE;
-            timer      <= '0;
             high_tap   <= 1'b0;
             bit_index  <= '0;
             code       <= '0;
             product    <= '0;
-            gate       <= 1'b0;
             vsel       <= TAP_MID;
             icp        <= 5'd16;
             done       <= 1'b0;
@@ -85,43 +104,19 @@ module mqc_pump_trim #(
             done <= 1'b0;
             if (!enable) begin
                 phase <= IDLE;
-                gate  <= 1'b0;
                 vsel  <= TAP_MID;
             end else case (phase)
                 IDLE: begin
-                    gate <= 1'b0;
                     if (start) begin
                         high_tap <= 1'b0;
                         vsel     <= TAP_LOW;
                         fail     <= 1'b0;
-                        timer    <= '0;
-                        phase    <= SETTLE;
+                        phase    <= MEASURE;
                     end
                 end
 
-                SETTLE: begin
-                    if (timer == 8'(SETTLE_CYCLES - 1)) begin
-                        timer <= '0;
-                        gate  <= 1'b1;
-                        phase <= COUNT;
-                    end else begin
-                        timer <= timer + 8'd1;
-                    end
-                end
-
-                COUNT: begin
-                    if (timer == 8'(WINDOW_CYCLES - 1)) begin
-                        timer <= '0;
-                        gate  <= 1'b0;
-                        phase <= READ;
-                    end else begin
-                        timer <= timer + 8'd1;
-                    end
-                end
-
-                READ: begin
-                    if (timer == 8'(READ_CYCLES - 1)) begin
-                        timer <= '0;
+                MEASURE: begin
+                    if (window_done) begin
                         if (high_tap) begin
                             count_high <= count;
                             vsel       <= TAP_MID;
@@ -133,10 +128,7 @@ module mqc_pump_trim #(
                             count_low <= count;
                             high_tap  <= 1'b1;
                             vsel      <= TAP_HIGH;
-                            phase     <= SETTLE;
                         end
-                    end else begin
-                        timer <= timer + 8'd1;
                     end
                 end
 
@@ -171,8 +163,6 @@ module mqc_pump_trim #(
                         icp <= code;
                     end
                 end
-
-                default: phase <= IDLE;
             endcase
         end
     end

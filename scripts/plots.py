@@ -45,18 +45,19 @@ def tuning_curves(vco_run, out):
     print(f"wrote {out / 'tuning_curves.png'}")
 
 
-def lock_transient(loop_run, out):
-    """Behavioural settling from the preset, and the transistor step against the model."""
-    model = measure.load_wrdata(loop_run / "model" / "loop.dat")
-    t = model["time"]
-    ref = measure.crossings(t, model["ref_mon"], 0.35)
-    fb = measure.crossings(t, model["fb_mon"], 0.35)
-    errors = measure.phase_error(ref, fb)
+def lock_transient(model_run, loop_run, out):
+    """Cold start with the logic, and the transistor step against the model."""
+    cold = measure.load_wrdata(model_run / "cold_start_n20" / "cold_start.dat")
+    t = cold["time"]
+    locked = np.flatnonzero(cold["locked"] > 0.5)
+    if locked.size == 0:
+        sys.exit(f"error: the cold start in {model_run} never locked")
+    stop = locked[0] + 1
 
-    rows = list(csv.DictReader(open(loop_run / "model" / "loop_step.csv")))
+    rows = list(csv.DictReader(open(loop_run / "model_step" / "loop_step.csv")))
     after = [row for row in rows if int(row["cycle"]) >= 0]
     model_times = np.array([float(row["time_ns"]) for row in after])
-    model_step = np.array([float(row["error_change_ps"]) for row in after])
+    model_errors = np.array([float(row["phase_error_ps"]) for row in after])
 
     waves = measure.load_wrdata(loop_run / "lock" / "waves.dat")
     tt = waves["time"]
@@ -65,22 +66,20 @@ def lock_transient(loop_run, out):
     transistor = measure.phase_error(ref_edges, fb_edges)
     cycles = np.arange(transistor.size) * 4.0
 
-    figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(5, 6.4), dpi=100)
-    keep = t < ref[-1]
-    top.plot(t[keep] * 1e9, model["vctrl"][keep], linewidth=0.8)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.2), dpi=100)
+    top.plot(t[:stop] * 1e6, cold["vctrl"][:stop], linewidth=0.8)
+    top.axvline(t[locked[0]] * 1e6, color="0.5", linestyle="--", linewidth=0.8)
+    top.set_xlabel("time after reset release (us)")
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Settling from the preset, behavioural loop, {loop_run.name}", fontsize=9)
-    middle.plot(ref * 1e9, errors * 1e12, linewidth=0.8)
-    middle.set_ylabel("fb - ref (ps)")
-    middle.set_xlabel("time (ns)")
-    bottom.plot(model_times, model_step, label="behavioural loop", marker=".")
+    top.set_title(f"Cold start with the logic in d_cosim, behavioural loop, {model_run.name}", fontsize=9)
+    bottom.plot(model_times[:cycles.size + 1], model_errors[:cycles.size + 1], label="behavioural loop", marker=".")
     bottom.plot(cycles, transistor * 1e12, label="transistors", marker="o", linestyle="none")
     bottom.set_xlim(-1, cycles[-1] + 1)
     bottom.set_xlabel("time after the reference phase step (ns)")
     bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_title("Reference phase step, transistor run against the model", fontsize=9)
+    bottom.set_title(f"Reference phase step, transistor run against the model, {loop_run.name}", fontsize=9)
     bottom.legend(fontsize=8)
-    for axes in (top, middle, bottom):
+    for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "lock_transient.png")
@@ -90,12 +89,13 @@ def lock_transient(loop_run, out):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vco-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.vco/spec/vco/tt_25c")
+    parser.add_argument("--model-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.model/spec/model/tt_25c")
     parser.add_argument("--loop-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.loop/spec/loop/tt_25c")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
     tuning_curves(arguments.vco_run, arguments.out)
-    lock_transient(arguments.loop_run, arguments.out)
+    lock_transient(arguments.model_run, arguments.loop_run, arguments.out)
 
 
 if __name__ == "__main__":

@@ -20,7 +20,7 @@ Rfix sfix vss {227*rscale}  $ 0.92 mA at tt
 
 * tuning share, two degenerated halves
 * The NMOS half gains slope as the PMOS half loses it, so the sum stays linear from
-* 0.2 to 0.5 V. Both run in weak inversion at gm.R of about 4, so Rn and Rp set the slope.
+* 0.2 to 0.5 V. Both run in weak inversion at gm.R of 3 to 4, so Rn and Rp set the slope.
 Nvn vbp vctrl sn vss nmos_lvt l=42n nfin=368  $ 0.1 uA a fin
 Rn sn vss {3.965k*rscale}
 Rp vdd sp {3.242k*rscale}
@@ -47,12 +47,12 @@ Cm1 vdd vmid {5p*cscale}
 Cm2 vmid vss {5p*cscale}
 
 * replica amplifier, drives vbn until rep sits at vdd/2
-Ntail tail nref vss vss nmos_lvt l=42n nfin=8  $ 14 uA at tt
-Nin1 o1 rep tail vss nmos_lvt l=42n nfin=8
-Nin2 vbn vmid tail vss nmos_lvt l=42n nfin=8
-Nl1 o1 o1 vdd vdd pmos_lvt l=42n nfin=4  $ mirror load
-Nl2 vbn o1 vdd vdd pmos_lvt l=42n nfin=4
-Cc vbn vss {30f*cscale}
+Ntail tail nref vss vss nmos_lvt l=42n nfin=32  $ about 55 uA at tt, so the pair's noise stays small against the replica's
+Nin1 o1 rep tail vss nmos_lvt l=42n nfin=32
+Nin2 vbn vmid tail vss nmos_lvt l=42n nfin=32
+Nl1 o1 o1 vdd vdd pmos_lvt l=42n nfin=16  $ mirror load
+Nl2 vbn o1 vdd vdd pmos_lvt l=42n nfin=16
+Cc vbn vss {30f*cscale}  $ with the footer gates; a 0.3 V step settles within 0.5 ns at every corner
 
 * wire load
 Cw_nref nref vss {cwire}
