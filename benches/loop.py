@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
-from mqc import measure, noise, spice  # noqa: E402
+from mqc import measure, spice  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "loop")).resolve()
@@ -58,7 +57,9 @@ def bias_state(icp_code, vctrl):
     """Operating point of the pump and the oscillator bias at the start voltage, idle pump.
 
     The pump's reference and replica loops settle through 1 to 2 pF, over about 100 ns from zero, far
-    longer than the transistor run. Their nodes start at this operating point instead.
+    longer than the transistor run. Their nodes start at this operating point instead. vbp and vbn start
+    there too, because a step on them at the start couples through the tuning devices' gate overlap
+    into vctrl, about 10 mV.
     """
     folder = WORK / "bias"
     codes = "\n".join(f"Vicp{k} icp{k} 0 {VDD * bit}" for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5)))
@@ -86,10 +87,10 @@ print all > op.txt
         sys.exit(f"error: bias operating point: {error}")
     state = {}
     for line in (folder / "op.txt").read_text().splitlines():
-        match = re.match(r"^(x(?:pump|bias)\.[\w.]+) = (\S+)$", line.strip())
+        match = re.match(r"^(x(?:pump|bias)\.[\w.]+|vbp|vbn) = (\S+)$", line.strip())
         if match:
             state[match[1]] = float(match[2])
-    if not any(name.startswith("xpump.") for name in state):
+    if not any(name.startswith("xpump.") for name in state) or not {"vbp", "vbn"} <= set(state):
         sys.exit(f"error: no pump nodes in {folder / 'op.txt'}")
     return state
 
@@ -191,7 +192,8 @@ Cl_dout dout 0 0.5f
 
 .ic v(vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
 {preset}
-.tran 2p {stop:.6e} uic
+* 80 steps a cycle at 5 GHz; a 3 ps step stopped ngspice at the reference driver at ff_m40c
+.tran 2.5p {stop:.6e} uic
 """
 
 
@@ -239,7 +241,7 @@ def main():
     print("probing the IP with the pump disabled", flush=True)
     probe_edge = 1e-9
     waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
-                      ["v(xdut.ckfb)", "v(fb)", "v(ref)"])
+                      ["v(xdut.ckfb)", "v(fb)", "v(ref)", "v(vctrl)", "v(xdut.vc1)"])
     t = waves["time"]
     vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
     # The bias settles within about 2 ns of the supply, so the frequency is taken after that.
@@ -248,8 +250,19 @@ def main():
     fb_edges = measure.crossings(t, waves["v(fb)"], VDD / 2, "rise")
     driver_delay = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")[0] - probe_edge
 
+    # Correct for the kick on vctrl at the start
+    # The ring's start-up kicks vbp, which couples into vctrl through the tuning devices' gate overlap, and
+    # R1 shares the kick out onto C1 within a few ns. With the pump off the charge on C1 and C2 holds, so
+    # it gives the level that vctrl settles to, in the probe and in the lock run alike.
+    window = t > PROBE_SETTLE
+    v_window = float(np.mean(waves["v(vctrl)"][window]))
+    c1, c2 = calibration["c1"], calibration["c2"]
+    v_settled = float(c1 * waves["v(xdut.vc1)"][-1] + c2 * waves["v(vctrl)"][-1]) / (c1 + c2)
+    f_settled = f_probe + kvco * (v_settled - v_window)
+    start_kick = v_settled - v_estimate
+
     # Start in lock: vctrl for the target frequency, reference on the predicted divider edge plus the step
-    v_lock = v_estimate + (F_TARGET - f_probe) / kvco
+    v_lock = v_settled + (F_TARGET - f_settled) / kvco - start_kick
     later = fb_edges[fb_edges > FIRST_EDGE_AFTER]
     if later.size == 0:
         sys.exit(f"error: no divider edge after {FIRST_EDGE_AFTER * 1e9:.1f} ns in the probe run")
@@ -260,15 +273,9 @@ def main():
     stop = reference_first + (CYCLES - 0.5) * T_REF
     enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {VDD})"
     print(f"probe_frequency_ghz = {f_probe / 1e9:.5f}")
+    print(f"start_kick_mv = {start_kick * 1e3:.3f}")
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
-
-    # Start the noise budget at the lock point beside the transistor run, for the FoM
-    loop = {"icp": icp, "kvco": kvco, "n": N_DIV, "r1": calibration["r1"], "c1": calibration["c1"],
-            "c2": calibration["c2"], "f_ref": F_REF}
-    pool = ThreadPoolExecutor(max_workers=1)
-    noise_job = pool.submit(noise.budget, WORK / "noise", HEADER, NETLIST, VDD, band, v_estimate, loop,
-                            icp_code=icp_code, overlap=blocks["reset_pulse"])
 
     waves = run_spice("lock", ip_deck(band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
@@ -324,14 +331,6 @@ def main():
     print(f"correction_right = {right_sign}")
     print(f"phase_error_ps = {abs(measure.worst(errors[-5:])) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    try:
-        jitter = noise_job.result()["jitter_ps"] * 1e-12
-    except (spice.SpiceError, ValueError) as error:
-        sys.exit(f"error: noise budget: {error}")
-    print("# jitter_ps, fom_db: estimate from simulated sensitivities and device noise at the model's lock point, "
-          "reference taken as noiseless, with the power of the transistor run")
-    print(f"jitter_ps = {jitter * 1e12:.4f}")
-    print(f"fom_db = {10 * np.log10(jitter ** 2 * power / 1e-3):.2f}")
     print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step, unscaled")
     print(f"step_error_pct = {agreement:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")

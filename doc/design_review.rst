@@ -199,7 +199,10 @@ Review of the first loop
      - The counter and fbdiv benches took 38 % of CI's bench time.
      - risks every later landing
      - Both benches cut to what their rows need, and one ngspice runner in
-       ``mqc/spice.py`` serves every script.
+       ``mqc/spice.py`` serves every script. They still take 400 to 590 s a
+       corner in CI against the 150 s aimed at, because ngspice stops with
+       "timestep too small" above 5 ps and 4 ps steps. This stays open in
+       ``signoff/pending``.
      - CI prints each bench's time and the sum.
    * - L6
      - det_rst and en came from ideal sources straight onto the IP.

@@ -292,3 +292,21 @@ that the same slip is not made twice.
        tighter charge tolerance.
      - The largest step is 5 ps in the window and 1 ns in the hold, where
        nothing switches.
+   * - Loop bench with the low-noise bias, start in lock
+     - The transistor runs drifted to +35 ps at tt and ss and +20 ps at ff
+       in ten cycles, because they started about 0.4 % slow. The ring's
+       start-up kicks vbp, and the overlap capacitance of the 736-fin tuning
+       devices couples the kick into vctrl (about 10 to 20 mV on C2), which
+       R1 shares out over a few ns. The probe read its frequency while vctrl
+       was still falling.
+     - The probe records vctrl and vc1, takes the level that the charge on
+       C1 and C2 settles to, and starts the lock run that much lower. vbp and
+       vbn also start at their operating point.
+   * - CI bench time with the low-noise bias
+     - The first whole run printed 14,547 s of bench time, 6,322 s of it in
+       the loop bench, against 12,000 s. The benches' own workers ran beside
+       signoff's eight, so every bench ran slower.
+     - The loop's transistor runs take a 2.5 ps step (80 a cycle at 5 GHz)
+       instead of 2 ps, the noise budget left the loop bench, and CI gives
+       signoff three quarters of the cores. A 3 ps step stopped ngspice with
+       "timestep too small" at the reference driver at ff_m40c.

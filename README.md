@@ -24,57 +24,80 @@ logic (ref clock): sequencer, band search, pump trim, skew loop, lock detect, re
 This is a pre-layout design on predictive models. The circuits are
 hand-written SPICE in `spice/`, one block a file, sized from gm/ID and delay
 tables that `scripts/sizing_tables.py` extracts from the kit's models. The
-control logic is not built yet.
+control logic in `rtl/` is synthesisable SystemVerilog clocked by the
+reference. After reset it searches the band, trims the pump current from
+counts at two preset taps, closes the loop, detects lock and runs the skew
+loop. Its ports and registers are in `doc/logic.rst`.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads (0.15 fF a net)
-at tt_25c unless a row says otherwise, and each names its bench. A bench is
-run with `signoff sim signoff/magquadclock.toml BENCH --corner tt_25c`.
+Every figure is from the schematic with estimated wire loads (0.15 fF a net),
+and each row names its bench and whether it comes from the transistors or the
+model. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
+--corner CORNER`. The figures are those of the last CI run on a clean clone.
 
-| figure | limit | tt_25c | bench, source |
-|---|---|---|---|
-| lowest VCO frequency, any band | ≤ 4.0 GHz | 2.83 GHz | `vco`, schematic |
-| highest VCO frequency, any band | ≥ 5.0 GHz | 7.15 GHz | `vco`, schematic |
-| least overlap of adjacent bands | ≥ 20 % | 54.8 % | `vco`, schematic |
-| Kvco of band 5 near 5 GHz | | 2.57 GHz/V | `vco`, schematic |
-| ring, bias and VCO buffers at 5 GHz | | 0.53 mW | `vco`, schematic |
-| divider locked range, injection | 3.6 to 5.5 GHz | 3.0 to 6.5 GHz (ends of the sweep) | `divider`, schematic |
-| runs with the undesired divider mode | 0 | 0 of 14 | `divider`, schematic |
-| duty cycle at the phase-buffer outputs | | 47.5 % | `divider`, schematic |
-| reference spur | ≤ −35 dBc | −64.8 dBc | `pump`, schematic |
-| pump current at code 16, up and down | | 82.4 µA, 82.4 µA | `pump`, schematic |
-| PFD dead zone | ≤ 1 ps | 0 ps | `pfd`, schematic |
-| PFD and pump static offset | | −2.3 ps | `pfd`, schematic |
-| feedback ratio errors (16, 18, 20 at 3, 5, 7 GHz) | 0 | 0 | `fbdiv`, schematic |
-| count over 32 reference cycles, less 320 | ±1 | 0 | `counter`, schematic |
-| right detector decisions | 5 of 5 | 5 of 5 | `detector`, schematic |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 3.7 ps (2.9 ps ss_125c, 3.7 ps ff_m40c) | `loop`, transistors: ten reference cycles started in lock with a 20 ps reference step |
-| step response, transistors against the model | ≤ 20 % | 11.5 % (20.97 % at ss_125c, pending) | `loop`, the same transistor run against the behavioural loop fitted at the corner |
-| supply power of the locked IP at 5 GHz | ≤ 20 mW | 0.84 mW | `loop`, transistors |
-| settling from the preset with a 50 ps phase error | | within 10 ps after 452 ns | `loop`, behavioural loop fitted at tt |
-| pump code for Icp·Kvco of 80 µA × 2 GHz/V | | 12 (62 µA) | `loop`, pump and oscillator fits on transistors |
+| figure | limit | tt_25c | ss_125c | ff_m40c | bench, source |
+|---|---|---|---|---|---|
+| lowest VCO frequency, any band | ≤ 4.0 GHz | 2.98 GHz | 2.26 GHz | 3.92 GHz | `vco`, transistors |
+| highest VCO frequency, any band | ≥ 5.0 GHz | 7.44 GHz | 6.44 GHz | 8.12 GHz | `vco`, transistors |
+| least overlap of adjacent bands | ≥ 20 % | 54.4 % | 39.9 % | 65.6 % | `vco`, transistors |
+| ring, bias and VCO buffers | | 1.76 mW | 1.17 mW | 2.66 mW | `vco`, transistors |
+| divider locked range, injection | 3.6 to 5.5 GHz | 3.0 to 6.5 GHz | 3.0 to 6.5 GHz | 3.0 to 6.5 GHz | `divider`, transistors (ends of the sweep) |
+| runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
+| duty cycle at the phase-buffer outputs | | 47.5 % | 49.2 % | 46.5 % | `divider`, transistors |
+| reference spur | ≤ −35 dBc | −63.4 dBc | −65.0 dBc | −60.5 dBc | `pump`, transistors |
+| PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
+| PFD and pump static offset | | −2.3 ps | −3.0 ps | −1.2 ps | `pfd`, transistors |
+| feedback ratio errors (16, 18, 20 at 3, 5, 7 GHz) | 0 | 0 | 0 | 0 | `fbdiv`, transistors |
+| count over 32 reference cycles, less 320 | ±1 | 0 | 0 | 0 | `counter`, transistors |
+| right detector decisions | 5 of 5 | 5 | 5 | 5 | `detector`, transistors |
+| lock time from reset release | ≤ 5 µs | 2.86 µs | 2.86 µs | 2.86 µs | `model`, model with the logic in d_cosim |
+| band and pump code that the logic chose | | 6, 14 | 3, 16 | 10, 13 | `model`, model |
+| count difference between the taps | | 125 | 108 | 137 | `model`, model |
+| vctrl in lock | 0.2 to 0.5 V | 0.404 V | 0.367 V | 0.343 V | `model`, model |
+| Kvco at the lock point | | 2.29 GHz/V | 2.16 GHz/V | 2.42 GHz/V | `model`, fitted to transistor runs |
+| bandwidth after trim | 15 to 25 MHz | 19.1 MHz | 19.5 MHz | 19.0 MHz | `model`, sampled loop model |
+| bandwidth before trim (code 16) | | 22.1 MHz | 19.5 MHz | 24.1 MHz | `model`, sampled loop model |
+| bandwidth after trim at N = 16 and 18 | | 18.4, 19.3 MHz | 19.9, 19.3 MHz | 18.0, 17.6 MHz | `model`, sampled loop model |
+| peaking after trim | ≤ 1.5 dB | 0.55 dB | 0.43 dB | 0.75 dB | `model`, sampled loop model |
+| integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.15 ps | 2.94 ps | 1.68 ps | `model`, estimate from impulse sensitivity and .noise |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 5.99 ps | 7.29 ps | 2.31 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
+| first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
+| step response, transistors against the model | ≤ 20 % | 44.8 % | 46.2 % | 19.7 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
+| supply power of the locked IP at 5 GHz | ≤ 20 mW | 2.13 mW | 1.54 mW | 3.02 mW | `loop`, transistors (the limit is at tt_25c) |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 16, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 
-Every row above also holds at ss_125c and ff_m40c in the block benches' own
-runs, except where `signoff/pending` says otherwise. The loop's bandwidth,
-peaking, lock time and jitter rows need the model bench, and the quadrature
-row needs the quadrature bench and the skew loop, none of which are built
-yet.
+The jitter is an estimate from simulated impulse sensitivities and device
+noise, because ngspice has no periodic noise analysis and its devices are
+silent in transient. The reference is taken as noiseless, and the VCO
+buffers, dividers and phase buffers are not in it. The FoM of the locked IP,
+10·log10((jitter/1 s)²·(power/1 mW)), is −230.1 dB at tt_25c, −228.8 dB at
+ss_125c and −230.7 dB at ff_m40c, computed here from the `model` bench's
+jitter and the `loop` bench's power at the same corner.
 
-The whole IP on transistors takes about 25 s of CPU for each nanosecond of
-simulated time at tt, so a settling run of several hundred nanoseconds would
-take hours. The loop bench therefore uses two runs: the settling run on the
-behavioural loop (Verilog-A oscillator, XSPICE dividers and PFD) fitted to the
-transistor oscillator and pump at the same corner, and ten reference cycles of
-the whole IP on transistors, started in lock with a reference phase step, which
-show the divider count of 20 and a first correction of the right sign. Each
-figure that the bench prints names its run.
+The whole IP on transistors takes about 25 to 35 s of CPU for each
+nanosecond of simulated time, so a settling run of several hundred
+nanoseconds would take hours. The loop bench therefore uses two runs. The
+settling run is the behavioural loop (Verilog-A oscillator, XSPICE dividers
+and PFD) fitted to the transistor blocks at the same corner, with the band and
+pump code that `mqc_logic` chose in the model's cold start, and with the
+measured PFD-and-pump offset and pump mismatch. The other run is ten reference
+cycles of the whole IP on transistors, started in lock with a reference phase
+step, which shows the divider count of 20 and a first correction of the right
+sign. The model then takes a step that puts its first error where the
+transistor run's first error is, and the two responses are compared
+unscaled.
 
 ![VCO tuning curves](doc/plots/tuning_curves.png)
 
-![Settling and phase step](doc/plots/lock_transient.png)
+![Cold start and phase step](doc/plots/lock_transient.png)
 
-The plots are made by `scripts/plots.py` from the `vco` and `loop` runs at
+![Phase noise by source](doc/plots/phase_noise.png)
+
+The tuning curves and the lock transient are made by `scripts/plots.py` from
+the `vco`, `model` and `loop` runs at tt_25c, and the phase noise by
+`python -m mqc.noise --plot` from the noise budget of the `model` run at
 tt_25c.
 
 Figures that are not met yet, and every part of the specification that is not
@@ -82,7 +105,8 @@ built yet, are listed in `signoff/pending`.
 
 ## Setting up and running
 
-You need the tools of this machine: ngspice 45 with OSDI, OpenVAF, GNU make,
+You need the tools of this machine: ngspice 45 with OSDI and d_cosim,
+OpenVAF, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make,
 Python 3.11 with `venv`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool, which must be installed on the PATH. `signoff`
 judges every figure against the specification's locked limits. Its last line
@@ -99,20 +123,24 @@ The second passes the unit tests:
     make test
 
 Both create the Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, python-control, matplotlib, pytest) on first use. `make signoff`
-runs the whole sign-off, every bench at every corner, which takes about half
-an hour on 8 cores. CI runs `.ci/run`, which does all of the above and prints
-the pending list and each bench's time.
+(numpy, scipy, python-control, matplotlib, pytest) on first use. `make rtl`
+lints the logic with Verilator and synthesises it with Yosys, `make logic`
+runs its testbench, and `make model-bench` runs the model bench at one corner
+(`CORNER=ss_125c` picks another). `make signoff` runs the whole sign-off,
+every bench at every corner, which takes about 45 minutes on 8 cores. CI runs
+`.ci/run`, which does all of the above and prints the pending list and each
+bench's time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `magquadclock.sp`, which connects them |
-| `benches/` | ngspice decks and Python command benches, one a row group |
-| `model/` | the behavioural loop: Verilog-A oscillator, XSPICE dividers and PFD |
-| `mqc/` | measurement code, the sampled loop model and the step comparison |
+| `rtl/` | the control logic, one module a file, and its lint waivers |
+| `benches/` | ngspice decks and Python command benches, one a row group; `benches/logic/` holds the logic's testbench and plant |
+| `model/` | the behavioural loop and the cold start: Verilog-A oscillators, XSPICE dividers and PFD, the logic in d_cosim |
+| `mqc/` | the ngspice runner, measurement code, the sampled loop model, the step comparison and the noise budget |
 | `scripts/` | sizing tables and the filter sizing |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with the inputs that the project writes in `tests/cases/` |
-| `doc/` | conventions, the design review, and the design failures met so far |
+| `tests/` | pytest cases, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | conventions, the logic's guide, the design review, the design failures met so far, and the plots |
