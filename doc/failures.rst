@@ -309,4 +309,5 @@ that the same slip is not made twice.
      - The loop's transistor runs take a 2.5 ps step (80 a cycle at 5 GHz)
        instead of 2 ps, the noise budget left the loop bench, and CI gives
        signoff three quarters of the cores. A 3 ps step stopped ngspice with
-       "timestep too small" at the reference driver at ff_m40c.
+       "timestep too small" at the reference driver at ff_m40c. The next whole
+       run printed 8,255 s and took 33 minutes.

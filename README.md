@@ -127,7 +127,7 @@ Both create the Python environment in `build/venv` from `requirements.txt`
 lints the logic with Verilator and synthesises it with Yosys, `make logic`
 runs its testbench, and `make model-bench` runs the model bench at one corner
 (`CORNER=ss_125c` picks another). `make signoff` runs the whole sign-off,
-every bench at every corner, which takes about 45 minutes on 8 cores. CI runs
+every bench at every corner, which takes about 35 minutes on 8 cores. CI runs
 `.ci/run`, which does all of the above and prints the pending list and each
 bench's time.
 
