@@ -63,5 +63,42 @@ model-bench: all build/model/vco_bands.osdi
 signoff: all
 	signoff run $(CONFIG)
 
+# Doubled wire loads and corner crossings, outside CI
+# BENCHES narrows either target to some benches. WIRES_BASE is the run with
+# 0.15 fF wire loads that the doubled figures are set against.
+JOBS ?= 6
+BENCHES ?=
+WIRES_BASE ?= build/signoff/magquadclock
+
+.PHONY: wires2x crossings
+
+wires2x: venv model
+	$(PYTHON) scripts/wires2x.py --jobs $(JOBS) --base $(WIRES_BASE) $(if $(BENCHES),--benches $(BENCHES))
+
+crossings: venv model
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
+
+# Detector mismatch and comparator noise, outside CI
+SEEDS ?= 12
+
+.PHONY: detector-matching comparator-noise
+
+detector-matching: venv
+	$(PYTHON) scripts/detector_matching.py --corner $(CORNER) --seeds $(SEEDS)
+
+comparator-noise: venv
+	$(PYTHON) scripts/comparator_noise.py
+
+# Whole skew-loop transient of one seed on transistors, outside CI
+# The loop needs about 9 us of reference time, so SPAN can stop it early.
+SEED ?= s01
+SPAN ?= 12e-6
+
+.PHONY: skew-loop
+
+skew-loop: all
+	SKEW_LOOP_SEED=$(SEED) SKEW_LOOP_SPAN=$(SPAN) \
+	    signoff sim benches/skew_loop.toml skew_loop --corner $(CORNER) --out build/skew_loop_$(CORNER)
+
 clean:
 	rm -rf build

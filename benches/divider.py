@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,14 +18,20 @@ from mqc import measure, spice  # noqa: E402
 LAMBDA0 = 0.5
 LAMBDA1 = 2 / math.pi
 MODE_MARGIN = 1.3
+RING_STAGES = 4
+DESIRED_MODE = 3
+UNDESIRED_MODE = 2
 
 SPEC_LOW = 3.6e9
 SPEC_HIGH = 5.5e9
-SWEEP_LOW = 3.0e9
-SWEEP_HIGH = 6.5e9
-SWEEP_STEP = 0.5e9
-SWEEP_CENTRE = 4.5e9
-SWEEP_RESOLUTION = 0.1e9
+SWEEP_CENTRE = 5.0e9
+# Stop the low side at 2 GHz. The cells hold their state with the clock
+# stopped, so the divider has no low end of its own, and the ring VCO runs
+# faster than this in every band at the three corners.
+SWEEP_FLOOR = 2.0e9
+SWEEP_CEILING = 100e9
+SWEEP_RATIO = 1.5
+SWEEP_RESOLUTION = 50e6
 DUTY_FREQUENCY = 5.0e9
 
 SWEEP_CYCLES = 22
@@ -32,13 +39,25 @@ START_CYCLES = 32
 JUDGE_CYCLES = 16
 HOLD_TIME = 2e-9
 # The VCO buffer's keeper pair stops ngspice with 'timestep too small' at
-# ff_m40c when the step reaches 2 ps, so the step is held at 1 ps.
+# ff_m40c when the step reaches 2 ps, so the step is held at 1 ps, and at 50
+# steps a cycle above 20 GHz.
 MAX_STEP = 1e-12
+STEPS_PER_CYCLE = 50
 EDGE_FRACTION = 0.3
 SOURCE_RESISTANCE = "1k"
 LOAD = "10f"
 TRIM_MID = (1, 0, 0, 0, 0, 0, 0)
 SEEDS = (11,)
+
+STORE_TIME = 1e-6
+STORE_STEP = 1e-9
+SETTLE_TIME = 200e-12
+SETTLE_STEP = 0.25e-12
+STORE_SWING = 0.9
+FREE_TIME = 0.8e-9
+FREE_STEP = 0.25e-12
+FREE_EDGES = 6
+BUFFER_SWING = 0.9
 
 JOBS = int(os.environ.get("DIVIDER_JOBS", "1"))
 
@@ -86,16 +105,54 @@ def logged_value(log, name, folder):
     return value
 
 
-def cell_fins(netlist, device):
-    """nfin of one device of the divider, read from the netlist under test."""
-    text = netlist.read_text()
-    body = re.search(r"^\.subckt\s+shil_divider\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+def divider_body(text):
+    """The shil_divider subcircuit of a netlist, .subckt to .ends."""
+    body = re.search(r"^\.subckt\s+shil_divider\b.*?^\.ends\b.*?$", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
         raise RunFailed("shil_divider is not in the netlist")
-    line = re.search(rf"^{device}\s.*\bnfin=(\d+)", body.group(0), re.MULTILINE | re.IGNORECASE)
+    return body.group(0)
+
+
+def cell_fins(netlist, device):
+    """nfin of one device of the divider, read from the netlist under test."""
+    body = divider_body(netlist.read_text())
+    line = re.search(rf"^{device}\s.*\bnfin=(\d+)", body, re.MULTILINE | re.IGNORECASE)
     if not line:
         raise RunFailed(f"device {device} is not in shil_divider")
     return int(line.group(1))
+
+
+def free_running_subckt(text):
+    """shil_divider_free: the divider with every clock switch tied on and no clock ports."""
+    lines = divider_body(text).splitlines()
+    ports = lines[0].split()[2:]
+    if len(ports) != 8:
+        raise RunFailed(f"shil_divider has {len(ports)} ports, 8 expected (ckp ckn i q ib qb vdd vss)")
+    clocks = ports[:2]
+    supply, ground = ports[6], ports[7]
+    out = [".subckt shil_divider_free " + " ".join(ports[2:])]
+    tied = 0
+    for line in lines[1:]:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            out.append(line)
+            continue
+        if words[0][0] in "Nn" and len(words) >= 6 and words[2] in clocks:
+            model = words[5].lower()
+            if model.startswith("nmos"):
+                words[2] = supply
+            elif model.startswith("pmos"):
+                words[2] = ground
+            else:
+                raise RunFailed(f"clock switch {words[0]} has model {words[5]}, neither nmos nor pmos")
+            line = " ".join(words)
+            tied += 1
+        elif any(clock in words for clock in clocks):
+            raise RunFailed(f"shil_divider uses a clock other than on a switch gate: {line.strip()}")
+        out.append(line)
+    if tied == 0:
+        raise RunFailed("shil_divider has no device gated by its clocks")
+    return "\n".join(out)
 
 
 # Deck pieces
@@ -141,10 +198,14 @@ Cw_p p 0 {{cwire}}
 Cw_n n 0 {{cwire}}"""
 
 
+def time_step(frequency):
+    return min(MAX_STEP, 1 / (STEPS_PER_CYCLE * frequency))
+
+
 def transient_deck(header, netlist, frequency, cycles, hold=0.0, initial=None):
     period = 1 / frequency
     stop = hold + cycles * period
-    step = MAX_STEP
+    step = time_step(frequency)
     ic = ""
     if initial:
         ic = ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in initial.items())
@@ -171,14 +232,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata wave.dat v(i) v(q) v(ib) v(qb) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) i(vdd_ring) i(vdd_div) i(vdd_out)
+wrdata wave.dat v(ckp) v(ckn) v(i) v(q) v(ib) v(qb) v(clk_i) v(clk_q) v(clk_ib) v(clk_qb) i(vdd_ring) i(vdd_div) i(vdd_out)
 .endc
 .end
 """
 
 
 def characterisation_decks(header, netlist, vdd):
-    """Trip point, small-signal and step decks of the divider's cell A."""
+    """Trip point and small-signal decks of the divider's cell A."""
     fixture = f"""
 Vdd_div vdd_div 0 {{vdd}}
 Vdd_out vdd_out 0 {{vdd}}
@@ -226,9 +287,6 @@ alter vib acphase=180
 ac lin 1 1e3 1e3
 let yon = -real(i(vi))
 echo "y_on $&yon"
-ac lin 1 1e9 1e9
-let cnode = -imag(i(vi))/(2*pi*1e9)
-echo "c_node $&cnode"
 alter vckp dc=0
 alter vckn dc={vdd}
 ac lin 1 1e3 1e3
@@ -237,23 +295,87 @@ echo "y_off $&yoff"
 .endc
 .end
 """
+    return trip, small_signal
 
-    period = 200e-12
-    edge = 10e-12
-    step = preamble("divider stage delay", header, netlist) + ".param ckp={vdd} ckn=0\n" + fixture + f"""
-Vq q 0 pulse(0 {{vdd}} 50p {edge} {edge} {period / 2 - edge} {period})
-Vqb qb 0 pulse({{vdd}} 0 50p {edge} {edge} {period / 2 - edge} {period})
+
+def store_deck(header, netlist, clock_high, stored_high, vdd, stop, step):
+    """The divider started in one state with the injection stopped, run for stop seconds."""
+    p, n = ("{vdd}", "0") if clock_high else ("0", "{vdd}")
+    i_high, q_high = stored_state(clock_high, stored_high)
+    level = {True: f"{vdd:.4f}", False: "0"}
+    ic = f"v(i)={level[i_high]} v(ib)={level[not i_high]} v(q)={level[q_high]} v(qb)={level[not q_high]}"
+    window = f"from={stop / 2:.4g} to={stop:.4g}"
+    return preamble("divider state with the clock stopped", header, netlist) + f"""
+Vdd_ring vdd_ring 0 {{vdd}}
+Vdd_div vdd_div 0 {{vdd}}
+Vdd_out vdd_out 0 {{vdd}}
+{trim_sources()}
+Vring_p ring_p 0 {p}
+Vring_n ring_n 0 {n}
+Rring_p ring_p p {{{SOURCE_RESISTANCE}*rscale}}
+Rring_n ring_n n {{{SOURCE_RESISTANCE}*rscale}}
+Xring_buffer p n ckp ckn vdd_ring 0 vco_buffer
+Cw_ckp ckp 0 {{cwire}}
+Cw_ckn ckn 0 {{cwire}}
+Xdivider ckp ckn i q ib qb vdd_div 0 shil_divider
+{output_stage()}
+.ic {ic}
+
 .control
 set num_threads=1
-tran 0.2p {50e-12 + 2 * period:.4g} 0 0.2p
-meas tran fall_delay trig v(q) val={vdd / 2} rise=2 targ v(i) val={vdd / 2} fall=2
-meas tran rise_delay trig v(q) val={vdd / 2} fall=2 targ v(i) val={vdd / 2} rise=2
-echo "fall_delay $&fall_delay"
-echo "rise_delay $&rise_delay"
+tran {min(step, 1e-12):.4g} {stop:.4g} 0 {step:.4g}
+let di = v(i) - v(ib)
+let dq = v(q) - v(qb)
+meas tran di_min min di {window}
+meas tran di_max max di {window}
+meas tran dq_min min dq {window}
+meas tran dq_max max dq {window}
+echo "di_min $&di_min"
+echo "di_max $&di_max"
+echo "dq_min $&dq_min"
+echo "dq_max $&dq_max"
 .endc
 .end
 """
-    return trip, small_signal, step
+
+
+def stored_state(clock_high, stored_high):
+    """(i high, q high) of a consistent stored state: q follows i through cell B
+    while ckp is low, and opposes it through cell A while ckp is high."""
+    return stored_high, stored_high != clock_high
+
+
+def state_held(extremes, i_high, q_high, vdd):
+    """True when i - ib and q - qb stayed beyond STORE_SWING * vdd with the stored signs."""
+    for pair, high in (("di", i_high), ("dq", q_high)):
+        worst = extremes[f"{pair}_min"] if high else -extremes[f"{pair}_max"]
+        if not math.isfinite(worst):
+            raise ValueError(f"{pair} extreme is not finite")
+        if worst <= STORE_SWING * vdd:
+            return False
+    return True
+
+
+def free_running_deck(header, netlist, vdd):
+    """The divider with its clock switches tied on, loaded as in the sweep, started in quadrature."""
+    return preamble("divider free running", header, netlist) + free_running_subckt(netlist.read_text()) + f"""
+
+Vdd_div vdd_div 0 {{vdd}}
+Vdd_out vdd_out 0 {{vdd}}
+{trim_sources()}
+Xdivider i q ib qb vdd_div 0 shil_divider_free
+{output_stage()}
+.ic v(i)={vdd:.4f} v(ib)=0 v(q)={vdd / 2:.4f} v(qb)={vdd / 2:.4f}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {FREE_STEP:.4g} {FREE_TIME:.4g} 0 {FREE_STEP:.4g}
+wrdata wave.dat v(i) v(q) v(ib) v(qb)
+.endc
+.end
+"""
 
 
 # Lock judgement
@@ -284,44 +406,112 @@ def judge(data, frequency, vdd):
     return True, f"locked, spacings {1e12 * spacings.min():.1f} to {1e12 * spacings.max():.1f} ps"
 
 
+def judge_window(data, frequency):
+    t = data["time"]
+    return t >= t[-1] - JUDGE_CYCLES / frequency
+
+
+def clock_swing(data, frequency, vdd):
+    """Smaller peak-to-peak swing of ckp and ckn over the judging window, as a fraction of vdd."""
+    window = judge_window(data, frequency)
+    return min(float(np.ptp(data[name][window])) for name in ("ckp", "ckn")) / vdd
+
+
+def edge_time(t, v, low, high):
+    """Mean rise time from each upward crossing of low to the next upward crossing of high."""
+    if not low < high:
+        raise ValueError("low must be below high")
+    starts = measure.crossings(t, v, low, "rise", hysteresis=0)
+    ends = measure.crossings(t, v, high, "rise", hysteresis=0)
+    times = []
+    for begin in starts:
+        later = ends[ends > begin]
+        if later.size and (starts[starts > begin].size == 0 or later[0] < starts[starts > begin][0]):
+            times.append(later[0] - begin)
+    if len(times) < 2:
+        raise ValueError(f"only {len(times)} whole rising edges from {low:.3g} to {high:.3g}, two needed")
+    return float(np.mean(times))
+
+
+def worst_duty(duties):
+    """The duty cycle in percent farthest from 50."""
+    values = [float(value) for value in duties]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"duty cycles must be finite numbers: {duties!r}")
+    return max(values, key=lambda value: (abs(value - 50), value))
+
+
 # Locking ranges of clocking configuration 2, from High Frequency Multiphase
-# Clock Generation Using Multipath Oscillators and Applications, sections 3.2.2
+# Clock Generation Using Multipath Oscillators and Applications, sections 3.2
 # and 4.1 to 4.2.4
 
-def thesis_model(a0, h, tau_o, tau_p):
-    """Phase-, gain- and mode-limited locking ranges in injection frequency."""
-    if a0 <= 1 or tau_o <= 0 or tau_p <= 0:
-        raise RunFailed(f"cell parameters out of range: a0 {a0:.3g}, tau_o {tau_o:.3g} s, tau_p {tau_p:.3g} s")
-    total = 1 + h
-    total_r = 1 + LAMBDA0 * h
-    mode_gain = 1 + LAMBDA0 * h
-    omega_tau = LAMBDA0 * h
-    eta = LAMBDA1 / 2 * h
-    gain_available = a0 * total_r / total
-    mode2_gain = (LAMBDA0 * h + 1) / (LAMBDA0 * h - 1) if LAMBDA0 * h > 1 else math.inf
+def mode_terms(feed_forward, cross, mode):
+    """Mode gain (4.10) and normalised frequency (4.11) of the four-stage ring.
 
-    # interpolate the time constant at the dominant mode gain
-    tau = tau_p + (tau_o - tau_p) / (a0 - 1) * (mode_gain - 1)
+    feed_forward and cross are the sizes of the inverters one and two stages
+    back (h4 and h3). A mode with no positive gain returns (inf, None).
+    """
+    sizes = {3: cross, 4: feed_forward}
+    numbers = all(isinstance(size, (int, float)) and not isinstance(size, bool) for size in sizes.values())
+    if not numbers or not all(math.isfinite(size) and size >= 0 for size in sizes.values()) \
+            or sum(sizes.values()) <= 0:
+        raise RunFailed(f"sizes must be finite, not negative and not both zero: h4 {feed_forward!r}, h3 {cross!r}")
+    total = sum(sizes.values())
+    angle = {index: 2 * math.pi * mode * (index - 1) / RING_STAGES for index in sizes}
+    cosine = -sum(size / total * math.cos(angle[index]) for index, size in sizes.items())
+    sine = sum(size / total * math.sin(angle[index]) for index, size in sizes.items())
+    if cosine <= 1e-12:
+        return math.inf, None
+    return 1 / cosine, sine / cosine
+
+
+def free_running_tau(free_hz, h):
+    """Time constant from the held-on ring's own frequency (3.17), h = h4/h3."""
+    if not (math.isfinite(free_hz) and free_hz > 0):
+        raise RunFailed(f"free-running frequency {free_hz!r} is not a positive number")
+    _, omega_tau = mode_terms(h, 1, DESIRED_MODE)
+    if omega_tau is None or omega_tau <= 0:
+        raise RunFailed(f"the held-on ring with h {h!r} has no positive frequency in mode {DESIRED_MODE}")
+    return omega_tau / (2 * math.pi * free_hz)
+
+
+def eta_threshold(omega_tau, ratio):
+    """Injection coefficient (4.19) above which a gain ratio a_R/a_max limits the top end."""
+    inner = omega_tau ** 2 / 4 + ratio * (1 - ratio)
+    value = 1 - ratio + omega_tau ** 2 / 2 - omega_tau * math.sqrt(max(inner, 0.0))
+    return math.sqrt(max(value, 0.0))
+
+
+def thesis_model(a0, h, tau):
+    """Phase-, gain- and mode-limited locking ranges of configuration 2, in injection frequency."""
+    for name, value in (("a0", a0), ("h", h), ("tau", tau)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RunFailed(f"{name} is not a finite number: {value!r}")
+    if a0 <= 1 or h <= 0 or tau <= 0:
+        raise RunFailed(f"cell parameters out of range: a0 {a0:.3g}, h {h:.3g}, tau {tau:.3g} s")
+    mode_gain, omega_tau = mode_terms(LAMBDA0 * h, 1, DESIRED_MODE)
+    mode2_gain, _ = mode_terms(LAMBDA0 * h, 1, UNDESIRED_MODE)
+    gain_available = a0 * (1 + LAMBDA0 * h) / (1 + h)
+    eta = LAMBDA1 / 2 * h
+    if eta >= 1:
+        raise RunFailed(f"injection coefficient {eta:.3f} is not below 1, the phase-limited range is unbounded")
 
     def injection_hz(normalised):
         return 2 * normalised / (2 * math.pi * tau)
 
     def upper_limit(a_max):
-        argument = eta ** 2 - (1 - mode_gain / a_max) ** 2
-        if argument < 0:
+        ratio = mode_gain / a_max
+        if eta <= eta_threshold(omega_tau, ratio):
             return None
-        return a_max / mode_gain * (omega_tau + math.sqrt(argument))
+        return a_max / mode_gain * (omega_tau + math.sqrt(eta ** 2 - (1 - ratio) ** 2))
 
-    if eta >= 1:
-        raise RunFailed(f"injection coefficient {eta:.3f} is not below 1, the phase-limited range is unbounded")
     root = math.sqrt(1 - eta ** 2 + omega_tau ** 2)
     pllr = ((omega_tau - eta * root) / (1 - eta ** 2), (omega_tau + eta * root) / (1 - eta ** 2))
-    ratio = mode_gain / gain_available
-    eta_g = math.sqrt(1 - ratio + omega_tau ** 2 / 2 - omega_tau * math.sqrt(omega_tau ** 2 / 4 + ratio * (1 - ratio)))
-    gllr = upper_limit(gain_available) if eta > eta_g else None
-    mllr = upper_limit(mode2_gain) if math.isfinite(mode2_gain) and mode2_gain < gain_available else None
+    gllr = upper_limit(gain_available)
+    mllr = upper_limit(mode2_gain) if mode2_gain <= gain_available * (1 + 1e-9) else None
     return {
-        "tau": tau, "eta": eta, "eta_g": eta_g, "mode_gain": mode_gain, "omega_tau": omega_tau,
+        "tau": tau, "eta": eta, "eta_g": eta_threshold(omega_tau, mode_gain / gain_available),
+        "mode_gain": mode_gain, "omega_tau": omega_tau,
         "gain_available": gain_available, "mode2_gain": mode2_gain,
         "pllr": tuple(injection_hz(value) for value in pllr),
         "gllr": None if gllr is None else injection_hz(gllr),
@@ -329,6 +519,52 @@ def thesis_model(a0, h, tau_o, tau_p):
         "h_gm": (a0 + 1) / (LAMBDA0 * a0 - 1),
         "h_limit": (1 + MODE_MARGIN * a0) / (MODE_MARGIN * LAMBDA0 * a0 - 1),
     }
+
+
+def upper_end(limits):
+    """The binding top end among named limits (None where one does not bind): (name, hz)."""
+    bound = [(value, name) for name, value in limits.items() if value is not None]
+    if not bound:
+        raise ValueError("no limit binds")
+    for value, name in bound:
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} is not a positive frequency: {value!r}")
+    value, name = min(bound)
+    return name, value
+
+
+# Locked-range search
+
+def walk_out(is_locked, grid):
+    """Run the grid outward until lock is lost: (last locked, first unlocked or None)."""
+    inside = None
+    for frequency in grid:
+        if not is_locked(frequency):
+            return inside, frequency
+        inside = frequency
+    return inside, None
+
+
+def search_end(is_locked, inside, outside, resolution):
+    """Bisect between a locked and an unlocked frequency until they are within resolution."""
+    if not (resolution > 0 and math.isfinite(inside) and math.isfinite(outside)) or inside == outside:
+        raise ValueError(f"bad bisection: inside {inside!r}, outside {outside!r}, resolution {resolution!r}")
+    while abs(outside - inside) > resolution:
+        middle = round(0.5 * (inside + outside) / 1e6) * 1e6
+        if middle in (inside, outside):
+            break
+        if is_locked(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside, outside
+
+
+def high_grid():
+    grid = [SPEC_HIGH]
+    while grid[-1] < SWEEP_CEILING:
+        grid.append(min(SWEEP_CEILING, round(grid[-1] * SWEEP_RATIO / 1e6) * 1e6))
+    return grid
 
 
 # Runs
@@ -355,67 +591,83 @@ def main():
 
     # measure the unit cell
     h = cell_fins(netlist, "Nna_i") / cell_fins(netlist, "Nnc_i")
-    trip_deck, small_signal_deck, step_deck = characterisation_decks(header, netlist, vdd)
+    trip_deck, small_signal_deck = characterisation_decks(header, netlist, vdd)
     log, _ = run_deck(work / "trip", trip_deck)
     trip = logged_value(log, "trip", work / "trip")
     log, _ = run_deck(work / "small_signal", small_signal_deck(trip))
-    values = {name: logged_value(log, name, work / "small_signal") for name in ("gm_ff", "y_on", "y_off", "c_node")}
+    values = {name: logged_value(log, name, work / "small_signal") for name in ("gm_ff", "y_on", "y_off")}
     go_ff = values["y_on"] - values["y_off"]
     if go_ff <= 0:
         raise RunFailed(f"feed-forward output conductance {go_ff:.3g} S is not positive")
     a0 = values["gm_ff"] / go_ff
-    tau_o = values["c_node"] * h / ((1 + h) * go_ff)
-    log, _ = run_deck(work / "stage_delay", step_deck)
-    tau_p = 0.5 * (logged_value(log, "fall_delay", work / "stage_delay")
-                   + logged_value(log, "rise_delay", work / "stage_delay"))
-    model = thesis_model(a0, h, tau_o, tau_p)
-    print(f"divider: trip {trip:.3f} V, a0 {a0:.1f}, tau_o {tau_o * 1e12:.1f} ps, tau_p {tau_p * 1e12:.2f} ps", flush=True)
+    print(f"divider: trip {trip:.3f} V, a0 {a0:.1f}", flush=True)
 
-    # sweep the injection frequency on a coarse grid
+    # check that each latch holds its state with the clock stopped
+    held = []
+    for clock_high in (False, True):
+        for stored_high in (False, True):
+            i_high, q_high = stored_state(clock_high, stored_high)
+            kept = True
+            # Run a short fine-step check first. A divider that rings instead of holding
+            # stops the long run with 'timestep too small' once its step grows towards 1 ns.
+            for length, stop, step in (("short", SETTLE_TIME, SETTLE_STEP), ("long", STORE_TIME, STORE_STEP)):
+                if not kept:
+                    break
+                name = f"store_ck{int(clock_high)}_{int(stored_high)}_{length}"
+                log, _ = run_deck(work / name, store_deck(header, netlist, clock_high, stored_high, vdd, stop, step))
+                extremes = {key: logged_value(log, key, work / name) for key in ("di_min", "di_max", "dq_min", "dq_max")}
+                kept = state_held(extremes, i_high, q_high, vdd)
+                print(f"divider: {name}: i - ib {extremes['di_min']:.3f} to {extremes['di_max']:.3f} V, "
+                      f"q - qb {extremes['dq_min']:.3f} to {extremes['dq_max']:.3f} V over the second half of "
+                      f"{stop * 1e9:.1f} ns, {'held' if kept else 'lost'}", flush=True)
+            held.append(kept)
+    static = all(held)
+
+    # run the divider free with its clocks held on
+    _, data = run_deck(work / "free_running", free_running_deck(header, netlist, vdd), "wave.dat")
+    late = data["time"] >= FREE_TIME / 2
+    free = {}
+    for phase in ("i", "q"):
+        edges = measure.crossings(data["time"][late], data[phase][late], vdd / 2, "rise")
+        if edges.size < FREE_EDGES:
+            raise RunFailed(f"free_running: {phase} has {edges.size} rising edges in the second half, "
+                            f"{FREE_EDGES} needed; the held-on divider does not oscillate")
+        free[phase] = (edges.size - 1) / (edges[-1] - edges[0])
+    if abs(free["q"] / free["i"] - 1) > 0.01:
+        raise RunFailed(f"free_running: i runs at {free['i'] / 1e9:.3f} GHz and q at {free['q'] / 1e9:.3f} GHz")
+    f_free = free["i"]
+    tau = free_running_tau(f_free, h)
+    model = thesis_model(a0, h, tau)
+    print(f"divider: held-on divider runs free at {f_free / 1e9:.3f} GHz, tau {tau * 1e12:.2f} ps", flush=True)
+
+    # sweep out from the centre until lock is lost at each end
+    # The low side steps through 4.5 and 4.0 GHz, so that every 0.5 GHz of the
+    # specified range is a wrong-mode run.
     results = {}
 
-    def sweep_run(frequency):
-        name = f"sweep_{frequency / 1e9:.4f}"
-        _, data = run_deck(work / name, transient_deck(header, netlist, frequency, SWEEP_CYCLES), "wave.dat")
-        locked, reason = judge(data, frequency, vdd)
-        print(f"divider: {name}: {reason}", flush=True)
-        return frequency, locked, data
-
-    grid = [round(SWEEP_LOW + k * SWEEP_STEP) for k in range(int(round((SWEEP_HIGH - SWEEP_LOW) / SWEEP_STEP)) + 1)]
-    with ThreadPoolExecutor(JOBS) as pool:
-        for frequency, locked, data in pool.map(sweep_run, grid):
+    def is_locked(frequency):
+        if frequency not in results:
+            name = f"sweep_{frequency / 1e9:.4f}"
+            _, data = run_deck(work / name, transient_deck(header, netlist, frequency, SWEEP_CYCLES), "wave.dat")
+            locked, reason = judge(data, frequency, vdd)
+            print(f"divider: {name}: {reason}", flush=True)
             results[frequency] = (locked, data)
+        return results[frequency][0]
 
-    # refine each end of the unbroken range around the centre
-    def walk(direction):
-        frequencies = sorted(results)
-        index = min(range(len(frequencies)), key=lambda k: abs(frequencies[k] - SWEEP_CENTRE))
-        while 0 <= index + direction < len(frequencies) and results[frequencies[index + direction]][0]:
-            index += direction
-        return frequencies[index]
-
-    if not results[min(results, key=lambda f: abs(f - SWEEP_CENTRE))][0]:
-        raise RunFailed(f"no lock at {SWEEP_CENTRE / 1e9} GHz")
-    ends = []
-    for direction in (-1, 1):
-        inside = walk(direction)
-        outside = inside + direction * SWEEP_STEP
-        while SWEEP_LOW <= outside <= SWEEP_HIGH and abs(outside - inside) > SWEEP_RESOLUTION:
-            middle = round(0.5 * (inside + outside))
-            frequency, locked, data = sweep_run(middle)
-            results[frequency] = (locked, data)
-            if locked:
-                inside = middle
-            else:
-                outside = middle
-        ends.append(inside)
-    lock_low, lock_high = ends
+    centre_locked = is_locked(SWEEP_CENTRE)
+    ends = {}
+    if centre_locked:
+        for side, grid in (("low", [4.5e9, 4.0e9, SPEC_LOW, SWEEP_FLOOR]), ("high", high_grid())):
+            inside, outside = walk_out(is_locked, grid)
+            inside = SWEEP_CENTRE if inside is None else inside
+            if outside is not None:
+                inside, outside = search_end(is_locked, inside, outside, SWEEP_RESOLUTION)
+            ends[side] = (inside, outside)
 
     # run the start states
     def start_run(case):
         name, frequency, hold, initial = case
-        cycles = START_CYCLES
-        deck = transient_deck(header, netlist, frequency, cycles, hold, initial)
+        deck = transient_deck(header, netlist, frequency, START_CYCLES, hold, initial)
         _, data = run_deck(work / name, deck, "wave.dat")
         locked, reason = judge(data, frequency, vdd)
         print(f"divider: {name}: {reason}", flush=True)
@@ -426,45 +678,41 @@ def main():
     in_range = [locked for frequency, (locked, _) in results.items() if SPEC_LOW <= frequency <= SPEC_HIGH]
     wrong_mode = sum(not locked for locked in in_range) + sum(not locked for locked in start_locked)
 
-    # measure duty cycle and power at 5 GHz
-    locked, data = results[DUTY_FREQUENCY]
-    if not locked:
-        raise RunFailed(f"no lock at {DUTY_FREQUENCY / 1e9} GHz for the duty cycle")
-    t = data["time"]
-    start = t[-1] - JUDGE_CYCLES / DUTY_FREQUENCY
-    window = t >= start
-    duty = {}
-    for phase in ("i", "q", "ib", "qb", "clk_i", "clk_q", "clk_ib", "clk_qb"):
-        duty[phase] = 100 * measure.duty_cycle(t[window], data[phase][window], vdd / 2)
-    worst_out = max((duty[f"clk_{p}"] for p in ("i", "q", "ib", "qb")), key=lambda d: abs(d - 50))
-    worst_div = max((duty[p] for p in ("i", "q", "ib", "qb")), key=lambda d: abs(d - 50))
-    power = {name: measure.supply_power(t, data[f"i(vdd_{name})"], vdd, start, t[-1])
-             for name in ("ring", "div", "out")}
-
-    # print the figures
-    print(f"divider: sweep {SWEEP_LOW / 1e9:.2f} to {SWEEP_HIGH / 1e9:.2f} GHz, "
-          f"{sum(locked for locked, _ in results.values())} of {len(results)} runs locked")
-    if lock_low == SWEEP_LOW or lock_high == SWEEP_HIGH:
-        print("divider: the locked range reaches an end of the sweep, so that end is a bound")
-    print(f"lock_low_ghz = {lock_low / 1e9:.3f}")
-    print(f"lock_high_ghz = {lock_high / 1e9:.3f}")
-    print(f"wrong_mode_runs = {wrong_mode}")
-    print(f"duty_pct = {worst_out:.2f}")
-    print(f"divider_duty_pct = {worst_div:.2f}")
-    print(f"divider_power_uw = {power['div'] * 1e6:.1f}")
-    print(f"phase_buffer_power_uw = {power['out'] * 1e6:.1f}")
-    print(f"vco_buffer_power_uw = {power['ring'] * 1e6:.1f}")
-    print(f"a0 = {a0:.2f}")
-    print(f"h = {h:.2f}")
-    print(f"h_gm = {model['h_gm']:.3f}")
-    print(f"h_mode_limit = {model['h_limit']:.3f}")
-    ratio = model["gain_available"] / model["mode2_gain"]
-    print(f"mode2_gain_ratio = {ratio:.3f}")
-    if math.isfinite(model["mode2_gain"]):
-        print(f"mode_margin = {model['mode2_gain'] / model['gain_available']:.3f}")
+    # print the measured ends
+    print(f"divider: {len(results)} sweep runs from {min(results) / 1e9:.3f} to {max(results) / 1e9:.3f} GHz, "
+          f"{sum(locked for locked, _ in results.values())} locked")
+    print(f"free_running_ghz = {f_free / 1e9:.3f}")
+    print(f"model_tau_ps = {tau * 1e12:.2f}")
+    if not centre_locked:
+        print(f"divider: no lock at {SWEEP_CENTRE / 1e9:.1f} GHz, so the locked range has no ends to print")
     else:
-        print(f"divider: mode margin unbounded, lambda0*h = {LAMBDA0 * h:.2f} leaves mode 2 no positive mode gain")
-    print(f"model_tau_ps = {model['tau'] * 1e12:.2f}")
+        low, low_out = ends["low"]
+        high, high_out = ends["high"]
+        print(f"lock_low_ghz = {low / 1e9:.3f}")
+        print(f"lock_high_ghz = {high / 1e9:.3f}")
+        if low_out is None:
+            if static:
+                reason = (f"each latch holds its state with the clock stopped for {STORE_TIME * 1e9:.0f} ns "
+                          f"(store runs), so the divider works as a static master-slave divider with no low "
+                          f"end of its own")
+            else:
+                reason = "the store runs did not show that each latch holds its state, so the cause is not known"
+            print(f"divider: the low end is a bound, not a measured end: still locked at the "
+                  f"{SWEEP_FLOOR / 1e9:.1f} GHz floor, below the VCO's lowest frequency at the three corners; "
+                  f"{reason}")
+        else:
+            print(f"divider: lock is lost between {low_out / 1e9:.3f} and {low / 1e9:.3f} GHz")
+        if high_out is None:
+            print(f"divider: the high end is a bound: still locked at the {SWEEP_CEILING / 1e9:.0f} GHz ceiling")
+        else:
+            _, lost = results[high_out]
+            swing = clock_swing(lost, high_out, vdd)
+            owner = "the divider's" if swing >= BUFFER_SWING else "the VCO buffer's"
+            print(f"divider: lock is lost between {high / 1e9:.3f} and {high_out / 1e9:.3f} GHz; the top end is "
+                  f"{owner}, since ckp and ckn still swing {100 * swing:.0f} % of vdd where lock is lost")
+            print(f"clock_swing_pct = {100 * swing:.1f}")
+
+    # print the theory beside the sweep
     print(f"model_eta = {model['eta']:.3f}")
     print(f"model_eta_g = {model['eta_g']:.3f}")
     print(f"pllr_low_ghz = {model['pllr'][0] / 1e9:.3f}")
@@ -478,6 +726,61 @@ def main():
         print("divider: MLLR does not bind, mode 2 needs more gain than is available")
     else:
         print(f"mllr_high_ghz = {model['mllr'] / 1e9:.3f}")
+    limit_name, limit_hz = upper_end({"PLLR": model["pllr"][1], "GLLR": model["gllr"], "MLLR": model["mllr"]})
+    if centre_locked:
+        top, top_out = ends["high"]
+        edge = None
+        if top_out is not None:
+            _, locked_data = results[top]
+            window = judge_window(locked_data, top)
+            edge = edge_time(locked_data["time"][window], locked_data["ckp"][window], 0.2 * vdd, 0.8 * vdd)
+        print(f"theory_high_ratio = {top / limit_hz:.3f}")
+        lines = [f"divider: theory against the sweep: the top end is {100 * top / limit_hz:.0f} % of the "
+                 f"{limit_name}'s {limit_hz / 1e9:.1f} GHz"]
+        if edge is not None:
+            lines.append(f"; the model takes a square clock (lambda1 = 2/pi) that switches the cells fully on and off, "
+                         f"but at {top / 1e9:.2f} GHz the clock's 20 to 80 % rise takes {edge * 1e12:.1f} ps, "
+                         f"{100 * edge * 2 * top:.0f} % of its half period, so the switches spend much of each "
+                         f"cycle partly on")
+        if ends["low"][1] is None:
+            lines.append(f"; the PLLR's low end of {model['pllr'][0] / 1e9:.2f} GHz does not apply, because the "
+                         f"single-tone model of an injected oscillator does not describe cells that hold their "
+                         f"state between clock edges")
+        print("".join(lines))
+
+    # measure duty cycle and power at 5 GHz
+    if DUTY_FREQUENCY in results and results[DUTY_FREQUENCY][0]:
+        _, data = results[DUTY_FREQUENCY]
+        t = data["time"]
+        window = judge_window(data, DUTY_FREQUENCY)
+        duty = {}
+        for phase in ("i", "q", "ib", "qb", "clk_i", "clk_q", "clk_ib", "clk_qb"):
+            duty[phase] = 100 * measure.duty_cycle(t[window], data[phase][window], vdd / 2)
+        power = {name: measure.supply_power(t, data[f"i(vdd_{name})"], vdd, t[window][0], t[-1])
+                 for name in ("ring", "div", "out")}
+        print(f"duty_pct = {worst_duty(duty[f'clk_{p}'] for p in ('i', 'q', 'ib', 'qb')):.2f}")
+        print(f"divider_duty_pct = {worst_duty(duty[p] for p in ('i', 'q', 'ib', 'qb')):.2f}")
+        print(f"divider_power_uw = {power['div'] * 1e6:.1f}")
+        print(f"phase_buffer_power_uw = {power['out'] * 1e6:.1f}")
+        print(f"vco_buffer_power_uw = {power['ring'] * 1e6:.1f}")
+    else:
+        print(f"divider: no lock at {DUTY_FREQUENCY / 1e9:.1f} GHz, so no duty cycle or power")
+
+    print(f"wrong_mode_runs = {wrong_mode}")
+    print(f"a0 = {a0:.2f}")
+    print(f"h = {h:.2f}")
+    print(f"h_gm = {model['h_gm']:.3f}")
+    print(f"h_mode_limit = {model['h_limit']:.3f}")
+    print(f"mode2_gain_ratio = {model['gain_available'] / model['mode2_gain']:.3f}")
+    if math.isfinite(model["mode2_gain"]):
+        print(f"mode_margin = {model['mode2_gain'] / model['gain_available']:.3f}")
+    else:
+        print(f"divider: mode margin unbounded, lambda0*h = {LAMBDA0 * h:.2f} leaves mode 2 no positive mode gain")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 if __name__ == "__main__":
@@ -485,3 +788,4 @@ if __name__ == "__main__":
         main()
     except (RunFailed, spice.SpiceError, ValueError) as error:
         sys.exit(f"divider: {error}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")

@@ -1,19 +1,23 @@
 feedback divider bench
 
-* Each run steps nsel through 00, 01, 10 and 11, one segment each, and
-* starts the Johnson counter in state 00100, which locks up a plain Johnson
-* ring at every ratio. The ratio is taken over the last two fb periods of
-* each segment, so a segment holds 4N + 8 ck cycles: up to one fb period to
-* settle after the change of nsel, up to one more before the first measured
-* rise, the two measured periods and a margin. Codes 10 and 11 decode to
-* the same selects, so the last segment needs no time to settle.
+* Each run steps nsel through 10, 11, 00 and 01, one segment each, and
+* starts the Johnson counter in state 00100, which locks up a plain
+* Johnson ring at every ratio. Every ratio is checked at 3 and 7 GHz,
+* beyond both ends of the 4 to 5 GHz band. The 5 GHz run keeps only the
+* first segment (N = 20), which gives the sign-off ratio, duty cycle and
+* power. Each of the last two fb periods of a segment must be exactly N ck
+* periods, so a segment holds 4N + 8 ck cycles: up to one fb period to
+* settle after the change of nsel, up to one more before the first
+* measured rise, the two measured periods and a margin. Codes 10 and 11
+* decode to the same selects, so the second segment needs no time to
+* settle.
 *
 * ck2 drives only one 2-fin inverter inside freq_counter, so that inverter
 * stands in for the counter here. The whole counter has about five times
 * the devices of the divider, and the run time grows with them.
 
 .param fck=5g
-.param tsel0={72/fck} tsel1={152/fck} tsel2={240/fck}
+.param tsel0={88/fck} tsel1={160/fck} tsel2={232/fck}
 
 * supplies
 Vsource vdd 0 {vdd}
@@ -32,8 +36,8 @@ Cw_n n 0 {cwire}
 Cw_ck ck 0 {cwire}
 Cw_ckn ckn 0 {cwire}
 
-* nsel from the logic: 00, 01, 10, 11
-Vsel1 sel1src 0 pwl(0 {vdd} {tsel1} {vdd} {tsel1+20p} 0)
+* nsel from the logic: 10, 11, 00, 01
+Vsel1 sel1src 0 pwl(0 0 {tsel1} 0 {tsel1+20p} {vdd})
 Vsel0 sel0src 0 pwl(0 {vdd} {tsel0} {vdd} {tsel0+20p} 0 {tsel1} 0 {tsel1+20p} {vdd} {tsel2} {vdd} {tsel2+20p} 0)
 Nsel1n nsel1 sel1src 0 0 nmos_lvt l=21n nfin=1
 Nsel1p nsel1 sel1src vdd vdd pmos_lvt l=21n nfin=1
@@ -63,6 +67,9 @@ Cw_ck2l ck2l 0 {cwire}
 .ic v(xdut.qb0)={vdd} v(xdut.qb1)={vdd} v(xdut.qb2)=0 v(xdut.qb3)={vdd} v(xdut.qb4)={vdd}
 + v(xdut.half)=0 v(xdut.fbb)={vdd}
 
+* nsel starts at 10
+.ic v(nsel1)={vdd} v(nsel0)=0
+
 .options method=trap
 
 .control
@@ -72,52 +79,69 @@ save v(vdd) v(ck) v(fb) i(vdivider)
 * One run per ck frequency. Steps of 5 ps stop ngspice with 'timestep too
 * small' on the VCO buffer's input within the first nanosecond at ff_m40c,
 * so the step is held at 4 ps.
-foreach f 5e9 7e9 3e9
+foreach f 7e9 3e9 5e9
   alterparam fck=$f
   reset
-  let tstop = 312 / $f
+  set cycles = 312
+  if $f eq 5e9
+    set cycles = 88
+  end
+  let tstop = $cycles / $f
   tran 4p $&tstop 0 4p
   meas tran vsupply find v(vdd) at=1n
   let vhalf = vsupply / 2
   let ghz = $f / 1e9
 
   * ck period over 40 cycles
+  let cka = -1
+  let ckb = -1
   meas tran cka when v(ck)=$&vhalf rise=10
   meas tran ckb when v(ck)=$&vhalf rise=50
   let tck = (ckb - cka) / 40
 
   let errors = 0
-  foreach code 00 01 10 11
+  foreach code 10 11 00 01
     let n = 20
-    let segment_end = 312
+    let segment_end = 88
+    if $code eq 11
+      let segment_end = 160
+    end
     if $code eq 0
       let n = 16
-      let segment_end = 72
+      let segment_end = 232
     end
     if $code eq 1
       let n = 18
-      let segment_end = 152
-    end
-    if $code eq 10
-      let segment_end = 240
+      let segment_end = 312
     end
 
-    * last two whole fb periods of the segment
-    let tfrom = segment_end / $f - 3.2 * n * tck
-    let fba = -1
-    let fbc = -1
-    meas tran fba when v(fb)=$&vhalf rise=1 td=$&tfrom
-    meas tran fbc when v(fb)=$&vhalf rise=3 td=$&tfrom
-    let ratio = floor((fbc - fba) / 2 / tck * 100 + 0.5) / 100
-    if abs(ratio - n) gt 0.001
-      let errors = errors + 1
-    end
-    echo "ratio_n{$&n}_nsel{$code}_{$&ghz}ghz = $&ratio"
+    if segment_end le $cycles
 
-    * figures at 5 GHz, and duty and power at N = 20 over the same periods
-    if $f eq 5e9
-      set ratio$code = "$&ratio"
-      if $code eq 10
+      * last two whole fb periods of the segment, each on its own
+      let tfrom = segment_end / $f - 3.2 * n * tck
+      let fba = -1
+      let fbb = -1
+      let fbc = -1
+      meas tran fba when v(fb)=$&vhalf rise=1 td=$&tfrom
+      meas tran fbb when v(fb)=$&vhalf rise=2 td=$&tfrom
+      meas tran fbc when v(fb)=$&vhalf rise=3 td=$&tfrom
+      let first = floor((fbb - fba) / tck * 100 + 0.5) / 100
+      let second = floor((fbc - fbb) / tck * 100 + 0.5) / 100
+      let ratio = first
+      if abs(second - n) gt abs(first - n)
+        let ratio = second
+      end
+      if abs(first - n) gt 0.001
+        let errors = errors + 1
+      end
+      if abs(second - n) gt 0.001
+        let errors = errors + 1
+      end
+      echo "ratio_n{$&n}_nsel{$code}_{$&ghz}ghz = $&ratio"
+
+      * duty and power at N = 20 and 5 GHz over the same periods
+      if $f eq 5e9
+        set ratio_n20 = "$&ratio"
         let fbfall = -1
         meas tran fbfall when v(fb)=$&vhalf fall=1 td=$&fba
         let duty = (fbfall - fba) / ((fbc - fba) / 2) * 100
@@ -128,14 +152,13 @@ foreach f 5e9 7e9 3e9
       end
     end
   end
+
+  * Vectors stay in their own run's plot, so carry the count in a variable.
   set errors$&ghz = "$&errors"
 end
 
-let ratio_errors = $errors5 + $errors7 + $errors3
-echo "ratio_n16 = $ratio00"
-echo "ratio_n18 = $ratio01"
-echo "ratio_n20 = $ratio10"
-echo "ratio_n20_nsel11 = $ratio11"
+let ratio_errors = $errors7 + $errors3 + $errors5
+echo "ratio_n20 = $ratio_n20"
 echo "ratio_errors = $&ratio_errors"
 echo "fbdiv_power_mw = $fbdiv_power_mw"
 echo "fb_duty_pct = $fb_duty_pct"

@@ -4,6 +4,7 @@
 import csv
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -334,6 +335,8 @@ def main():
     print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step, unscaled")
     print(f"step_error_pct = {agreement:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_seconds = {sum(use.ru_utime + use.ru_stime for use in usage):.0f}")
 
 
 if __name__ == "__main__":

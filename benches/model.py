@@ -707,7 +707,7 @@ def main():
     if not any(re.match(r"^jitter_ps = ", line) for line in budget["lines"]):
         print(f"jitter_ps = {budget['jitter_ps']:.4f}")
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(use.ru_utime + use.ru_stime for use in usage):.0f}")
+    print(f"cpu_seconds = {sum(use.ru_utime + use.ru_stime for use in usage):.0f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
 
 

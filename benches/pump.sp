@@ -145,6 +145,12 @@ vmst vdc vst 0
 xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
 
 .options method=trap
+* The stacked gates of the pfd and the preset decode leave nodes that only
+* off devices reach. At ss and -40 C their leakage is too small for the
+* operating point, which ends in NaN, so every node gets a 10 Gohm shunt.
+* A 1 Tohm shunt still failed there, and against 100 Gohm the spur moved by
+* 0.6 dB with 1 Gohm and by 0.06 dB with 10 Gohm.
+.options rshunt=1e10
 
 .control
 let supply = @vdd[dc]

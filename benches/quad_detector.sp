@@ -12,27 +12,27 @@ Vdet vdet 0 {vdd}
 * read are checked independently of the presets. spacing_a and spacing_b are
 * the spacings sel and sel+1, and with chop high they trade averagers.
 .param sel1_bit=0 sel0_bit=0 chop_bit=0 spacing_a=103p spacing_b=97p
-.param wrong=0 rst_on=10p release=0.3n clk_first=2.4n
+.param wrong=0 rst_on=10p release=0.3n clk_first=2.0n
 .param held_a={spacing_a*(1-chop_bit)+spacing_b*chop_bit}
 .param held_b={spacing_b*(1-chop_bit)+spacing_a*chop_bit}
 
 * Phases
-* Pulse sources with 15 ps edges through inverters into 10 fF, like the phase
-* buffers. q is 3 ps late, so i-q is 103 ps and q-ib 97 ps. ib stays high
-* 4 ps longer with its rising edge in place, which a detector of rising edges
-* must not see.
+* Pulse sources with 15 ps edges through 12-fin inverters into 10 fF, as the
+* phase buffer's output stage drives them. q is 3 ps late, so i-q is 103 ps
+* and q-ib 97 ps. ib stays high 4 ps longer with its rising edge in place,
+* which a detector of rising edges must not see.
 Vi src_i 0 pulse({vdd} 0 100p 15p 15p 185p 400p)
 Vq src_q 0 pulse({vdd} 0 203p 15p 15p 185p 400p)
 Vib src_ib 0 pulse({vdd} 0 300p 15p 15p 189p 400p)
 Vqb src_qb 0 pulse({vdd} 0 400p 15p 15p 185p 400p)
-Nn_i i src_i 0 0 nmos_lvt l=21n nfin=4
-Np_i i src_i vdd vdd pmos_lvt l=21n nfin=4
-Nn_q q src_q 0 0 nmos_lvt l=21n nfin=4
-Np_q q src_q vdd vdd pmos_lvt l=21n nfin=4
-Nn_ib ib src_ib 0 0 nmos_lvt l=21n nfin=4
-Np_ib ib src_ib vdd vdd pmos_lvt l=21n nfin=4
-Nn_qb qb src_qb 0 0 nmos_lvt l=21n nfin=4
-Np_qb qb src_qb vdd vdd pmos_lvt l=21n nfin=4
+Nn_i i src_i 0 0 nmos_lvt l=21n nfin=12
+Np_i i src_i vdd vdd pmos_lvt l=21n nfin=12
+Nn_q q src_q 0 0 nmos_lvt l=21n nfin=12
+Np_q q src_q vdd vdd pmos_lvt l=21n nfin=12
+Nn_ib ib src_ib 0 0 nmos_lvt l=21n nfin=12
+Np_ib ib src_ib vdd vdd pmos_lvt l=21n nfin=12
+Nn_qb qb src_qb 0 0 nmos_lvt l=21n nfin=12
+Np_qb qb src_qb vdd vdd pmos_lvt l=21n nfin=12
 Cl_i i 0 10f
 Cl_q q 0 10f
 Cl_ib ib 0 10f
@@ -94,8 +94,10 @@ Cw_dout_load dout_load 0 {cwire}
 .control
 * Run sel 0, chop 0
 * The run starts from the .ic state (uic), because the operating point of
-* the latches needs source stepping and costs as much as the run.
-tran 2p 2.8n uic
+* the latches needs source stepping and costs as much as the run. Every run
+* takes 1 ps steps, because with 2 ps ngspice stops on a step too small at
+* node i at ff_m40c since the toggles were sized up.
+tran 1p 2.8n uic
 meas tran supply find v(vdd) at=1n
 meas tran out_00 find v(dout) at=2.7n
 meas tran drive_a_00 avg v(xdet.va) from=1.2n to=2.8n
@@ -114,7 +116,7 @@ set vsupply = $&supply
 * Run sel 0, chop 1
 alterparam chop_bit=1
 reset
-tran 2p 2.8n uic
+tran 1p 2.8n uic
 meas tran out_01 find v(dout) at=2.7n
 meas tran drive_a_01 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_01 avg v(xdet.vb) from=1.2n to=2.8n
@@ -131,7 +133,7 @@ alterparam sel0_bit=1
 alterparam spacing_a=100p
 alterparam spacing_b=103p
 reset
-tran 2p 2.8n uic
+tran 1p 2.8n uic
 meas tran out_31 find v(dout) at=2.7n
 meas tran drive_a_31 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_31 avg v(xdet.vb) from=1.2n to=2.8n
@@ -145,7 +147,7 @@ set ok31 = $&right
 * Run sel 3, chop 0
 alterparam chop_bit=0
 reset
-tran 2p 2.8n uic
+tran 1p 2.8n uic
 meas tran out_30 find v(dout) at=2.7n
 meas tran drive_a_30 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_30 avg v(xdet.vb) from=1.2n to=2.8n
@@ -167,7 +169,7 @@ alterparam wrong=1
 alterparam rst_on=0.25n
 alterparam release=0.55n
 reset
-tran 2p 2.8n uic
+tran 1p 2.8n uic
 meas tran out_s find v(dout) at=2.7n
 meas tran drive_a_s avg v(xdet.va) from=1.6n to=2.8n
 meas tran drive_b_s avg v(xdet.vb) from=1.6n to=2.8n

@@ -10,9 +10,11 @@ from mqc import measure
 
 # Log lines that void a run, whatever the exit code, because ngspice can abort
 # and still exit 0. A singular matrix at the operating point is not among them,
-# because gmin stepping clears it and the log says so only in passing.
+# because gmin stepping clears it and the log says so only in passing. A failed
+# gmin stepping is not among them either, because ngspice then goes on to
+# source stepping, and only a failure of that leaves no operating point.
 FAILED = re.compile(
-    r"^\s*(?:error|fatal).*|.*(?:aborted|timestep too small|iteration limit|stepping failed"
+    r"^\s*(?:error|fatal).*|.*(?:aborted|timestep too small|iteration limit|source stepping failed"
     r"|no convergence|can't find|cannot open|not found|unknown (?:subckt|model)).*",
     re.IGNORECASE | re.MULTILINE)
 

@@ -18,6 +18,8 @@ sys.path.insert(0, str(ROOT))
 from mqc import measure  # noqa: E402
 
 BAND_LINE = re.compile(r"^band\s+(\d+):\s+([\d.\s]+)GHz at ([\d.\s]+)V$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+CORNERS = ("tt_25c", "ss_125c", "ff_m40c")
 
 
 def tuning_curves(vco_run, out):
@@ -86,16 +88,86 @@ def lock_transient(model_run, loop_run, out):
     print(f"wrote {out / 'lock_transient.png'}")
 
 
+def bench_figures(run):
+    """The 'name = number' figures of one command bench run, from its log."""
+    log = run / "command.log"
+    if not log.is_file():
+        sys.exit(f"error: {log} is missing")
+    figures = {}
+    for line in log.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                sys.exit(f"error: {log}: '{line.strip()}' is not a number")
+    return figures, log.read_text()
+
+
+def locking_ranges(divider_runs, out):
+    """Measured locked range against the phase-, gain- and mode-limited ranges at each corner."""
+    figure, axes = plt.subplots(figsize=(5.6, 3.4), dpi=100)
+    axes.axvspan(3.6, 5.5, color="0.88", zorder=0, label="specified 3.6 to 5.5 GHz")
+    for row, run in enumerate(divider_runs):
+        figures, text = bench_figures(run)
+        needed = ("lock_low_ghz", "lock_high_ghz", "pllr_low_ghz", "pllr_high_ghz")
+        missing = [name for name in needed if name not in figures]
+        if missing:
+            sys.exit(f"error: {run / 'command.log'} lacks {', '.join(missing)}")
+        low_bound = "the low end is a bound" in text
+        first = row == 0
+        axes.plot([figures["lock_low_ghz"], figures["lock_high_ghz"]], [row + 0.12] * 2, color="tab:blue",
+                  linewidth=5, solid_capstyle="butt", label="transistors, locked" if first else None)
+        if low_bound:
+            axes.plot(figures["lock_low_ghz"], row + 0.12, marker="<", color="tab:blue", markersize=7)
+        axes.plot([figures["pllr_low_ghz"], figures["pllr_high_ghz"]], [row - 0.12] * 2, color="tab:orange",
+                  linewidth=5, solid_capstyle="butt", label="PLLR, model" if first else None)
+        axes.annotate(f"{figures['lock_high_ghz']:.1f}", (figures["lock_high_ghz"], row + 0.12),
+                      xytext=(3, -3), textcoords="offset points", fontsize=7, va="center")
+        absent = []
+        for name, marker, label in (("gllr_high_ghz", "|", "GLLR top"), ("mllr_high_ghz", "x", "MLLR top")):
+            if name in figures:
+                axes.plot(figures[name], row - 0.12, marker=marker, color="tab:red", markersize=9, label=label)
+            else:
+                absent.append(label.split()[0])
+        if absent:
+            axes.annotate(f"{' and '.join(absent)} do not bind", (figures["pllr_low_ghz"], row - 0.12),
+                          xytext=(-4, 0), textcoords="offset points", fontsize=6.5, ha="right", va="center")
+    axes.set_xscale("log")
+    axes.set_xlim(1.5, 150)
+    axes.set_xticks([2, 3.6, 5.5, 10, 20, 50, 100])
+    axes.set_xticklabels(["2", "3.6", "5.5", "10", "20", "50", "100"])
+    axes.set_yticks(range(len(divider_runs)))
+    axes.set_yticklabels([run.name for run in divider_runs])
+    axes.set_ylim(len(divider_runs) - 0.5, -0.5)
+    axes.set_xlabel("injection frequency (GHz)")
+    axes.set_title("Divider locking range, schematic, divider bench (arrow: low end is a bound)", fontsize=8)
+    axes.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.2), ncol=3, frameon=False)
+    axes.grid(alpha=0.3, which="both", axis="x")
+    figure.tight_layout()
+    figure.savefig(out / "locking_ranges.png")
+    print(f"wrote {out / 'locking_ranges.png'}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vco-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.vco/spec/vco/tt_25c")
     parser.add_argument("--model-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.model/spec/model/tt_25c")
     parser.add_argument("--loop-run", type=Path, default=ROOT / "build/signoff/magquadclock.sim.loop/spec/loop/tt_25c")
+    parser.add_argument("--divider-runs", type=Path, nargs=3, default=[
+        ROOT / f"build/signoff/divider_{corner}/spec/divider/{corner}" for corner in CORNERS])
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
+    parser.add_argument("--plot", action="append", choices=("tuning", "lock", "ranges"),
+                        help="make only these plots (default: all)")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
-    tuning_curves(arguments.vco_run, arguments.out)
-    lock_transient(arguments.model_run, arguments.loop_run, arguments.out)
+    chosen = arguments.plot or ("tuning", "lock", "ranges")
+    if "tuning" in chosen:
+        tuning_curves(arguments.vco_run, arguments.out)
+    if "lock" in chosen:
+        lock_transient(arguments.model_run, arguments.loop_run, arguments.out)
+    if "ranges" in chosen:
+        locking_ranges(arguments.divider_runs, arguments.out)
 
 
 if __name__ == "__main__":

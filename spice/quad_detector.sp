@@ -10,159 +10,161 @@
 * same amount and the true and complement outputs have the same timing. That
 * lets the qb-i XOR take the i toggle inverted without a systematic error.
 * The master resets through a NAND, so releasing rst while the phase is high
-* does not flip the output. Every device on the path from the phase edge to
-* t and tb is sized up, because the delay mismatch of the toggles adds
-* directly to the spacing each XOR reads (1.6 ps sigma with one fin, 1.2 ps
-* with a quarter of the present sizes). The master input and the other
-* logic are at the minimum of one fin.
+* does not flip the output. The delay mismatch of a toggle adds directly to
+* the two spacings its XORs read, so the devices that time the rising phase
+* edge are sized from a scan of each device's threshold at one sigma. Most of
+* the error came from the first clock inverter, whose threshold is compared
+* with a phase edge of about 20 mV/ps, so it is skewed to a large NMOS that
+* sets the trip point on the rising edge. The master input and the other
+* logic stay at one or two fins.
 
 * i toggle
-Nn_ck1_i ckb_i i vss vss nmos_lvt l=21n nfin=8 $ local clocks, 8 fins of gate on the phase
-Np_ck1_i ckb_i i vdd vdd pmos_lvt l=21n nfin=8
-Nn_ck2_i ckd_i ckb_i vss vss nmos_lvt l=21n nfin=16 $ 48 fins of slave write and the master gates
-Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=16
+Nn_ck1_i ckb_i i vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Np_ck1_i ckb_i i vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
+Nn_ck2_i ckd_i ckb_i vss vss nmos_lvt l=21n nfin=16
+Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
 Nn_ck3_i cke_i ckd_i vss vss nmos_lvt l=21n nfin=2
 Np_ck3_i cke_i ckd_i vdd vdd pmos_lvt l=21n nfin=2
 Nn_rb_i rstb_i rst vss vss nmos_lvt l=21n nfin=2
 Np_rb_i rstb_i rst vdd vdd pmos_lvt l=21n nfin=2
 Nn_dm_i m_i cke_i d_i vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
 Np_dm_i m_i ckd_i d_i vdd pmos_lvt l=21n nfin=1
-Np_ma_i mb_i m_i vdd vdd pmos_lvt l=21n nfin=4 $ mb and mf drive 24-fin write gates and must settle between release and the next edge
-Np_mb_i mb_i rstb_i vdd vdd pmos_lvt l=21n nfin=4
-Nn_ma_i mb_i m_i ms_i vss nmos_lvt l=21n nfin=4
-Nn_mb_i ms_i rstb_i vss vss nmos_lvt l=21n nfin=4
-Nn_mf_i mf_i mb_i vss vss nmos_lvt l=21n nfin=4
-Np_mf_i mf_i mb_i vdd vdd pmos_lvt l=21n nfin=4
+Np_ma_i mb_i m_i vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
+Np_mb_i mb_i rstb_i vdd vdd pmos_lvt l=21n nfin=8
+Nn_ma_i mb_i m_i ms_i vss nmos_lvt l=21n nfin=8
+Nn_mb_i ms_i rstb_i vss vss nmos_lvt l=21n nfin=8
+Nn_mf_i mf_i mb_i vss vss nmos_lvt l=21n nfin=8
+Np_mf_i mf_i mb_i vdd vdd pmos_lvt l=21n nfin=8
 Nn_km_i m_i ckd_i mf_i vss nmos_lvt l=21n nfin=1
 Np_km_i m_i cke_i mf_i vdd pmos_lvt l=21n nfin=1
-Nn_wx_i x_i ckd_i wx_i vss nmos_lvt l=21n nfin=24 $ slave write, 24 fins against the 16-fin latch pull-up
-Nn_vx_i wx_i mf_i vss vss nmos_lvt l=21n nfin=24
-Nn_wy_i y_i ckd_i wy_i vss nmos_lvt l=21n nfin=24
-Nn_vy_i wy_i mb_i vss vss nmos_lvt l=21n nfin=24
+Nn_wx_i x_i ckd_i wx_i vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
+Nn_vx_i wx_i mf_i vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
+Nn_wy_i y_i ckd_i wy_i vss nmos_lvt l=21n nfin=48
+Nn_vy_i wy_i mb_i vss vss nmos_lvt l=21n nfin=48
 Np_lx_i x_i y_i vdd vdd pmos_lvt l=21n nfin=16
 Nn_lx_i x_i y_i vss vss nmos_lvt l=21n nfin=8
 Np_ly_i y_i x_i vdd vdd pmos_lvt l=21n nfin=16
 Nn_ly_i y_i x_i vss vss nmos_lvt l=21n nfin=8
 Nn_ry_i y_i rst vss vss nmos_lvt l=21n nfin=8 $ reset to 0
 Nn_rx_i x_i vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_i t_i x_i vss vss nmos_lvt l=21n nfin=16 $ true output into two 4-fin XOR gate pairs
-Np_t_i t_i x_i vdd vdd pmos_lvt l=21n nfin=16
-Nn_tb_i tb_i y_i vss vss nmos_lvt l=21n nfin=16 $ complement, as t
-Np_tb_i tb_i y_i vdd vdd pmos_lvt l=21n nfin=16
+Nn_t_i t_i x_i vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_t_i t_i x_i vdd vdd pmos_lvt l=21n nfin=32
+Nn_tb_i tb_i y_i vss vss nmos_lvt l=21n nfin=32 $ complement, as t
+Np_tb_i tb_i y_i vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_i s_i x_i vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_i s_i x_i vdd vdd pmos_lvt l=21n nfin=2
 Nn_d_i d_i y_i vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
 Np_d_i d_i y_i vdd vdd pmos_lvt l=21n nfin=2
 
 * q toggle
-Nn_ck1_q ckb_q q vss vss nmos_lvt l=21n nfin=8 $ local clocks, 8 fins of gate on the phase
-Np_ck1_q ckb_q q vdd vdd pmos_lvt l=21n nfin=8
-Nn_ck2_q ckd_q ckb_q vss vss nmos_lvt l=21n nfin=16 $ 48 fins of slave write and the master gates
-Np_ck2_q ckd_q ckb_q vdd vdd pmos_lvt l=21n nfin=16
+Nn_ck1_q ckb_q q vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Np_ck1_q ckb_q q vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
+Nn_ck2_q ckd_q ckb_q vss vss nmos_lvt l=21n nfin=16
+Np_ck2_q ckd_q ckb_q vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
 Nn_ck3_q cke_q ckd_q vss vss nmos_lvt l=21n nfin=2
 Np_ck3_q cke_q ckd_q vdd vdd pmos_lvt l=21n nfin=2
 Nn_rb_q rstb_q rst_q vss vss nmos_lvt l=21n nfin=2
 Np_rb_q rstb_q rst_q vdd vdd pmos_lvt l=21n nfin=2
 Nn_dm_q m_q cke_q d_q vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
 Np_dm_q m_q ckd_q d_q vdd pmos_lvt l=21n nfin=1
-Np_ma_q mb_q m_q vdd vdd pmos_lvt l=21n nfin=4 $ mb and mf drive 24-fin write gates and must settle between release and the next edge
-Np_mb_q mb_q rstb_q vdd vdd pmos_lvt l=21n nfin=4
-Nn_ma_q mb_q m_q ms_q vss nmos_lvt l=21n nfin=4
-Nn_mb_q ms_q rstb_q vss vss nmos_lvt l=21n nfin=4
-Nn_mf_q mf_q mb_q vss vss nmos_lvt l=21n nfin=4
-Np_mf_q mf_q mb_q vdd vdd pmos_lvt l=21n nfin=4
+Np_ma_q mb_q m_q vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
+Np_mb_q mb_q rstb_q vdd vdd pmos_lvt l=21n nfin=8
+Nn_ma_q mb_q m_q ms_q vss nmos_lvt l=21n nfin=8
+Nn_mb_q ms_q rstb_q vss vss nmos_lvt l=21n nfin=8
+Nn_mf_q mf_q mb_q vss vss nmos_lvt l=21n nfin=8
+Np_mf_q mf_q mb_q vdd vdd pmos_lvt l=21n nfin=8
 Nn_km_q m_q ckd_q mf_q vss nmos_lvt l=21n nfin=1
 Np_km_q m_q cke_q mf_q vdd pmos_lvt l=21n nfin=1
-Nn_wx_q x_q ckd_q wx_q vss nmos_lvt l=21n nfin=24 $ slave write, 24 fins against the 16-fin latch pull-up
-Nn_vx_q wx_q mf_q vss vss nmos_lvt l=21n nfin=24
-Nn_wy_q y_q ckd_q wy_q vss nmos_lvt l=21n nfin=24
-Nn_vy_q wy_q mb_q vss vss nmos_lvt l=21n nfin=24
+Nn_wx_q x_q ckd_q wx_q vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
+Nn_vx_q wx_q mf_q vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
+Nn_wy_q y_q ckd_q wy_q vss nmos_lvt l=21n nfin=48
+Nn_vy_q wy_q mb_q vss vss nmos_lvt l=21n nfin=48
 Np_lx_q x_q y_q vdd vdd pmos_lvt l=21n nfin=16
 Nn_lx_q x_q y_q vss vss nmos_lvt l=21n nfin=8
 Np_ly_q y_q x_q vdd vdd pmos_lvt l=21n nfin=16
 Nn_ly_q y_q x_q vss vss nmos_lvt l=21n nfin=8
 Nn_ry_q y_q rst_q vss vss nmos_lvt l=21n nfin=8 $ reset to 0
 Nn_rx_q x_q vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_q t_q x_q vss vss nmos_lvt l=21n nfin=16 $ true output into two 4-fin XOR gate pairs
-Np_t_q t_q x_q vdd vdd pmos_lvt l=21n nfin=16
-Nn_tb_q tb_q y_q vss vss nmos_lvt l=21n nfin=16 $ complement, as t
-Np_tb_q tb_q y_q vdd vdd pmos_lvt l=21n nfin=16
+Nn_t_q t_q x_q vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_t_q t_q x_q vdd vdd pmos_lvt l=21n nfin=32
+Nn_tb_q tb_q y_q vss vss nmos_lvt l=21n nfin=32 $ complement, as t
+Np_tb_q tb_q y_q vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_q s_q x_q vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_q s_q x_q vdd vdd pmos_lvt l=21n nfin=2
 Nn_d_q d_q y_q vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
 Np_d_q d_q y_q vdd vdd pmos_lvt l=21n nfin=2
 
 * ib toggle
-Nn_ck1_ib ckb_ib ib vss vss nmos_lvt l=21n nfin=8 $ local clocks, 8 fins of gate on the phase
-Np_ck1_ib ckb_ib ib vdd vdd pmos_lvt l=21n nfin=8
-Nn_ck2_ib ckd_ib ckb_ib vss vss nmos_lvt l=21n nfin=16 $ 48 fins of slave write and the master gates
-Np_ck2_ib ckd_ib ckb_ib vdd vdd pmos_lvt l=21n nfin=16
+Nn_ck1_ib ckb_ib ib vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Np_ck1_ib ckb_ib ib vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
+Nn_ck2_ib ckd_ib ckb_ib vss vss nmos_lvt l=21n nfin=16
+Np_ck2_ib ckd_ib ckb_ib vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
 Nn_ck3_ib cke_ib ckd_ib vss vss nmos_lvt l=21n nfin=2
 Np_ck3_ib cke_ib ckd_ib vdd vdd pmos_lvt l=21n nfin=2
 Nn_rb_ib rstb_ib rst_ib vss vss nmos_lvt l=21n nfin=2
 Np_rb_ib rstb_ib rst_ib vdd vdd pmos_lvt l=21n nfin=2
 Nn_dm_ib m_ib cke_ib d_ib vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
 Np_dm_ib m_ib ckd_ib d_ib vdd pmos_lvt l=21n nfin=1
-Np_ma_ib mb_ib m_ib vdd vdd pmos_lvt l=21n nfin=4 $ mb and mf drive 24-fin write gates and must settle between release and the next edge
-Np_mb_ib mb_ib rstb_ib vdd vdd pmos_lvt l=21n nfin=4
-Nn_ma_ib mb_ib m_ib ms_ib vss nmos_lvt l=21n nfin=4
-Nn_mb_ib ms_ib rstb_ib vss vss nmos_lvt l=21n nfin=4
-Nn_mf_ib mf_ib mb_ib vss vss nmos_lvt l=21n nfin=4
-Np_mf_ib mf_ib mb_ib vdd vdd pmos_lvt l=21n nfin=4
+Np_ma_ib mb_ib m_ib vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
+Np_mb_ib mb_ib rstb_ib vdd vdd pmos_lvt l=21n nfin=8
+Nn_ma_ib mb_ib m_ib ms_ib vss nmos_lvt l=21n nfin=8
+Nn_mb_ib ms_ib rstb_ib vss vss nmos_lvt l=21n nfin=8
+Nn_mf_ib mf_ib mb_ib vss vss nmos_lvt l=21n nfin=8
+Np_mf_ib mf_ib mb_ib vdd vdd pmos_lvt l=21n nfin=8
 Nn_km_ib m_ib ckd_ib mf_ib vss nmos_lvt l=21n nfin=1
 Np_km_ib m_ib cke_ib mf_ib vdd pmos_lvt l=21n nfin=1
-Nn_wx_ib x_ib ckd_ib wx_ib vss nmos_lvt l=21n nfin=24 $ slave write, 24 fins against the 16-fin latch pull-up
-Nn_vx_ib wx_ib mf_ib vss vss nmos_lvt l=21n nfin=24
-Nn_wy_ib y_ib ckd_ib wy_ib vss nmos_lvt l=21n nfin=24
-Nn_vy_ib wy_ib mb_ib vss vss nmos_lvt l=21n nfin=24
+Nn_wx_ib x_ib ckd_ib wx_ib vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
+Nn_vx_ib wx_ib mf_ib vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
+Nn_wy_ib y_ib ckd_ib wy_ib vss nmos_lvt l=21n nfin=48
+Nn_vy_ib wy_ib mb_ib vss vss nmos_lvt l=21n nfin=48
 Np_lx_ib x_ib y_ib vdd vdd pmos_lvt l=21n nfin=16
 Nn_lx_ib x_ib y_ib vss vss nmos_lvt l=21n nfin=8
 Np_ly_ib y_ib x_ib vdd vdd pmos_lvt l=21n nfin=16
 Nn_ly_ib y_ib x_ib vss vss nmos_lvt l=21n nfin=8
 Nn_ry_ib y_ib rst_ib vss vss nmos_lvt l=21n nfin=8 $ reset to 0
 Nn_rx_ib x_ib vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_ib t_ib x_ib vss vss nmos_lvt l=21n nfin=16 $ true output into two 4-fin XOR gate pairs
-Np_t_ib t_ib x_ib vdd vdd pmos_lvt l=21n nfin=16
-Nn_tb_ib tb_ib y_ib vss vss nmos_lvt l=21n nfin=16 $ complement, as t
-Np_tb_ib tb_ib y_ib vdd vdd pmos_lvt l=21n nfin=16
+Nn_t_ib t_ib x_ib vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_t_ib t_ib x_ib vdd vdd pmos_lvt l=21n nfin=32
+Nn_tb_ib tb_ib y_ib vss vss nmos_lvt l=21n nfin=32 $ complement, as t
+Np_tb_ib tb_ib y_ib vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_ib s_ib x_ib vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_ib s_ib x_ib vdd vdd pmos_lvt l=21n nfin=2
 Nn_d_ib d_ib y_ib vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
 Np_d_ib d_ib y_ib vdd vdd pmos_lvt l=21n nfin=2
 
 * qb toggle
-Nn_ck1_qb ckb_qb qb vss vss nmos_lvt l=21n nfin=8 $ local clocks, 8 fins of gate on the phase
-Np_ck1_qb ckb_qb qb vdd vdd pmos_lvt l=21n nfin=8
-Nn_ck2_qb ckd_qb ckb_qb vss vss nmos_lvt l=21n nfin=16 $ 48 fins of slave write and the master gates
-Np_ck2_qb ckd_qb ckb_qb vdd vdd pmos_lvt l=21n nfin=16
+Nn_ck1_qb ckb_qb qb vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Np_ck1_qb ckb_qb qb vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
+Nn_ck2_qb ckd_qb ckb_qb vss vss nmos_lvt l=21n nfin=16
+Np_ck2_qb ckd_qb ckb_qb vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
 Nn_ck3_qb cke_qb ckd_qb vss vss nmos_lvt l=21n nfin=2
 Np_ck3_qb cke_qb ckd_qb vdd vdd pmos_lvt l=21n nfin=2
 Nn_rb_qb rstb_qb rst_qb vss vss nmos_lvt l=21n nfin=2
 Np_rb_qb rstb_qb rst_qb vdd vdd pmos_lvt l=21n nfin=2
 Nn_dm_qb m_qb cke_qb d_qb vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
 Np_dm_qb m_qb ckd_qb d_qb vdd pmos_lvt l=21n nfin=1
-Np_ma_qb mb_qb m_qb vdd vdd pmos_lvt l=21n nfin=4 $ mb and mf drive 24-fin write gates and must settle between release and the next edge
-Np_mb_qb mb_qb rstb_qb vdd vdd pmos_lvt l=21n nfin=4
-Nn_ma_qb mb_qb m_qb ms_qb vss nmos_lvt l=21n nfin=4
-Nn_mb_qb ms_qb rstb_qb vss vss nmos_lvt l=21n nfin=4
-Nn_mf_qb mf_qb mb_qb vss vss nmos_lvt l=21n nfin=4
-Np_mf_qb mf_qb mb_qb vdd vdd pmos_lvt l=21n nfin=4
+Np_ma_qb mb_qb m_qb vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
+Np_mb_qb mb_qb rstb_qb vdd vdd pmos_lvt l=21n nfin=8
+Nn_ma_qb mb_qb m_qb ms_qb vss nmos_lvt l=21n nfin=8
+Nn_mb_qb ms_qb rstb_qb vss vss nmos_lvt l=21n nfin=8
+Nn_mf_qb mf_qb mb_qb vss vss nmos_lvt l=21n nfin=8
+Np_mf_qb mf_qb mb_qb vdd vdd pmos_lvt l=21n nfin=8
 Nn_km_qb m_qb ckd_qb mf_qb vss nmos_lvt l=21n nfin=1
 Np_km_qb m_qb cke_qb mf_qb vdd pmos_lvt l=21n nfin=1
-Nn_wx_qb x_qb ckd_qb wx_qb vss nmos_lvt l=21n nfin=24 $ slave write, 24 fins against the 16-fin latch pull-up
-Nn_vx_qb wx_qb mf_qb vss vss nmos_lvt l=21n nfin=24
-Nn_wy_qb y_qb ckd_qb wy_qb vss nmos_lvt l=21n nfin=24
-Nn_vy_qb wy_qb mb_qb vss vss nmos_lvt l=21n nfin=24
+Nn_wx_qb x_qb ckd_qb wx_qb vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
+Nn_vx_qb wx_qb mf_qb vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
+Nn_wy_qb y_qb ckd_qb wy_qb vss nmos_lvt l=21n nfin=48
+Nn_vy_qb wy_qb mb_qb vss vss nmos_lvt l=21n nfin=48
 Np_lx_qb x_qb y_qb vdd vdd pmos_lvt l=21n nfin=16
 Nn_lx_qb x_qb y_qb vss vss nmos_lvt l=21n nfin=8
 Np_ly_qb y_qb x_qb vdd vdd pmos_lvt l=21n nfin=16
 Nn_ly_qb y_qb x_qb vss vss nmos_lvt l=21n nfin=8
 Nn_ry_qb y_qb rst_qb vss vss nmos_lvt l=21n nfin=8 $ reset to 0
 Nn_rx_qb x_qb vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_qb t_qb x_qb vss vss nmos_lvt l=21n nfin=16 $ true output into two 4-fin XOR gate pairs
-Np_t_qb t_qb x_qb vdd vdd pmos_lvt l=21n nfin=16
-Nn_tb_qb tb_qb y_qb vss vss nmos_lvt l=21n nfin=16 $ complement, as t
-Np_tb_qb tb_qb y_qb vdd vdd pmos_lvt l=21n nfin=16
+Nn_t_qb t_qb x_qb vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_t_qb t_qb x_qb vdd vdd pmos_lvt l=21n nfin=32
+Nn_tb_qb tb_qb y_qb vss vss nmos_lvt l=21n nfin=32 $ complement, as t
+Np_tb_qb tb_qb y_qb vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_qb s_qb x_qb vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_qb s_qb x_qb vdd vdd pmos_lvt l=21n nfin=2
 Nn_d_qb d_qb y_qb vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
@@ -217,42 +219,44 @@ Nn_re2 hold run vss vss nmos_lvt l=21n nfin=2
 * XORs always have even parity and qb-i would otherwise read 400 ps minus its
 * spacing. Every toggle output drives one rail-side and one output-side gate
 * pair, and averaged over a rise and a fall of the toggles every gate sees the
-* same delay terms. Four fins quarter the XOR share of the spacing error.
-Np_x0a u0a tb_i vdd vdd pmos_lvt l=21n nfin=4 $ i-q
-Np_x0b x0 t_q u0a vdd pmos_lvt l=21n nfin=4
-Np_x0c u0c t_i vdd vdd pmos_lvt l=21n nfin=4
-Np_x0d x0 tb_q u0c vdd pmos_lvt l=21n nfin=4
-Nn_x0a x0 t_i d0a vss nmos_lvt l=21n nfin=4
-Nn_x0b d0a t_q vss vss nmos_lvt l=21n nfin=4
-Nn_x0c x0 tb_i d0c vss nmos_lvt l=21n nfin=4
-Nn_x0d d0c tb_q vss vss nmos_lvt l=21n nfin=4
+* same delay terms. The XORs have 16 fins to drive two 16-fin multiplexer
+* inputs with the edges that 4-fin XORs gave into 4-fin inputs, and their
+* share of each spacing fell from 0.16 to 0.07 ps sigma.
+Np_x0a u0a tb_i vdd vdd pmos_lvt l=21n nfin=16 $ i-q
+Np_x0b x0 t_q u0a vdd pmos_lvt l=21n nfin=16
+Np_x0c u0c t_i vdd vdd pmos_lvt l=21n nfin=16
+Np_x0d x0 tb_q u0c vdd pmos_lvt l=21n nfin=16
+Nn_x0a x0 t_i d0a vss nmos_lvt l=21n nfin=16
+Nn_x0b d0a t_q vss vss nmos_lvt l=21n nfin=16
+Nn_x0c x0 tb_i d0c vss nmos_lvt l=21n nfin=16
+Nn_x0d d0c tb_q vss vss nmos_lvt l=21n nfin=16
 
-Np_x1a u1a tb_q vdd vdd pmos_lvt l=21n nfin=4 $ q-ib
-Np_x1b x1 t_ib u1a vdd pmos_lvt l=21n nfin=4
-Np_x1c u1c t_q vdd vdd pmos_lvt l=21n nfin=4
-Np_x1d x1 tb_ib u1c vdd pmos_lvt l=21n nfin=4
-Nn_x1a x1 t_q d1a vss nmos_lvt l=21n nfin=4
-Nn_x1b d1a t_ib vss vss nmos_lvt l=21n nfin=4
-Nn_x1c x1 tb_q d1c vss nmos_lvt l=21n nfin=4
-Nn_x1d d1c tb_ib vss vss nmos_lvt l=21n nfin=4
+Np_x1a u1a tb_q vdd vdd pmos_lvt l=21n nfin=16 $ q-ib
+Np_x1b x1 t_ib u1a vdd pmos_lvt l=21n nfin=16
+Np_x1c u1c t_q vdd vdd pmos_lvt l=21n nfin=16
+Np_x1d x1 tb_ib u1c vdd pmos_lvt l=21n nfin=16
+Nn_x1a x1 t_q d1a vss nmos_lvt l=21n nfin=16
+Nn_x1b d1a t_ib vss vss nmos_lvt l=21n nfin=16
+Nn_x1c x1 tb_q d1c vss nmos_lvt l=21n nfin=16
+Nn_x1d d1c tb_ib vss vss nmos_lvt l=21n nfin=16
 
-Np_x2a u2a tb_ib vdd vdd pmos_lvt l=21n nfin=4 $ ib-qb
-Np_x2b x2 t_qb u2a vdd pmos_lvt l=21n nfin=4
-Np_x2c u2c t_ib vdd vdd pmos_lvt l=21n nfin=4
-Np_x2d x2 tb_qb u2c vdd pmos_lvt l=21n nfin=4
-Nn_x2a x2 t_ib d2a vss nmos_lvt l=21n nfin=4
-Nn_x2b d2a t_qb vss vss nmos_lvt l=21n nfin=4
-Nn_x2c x2 tb_ib d2c vss nmos_lvt l=21n nfin=4
-Nn_x2d d2c tb_qb vss vss nmos_lvt l=21n nfin=4
+Np_x2a u2a tb_ib vdd vdd pmos_lvt l=21n nfin=16 $ ib-qb
+Np_x2b x2 t_qb u2a vdd pmos_lvt l=21n nfin=16
+Np_x2c u2c t_ib vdd vdd pmos_lvt l=21n nfin=16
+Np_x2d x2 tb_qb u2c vdd pmos_lvt l=21n nfin=16
+Nn_x2a x2 t_ib d2a vss nmos_lvt l=21n nfin=16
+Nn_x2b d2a t_qb vss vss nmos_lvt l=21n nfin=16
+Nn_x2c x2 tb_ib d2c vss nmos_lvt l=21n nfin=16
+Nn_x2d d2c tb_qb vss vss nmos_lvt l=21n nfin=16
 
-Np_x3a u3a tb_qb vdd vdd pmos_lvt l=21n nfin=4 $ qb-i, i toggle inverted
-Np_x3b x3 tb_i u3a vdd pmos_lvt l=21n nfin=4
-Np_x3c u3c t_qb vdd vdd pmos_lvt l=21n nfin=4
-Np_x3d x3 t_i u3c vdd pmos_lvt l=21n nfin=4
-Nn_x3a x3 t_qb d3a vss nmos_lvt l=21n nfin=4
-Nn_x3b d3a tb_i vss vss nmos_lvt l=21n nfin=4
-Nn_x3c x3 tb_qb d3c vss nmos_lvt l=21n nfin=4
-Nn_x3d d3c t_i vss vss nmos_lvt l=21n nfin=4
+Np_x3a u3a tb_qb vdd vdd pmos_lvt l=21n nfin=16 $ qb-i, i toggle inverted
+Np_x3b x3 tb_i u3a vdd pmos_lvt l=21n nfin=16
+Np_x3c u3c t_qb vdd vdd pmos_lvt l=21n nfin=16
+Np_x3d x3 t_i u3c vdd pmos_lvt l=21n nfin=16
+Nn_x3a x3 t_qb d3a vss nmos_lvt l=21n nfin=16
+Nn_x3b d3a tb_i vss vss nmos_lvt l=21n nfin=16
+Nn_x3c x3 tb_qb d3c vss nmos_lvt l=21n nfin=16
+Nn_x3d d3c t_i vss vss nmos_lvt l=21n nfin=16
 
 * Select decode
 * With chop low, multiplexer A takes spacing sel and B the spacing after it.
@@ -377,40 +381,42 @@ Np_eb3 enb3 enbb3 vdd vdd pmos_lvt l=21n nfin=2
 * Spacing multiplexers
 * Tristate inverters, data at the rails and enable at the output, so every
 * XOR sees one gate pair in each multiplexer and every path is alike. chop
-* cancels their mismatch only in part, so they have 4 fins.
-Np_a0d ua0 x0 vdd vdd pmos_lvt l=21n nfin=4
-Np_a0e mxa enba0 ua0 vdd pmos_lvt l=21n nfin=4
-Nn_a0e mxa ena0 la0 vss nmos_lvt l=21n nfin=4
-Nn_a0d la0 x0 vss vss nmos_lvt l=21n nfin=4
-Np_a1d ua1 x1 vdd vdd pmos_lvt l=21n nfin=4
-Np_a1e mxa enba1 ua1 vdd pmos_lvt l=21n nfin=4
-Nn_a1e mxa ena1 la1 vss nmos_lvt l=21n nfin=4
-Nn_a1d la1 x1 vss vss nmos_lvt l=21n nfin=4
-Np_a2d ua2 x2 vdd vdd pmos_lvt l=21n nfin=4
-Np_a2e mxa enba2 ua2 vdd pmos_lvt l=21n nfin=4
-Nn_a2e mxa ena2 la2 vss nmos_lvt l=21n nfin=4
-Nn_a2d la2 x2 vss vss nmos_lvt l=21n nfin=4
-Np_a3d ua3 x3 vdd vdd pmos_lvt l=21n nfin=4
-Np_a3e mxa enba3 ua3 vdd pmos_lvt l=21n nfin=4
-Nn_a3e mxa ena3 la3 vss nmos_lvt l=21n nfin=4
-Nn_a3d la3 x3 vss vss nmos_lvt l=21n nfin=4
+* cancels their mismatch only in part, because each spacing has its own
+* multiplexer in A and in B. They have 16 fins, which cut their share of a
+* reading from 0.33 to 0.16 ps sigma against 4 fins.
+Np_a0d ua0 x0 vdd vdd pmos_lvt l=21n nfin=16
+Np_a0e mxa enba0 ua0 vdd pmos_lvt l=21n nfin=16
+Nn_a0e mxa ena0 la0 vss nmos_lvt l=21n nfin=16
+Nn_a0d la0 x0 vss vss nmos_lvt l=21n nfin=16
+Np_a1d ua1 x1 vdd vdd pmos_lvt l=21n nfin=16
+Np_a1e mxa enba1 ua1 vdd pmos_lvt l=21n nfin=16
+Nn_a1e mxa ena1 la1 vss nmos_lvt l=21n nfin=16
+Nn_a1d la1 x1 vss vss nmos_lvt l=21n nfin=16
+Np_a2d ua2 x2 vdd vdd pmos_lvt l=21n nfin=16
+Np_a2e mxa enba2 ua2 vdd pmos_lvt l=21n nfin=16
+Nn_a2e mxa ena2 la2 vss nmos_lvt l=21n nfin=16
+Nn_a2d la2 x2 vss vss nmos_lvt l=21n nfin=16
+Np_a3d ua3 x3 vdd vdd pmos_lvt l=21n nfin=16
+Np_a3e mxa enba3 ua3 vdd pmos_lvt l=21n nfin=16
+Nn_a3e mxa ena3 la3 vss nmos_lvt l=21n nfin=16
+Nn_a3d la3 x3 vss vss nmos_lvt l=21n nfin=16
 
-Np_b0d ub0 x0 vdd vdd pmos_lvt l=21n nfin=4
-Np_b0e mxb enbb0 ub0 vdd pmos_lvt l=21n nfin=4
-Nn_b0e mxb enb0 lb0 vss nmos_lvt l=21n nfin=4
-Nn_b0d lb0 x0 vss vss nmos_lvt l=21n nfin=4
-Np_b1d ub1 x1 vdd vdd pmos_lvt l=21n nfin=4
-Np_b1e mxb enbb1 ub1 vdd pmos_lvt l=21n nfin=4
-Nn_b1e mxb enb1 lb1 vss nmos_lvt l=21n nfin=4
-Nn_b1d lb1 x1 vss vss nmos_lvt l=21n nfin=4
-Np_b2d ub2 x2 vdd vdd pmos_lvt l=21n nfin=4
-Np_b2e mxb enbb2 ub2 vdd pmos_lvt l=21n nfin=4
-Nn_b2e mxb enb2 lb2 vss nmos_lvt l=21n nfin=4
-Nn_b2d lb2 x2 vss vss nmos_lvt l=21n nfin=4
-Np_b3d ub3 x3 vdd vdd pmos_lvt l=21n nfin=4
-Np_b3e mxb enbb3 ub3 vdd pmos_lvt l=21n nfin=4
-Nn_b3e mxb enb3 lb3 vss nmos_lvt l=21n nfin=4
-Nn_b3d lb3 x3 vss vss nmos_lvt l=21n nfin=4
+Np_b0d ub0 x0 vdd vdd pmos_lvt l=21n nfin=16
+Np_b0e mxb enbb0 ub0 vdd pmos_lvt l=21n nfin=16
+Nn_b0e mxb enb0 lb0 vss nmos_lvt l=21n nfin=16
+Nn_b0d lb0 x0 vss vss nmos_lvt l=21n nfin=16
+Np_b1d ub1 x1 vdd vdd pmos_lvt l=21n nfin=16
+Np_b1e mxb enbb1 ub1 vdd pmos_lvt l=21n nfin=16
+Nn_b1e mxb enb1 lb1 vss nmos_lvt l=21n nfin=16
+Nn_b1d lb1 x1 vss vss nmos_lvt l=21n nfin=16
+Np_b2d ub2 x2 vdd vdd pmos_lvt l=21n nfin=16
+Np_b2e mxb enbb2 ub2 vdd pmos_lvt l=21n nfin=16
+Nn_b2e mxb enb2 lb2 vss nmos_lvt l=21n nfin=16
+Nn_b2d lb2 x2 vss vss nmos_lvt l=21n nfin=16
+Np_b3d ub3 x3 vdd vdd pmos_lvt l=21n nfin=16
+Np_b3e mxb enbb3 ub3 vdd pmos_lvt l=21n nfin=16
+Nn_b3e mxb enb3 lb3 vss nmos_lvt l=21n nfin=16
+Nn_b3d lb3 x3 vss vss nmos_lvt l=21n nfin=16
 
 * Averager drivers
 * Each averager is driven with the inverted XOR, so it settles at
@@ -433,14 +439,14 @@ Np_pa hold_ad run_a vdd vdd pmos_lvt l=21n nfin=2
 Nn_pb hold_bd run_b vss vss nmos_lvt l=21n nfin=2
 Np_pb hold_bd run_b vdd vdd pmos_lvt l=21n nfin=2
 
-Nn_ya ya mxa vss vss nmos_lvt l=21n nfin=4
-Np_ya ya mxa vdd vdd pmos_lvt l=21n nfin=4
+Nn_ya ya mxa vss vss nmos_lvt l=21n nfin=16 $ 16 fins as the multiplexers, 0.19 ps a sigma with 4 fins
+Np_ya ya mxa vdd vdd pmos_lvt l=21n nfin=16
 Np_va1 pa ya vdd vdd pmos_lvt l=21n nfin=8 $ 8+8 fins, about 3k on, small mismatch against 50k
 Np_va2 va hold_ad pa vdd pmos_lvt l=21n nfin=8
 Nn_va2 va run_a na vss nmos_lvt l=21n nfin=8
 Nn_va1 na ya vss vss nmos_lvt l=21n nfin=8
-Nn_yb yb mxb vss vss nmos_lvt l=21n nfin=4
-Np_yb yb mxb vdd vdd pmos_lvt l=21n nfin=4
+Nn_yb yb mxb vss vss nmos_lvt l=21n nfin=16 $ as ya
+Np_yb yb mxb vdd vdd pmos_lvt l=21n nfin=16
 Np_vb1 pb yb vdd vdd pmos_lvt l=21n nfin=8 $ as va
 Np_vb2 vb hold_bd pb vdd pmos_lvt l=21n nfin=8
 Nn_vb2 vb run_b nb vss nmos_lvt l=21n nfin=8
@@ -479,6 +485,16 @@ Np_rop op clk_c vdd vdd pmos_lvt l=21n nfin=2 $ reset, 2 ns to precharge
 Np_ron on clk_c vdd vdd pmos_lvt l=21n nfin=2
 Np_rdp dp clk_c vdd vdd pmos_lvt l=21n nfin=2
 Np_rdn dn clk_c vdd vdd pmos_lvt l=21n nfin=2
+
+* Integration capacitors
+* The pair integrates its own noise and the reset kT/C of dp and dn onto these
+* nodes. With only the device and wire capacitance (0.26 fF) the input noise
+* was 2.2 mV rms at tt_25c and 2.8 mV at ss_125c. With 40 fF the estimate is
+* 0.28, 0.31 and 0.27 mV at tt_25c, ss_125c and ff_m40c (0.16, 0.19 and
+* 0.15 ps), and the integration lasts 0.3 ns at ss_125c, well inside the 2 ns
+* that clk is high.
+Ci_dp dp vss {40f*cscale}
+Ci_dn dn vss {40f*cscale}
 
 * Result latch
 * Both comparator outputs see one inverter, whose input load is the same for

@@ -79,3 +79,19 @@ def test_missing_done_mark_raises(tmp_path):
     print("log without its closing line")
     with pytest.raises(spice.SpiceError, match="did not finish"):
         spice.run(tmp_path, deck("tran 10p 4n"), done_mark="Total analysis time", quiet=True)
+
+
+# Operating-point messages
+
+def test_gmin_failure_then_source_stepping_passes():
+    print("gmin stepping fails, source stepping completes")
+    log = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+           "Note: Starting source stepping\nNote: Source stepping completed\n")
+    assert not spice.FAILED.search(log)
+
+
+def test_source_stepping_failure_voids_the_run():
+    print("source stepping fails as well")
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+    assert spice.FAILED.search(log)

@@ -1,0 +1,217 @@
+"""Quadrature bench measurements"""
+
+import numpy as np
+
+from mqc import measure
+from mqc.mismatch import cell_lines
+
+PHASES = ("i", "q", "ib", "qb")
+
+
+# Netlist cuts
+
+def element_nodes(line):
+    """Name and nodes of one element line, or None for a comment or blank."""
+    code = line.split("$", 1)[0].strip()
+    if not code or code.startswith("*"):
+        return None
+    tokens = code.split()
+    letter = tokens[0][0].lower()
+    count = {"n": 4, "m": 4, "r": 2, "c": 2}.get(letter)
+    if count is None:
+        raise ValueError(f"element {tokens[0]} can't be cut")
+    if len(tokens) < count + 2:
+        raise ValueError(f"element {tokens[0]} has too few fields")
+    return tokens[0], [node.lower() for node in tokens[1:1 + count]]
+
+
+def elements(netlist_text, cell):
+    """(name, nodes, line) of every element of one subcircuit."""
+    ports, body = cell_lines(netlist_text, cell)
+    found = []
+    for line in body:
+        element = element_nodes(line)
+        if element:
+            found.append((element[0], element[1], line))
+    return ports.lower().split(), found
+
+
+def input_slice(netlist_text, cell, phase, name):
+    """A subcircuit NAME (phase, vdd, vss) of the detector's input on one phase.
+
+    It holds the devices gated by the phase and those gated by their output,
+    with the wire on both local clocks. The cut fails when the phase reaches
+    anything but gates, or other than one inverter's worth of them.
+    """
+    ports, found = elements(netlist_text, cell)
+    for port in (phase, "vdd", "vss"):
+        if port not in ports:
+            raise ValueError(f"{cell} has no port {port}")
+    gated = [(element, nodes, line) for element, nodes, line in found
+             if element[0].lower() in "nm" and nodes[1] == phase]
+    touching = [element for element, nodes, _ in found if phase in nodes]
+    if len(gated) != 2 or len(touching) != 2:
+        raise ValueError(f"{cell}: phase {phase} reaches {', '.join(touching) or 'nothing'}, not one inverter's gates")
+    if any(nodes[0] == phase or nodes[2] == phase for _, nodes, _ in gated):
+        raise ValueError(f"{cell}: phase {phase} is on a source or drain")
+    first = {nodes[0] for _, nodes, _ in gated}
+    if len(first) != 1:
+        raise ValueError(f"{cell}: the devices on {phase} drive {sorted(first)}, not one node")
+    local = first.pop()
+    second = [(element, nodes, line) for element, nodes, line in found
+              if element[0].lower() in "nm" and nodes[1] == local]
+    if len(second) != 2:
+        raise ValueError(f"{cell}: {local} gates {len(second)} devices, not one inverter")
+    outer = {nodes[0] for _, nodes, _ in second}
+    if len(outer) != 1:
+        raise ValueError(f"{cell}: the devices on {local} drive {sorted(outer)}, not one node")
+    keep = {local, *outer, phase, "vdd", "vss"}
+    wires = [(element, nodes, line) for element, nodes, line in found
+             if element[0].lower() == "c" and set(nodes) <= keep]
+    lines = [line for _, _, line in gated + second + wires]
+    return f".subckt {name} {phase} vdd vss\n" + "\n".join(lines) + f"\n.ends {name}\n"
+
+
+def node_cut(netlist_text, cell, ports, inside, name, required):
+    """A subcircuit NAME of the elements on the nodes inside, with the given ports.
+
+    Every element on an inside node must have all its nodes among the ports
+    and the inside nodes, and every required element must be found, so a cut
+    that finds the wrong devices fails.
+    """
+    cell_ports, found = elements(netlist_text, cell)
+    ports = [port.lower() for port in ports]
+    inside = {node.lower() for node in inside}
+    allowed = inside | set(ports)
+    kept = []
+    for element, nodes, line in found:
+        if not inside & set(nodes):
+            continue
+        if not set(nodes) <= allowed:
+            outside = sorted(set(nodes) - allowed)
+            raise ValueError(f"{cell}: {element} joins the cut to {', '.join(outside)}")
+        kept.append((element, line))
+    names = {element.lower() for element, _ in kept}
+    missing = [element for element in required if element.lower() not in names]
+    if missing:
+        raise ValueError(f"{cell}: the cut lacks {', '.join(missing)}")
+    for port in ports:
+        if port not in cell_ports and port not in {n for _, nodes, _ in found for n in nodes}:
+            raise ValueError(f"{cell}: no node {port}")
+    return f".subckt {name} {' '.join(ports)}\n" + "\n".join(line for _, line in kept) + f"\n.ends {name}\n"
+
+
+# Waveforms
+
+def mean_spacings(t, waves, level, start, cycles):
+    """Mean of each rising-edge spacing over whole cycles of i after start.
+
+    waves maps the phase names to signals. Returns (means, spread) in
+    seconds, spread being the largest change of one spacing across cycles.
+    """
+    t = np.asarray(t, dtype=float)
+    window = t >= start
+    edges = [measure.crossings(t[window], np.asarray(waves[phase])[window], level, "rise") for phase in PHASES]
+    rows = measure.edge_spacings(*edges)
+    if rows.shape[0] < cycles:
+        raise ValueError(f"{rows.shape[0]} whole cycles after {start:.4g} s, {cycles} needed")
+    rows = rows[-cycles:]
+    return rows.mean(axis=0), float(np.max(np.ptp(rows, axis=0)))
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v over [start, stop], by the trapezoid rule on the samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s is outside {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+# Detector
+
+def state_paths(sel, chop):
+    """Spacings that averagers A and B take in one (sel, chop) state."""
+    if sel not in range(4) or chop not in (0, 1):
+        raise ValueError(f"no state sel {sel} chop {chop}")
+    first, second = sel, (sel + 1) % 4
+    return (second, first) if chop else (first, second)
+
+
+def state_readings(drive_a, drive_b):
+    """Each state's averager drives from the four chop-0 states.
+
+    drive_a[k] and drive_b[k] are the drive means at sel k, chop 0, where A
+    takes spacing k and B spacing k + 1. The multiplexer gate of a spacing
+    is the same at either chop, so chop 1 reuses them. Returns
+    {(sel, chop): (a, b, spacing_a, spacing_b)}.
+    """
+    if len(drive_a) != 4 or len(drive_b) != 4:
+        raise ValueError("four readings of each averager are needed")
+    by_spacing_a = {k: drive_a[k] for k in range(4)}
+    by_spacing_b = {(k + 1) % 4: drive_b[k] for k in range(4)}
+    states = {}
+    for sel in range(4):
+        for chop in (0, 1):
+            spacing_a, spacing_b = state_paths(sel, chop)
+            states[(sel, chop)] = (by_spacing_a[spacing_a], by_spacing_b[spacing_b], spacing_a, spacing_b)
+    return states
+
+
+def flash_threshold(differences, decisions):
+    """The input difference at which the comparator's decision flips.
+
+    decisions are 1, 0 or None (unresolved) for ascending differences; 1
+    must hold below the flip and 0 above it, with any unresolved copy
+    between the last 1 and the first 0. Returns (threshold, step), the
+    threshold being the middle of the bracket and step its width.
+    """
+    differences = np.asarray(differences, dtype=float)
+    if differences.size < 2 or differences.size != len(decisions):
+        raise ValueError("flash needs matching differences and decisions, two or more")
+    if np.any(np.diff(differences) <= 0):
+        raise ValueError("flash differences are not ascending")
+    if any(decision not in (0, 1, None) for decision in decisions):
+        raise ValueError("decisions must be 0, 1 or None")
+    ones = [k for k, decision in enumerate(decisions) if decision == 1]
+    zeros = [k for k, decision in enumerate(decisions) if decision == 0]
+    if not ones or not zeros:
+        raise ValueError("the flash does not span the threshold")
+    low, high = max(ones), min(zeros)
+    if high < low:
+        raise ValueError("the flash decisions are not monotonic")
+    unresolved = [k for k, decision in enumerate(decisions) if decision is None]
+    if any(k < low or k > high for k in unresolved):
+        raise ValueError("unresolved copies outside the flip")
+    return 0.5 * (differences[low] + differences[high]), float(differences[high] - differences[low])
+
+
+# Trim
+
+def trim_delays(codes, delays, top=127):
+    """Delay at every code 0 to top, linear between the measured codes."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.shape != delays.shape or codes.size < 2:
+        raise ValueError("trim table needs matching codes and delays, two or more")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("trim table holds a non-finite delay")
+    if np.any(np.diff(codes) <= 0) or codes[0] != 0 or codes[-1] != top:
+        raise ValueError(f"trim codes must ascend from 0 to {top}")
+    if np.any(np.diff(delays) >= 0):
+        raise ValueError("delay does not fall at every measured code")
+    return np.interp(np.arange(top + 1), codes, delays)
+
+
+def trimmed_spacings(untrimmed, delays, codes, middle=64):
+    """Spacings after moving each phase's edge by its delay change.
+
+    untrimmed holds the spacings at the middle code; delays is indexed by
+    code; codes are the four phases' codes in the order i, q, ib, qb.
+    """
+    untrimmed = np.asarray(untrimmed, dtype=float)
+    shift = np.array([delays[code] - delays[middle] for code in codes])
+    return untrimmed + np.roll(shift, -1) - shift

@@ -1,0 +1,451 @@
+#!/usr/bin/env python3
+"""Margins with every wire load doubled"""
+
+import argparse
+import csv
+import io
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/magquadclock.toml"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+BASE_WIRE = {}
+DOUBLED_WIRE = {"cwire": 3e-16}
+RUNS = "build/wires2x"
+TABLE = "doc/wires2x.rst"
+
+
+class ValuesError(ValueError):
+    """A values file or configuration that cannot be read as written."""
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    corners: tuple
+    stretch: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def limit(self):
+        unit = f" {self.unit}" if self.unit else ""
+        if self.low is not None and self.high is not None:
+            if self.low == self.high:
+                return f"= {self.low:g}{unit}"
+            return f"{self.low:g} to {self.high:g}{unit}"
+        if self.high is not None:
+            return f"≤ {self.high:g}{unit}"
+        return f"≥ {self.low:g}{unit}"
+
+
+@dataclass
+class Config:
+    corners: list
+    rows: list
+    benches: list
+
+
+# Configuration
+
+def _read_toml(path, seen):
+    path = Path(path)
+    if path in seen:
+        raise ValuesError(f"{path} includes itself")
+    seen.add(path)
+    with open(path, "rb") as stream:
+        data = tomllib.load(stream)
+    merged = {"corner": [], "spec": [], "bench": []}
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        inner = _read_toml(ROOT / include, seen)
+        for key in merged:
+            merged[key] += inner[key]
+    for key in merged:
+        merged[key] += data.get(key, [])
+    return merged
+
+
+def load_config(path=ROOT / CONFIG):
+    """Corners, rows and benches of a configuration and the files it includes."""
+    data = _read_toml(path, set())
+    corners = [corner["name"] for corner in data["corner"]]
+    if not corners:
+        raise ValuesError(f"{path}: no [[corner]]")
+    rows = []
+    for spec in data["spec"]:
+        if "min" not in spec and "max" not in spec:
+            raise ValuesError(f"{path}: row {spec['name']} has neither min nor max")
+        if "." not in spec["figure"]:
+            raise ValuesError(f"{path}: row {spec['name']} has figure {spec['figure']!r}, not BENCH.NAME")
+        unknown = [corner for corner in spec.get("corners", []) if corner not in corners]
+        if unknown:
+            raise ValuesError(f"{path}: row {spec['name']} names unknown corners {unknown}")
+        rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"), spec.get("unit", ""),
+                        tuple(spec.get("corners", corners)), bool(spec.get("stretch", False))))
+    return Config(corners, rows, data["bench"])
+
+
+# Values files
+
+def parse_where(text):
+    """Corner and conditions of a values.csv 'where' field, 'tt_25c cwire=3e-16'."""
+    words = text.split()
+    if not words or "=" in words[0]:
+        raise ValuesError(f"no corner in where field {text!r}")
+    conditions = {}
+    for word in words[1:]:
+        name, equals, number = word.partition("=")
+        if not equals or not name:
+            raise ValuesError(f"condition {word!r} in {text!r} is not NAME=VALUE")
+        try:
+            conditions[name] = float(number)
+        except ValueError:
+            raise ValuesError(f"condition {word!r} in {text!r} is not a number") from None
+    return words[0], conditions
+
+
+def parse_values(text, source="values.csv"):
+    """Records (row, corner, conditions, value, unit) of a values.csv that signoff wrote."""
+    if not text.endswith("\n"):
+        raise ValuesError(f"{source}: the last line is cut short")
+    lines = list(csv.reader(io.StringIO(text)))
+    if not lines or lines[0] != HEADER:
+        raise ValuesError(f"{source}: the header is {lines[0] if lines else 'missing'}, not {HEADER}")
+    records = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise ValuesError(f"{source}:{number}: {len(fields)} fields in {fields}")
+        name, where, value, unit, netlist = fields
+        if not re.fullmatch(r"\w+", name) or not netlist:
+            raise ValuesError(f"{source}:{number}: row {name!r} or netlist {netlist!r} unreadable")
+        try:
+            figure = float(value)
+        except ValueError:
+            raise ValuesError(f"{source}:{number}: value {value!r} is not a number") from None
+        corner, conditions = parse_where(where)
+        records.append((name, corner, conditions, figure, unit))
+    return records
+
+
+def read_values(folder):
+    """Records of one run folder, which must hold spec/values.csv."""
+    path = Path(folder) / "spec" / "values.csv"
+    if not path.is_file():
+        raise ValuesError(f"{path}: missing")
+    return parse_values(path.read_text(), str(path))
+
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def parse_printed(text, source="run.log", strict=()):
+    """Values of the 'name = number' lines of a log, a list for each name.
+
+    A line under a name in strict whose value is not a number fails; other
+    such lines (ngspice's own notes) are left out.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = PRINTED.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            if name in strict:
+                raise ValuesError(f"{source}:{number}: {name} = {value!r} is not a number") from None
+    return figures
+
+
+def gather(records, config, conditions, figures=None, source=""):
+    """Add records taken at exactly these conditions to figures[(row, corner)]."""
+    figures = {} if figures is None else figures
+    rows = {row.name: row for row in config.rows}
+    fresh = {}
+    for name, corner, where, value, unit in records:
+        if name not in rows:
+            raise ValuesError(f"{source}: row {name} is not in the configuration")
+        if corner not in config.corners:
+            raise ValuesError(f"{source}: row {name} at unknown corner {corner}")
+        if unit != rows[name].unit:
+            raise ValuesError(f"{source}: row {name} in {unit!r}, the configuration says {rows[name].unit!r}")
+        if where != conditions:
+            raise ValuesError(f"{source}: row {name} at {corner} was run with {where}, expected {conditions}")
+        if (name, corner) in figures:
+            raise ValuesError(f"{source}: row {name} at {corner} is in two runs")
+        fresh.setdefault((name, corner), []).append(value)
+    figures.update(fresh)
+    return figures
+
+
+# Margins
+
+def margin(row, value):
+    """Distance of a figure inside the row's limits, negative when missed."""
+    if math.isnan(value):
+        return math.nan
+    sides = []
+    if row.low is not None:
+        sides.append(value - row.low)
+    if row.high is not None:
+        sides.append(row.high - value)
+    return min(sides)
+
+
+def worst(row, values):
+    """The value with the least margin, and that margin; a NaN value is worst of all."""
+    if not values:
+        raise ValuesError(f"row {row.name}: no value to pick from")
+    ranked = sorted(values, key=lambda value: (not math.isnan(value), margin(row, value)))
+    return ranked[0], margin(row, ranked[0])
+
+
+def verdict(row, values):
+    """met, missed or missing, with the worst value and margin (None when missing)."""
+    if not values:
+        return "missing", None, None
+    value, distance = worst(row, values)
+    return ("met" if distance >= 0 else "missed"), value, distance
+
+
+def number(value):
+    if value is None:
+        return "missing"
+    if math.isnan(value):
+        return "NaN"
+    return f"{value:.4g}"
+
+
+# Runs
+
+def commit_text():
+    """HEAD and whether the checkout had local changes."""
+    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode:
+        return "not recorded (no git checkout)"
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True)
+    dirty = " with uncommitted changes" if status.stdout.strip() else ""
+    return head.stdout.strip() + dirty
+
+
+def read_commit(folder):
+    path = Path(str(folder).rstrip("/") + ".commit")
+    return path.read_text().strip() if path.is_file() else "not recorded"
+
+
+def sim_command(bench, corner, at, out):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for name, value in at.items():
+        command += ["--at", f"{name}={value:g}"]
+    return command
+
+
+def run_all(jobs, workers):
+    """Run (label, command, out) jobs, a log and a commit file beside each folder."""
+    commit = commit_text()
+
+    def one(job):
+        label, command, out = job
+        Path(out).parent.mkdir(parents=True, exist_ok=True)
+        Path(f"{out}.commit").write_text(commit + "\n")
+        print(f"start {label}", flush=True)
+        with open(f"{out}.log", "w") as log:
+            log.write(" ".join(command) + "\n")
+            log.flush()
+            done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+            log.write(f"exit {done.returncode}\n")
+        print(f"done  {label}: exit {done.returncode}", flush=True)
+        return done.returncode
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
+def run_state(folder):
+    """Exit status of a run from its log, or why there is none."""
+    log = Path(f"{folder}.log")
+    if not log.is_file():
+        return "not run"
+    exits = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("exit ")]
+    return exits[-1] if exits else "no exit status"
+
+
+def failure_lines(folder, bench):
+    """What a run's log says about a bench run that left a figure missing."""
+    log = Path(f"{folder}.log")
+    if not log.is_file():
+        return ["not run"]
+    lines = log.read_text(errors="replace").splitlines()
+    said = [line.strip() for line in lines if "SIGNOFF ERROR" in line or line.startswith(f"{bench} ")]
+    if not any(line.startswith("exit ") for line in lines):
+        said.append("the run left no exit status (stopped or still running)")
+    return [line[:400] for line in said] or [f"no failure printed in {log.name}"]
+
+
+def read_runs(folders, config, conditions):
+    """Figures of several run folders; a folder without values.csv gives none."""
+    figures = {}
+    for folder in folders:
+        path = Path(folder) / "spec" / "values.csv"
+        if path.is_file():
+            gather(read_values(folder), config, conditions, figures, str(path))
+    return figures
+
+
+# Table
+
+def rst_table(header, lines, widths=None):
+    text = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        text.append("   :widths: " + " ".join(map(str, widths)))
+    text.append("")
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return text + [""]
+
+
+def wire_table(config, rows, base, doubled, base_folders, runs, logs, scope=""):
+    """doc/wires2x.rst from the figures at 0.15 fF and at 0.3 fF."""
+    lines = []
+    shortfalls = []
+    missing = 0
+    for row in rows:
+        for corner in config.corners:
+            if corner not in row.corners:
+                continue
+            state_base, value_base, margin_base = verdict(row, base.get((row.name, corner), []))
+            state, value, distance = verdict(row, doubled.get((row.name, corner), []))
+            change = "" if margin_base is None or distance is None else number(distance - margin_base)
+            status = state + " (stretch)" * row.stretch
+            missing += "missing" in (state_base, state)
+            lines.append([f"``{row.name}``", corner, row.limit, number(value_base), number(value),
+                          number(margin_base), number(distance), change or "missing", status])
+            if state_base != "met" and not row.stretch:
+                shortfalls.append((row, corner, f"{state_base} at 0.15 fF", []))
+            if state != "met" and not row.stretch:
+                causes = failure_lines(logs[(row.bench, corner)], row.bench) if state == "missing" else []
+                shortfalls.append((row, corner, f"{state} at 0.3 fF", causes))
+
+    text = [
+        ".. Generated by scripts/wires2x.py (make wires2x). Do not edit by hand, except the cause lines.",
+        f".. At 0.15 fF: {' '.join(str(relative(folder)) for folder in base_folders)} (commit {commits(base_folders)}).",
+        f".. At 0.3 fF: {RUNS}/BENCH_CORNER (commit {commits([folder for _, folder in runs])}).",
+        "",
+        "Margins with every wire load doubled",
+        "====================================",
+        "",
+        "No analog block is drawn on ASAP7, so the layout step of the IP is to double",
+        "the wire load that every local net carries (``cwire``, 0.15 fF at every",
+        "corner) and to see how each margin moves. Every figure comes from the",
+        "schematic. The doubled runs are made outside CI by ``make wires2x``, each",
+        "bench alone at each corner with ``signoff sim signoff/magquadclock.toml",
+        "BENCH --corner CORNER --at cwire=3e-16``.",
+        "",
+    ]
+    if scope:
+        text += [f"This table covers the benches {scope} only.", ""]
+    text += rst_table(["Wire load", "Run", "Commit"],
+                      [["0.15 fF", f"``{relative(folder)}``", read_commit(folder)] for folder in base_folders])
+    text += rst_table(["Bench and corner at 0.3 fF", "Run", "Commit", "Result"],
+                      [[label, f"``{relative(folder)}``", read_commit(folder), run_state(folder)]
+                       for label, folder in runs])
+    text += [
+        "The margin is the distance of the worst figure inside its limit, in the",
+        "row's unit, and is negative when the row is missed. A row that names its",
+        "corners is shown at those corners only. A stretch row gates nothing.",
+        "",
+    ]
+    text += rst_table(["Row", "Corner", "Limit", "0.15 fF", "0.3 fF", "Margin at 0.15 fF", "Margin at 0.3 fF",
+                       "Change", "At 0.3 fF"], lines)
+    text += ["Rows not met", "------------", ""]
+    if not shortfalls:
+        text += ["Every binding row is met at both wire loads.", ""]
+    for row, corner, state, causes in shortfalls:
+        if causes:
+            text += [f"``{row.name}`` at {corner} is {state}. The run's log says::", ""]
+            text += [f"   {cause}" for cause in causes] + [""]
+        else:
+            text += [f"``{row.name}`` at {corner} is {state}.", "", "Cause: not yet stated.", ""]
+    return "\n".join(text), missing
+
+
+def commits(folders):
+    return ", ".join(sorted({read_commit(folder) for folder in folders})) or "none"
+
+
+def relative(folder):
+    folder = Path(folder)
+    return folder.relative_to(ROOT) if folder.is_absolute() and folder.is_relative_to(ROOT) else folder
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--base", nargs="+", default=["build/signoff/magquadclock"],
+                        help="run folders with every row's figure at 0.15 fF")
+    parser.add_argument("--benches", nargs="+", help="these benches only (default every bench of the configuration)")
+    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--no-run", action="store_true", help="write the table from runs already made")
+    parser.add_argument("--out", default=TABLE)
+    args = parser.parse_args()
+
+    # Read benches and rows
+    config = load_config()
+    names = [bench["name"] for bench in config.benches]
+    chosen = args.benches or names
+    unknown = [name for name in chosen if name not in names]
+    if unknown:
+        sys.exit(f"error: no bench {unknown} in {CONFIG}; there are {names}")
+    rows = [row for row in config.rows if row.bench in chosen]
+
+    # Run longest first, at the corners of each bench's rows
+    minutes = {bench["name"]: bench.get("minutes", 0) for bench in config.benches}
+    logs, jobs = {}, []
+    for name in sorted(chosen, key=lambda name: -minutes[name]):
+        corners = [corner for corner in config.corners if any(corner in row.corners for row in rows if row.bench == name)]
+        for corner in corners or config.corners:
+            out = ROOT / RUNS / f"{name}_{corner}"
+            logs[(name, corner)] = out
+            jobs.append((f"{name} {corner}", sim_command(name, corner, DOUBLED_WIRE, out.relative_to(ROOT)), out))
+    for name in {row.bench for row in rows} - set(names):
+        for corner in config.corners:
+            logs[(name, corner)] = ROOT / RUNS / f"{name}_{corner}"
+    if not args.no_run:
+        print(f"{len(jobs)} runs, {args.jobs} at once", flush=True)
+        run_all(jobs, args.jobs)
+
+    # Read both runs
+    base_folders = [ROOT / folder for folder in args.base]
+    base = {}
+    for folder in base_folders:
+        gather(read_values(folder), config, BASE_WIRE, base, str(Path(folder) / "spec" / "values.csv"))
+    doubled = read_runs([out for _, _, out in jobs], config, DOUBLED_WIRE)
+
+    # Write the table
+    runs = [(label, out) for label, _, out in jobs]
+    scope = ", ".join(chosen) if args.benches else ""
+    text, missing = wire_table(config, rows, base, doubled, base_folders, runs, logs, scope)
+    (ROOT / args.out).write_text(text)
+    print(f"wrote {args.out}: {len(rows)} rows, {missing} with a figure missing")
+    if missing:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
