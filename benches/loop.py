@@ -166,9 +166,13 @@ Vip vdd 0 {VDD}
 Vdrv vdrv 0 {VDD}
 
 * reference, enable and detector reset through two-inverter drivers
+* The detector stays in reset, as it does until the skew loop starts after
+* lock. With its toggles running, the resized detector stops ngspice at
+* 2.5 ps steps ("timestep too small"), and 1 ps steps would more than double
+* the run. The detector bench gives its power.
 {driver("ref", f"pwl({reference})")}
 {driver("en", enable)}
-{driver("det_rst", f"pwl(0 {VDD} 1n {VDD} 1.02n 0)")}
+{driver("det_rst", f"{VDD}")}
 
 * static codes from the logic
 {controls}

@@ -79,14 +79,18 @@ First review
      - blocks quadrature
      - Each phase toggles a flip-flop on its rising edge before the XOR.
      - ``tests/test_measure.py`` (the D8 waveform reads 1 ps);
-       ``quad_detector`` toggles. The quadrature bench comes later.
+       ``quad_detector`` toggles; the ``quadrature`` bench's case
+       ``duty_offset``, a 0.4 to 0.8 % duty offset on one buffer, which trims
+       to 0.2 ps or less.
    * - D9
      - Trimming three spacings against a fixed reference piles the residuals
        on the fourth.
      - blocks quadrature
      - Adjacent spacings are compared by two matched, chopped averagers.
      - ``detector`` bench decisions; the ``logic`` bench's skew case with a
-       0.8 ps common offset. The quadrature bench comes later.
+       0.8 ps common offset; the ``quadrature`` bench's case
+       ``common_offset``, about 3 ps of comparator offset that every pair
+       sees, which trims to 0.2 ps or less.
    * - D10
      - The plan's benches need more CPU time than CI allows.
      - costs CI time
@@ -130,7 +134,9 @@ Second review
        assumed trim step, never simulated at the trimmed codes.
      - blocks quadrature
      - Each seed is rerun at the codes that the logic's algorithm chooses.
-     - Not built yet: quadrature bench.
+     - The ``quadrature`` bench runs ``mqc_skew_loop`` in Icarus against each
+       seed's measured plant and reruns the divider and buffers at its
+       codes.
    * - R4
      - A lock detector that only counts misses of two per window never flags
        a VCO 1 to 3 % off frequency.
@@ -194,16 +200,22 @@ Review of the first loop
      - blocks the datasheet's margins
      - τ from the loaded divider's own free-running frequency, and a sweep
        until lock is lost at both ends.
-     - Open: comes with the quadrature bench.
+     - The ``divider`` bench prints the measured top end, the free-running
+       frequency, τ and the three ranges at every corner. The divider is
+       static, so its low end is the sweep's 2.0 GHz floor, a bound that
+       stays listed in ``signoff/pending``.
    * - L5
      - The counter and fbdiv benches took 38 % of CI's bench time.
      - risks every later landing
      - Both benches cut to what their rows need, and one ngspice runner in
-       ``mqc/spice.py`` serves every script. They still take 400 to 590 s a
-       corner in CI against the 150 s aimed at, because ngspice stops with
+       ``mqc/spice.py`` serves every script. The fbdiv bench now checks each
+       ratio's last two periods at 3 and 7 GHz and N = 20 at 5 GHz, 27 % less
+       CPU. The counter still takes about 400 s and fbdiv about 190 s a
+       corner against the 150 s aimed at, because ngspice stops with
        "timestep too small" above 5 ps and 4 ps steps. This stays open in
        ``signoff/pending``.
-     - CI prints each bench's time and the sum.
+     - CI prints each bench's time and two sums, the second counting the
+       CPU time of benches that run workers side by side.
    * - L6
      - det_rst and en came from ideal sources straight onto the IP.
      - bench realism
@@ -213,4 +225,7 @@ Review of the first loop
      - The detector reads 0.60 ps σ from toggle and XOR mismatch.
      - blocks quadrature
      - Size the toggles and XORs for 0.3 ps σ.
-     - Open: comes with the quadrature bench.
+     - The detector was resized: 0.26 ps σ at tt_25c and 0.36 ps at
+       ss_125c for the detector alone (``make detector-matching``, listed in
+       ``signoff/pending``); the ``quadrature`` bench's worst spacing after
+       trim at every corner.

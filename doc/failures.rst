@@ -311,3 +311,68 @@ that the same slip is not made twice.
        signoff three quarters of the cores. A 3 ps step stopped ngspice with
        "timestep too small" at the reference driver at ff_m40c. The next whole
        run printed 8,255 s and took 33 minutes.
+   * - ``quad_detector``, mismatch run of the detector alone at tt_25c
+     - Twelve seeds read 0.57 ps σ per spacing after chopping, against the
+       0.3 ps needed. Most of it came from the trip point of the first clock
+       inverter against the phase edge, and from the slow edges of the 4-fin
+       multiplexers and averager drivers.
+     - The first clock inverter's NMOS, the slave write stack, the output
+       inverters, the XORs, the multiplexers and the drivers were widened
+       (``spice/quad_detector.sp`` gives each reason). The same run now
+       reads 0.26 ps.
+   * - ``detector`` bench phase drivers
+     - The bench drove the phases with 4-fin inverters, three times slower
+       than the phase buffer's 12-fin output stage, which tripled the input
+       stage's share of the reading error.
+     - 12-fin drivers, as in the IP.
+   * - ``quad_detector`` comparator noise
+     - The StrongARM's integration nodes carried only 0.26 fF, so its
+       input-referred noise was 1.0 to 1.7 ps.
+     - 40 fF integration capacitors on dp and dn, which bring it to 0.15 to
+       0.19 ps. Every decision deck now reads dout 0.7 ns after the clock
+       edge, because the decision takes longer.
+   * - ``detector`` bench at ff_m40c after the resize
+     - ngspice stopped with "timestep too small" at a phase node with 2 ps
+       steps, also with gear, smaller sizes or tighter tolerances.
+     - 1 ps steps in every run of the bench.
+   * - ``quadrature`` bench, chain runs at some seeds
+     - The operating point of the free divider fell back to source
+       stepping, which the runner then voided.
+     - Every chain run starts from a full ``.ic`` state with ``uic``. The
+       spacings after lock match the source-stepped run to 0.001 ps.
+   * - ``quadrature`` bench, detector deck
+     - A run that stopped on a source edge ended in "timestep too small",
+       and at ff_m40c 15 ps source edges did the same at the phase nodes.
+     - Every run stops 7 ps away from a source edge, and the detector deck
+       uses 30 ps source edges, gear and a consistent start state.
+   * - ``quadrature`` bench, averager presets
+     - With the averagers preset to vdd·(1 − 100/400), their first node
+       relaxed by 11 mV during the run, and the drivers' resistance fed that
+       back into the readings, which moved by up to 0.24 ps.
+     - The presets come from a detector deck without mismatch at the same
+       corner.
+   * - ``quadrature`` bench, planted duty offset
+     - A positive ``delvtrand`` makes a device of this model stronger, so
+       +30 mV on the output NMOS gave a duty offset of the wrong sign and
+       twice the size.
+     - −14 mV, which gives 0.4 to 0.8 % at the three corners.
+   * - ``divider`` bench, store runs in the faulted copy
+     - With the clock stopped, the faulty divider rang while ngspice let the
+       step grow towards 1 ns, and the run stopped with "timestep too small".
+     - Each store run starts with 200 ps of fine steps, and only a divider
+       that holds its state there gets the long run.
+   * - ``fbdiv`` bench, ratio check
+     - The ratio was the mean of the last two feedback periods, so a
+       division alternating 17 and 19 would have read 18.
+     - Each of the last two periods of a segment must equal N on its own.
+   * - ``pump`` bench at ss_125c taken to −40 °C
+     - The operating point ended in NaN. Nodes inside the PFD and the
+       preset decode that only off devices reach had too little leakage at
+       −40 °C for Newton. No output of ``vctrl_preset`` floats, and vctrl
+       read 0.333 V in every run that converged.
+     - ``.options rshunt=1e10`` in the deck. Against 1e11 the spur moves by
+       0.06 dB.
+   * - The ngspice runner
+     - It voided any run whose operating point needed source stepping after
+       gmin stepping failed, although the operating point was then found.
+     - Only a failed source stepping voids a run now.
