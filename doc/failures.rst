@@ -376,3 +376,15 @@ that the same slip is not made twice.
      - It voided any run whose operating point needed source stepping after
        gmin stepping failed, although the operating point was then found.
      - Only a failed source stepping voids a run now.
+   * - ``loop`` bench after the detector's resize, tt_25c and ff_m40c
+     - The probe run stopped with "timestep too small" (reported at the
+       reference driver) 0.2 to 1 ns after the detector's toggles were
+       released. With the toggles held in reset, or with the earlier
+       detector, the same deck ran through. Gear, 1 fF on the driver node
+       and a 2 ps step at ff_m40c did not help.
+     - The loop bench holds the detector in reset, as it is until the skew
+       loop starts after lock, and the detector bench gives its power.
+   * - ``fbdiv`` bench at ss_125c taken to −40 °C (crossing)
+     - "Transient op failed, timestep too small" at the operating point, as
+       in the pump bench at the same crossing.
+     - Not mended; listed in ``signoff/pending``.

@@ -1,0 +1,621 @@
+magquadclock datasheet
+======================
+
+magquadclock makes the four 2.5 GHz sampling clocks of a four-way
+time-interleaved ADC at 10 GS/s. An integer-N charge-pump PLL locks a
+three-stage ring VCO at 5 GHz to a 250 MHz reference, a SHIL-MPRO
+divide-by-2 turns the ring's 0° and 180° clock into four phases, and each
+phase leaves through a buffer into 10 fF with its own 7-bit skew trim. A
+quadrature-error detector and the control logic balance the four rising-edge
+spacings to 100 ps after lock. The IP is built on the ASAP7 low-threshold
+FinFETs (``nmos_lvt``, ``pmos_lvt``) at 0.7 V and is a pre-layout design on
+predictive models. Every figure below is from the schematic with estimated
+wire loads, unless it says that it comes from the model.
+
+.. code-block:: text
+
+   ref ──► pfd ──up/dn──► charge_pump ──► vctrl ──► vco_bias ──vbp/vbn──► vco (3 stages, band[3:0])
+            ▲ en           ▲ icp[4:0]       │ loop_filter, vctrl_preset         │
+            │ fb                            │                                   ▼
+    feedback_divider ◄── vco_buffer ◄───────┘ (stage 2)        vco_buffer (stage 1) ──ckp/ckn──►
+      nsel[1:0]  └─ ck2 (VCO/2) ──► freq_counter (gate) ──► count[10:0]
+    shil_divider ──i q ib qb──► phase_buffer ×4 (trim[6:0]) ──► clk_i clk_q clk_ib clk_qb (10 fF)
+                                                   └──► quad_detector (sel, chop, det_rst, ref) ──► dout
+    control logic (ref clock) ◄── fb, count, dout
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply
+     - 0.70 V ±5 %, one rail
+   * - Temperature
+     - −40 to 125 °C
+   * - Reference
+     - 250 MHz, rail to rail
+   * - Output
+     - 2.5 GHz, four phases at 0°, 90°, 180° and 270°, each into 10 fF
+   * - Oscillator
+     - 4.0 to 5.0 GHz, N = 16, 18 or 20
+   * - Corners signed off
+     - tt 0.70 V 25 °C; ss 0.665 V 125 °C with R and C +20 %; ff 0.735 V
+       −40 °C with R and C −20 %
+   * - Wire load
+     - 0.15 fF on every local net
+
+Ports
+-----
+
+The analog top level ``magquadclock`` (``spice/magquadclock.sp``) has the
+ports below. The control logic ``mqc_logic`` connects to every digital port
+and adds a register port, described in the logic's guide (``doc/logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Function
+   * - ``ref``
+     - in
+     - 250 MHz reference. It also clocks the detector's comparator.
+   * - ``clk_i``, ``clk_q``, ``clk_ib``, ``clk_qb``
+     - out
+     - 2.5 GHz phases at 0°, 90°, 180° and 270°, each sized for 10 fF
+   * - ``en``
+     - in
+     - PFD enable. Low holds up and down off.
+   * - ``vsel[1:0]``
+     - in
+     - vctrl preset: 00 released, 01 0.35 vdd, 10 0.50 vdd, 11 0.65 vdd
+   * - ``icp[4:0]``
+     - in
+     - Pump current, about 5 µA a code at tt
+   * - ``band[3:0]``
+     - in
+     - Oscillator band. The frequency falls as the code rises.
+   * - ``nsel[1:0]``
+     - in
+     - Feedback ratio: 00 N = 16, 01 N = 18, 10 or 11 N = 20
+   * - ``gate``
+     - in
+     - Frequency counter gate. The counter clears as the gate opens.
+   * - ``trim_i[6:0]`` to ``trim_qb[6:0]``
+     - in
+     - Phase-buffer trims. A higher code moves that rising edge earlier.
+   * - ``sel[1:0]``, ``chop``, ``det_rst``
+     - in
+     - Detector pair, averager swap and toggle reset
+   * - ``fb``
+     - out
+     - Feedback divider output
+   * - ``count[10:0]``
+     - out
+     - VCO/2 edges counted while ``gate`` was high
+   * - ``dout``
+     - out
+     - Detector decision, registered on the reference
+   * - ``vctrl``
+     - out
+     - Control voltage, for observation only
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V and ground
+
+Registers
+---------
+
+The register map is that of ``mqc_logic``. A write is taken on the rising
+reference edge while ``reg_we`` is high, and a read is combinational.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 8 8 58
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x0
+     - CONTROL
+     - rw
+     - 0x02
+     - [1:0] nsel, [2] band override, [3] pump override
+   * - 0x1
+     - BAND_VALUE
+     - rw
+     - 0x08
+     - [3:0] band used while the band override is set
+   * - 0x2
+     - ICP_VALUE
+     - rw
+     - 0x10
+     - [4:0] pump code used while the pump override is set
+   * - 0x3
+     - SKEW
+     - rw
+     - 0x00
+     - [0] hold the skew loop
+   * - 0x4 to 0x7
+     - TRIM_I to TRIM_QB
+     - rw
+     - 0x40
+     - [6:0] trim in use. A write sets it while the skew loop is held.
+   * - 0x8, 0x9
+     - BAND, ICP
+     - ro
+     - 0x08, 0x10
+     - Band and pump code in use
+   * - 0xA to 0xC
+     - COUNT_LOW, COUNT_HIGH, COUNT_MSB
+     - ro
+     - 0x00
+     - The pump trim's counts at the low and high taps
+   * - 0xD
+     - STATUS
+     - ro
+     - 0x00
+     - [3:0] state, [4] locked, [5] cal_fail, [7:6] failed tries
+   * - 0xE
+     - SKEW_STATE
+     - ro
+     - 0x00
+     - [0] running, [1] frozen, [5:2] rounds
+
+Operation
+---------
+
+Start-up
+~~~~~~~~
+
+After reset the logic holds the PFD off and presets vctrl to the mid tap.
+It then searches the oscillator band by counting VCO/2 edges over 32
+reference cycles, trims the pump current from the counts at the low and high
+taps, presets vctrl to the mid tap again and closes the loop. Lock is declared
+after two 32-cycle windows with exactly 32 feedback edges. The whole sequence
+takes about 2.9 µs, against 5 µs allowed. A write to CONTROL, BAND_VALUE or
+ICP_VALUE, or a confirmed loss of lock, opens the loop and starts again at
+the preset. Three failed tries in a row set ``cal_fail``.
+
+Calibration
+~~~~~~~~~~~
+
+The band search is a binary search on the count at the mid tap, followed by a
+recount of the chosen band and its slower neighbour, so that the nearer band
+is kept. The pump trim measures the oscillator gain as the count difference
+between the taps and picks the code whose product with it is nearest
+1720·N/20. Because the taps and the pump current both scale with vdd, and
+the pump's reference current with 1/R like the filter's zero, the loop
+bandwidth holds over supply, passive spread and band.
+
+Skew loop
+~~~~~~~~~
+
+Once the loop is locked the skew loop releases ``det_rst``. Each phase
+toggles a flip-flop on its rising edge, so the XOR of two toggled phases is
+high for exactly their rising-edge spacing and duty cycle does not enter. Two
+matched averagers hold adjacent spacings (``sel`` and ``sel`` + 1), and a
+StrongARM comparator clocked by the reference decides which is longer. For
+each pair the loop steps the trim of the edge between the two spacings until
+the decision reverses, once with ``chop`` low and once with the averagers
+swapped, and keeps the mean of the two flip codes, which cancels the
+comparator's and the averagers' offsets. After all four pairs the trims are
+corrected together, so an offset common to all comparisons cancels too.
+Rounds repeat until no change is asked for, and the loop then freezes. To set
+the trims by hand, write 1 to SKEW and then the trim registers.
+
+Changes from the published design
+---------------------------------
+
+The quadrature divider follows the SHIL-MPRO divide-by-2 of High Frequency
+Multiphase Clock Generation Using Multipath Oscillators and Applications,
+section 4.2.4 (clocking configuration 2 of its Table 4.1, with the
+feed-forward cells switched at 0° and 180° and the cross-coupling cells held
+on). The PFD, pump and divider chain follow its section 5.2. These are the
+changes, and why they were made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Published
+     - Here
+     - Why
+   * - Quadrature LC VCO at 12 GHz driving the divider
+     - Three-stage pseudo-differential ring VCO at 4 to 5 GHz with a 4-bit
+       switched-capacitor band bank, driving the divider through a buffer
+     - The kit has no inductor. A ring covers the range with bands and is
+       small, at the cost of phase noise, which the 20 MHz loop bandwidth
+       suppresses.
+   * - 65 nm CMOS at 1 V
+     - ASAP7 FinFETs at 0.7 V ±5 %
+     - 0.7 V is the kit's nominal supply. The switched inverter cell keeps
+       two devices in series, which still leaves headroom at 0.665 V, and the
+       pump's compliance sets the lock window of vctrl at 0.2 to 0.5 V.
+   * - Unit inverter with a 2:1 PMOS to NMOS width and a DC gain a0 of 8
+     - Unit of one NMOS fin and one PMOS fin, a0 of 24 to 34 measured
+     - The kit's PMOS fin drives about as much as its NMOS fin, so equal
+       fins keep the trip point near vdd/2. The FinFET's higher intrinsic
+       gain raises a0, which lowers the sizing ratio at which the undesired
+       mode appears.
+   * - Sizing ratio h chosen near h_GM
+     - h = h4/h3 = 2 exactly, two fins against one
+     - Ratios are rounded to whole fins. With λ0 = 0.5, h = 2 gives the
+       undesired mode no positive mode gain, while h_GM lies at 2.19 to 2.27
+       for the measured a0.
+   * - Divider loaded by the next divider stage
+     - Each phase drives a buffer with a switched-load trim into 10 fF, and
+       the detector
+     - The ADC's samplers need equal spacings, which mismatch alone would
+       spread by several picoseconds.
+
+Results
+-------
+
+The figures below are from the CI run named at the end of this section,
+at the three corners that are signed off. Each row names its bench and
+whether the figure comes from the transistors (schematic with estimated wire
+loads) or from the model. A bench is rerun with ``signoff sim
+signoff/magquadclock.toml BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Figure
+     - Limit
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+     - Bench, source
+   * - Lowest and highest VCO frequency, any band
+     - ≤ 4.0, ≥ 5.0 GHz
+     - 2.98, 7.44 GHz
+     - 2.26, 6.44 GHz
+     - 3.92, 8.12 GHz
+     - ``vco``, transistors
+   * - Least overlap of adjacent bands
+     - ≥ 20 %
+     - 54.4 %
+     - 39.9 %
+     - 65.6 %
+     - ``vco``, transistors
+   * - Divider locked range, injection
+     - 3.6 to 5.5 GHz
+     - 2.0 to 52.0 GHz
+     - 2.0 to 38.1 GHz
+     - 2.0 to 67.4 GHz
+     - ``divider``, transistors (2.0 GHz is the sweep's floor)
+   * - Runs with the undesired divider mode
+     - 0
+     - 0
+     - 0
+     - 0
+     - ``divider``, transistors
+   * - Quadrature spacing error after trim, worst of 16 seeds and two cases
+     - ≤ 2.0 ps (1.0 ps stretch)
+     - 0.64 ps
+     - 0.72 ps
+     - 0.51 ps
+     - ``quadrature``, transistors with the logic's codes
+   * - Quadrature spacing error before trim
+     -
+     - 5.88 ps
+     - 7.47 ps
+     - 4.53 ps
+     - ``quadrature``, transistors
+   * - Reference spur
+     - ≤ −35 dBc
+     - −63.4 dBc
+     - −65.0 dBc
+     - −60.5 dBc
+     - ``pump``, transistors
+   * - PFD dead zone; PFD and pump static offset
+     - ≤ 1 ps
+     - 0; −2.3 ps
+     - 0; −3.0 ps
+     - 0; −1.2 ps
+     - ``pfd``, transistors
+   * - Band and pump code chosen by the logic
+     -
+     - 6, 14
+     - 3, 16
+     - 10, 13
+     - ``model``, model with the logic in d_cosim
+   * - vctrl in lock; Kvco there
+     - 0.2 to 0.5 V
+     - 0.404 V; 2.29 GHz/V
+     - 0.367 V; 2.16 GHz/V
+     - 0.343 V; 2.42 GHz/V
+     - ``model``, fitted to transistor runs
+   * - Bandwidth after trim (before trim)
+     - 15 to 25 MHz
+     - 19.1 (22.1) MHz
+     - 19.5 (19.5) MHz
+     - 19.0 (24.1) MHz
+     - ``model``, sampled loop model
+   * - Bandwidth after trim at N = 16 and 18
+     -
+     - 18.4, 19.3 MHz
+     - 19.9, 19.3 MHz
+     - 18.0, 17.6 MHz
+     - ``model``, sampled loop model
+   * - Peaking after trim
+     - ≤ 1.5 dB
+     - 0.55 dB
+     - 0.43 dB
+     - 0.75 dB
+     - ``model``, sampled loop model
+   * - Lock time from reset release
+     - ≤ 5 µs
+     - 2.86 µs
+     - 2.86 µs
+     - 2.86 µs
+     - ``model``, model with the logic in d_cosim
+   * - Integrated random jitter, 10 kHz to 100 MHz
+     - ≤ 4 ps (3 ps stretch)
+     - 2.15 ps
+     - 2.94 ps
+     - 1.68 ps
+     - ``model``, estimate
+   * - PFD phase error, last five of ten cycles after a 20 ps step
+     - ≤ 10 ps
+     - 6.00 ps
+     - 7.29 ps
+     - 2.21 ps
+     - ``loop``, transistors
+   * - Step response, transistors against the model
+     - ≤ 20 %
+     - 44.9 %
+     - 46.3 %
+     - 19.4 %
+     - ``loop``, open (see ``signoff/pending``)
+   * - Supply power of the locked IP at 5 GHz, detector in reset
+     - ≤ 20 mW at tt
+     - 2.04 mW
+     - 1.47 mW
+     - 2.89 mW
+     - ``loop``, transistors
+   * - Detector power
+     - 
+     - 0.21 mW
+     - 0.18 mW
+     - 0.26 mW
+     - ``detector``, transistors
+   * - Phase buffers, VCO buffer and divider
+     -
+     - 95, 11, 7 µW
+     - 93, 10, 6 µW
+     - 103, 15, 8 µW
+     - ``divider``, transistors
+
+The figures are from CI's run of ``.ci/run`` on a clean clone of commit
+ae1670e (``signoff run`` ended SIGNOFF OPEN, 26 of 30 items met). The FoM
+of the locked IP, 10·log10((jitter/1 s)²·(power/1 mW)), with the detector's
+power added, is −229.8 dB at tt_25c, −228.5 dB at ss_125c and −230.5 dB at
+ff_m40c, computed here from the ``model`` bench's jitter and the ``loop``
+and ``detector`` benches' power at the same corner.
+
+The jitter is an estimate from simulated impulse sensitivities and device
+noise through the sampled loop model, because ngspice has no periodic noise
+analysis and its devices are silent in transient. The reference is taken as
+noiseless, and the VCO buffers, dividers and phase buffers are not in it.
+The loop bench holds the detector in reset, as it is until the skew loop
+starts, so the detector's own power comes from the detector bench.
+
+Quadrature
+----------
+
+The quadrature bench draws a threshold offset for every device of the VCO
+buffer, the divider, the four phase buffers and the detector, 15 mV/√nfin,
+for 16 named seeds. For each seed it measures the four spacings at the
+middle trim code, the detector's reading of each spacing through each
+averager, and the comparator's threshold and its eight decisions, all on
+transistors. ``mqc_skew_loop`` then runs in Icarus against that seed's
+measured plant, and the divider and buffers are rerun at the codes it
+chooses. Two planted cases without random mismatch check the design
+review's cases D8 and D9: a duty offset on one buffer and an offset common
+to every comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (``quadrature`` bench, transistors)
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Worst spacing error after trim, 16 seeds and two cases
+     - 0.644 ps
+     - 0.717 ps
+     - 0.514 ps
+   * - Worst spacing error before trim (code 64)
+     - 5.879 ps
+     - 7.469 ps
+     - 4.526 ps
+   * - Seeds frozen by ``mqc_skew_loop``
+     - 16 of 16
+     - 16 of 16
+     - 16 of 16
+   * - Case ``duty_offset``: duty offset on one buffer, error after trim
+     - 0.55 %, 0.188 ps
+     - 0.77 %, 0.166 ps
+     - 0.41 %, 0.016 ps
+   * - Case ``common_offset``: comparator offset, error after trim
+     - −3.29 ps, 0.000 ps
+     - −3.76 ps, 0.167 ps
+     - −3.13 ps, 0.000 ps
+   * - Detector residual after chopping, σ (worst) over the seeds
+     - 0.152 (0.389) ps
+     - 0.268 (0.728) ps
+     - 0.151 (0.344) ps
+   * - Trim step at code 64
+     - 0.200 ps
+     - 0.194 ps
+     - 0.202 ps
+
+Two estimates outside the bench complete the budget. ``make
+detector-matching`` runs the detector alone on exact spacings over 12 seeds:
+its reading error after chopping is 0.26 ps σ at tt_25c and 0.36 ps at
+ss_125c. ``make comparator-noise`` estimates the comparator's input-referred
+noise from ``.noise`` at its integration bias: 0.16, 0.19 and 0.15 ps at
+tt_25c, ss_125c and ff_m40c. The averager's own kT/C noise, about 0.23 ps a
+decision, is not in the bench. The bench's comparator is noiseless, as every
+ngspice device is in transient.
+
+The whole skew loop on transistors, with ``mqc_skew_loop`` in d_cosim, is
+``make skew-loop``. It needs about 9 µs of reference time at about 23 s of
+CPU a nanosecond, so it has not been run to the freeze. A run of its first
+100 ns at tt_25c for seed s01 (2,326 s of CPU) read two decisions: at 50 ns
+with sel 0 and chop 0 the detector said spacing A was longer, as the
+transistor decision of the quadrature bench does at the middle codes, and at
+86 ns, with trim_q raised to 65, the decision reversed.
+
+The error left after trim is set by the detector's reading error that
+chopping does not remove (the residual below) and by the trim step of about
+0.2 ps.
+
+Divider locking range
+---------------------
+
+The divider bench sweeps the injection frequency through the VCO buffer
+until lock is lost and resolves the end to 50 MHz. The cross-coupling cells
+are held on, so the divider is static: every latch holds its state for 1 µs
+with the clock stopped, and the divider keeps dividing down to the sweep's
+2.0 GHz floor, below the oscillator's lowest band. The low end is therefore a
+bound, not a measured end. The ranges of the thesis' model (λ0 = 0.5,
+λ1 = 2/π) take τ from the divider's own free-running frequency with every
+clock switch held on and its real loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (``divider`` bench, transistors)
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Locked range, injection (low end a bound)
+     - 2.0 to 52.04 GHz
+     - 2.0 to 38.15 GHz
+     - 2.0 to 67.39 GHz
+   * - Free-running frequency, every clock switch held on
+     - 31.35 GHz
+     - 23.37 GHz
+     - 40.22 GHz
+   * - τ from it
+     - 10.15 ps
+     - 13.62 ps
+     - 7.91 ps
+   * - Unswitched inverter DC gain a0
+     - 31.4
+     - 24.5
+     - 33.3
+   * - Phase-limited range (PLLR), model
+     - 10.3 to 95.1 GHz
+     - 7.7 to 70.9 GHz
+     - 13.3 to 122.0 GHz
+   * - Gain- and mode-limited ranges, model
+     - do not bind
+     - do not bind
+     - do not bind
+
+.. image:: plots/locking_ranges.png
+
+The measured top ends lie at 54 to 55 % of the phase-limited range's top.
+The model assumes a square clock, while at the top end the clock's edges
+take about a third of its half period. The gain- and mode-limited ranges do
+not bind, because h = 2 leaves the undesired mode no positive mode gain.
+
+Duty cycle
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Duty cycle at 5 GHz injection, worst of the four phases (``divider`` bench, transistors)
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Divider outputs i, q, ib, qb
+     - 49.49 %
+     - 49.18 %
+     - 49.68 %
+   * - Phase-buffer outputs into 10 fF
+     - 47.46 %
+     - 49.21 %
+     - 46.49 %
+
+The divider's own outputs are within 1 % of 50 %. The phase buffers add up
+to 3.5 %, because the trim load slows one edge of the input stage more than
+the other. The ADC samples on rising edges only, which the skew loop aligns.
+
+Wire loads doubled
+------------------
+
+No analog block is drawn on ASAP7, so the layout step of this IP is to
+double the estimated wire load on every local net, from 0.15 fF to 0.3 fF.
+``make wires2x`` reruns every bench at the three corners that way and
+writes the table in ``doc/wires2x.rst`` from the two runs that it names.
+
+The 0.15 fF figures are those of CI's run on commit ae1670e and the 0.3 fF
+figures those of ``make wires2x`` on the same commit, both on the
+schematic. Most margins shrink a little: the highest VCO frequency falls by
+about 0.35 GHz, the divider's top end by about 17 %, the spur rises by 3 to
+4 dB, the jitter estimate by 0.04 to 0.23 ps and the loop's phase error by
+about 2 ps, and every one of those rows is still met. Three rows are not:
+
+- ``quadrature`` at ss_125c reads 4.73 ps (0.72 ps at 0.15 fF). The
+  detector's reading error after chopping grows to 2.3 ps σ over the seeds,
+  and the skew loop balances the readings, so the spacings keep it. This is
+  open in ``signoff/pending``.
+- ``quadrature`` at ff_m40c gave no figure, because ngspice stopped with
+  "timestep too small" in one seed's detector deck. At tt_25c the row reads
+  0.54 ps.
+- ``model_agreement`` at ff_m40c passes 20 % (22.97 %), while tt_25c and
+  ss_125c, already missed at 0.15 fF, read about 37 %.
+
+The stretch jitter row at ss_125c reads 3.03 ps against 3.0 ps.
+
+Every row at every corner, with its margin at both loads, is in
+``doc/wires2x.rst``, which the make target generates.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings that the
+specification's ranges allow: the slow corner at −40 °C, the fast corner at
+125 °C and 0.665 V, and each corner with the opposite passive spread. The
+full table, with each run, is in ``doc/crossings.rst`` (``make crossings``).
+
+The runs were made with ``make crossings`` on commit ae1670e, on the
+schematic. Where a deck bench's passives are spread, signoff does not take
+the change, so the script reruns the deck that signoff wrote with only the
+two scale parameters changed and marks those rows as its own rerun. No row
+that gave a figure is missed. The closest margins are the highest VCO
+frequency at ff_m40c with passives +20 % (5.88 GHz against 5.0 GHz) and the
+lowest at ff_m40c taken to 125 °C and 0.665 V (3.79 GHz against 4.0 GHz).
+These gave no figure, and each stays in ``signoff/pending``:
+
+- ``fbdiv`` at ss_125c taken to −40 °C: ngspice finds no operating point.
+- ``pfd`` with passives +20 % at tt_25c and ff_m40c: the rerun stops with
+  "timestep too small" at the −5 ps offset.
+- ``quadrature`` at the passive crossings: not run, because each run takes
+  about 1,500 CPU seconds. The detector's own bench covers the detector
+  there.
+Blocks without a resistor or capacitor of the kit (pfd, feedback divider,
+counter, VCO buffer, divider and phase buffer) get no passive crossing.
+
+Open items
+----------
+
+Every figure not yet met and every part not yet built is listed in
+``signoff/pending``, which CI prints.

@@ -34,21 +34,24 @@ loop. Its ports and registers are in `doc/logic.rst`.
 Every figure is from the schematic with estimated wire loads (0.15 fF a net),
 and each row names its bench and whether it comes from the transistors or the
 model. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
---corner CORNER`. The figures are those of the last CI run on a clean clone.
+--corner CORNER`. The figures are those of the last CI run on a clean clone (commit ae1670e).
+The datasheet, `doc/datasheet.rst`, has the quadrature, locking-range, duty
+cycle, doubled-wire and crossing results.
 
 | figure | limit | tt_25c | ss_125c | ff_m40c | bench, source |
 |---|---|---|---|---|---|
 | lowest VCO frequency, any band | ≤ 4.0 GHz | 2.98 GHz | 2.26 GHz | 3.92 GHz | `vco`, transistors |
 | highest VCO frequency, any band | ≥ 5.0 GHz | 7.44 GHz | 6.44 GHz | 8.12 GHz | `vco`, transistors |
 | least overlap of adjacent bands | ≥ 20 % | 54.4 % | 39.9 % | 65.6 % | `vco`, transistors |
-| ring, bias and VCO buffers | | 1.76 mW | 1.17 mW | 2.66 mW | `vco`, transistors |
-| divider locked range, injection | 3.6 to 5.5 GHz | 3.0 to 6.5 GHz | 3.0 to 6.5 GHz | 3.0 to 6.5 GHz | `divider`, transistors (ends of the sweep) |
+| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 52.0 GHz | 2.0 to 38.1 GHz | 2.0 to 67.4 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
 | runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
-| duty cycle at the phase-buffer outputs | | 47.5 % | 49.2 % | 46.5 % | `divider`, transistors |
+| duty cycle at the divider and at the phase-buffer outputs | | 49.5, 47.5 % | 49.2, 49.2 % | 49.7, 46.5 % | `divider`, transistors |
+| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps | 0.64 ps | 0.72 ps | 0.51 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes |
+| quadrature spacing error before trim | | 5.88 ps | 7.47 ps | 4.53 ps | `quadrature`, transistors |
 | reference spur | ≤ −35 dBc | −63.4 dBc | −65.0 dBc | −60.5 dBc | `pump`, transistors |
 | PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
 | PFD and pump static offset | | −2.3 ps | −3.0 ps | −1.2 ps | `pfd`, transistors |
-| feedback ratio errors (16, 18, 20 at 3, 5, 7 GHz) | 0 | 0 | 0 | 0 | `fbdiv`, transistors |
+| feedback ratio errors (16, 18, 20 at 3 and 7 GHz, 20 at 5 GHz) | 0 | 0 | 0 | 0 | `fbdiv`, transistors |
 | count over 32 reference cycles, less 320 | ±1 | 0 | 0 | 0 | `counter`, transistors |
 | right detector decisions | 5 of 5 | 5 | 5 | 5 | `detector`, transistors |
 | lock time from reset release | ≤ 5 µs | 2.86 µs | 2.86 µs | 2.86 µs | `model`, model with the logic in d_cosim |
@@ -61,20 +64,22 @@ model. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
 | bandwidth after trim at N = 16 and 18 | | 18.4, 19.3 MHz | 19.9, 19.3 MHz | 18.0, 17.6 MHz | `model`, sampled loop model |
 | peaking after trim | ≤ 1.5 dB | 0.55 dB | 0.43 dB | 0.75 dB | `model`, sampled loop model |
 | integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.15 ps | 2.94 ps | 1.68 ps | `model`, estimate from impulse sensitivity and .noise |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 5.99 ps | 7.29 ps | 2.31 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.00 ps | 7.29 ps | 2.21 ps | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 44.8 % | 46.2 % | 19.7 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
-| supply power of the locked IP at 5 GHz | ≤ 20 mW | 2.13 mW | 1.54 mW | 3.02 mW | `loop`, transistors (the limit is at tt_25c) |
+| step response, transistors against the model | ≤ 20 % | 44.9 % | 46.3 % | 19.4 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
+| supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 2.04 mW | 1.47 mW | 2.89 mW | `loop`, transistors (the limit is at tt_25c) |
+| detector power | | 0.21 mW | 0.18 mW | 0.26 mW | `detector`, transistors |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 16, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The reference is taken as noiseless, and the VCO
 buffers, dividers and phase buffers are not in it. The FoM of the locked IP,
-10·log10((jitter/1 s)²·(power/1 mW)), is −230.1 dB at tt_25c, −228.8 dB at
-ss_125c and −230.7 dB at ff_m40c, computed here from the `model` bench's
-jitter and the `loop` bench's power at the same corner.
+10·log10((jitter/1 s)²·(power/1 mW)), with the detector's power added, is
+−229.8 dB at tt_25c, −228.5 dB at ss_125c and −230.5 dB at ff_m40c, computed
+here from the `model` bench's jitter and the `loop` and `detector` benches'
+power at the same corner.
 
 The whole IP on transistors takes about 25 to 35 s of CPU for each
 nanosecond of simulated time, so a settling run of several hundred
@@ -95,8 +100,11 @@ unscaled.
 
 ![Phase noise by source](doc/plots/phase_noise.png)
 
+![Divider locking ranges](doc/plots/locking_ranges.png)
+
 The tuning curves and the lock transient are made by `scripts/plots.py` from
-the `vco`, `model` and `loop` runs at tt_25c, and the phase noise by
+the `vco`, `model` and `loop` runs at tt_25c, the locking ranges by the same
+script from the `divider` runs at the three corners, and the phase noise by
 `python -m mqc.noise --plot` from the noise budget of the `model` run at
 tt_25c.
 
@@ -127,9 +135,20 @@ Both create the Python environment in `build/venv` from `requirements.txt`
 lints the logic with Verilator and synthesises it with Yosys, `make logic`
 runs its testbench, and `make model-bench` runs the model bench at one corner
 (`CORNER=ss_125c` picks another). `make signoff` runs the whole sign-off,
-every bench at every corner, which takes about 35 minutes on 8 cores. CI runs
+every bench at every corner, which took 54 minutes on 8 cores in the last CI run. CI runs
 `.ci/run`, which does all of the above and prints the pending list and each
 bench's time.
+
+Longer runs are make targets outside CI, and their results are recorded in
+the datasheet (`doc/datasheet.rst`):
+
+| target | what it runs |
+|---|---|
+| `make wires2x` | every bench at the three corners with every wire load doubled, and the table `doc/wires2x.rst` against a whole sign-off run (`WIRES_BASE`) |
+| `make crossings` | each block's shortest bench at the corner crossings, and the table `doc/crossings.rst` |
+| `make skew-loop` | the whole skew loop of one mismatch seed on transistors with the logic in d_cosim (`SEED`, `SPAN`) |
+| `make detector-matching` | the detector alone over mismatch seeds, its reading error per spacing |
+| `make comparator-noise` | the detector comparator's input-referred noise at the three corners |
 
 ## Layout of the repository
 
@@ -140,7 +159,7 @@ bench's time.
 | `benches/` | ngspice decks and Python command benches, one a row group; `benches/logic/` holds the logic's testbench and plant |
 | `model/` | the behavioural loop and the cold start: Verilog-A oscillators, XSPICE dividers and PFD, the logic in d_cosim |
 | `mqc/` | the ngspice runner, measurement code, the sampled loop model, the step comparison and the noise budget |
-| `scripts/` | sizing tables and the filter sizing |
+| `scripts/` | sizing tables, the filter sizing, the plots, the wire-load and crossing tables, the detector's matching and noise estimates, and CI's bench times |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | conventions, the logic's guide, the design review, the design failures met so far, and the plots |
+| `doc/` | the datasheet, conventions, the logic's guide, the design review, the design failures met so far, the generated wire-load and crossing tables, and the plots |
