@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,10 +12,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 from mqc import measure, mismatch, spice  # noqa: E402
+import comparator_noise  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models"
-LIMITS = ROOT / "signoff" / "magquadclock.limits.toml"
 SUBCIRCUIT = ROOT / "spice" / "quad_detector.sp"
 PERIOD = 400e-12
 SPACING = 100e-12
@@ -150,15 +150,8 @@ def summary(errors):
 
 def corner_header(corner):
     """Model, temperature and parameters of one corner of the specification."""
-    with open(LIMITS, "rb") as handle:
-        corners = {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
-    if corner not in corners:
-        raise ValueError(f"no corner {corner} in {LIMITS.name}")
-    entry = corners[corner]
-    lines = [f".include {PDK}/ngspice/7nm_{entry['process'].upper()}.pm",
-             f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
-    return "\n".join(lines) + "\n", float(entry["vdd"])
+    header, vdd, _, _ = comparator_noise.corner(corner)
+    return header, vdd
 
 
 def instance(index, cell, vdd):
