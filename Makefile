@@ -53,6 +53,12 @@ logic: rtl venv
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
+# Closed loop with the whole IP, idle detector and counter included, outside CI
+.PHONY: loop-whole
+
+loop-whole: all
+	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_whole_$(CORNER)
+
 # Block fits, cold start and sampled loop at one corner
 .PHONY: model-bench
 

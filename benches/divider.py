@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,14 +34,23 @@ SWEEP_RESOLUTION = 50e6
 DUTY_FREQUENCY = 5.0e9
 
 SWEEP_CYCLES = 22
-START_CYCLES = 32
+# Run the start states as long as the sweep. At the three corners every start
+# state already passes the lock test over injection cycles 2 to 18.
+START_CYCLES = 22
 JUDGE_CYCLES = 16
-HOLD_TIME = 2e-9
-# The VCO buffer's keeper pair stops ngspice with 'timestep too small' at
-# ff_m40c when the step reaches 2 ps, so the step is held at 1 ps, and at 50
-# steps a cycle above 20 GHz.
-MAX_STEP = 1e-12
+# Hold the clock for 1 ns, three times what the held divider takes to settle at
+# ss_125c.
+HOLD_TIME = 1e-9
+# Hold the step at 2 ps, and at 50 steps a cycle above 10 GHz. A 3 ps step
+# stops ngspice at ff_m40c with 'timestep too small' at the injection node p
+# on the first clock edge of the 4.5 GHz run.
+MAX_STEP = 2e-12
 STEPS_PER_CYCLE = 50
+# Use KLU, which takes about three quarters of the default solver's CPU time,
+# except above 20 GHz. Near the top end the lock judgement flips with the
+# solver's rounding alone: at ss_125c, 38.28 GHz locks with KLU and misses by a
+# 2.6 % period error without it, which would move the end by about 1 GHz.
+KLU_LIMIT = 20e9
 EDGE_FRACTION = 0.3
 SOURCE_RESISTANCE = "1k"
 LOAD = "10f"
@@ -50,9 +58,9 @@ TRIM_MID = (1, 0, 0, 0, 0, 0, 0)
 SEEDS = (11,)
 
 STORE_TIME = 1e-6
-STORE_STEP = 1e-9
+STORE_STEP = 2e-9
 SETTLE_TIME = 200e-12
-SETTLE_STEP = 0.25e-12
+SETTLE_STEP = 0.5e-12
 STORE_SWING = 0.9
 FREE_TIME = 0.8e-9
 FREE_STEP = 0.25e-12
@@ -82,7 +90,8 @@ def environment():
 def run_deck(folder, text, data_name=None):
     """Run one deck in its own folder; return the log and the wrdata vectors."""
     outputs = (data_name,) if data_name else ()
-    log, _ = spice.run(folder, text, outputs=outputs, done_mark="No. of Data Rows")
+    log, cpu = spice.run(folder, text, outputs=outputs, done_mark="No. of Data Rows", quiet=True)
+    print(f"{folder.name}: {cpu:.1f} CPU s", flush=True)
     if data_name is None:
         return log, None
     try:
@@ -157,11 +166,12 @@ def free_running_subckt(text):
 
 # Deck pieces
 
-def preamble(title, header, netlist):
+def preamble(title, header, netlist, klu=True):
+    solver = " klu" if klu else ""
     return f"""{title}
 .include {header}
 .include {netlist}
-.options method=trap
+.options method=trap{solver}
 """
 
 
@@ -209,7 +219,8 @@ def transient_deck(header, netlist, frequency, cycles, hold=0.0, initial=None):
     ic = ""
     if initial:
         ic = ".ic " + " ".join(f"v({node})={value:.4f}" for node, value in initial.items())
-    return preamble(f"divider transient at {frequency / 1e9:.3f} GHz", header, netlist) + f"""
+    klu = frequency <= KLU_LIMIT
+    return preamble(f"divider transient at {frequency / 1e9:.3f} GHz", header, netlist, klu) + f"""
 * supplies
 Vdd_ring vdd_ring 0 {{vdd}}
 Vdd_div vdd_div 0 {{vdd}}
@@ -260,7 +271,7 @@ Vqb qb x 0 ac 0
         + fixture + forced + f"""
 .control
 set num_threads=1
-dc vx {0.25 * vdd:.4f} {0.75 * vdd:.4f} 0.0005
+dc vx {0.35 * vdd:.4f} {0.65 * vdd:.4f} 0.0005
 let inode = i(vi)
 meas dc trip when inode=0
 echo "trip $&trip"
@@ -609,7 +620,7 @@ def main():
             i_high, q_high = stored_state(clock_high, stored_high)
             kept = True
             # Run a short fine-step check first. A divider that rings instead of holding
-            # stops the long run with 'timestep too small' once its step grows towards 1 ns.
+            # stops the long run with 'timestep too small' once its step grows towards 2 ns.
             for length, stop, step in (("short", SETTLE_TIME, SETTLE_STEP), ("long", STORE_TIME, STORE_STEP)):
                 if not kept:
                     break
@@ -778,14 +789,9 @@ def main():
         print(f"divider: mode margin unbounded, lambda0*h = {LAMBDA0 * h:.2f} leaves mode 2 no positive mode gain")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 if __name__ == "__main__":
     try:
         main()
     except (RunFailed, spice.SpiceError, ValueError) as error:
         sys.exit(f"divider: {error}")
-    print(f"cpu_seconds = {cpu_seconds():.1f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")

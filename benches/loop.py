@@ -4,7 +4,6 @@
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -16,7 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import model as model_bench  # noqa: E402
-from mqc import measure, spice  # noqa: E402
+from mqc import measure, quadrature, spice  # noqa: E402
+from mqc.mismatch import cell_lines  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 
 WORK = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "loop")).resolve()
@@ -35,9 +35,14 @@ PROBE_TIME = 7.5e-9
 PROBE_SETTLE = 3e-9
 FIRST_EDGE_AFTER = 3e-9
 CYCLES = 10
+LAST_EDGE_MARGIN = 0.5e-9
 STEP = 20e-12
 EDGE = 20e-12
 MODEL_START_ERROR = 50e-12
+# LOOP_WHOLE=1 runs the whole IP, counter included, to check the idle counter against it.
+WHOLE = os.environ.get("LOOP_WHOLE", "0") == "1"
+IDLE_OUTPUTS = ("count10", "count9", "count8", "count7", "count6", "count5", "count4", "count3", "count2",
+                "count1", "count0")
 
 def bits(value, width):
     """Return the bits of value, most significant first."""
@@ -129,6 +134,70 @@ def behavioural_loop(name, f0, kvco, v0, icp, mismatch, offset, filter_values, s
     return figures, float(np.mean(locked)), times, errors
 
 
+# Idle counter
+
+def instance_nodes(line):
+    """Name and nodes of an element or subcircuit instance line, or None for a comment or blank."""
+    code = line.split("$", 1)[0].strip()
+    if not code or code.startswith(("*", "+")):
+        return None
+    tokens = code.split()
+    if tokens[0][0].lower() == "x":
+        return tokens[0], [node.lower() for node in tokens[1:-1]]
+    return quadrature.element_nodes(line)
+
+
+def idle_counter(netlist_text):
+    """The counter without its bit flip-flops, which hold their state while the gate is closed.
+
+    The input inverter, the gate synchroniser and the clock gate stay, because ck2
+    runs through them. Wires left only on the removed flip-flops' nets go too.
+    """
+    ports, body = cell_lines(netlist_text, "freq_counter")
+    if not ports.split() or ports.split()[:2] != ["ck2", "gate"]:
+        raise ValueError(f"freq_counter ports {ports.strip()} do not start with ck2 gate")
+    kept = []
+    for line in body:
+        element = instance_nodes(line)
+        if element and element[0].lower().startswith("xbit"):
+            continue
+        kept.append((element, line))
+    removed = [element for element in (instance_nodes(line) for line in body)
+               if element and element[0].lower().startswith("xbit")]
+    if len(removed) != 11:
+        raise ValueError(f"freq_counter has {len(removed)} bit flip-flops, 11 expected")
+    driven = {node for element, _ in kept if element and element[0][0].lower() != "c" for node in element[1]}
+    lines = [line for element, line in kept
+             if element is None or element[0][0].lower() != "c" or set(element[1]) - {"vss", "vdd"} <= driven]
+    return ".subckt freq_counter_idle ck2 gate vdd vss\n" + "\n".join(lines) + "\n.ends freq_counter_idle\n"
+
+
+def idle_top(netlist_text):
+    """The top level with the counter's bit flip-flops left out.
+
+    With the gate closed the count holds, so the eleven bit flip-flops (330 of
+    the IP's 1,290 transistors, each evaluated at every step) do not act on the
+    loop. Their outputs (count) leave the port list. The detector stays whole,
+    because with only its input inverters left their unloaded outputs stopped
+    ngspice with "timestep too small" at tt_25c and ff_m40c.
+    """
+    top = (ROOT / "spice" / "magquadclock.sp").read_text()
+    cells = [idle_counter(netlist_text)]
+    counter = re.compile(r"^Xcount ck2 gate count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 "
+                         r"count0 vdd vss freq_counter$", re.MULTILINE)
+    if not counter.search(top):
+        raise ValueError("spice/magquadclock.sp: the counter instance is not as expected")
+    top = counter.sub("Xcount ck2 gate vdd vss freq_counter_idle", top)
+    header = re.search(r"^\.subckt magquadclock (.*?)(?=^\*)", top, re.MULTILINE | re.DOTALL)
+    ports = header.group(1).replace("\n+", " ").split()
+    if any(name not in ports for name in IDLE_OUTPUTS):
+        raise ValueError("spice/magquadclock.sp: the top's ports lack the counter or detector outputs")
+    kept = [name for name in ports if name not in IDLE_OUTPUTS]
+    top = top.replace(header.group(0), ".subckt magquadclock_idle " + " ".join(kept) + "\n\n", 1)
+    top = top.replace(".ends magquadclock", ".ends magquadclock_idle")
+    return "* magquadclock with the counter's bit flip-flops left out\n\n" + "\n".join(cells) + "\n" + top
+
+
 # Logic drivers
 
 def driver(name, source):
@@ -144,8 +213,22 @@ Cw_{name} {name} 0 {{cwire}}"""
 
 # Whole IP on transistors
 
-def ip_deck(band, icp_code, vctrl, state, reference, enable, stop):
-    """The whole IP from spice/magquadclock.sp, with bench drivers and loads."""
+def write_top():
+    """The top-level netlist of the transistor runs, and its subcircuit's name."""
+    if WHOLE:
+        return ROOT / "spice" / "magquadclock.sp", "magquadclock"
+    path = WORK / "magquadclock_idle.sp"
+    try:
+        path.write_text(idle_top(Path(NETLIST).read_text()))
+    except ValueError as error:
+        sys.exit(f"error: idle loads: {error}")
+    return path, "magquadclock_idle"
+
+
+def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
+    """The IP with bench drivers and loads, from the top-level netlist that write_top() gives."""
+    path, cell = top
+    counts = "count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 " if WHOLE else ""
     levels = {f"band{k}": bit for k, bit in zip((3, 2, 1, 0), bits(band, 4))}
     levels.update({f"icp{k}": bit for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5))})
     levels.update({"nsel1": NSEL >> 1, "nsel0": NSEL & 1, "vsel1": 0, "vsel0": 0, "gate": 0,
@@ -160,8 +243,9 @@ def ip_deck(band, icp_code, vctrl, state, reference, enable, stop):
     starts.update({name: VDD * value for name, value in levels.items()})
     preset = "\n".join(f".ic v({name})={value:.6f}" for name, value in starts.items())
     preset += "\n" + "\n".join(f".ic v(xdut.{name})={value:.6f}" for name, value in sorted(state.items()))
-    return f""".include {ROOT}/spice/magquadclock.sp
-.options method=trap
+    # KLU factors the whole IP's matrix in half the time of the default solver, with the same waveforms.
+    return f""".include {path}
+.options method=trap klu
 Vip vdd 0 {VDD}
 Vdrv vdrv 0 {VDD}
 
@@ -183,8 +267,8 @@ Xdut ref en vsel1 vsel0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 nsel1 n
 + trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
 + trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
 + sel1 sel0 chop det_rst fb vctrl
-+ count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 dout
-+ clk_i clk_q clk_ib clk_qb vdd 0 magquadclock
++ {counts}dout
++ clk_i clk_q clk_ib clk_qb vdd 0 {cell}
 
 * output and logic loads
 Cl_i clk_i 0 10f
@@ -197,7 +281,8 @@ Cl_dout dout 0 0.5f
 
 .ic v(vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
 {preset}
-* 80 steps a cycle at 5 GHz; a 3 ps step stopped ngspice at the reference driver at ff_m40c
+* 80 steps a cycle at 5 GHz. A largest step of 4 ps stops ngspice at ff_m40c,
+* and 3 ps takes more Newton iterations a step, so it saves only a tenth.
 .tran 2.5p {stop:.6e} uic
 """
 
@@ -222,7 +307,7 @@ def main():
     # The band and the pump code come from mqc_logic's own search and trim in the model's cold start,
     # run on block measurements made here at this corner.
     print("measuring the blocks on transistors", flush=True)
-    blocks = model_bench.measure_blocks(WORK / "blocks")
+    blocks = model_bench.shared_blocks(WORK / "blocks")
     print("cold start of the behavioural loop with the logic", flush=True)
     calibration = model_bench.cold_start(WORK / "cold_start", blocks)
     band = calibration["band"]
@@ -243,9 +328,11 @@ def main():
 
     # Probe the IP's own frequency and divider phase with the pump disabled
     # The probe's reference edges, ignored by the disabled PFD, give the delay of the reference driver.
+    top = write_top()
+    print(f"transistor runs on {top[0].name} ({'whole IP' if WHOLE else 'without the held count'})")
     print("probing the IP with the pump disabled", flush=True)
     probe_edge = 1e-9
-    waves = run_spice("probe", ip_deck(band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
+    waves = run_spice("probe", ip_deck(top, band, icp_code, v_estimate, state, reference_points(probe_edge, 2), "0", PROBE_TIME),
                       ["v(xdut.ckfb)", "v(fb)", "v(ref)", "v(vctrl)", "v(xdut.vc1)"])
     t = waves["time"]
     vco_edges = measure.crossings(t, waves["v(xdut.ckfb)"], VDD / 2, "rise")
@@ -275,14 +362,15 @@ def main():
     fb_first = start + (later[0] - start) * f_probe / F_TARGET
     reference_first = fb_first + STEP - driver_delay
     enable_at = fb_first - 1e-9
-    stop = reference_first + (CYCLES - 0.5) * T_REF
+    # Stop soon after the last reference edge, once its feedback edge is in. Nothing later is read.
+    stop = reference_first + (CYCLES - 1) * T_REF + LAST_EDGE_MARGIN
     enable = f"pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {VDD})"
     print(f"probe_frequency_ghz = {f_probe / 1e9:.5f}")
     print(f"start_kick_mv = {start_kick * 1e3:.3f}")
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
 
-    waves = run_spice("lock", ip_deck(band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
+    waves = run_spice("lock", ip_deck(top, band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")
@@ -339,8 +427,7 @@ def main():
     print("# step_error_pct: transistor run against the behavioural loop over the same ten cycles after the step, unscaled")
     print(f"step_error_pct = {agreement:.2f}")
     print(f"bench_seconds = {time.time() - started:.0f}")
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_seconds = {sum(use.ru_utime + use.ru_stime for use in usage):.0f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

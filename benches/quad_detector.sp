@@ -95,9 +95,10 @@ Cw_dout_load dout_load 0 {cwire}
 * Run sel 0, chop 0
 * The run starts from the .ic state (uic), because the operating point of
 * the latches needs source stepping and costs as much as the run. Every run
-* takes 1 ps steps, because with 2 ps ngspice stops on a step too small at
-* node i at ff_m40c since the toggles were sized up.
-tran 1p 2.8n uic
+* takes 1.5 ps steps, because with 2 ps ngspice stops on a step too small at
+* node i at ff_m40c since the toggles were sized up. At tt_25c the sel 0
+* reading is 0.11 ps below that of 0.5 ps steps, against 6 ps read.
+tran 1.5p 2.8n uic
 meas tran supply find v(vdd) at=1n
 meas tran out_00 find v(dout) at=2.7n
 meas tran drive_a_00 avg v(xdet.va) from=1.2n to=2.8n
@@ -116,7 +117,7 @@ set vsupply = $&supply
 * Run sel 0, chop 1
 alterparam chop_bit=1
 reset
-tran 1p 2.8n uic
+tran 1.5p 2.8n uic
 meas tran out_01 find v(dout) at=2.7n
 meas tran drive_a_01 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_01 avg v(xdet.vb) from=1.2n to=2.8n
@@ -133,7 +134,7 @@ alterparam sel0_bit=1
 alterparam spacing_a=100p
 alterparam spacing_b=103p
 reset
-tran 1p 2.8n uic
+tran 1.5p 2.8n uic
 meas tran out_31 find v(dout) at=2.7n
 meas tran drive_a_31 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_31 avg v(xdet.vb) from=1.2n to=2.8n
@@ -147,7 +148,7 @@ set ok31 = $&right
 * Run sel 3, chop 0
 alterparam chop_bit=0
 reset
-tran 1p 2.8n uic
+tran 1.5p 2.8n uic
 meas tran out_30 find v(dout) at=2.7n
 meas tran drive_a_30 avg v(xdet.va) from=1.2n to=2.8n
 meas tran drive_b_30 avg v(xdet.vb) from=1.2n to=2.8n
@@ -169,7 +170,7 @@ alterparam wrong=1
 alterparam rst_on=0.25n
 alterparam release=0.55n
 reset
-tran 1p 2.8n uic
+tran 1.5p 2.8n uic
 meas tran out_s find v(dout) at=2.7n
 meas tran drive_a_s avg v(xdet.va) from=1.6n to=2.8n
 meas tran drive_b_s avg v(xdet.vb) from=1.6n to=2.8n

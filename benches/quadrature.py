@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import threading
@@ -82,8 +81,11 @@ DETECTOR_WINDOW = 0.8e-9
 COMPARATOR_STEP = 1e-12
 CLOCK_EDGE = 0.1e-9
 DECISION_READ = 0.7e-9
-FLASH_COARSE = np.arange(-24e-3, 24.001e-3, 4e-3)
-FLASH_FINE_POINTS = 9
+# The threshold is bisected on a 0.5 mV grid with one copy a run, because a
+# run costs about the same for each copy it holds and the bisection reaches
+# the grid with seven copies.
+THRESHOLD_SPAN = 24e-3
+THRESHOLD_STEP = 0.5e-3
 
 # Skew loop
 LOOP_CYCLES = 200000
@@ -144,6 +146,7 @@ def control(step, stop, vectors, uic=False):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save {' '.join(vectors)}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}{' uic' if uic else ''}
 wrdata wave.dat {' '.join(vectors)}
 .endc
@@ -443,22 +446,28 @@ def comparator_decisions(folder, header, netlist, cells, inputs, vdd):
     return result
 
 
-def comparator_threshold(folder, header, netlist, cells, common, vdd):
-    """a2 - b2 (V) at which dout flips, from a coarse then a fine flash."""
-    differences = FLASH_COARSE
-    decisions = comparator_decisions(folder / "coarse", header, netlist, cells,
-                                     [(common + d / 2, common - d / 2) for d in differences], vdd)
+def comparator_search(folder, header, netlist, cells, common, inputs, vdd):
+    """a2 - b2 (V) at which dout flips, with the decisions at the given inputs.
+
+    The inputs go into the first run beside the first step of the search,
+    because they do not depend on the threshold.
+    """
+    runs = []
+    decided = []
+
+    def decide(differences):
+        pairs = [(common + difference / 2, common - difference / 2) for difference in differences]
+        extra = [] if runs else list(inputs)
+        runs.append(len(pairs))
+        result = comparator_decisions(folder / f"run_{len(runs)}", header, netlist, cells, extra + pairs, vdd)
+        decided.extend(result[:len(extra)])
+        return result[len(extra):]
+
     try:
-        coarse, step = quadrature.flash_threshold(differences, decisions)
+        threshold, step, _, _ = quadrature.threshold_search(decide, -THRESHOLD_SPAN, THRESHOLD_SPAN, THRESHOLD_STEP)
     except ValueError as error:
-        raise RunFailed(f"{folder}: coarse flash: {error}") from None
-    differences = np.linspace(coarse - step / 2, coarse + step / 2, FLASH_FINE_POINTS)
-    decisions = comparator_decisions(folder / "fine", header, netlist, cells,
-                                     [(common + d / 2, common - d / 2) for d in differences], vdd)
-    try:
-        return quadrature.flash_threshold(differences, decisions)
-    except ValueError as error:
-        raise RunFailed(f"{folder}: fine flash: {error}") from None
+        raise RunFailed(f"{folder}: comparator threshold: {error}") from None
+    return threshold, step, decided
 
 
 # Skew loop in Icarus
@@ -556,13 +565,13 @@ def run_seed(name, seed, sigma, extra, context):
     # comparator threshold and decisions at the untrimmed codes
     common = float(np.mean([value for pair in truth_by_path.values() for value in pair])) \
         - supply / 400 * float(np.mean(untrimmed))
-    threshold, step = comparator_threshold(folder / "flash", header, netlist, cells, common, vdd)
     presets = {}
     for key, (origin_a, origin_b) in truth_by_path.items():
         spacing_a, spacing_b = states[key][2], states[key][3]
         presets[key] = (origin_a - supply / 400 * untrimmed[spacing_a], origin_b - supply / 400 * untrimmed[spacing_b])
     keys = sorted(presets)
-    decided = comparator_decisions(folder / "decisions", header, netlist, cells, [presets[key] for key in keys], vdd)
+    threshold, step, decided = comparator_search(folder / "comparator", header, netlist, cells, common,
+                                                 [presets[key] for key in keys], vdd)
 
     # skew loop against the plant
     delays = table_delays()
@@ -598,7 +607,7 @@ def run_seed(name, seed, sigma, extra, context):
         f"{'frozen' if values['frozen'] else 'NOT FROZEN'} after {values['rounds']} rounds, "
         f"trimmed {format_spacings(trimmed)}, worst {worst_error(trimmed):.3f} ps "
         f"(the plant's trim table gives {worst_error(result['predicted']):.3f} ps), "
-        f"{mismatches} decisions unlike the transistors' within the flash step")
+        f"{mismatches} decisions unlike the transistors' within the threshold step")
     return result
 
 
@@ -617,7 +626,7 @@ def format_spacings(values):
 
 
 def worst_error(spacings):
-    return float(np.max(np.abs(np.asarray(spacings) - 100.0)))
+    return measure.spacing_error(np.atleast_2d(spacings))
 
 
 def main():
@@ -677,8 +686,7 @@ def main():
     print(f"trim_step_ps = {float(np.max(-np.diff(table) / np.diff(TRIM_CODES))):.3f}")
     unfrozen = [result["name"] for result in results if not result["frozen"]]
     say(f"quadrature: {time.time() - started:.0f} s of wall time")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}", flush=True)
+    print(f"cpu_seconds = {spice.cpu_seconds():.0f}", flush=True)
     if unfrozen:
         sys.exit(f"quadrature: the skew loop did not freeze for {', '.join(unfrozen)}")
 

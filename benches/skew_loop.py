@@ -3,7 +3,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -147,8 +146,7 @@ def main():
     else:
         print(f"skew_loop: not frozen within the span; {len(decisions)} decisions read")
     print(f"skew_loop: {time.time() - started:.0f} s of wall time")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

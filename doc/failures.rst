@@ -388,3 +388,51 @@ that the same slip is not made twice.
      - "Transient op failed, timestep too small" at the operating point, as
        in the pump bench at the same crossing.
      - Not mended; listed in ``signoff/pending``.
+   * - ``quadrature`` bench, detector deck above 2 ps
+     - With a largest step of 2.5, 3, 4, 6 or 10 ps every run at tt_25c
+       stopped with "timestep too small" on a phase node. In the 3 ps run
+       Newton needed 5.3 iterations a point against 3.65, so it would not
+       have saved time.
+     - The 2 ps step is kept.
+   * - ``quadrature`` bench, detector settle of 50 ps
+     - The multiplexer's glitch after a sel edge lasts about 70 ps and fell
+       inside the window, so the sel 1 reading of averager A was 9.6 ps off.
+     - The 100 ps settle is kept.
+   * - ``quadrature`` bench, chain and comparator runs at 2 ps, ff_m40c
+     - Both stopped with "timestep too small" (node p at 0.415 ns, node clk
+       at 0.324 ns). At 1.5 ps the chain ran but its spacings moved by up to
+       0.04 ps.
+     - Both keep 1 ps.
+   * - ``divider`` bench at 3 ps, ff_m40c
+     - "timestep too small" at node p on the first injection edge of the
+       4.5 GHz run, from the divider's metastable start. Gear at 4 ps and
+       trap at 5 ps failed the same way.
+     - 2 ps, with 50 steps a cycle above 10 GHz.
+   * - ``divider`` bench, KLU above 20 GHz at ss_125c
+     - With KLU on every deck and a coarser walk, the top end read
+       39.27 GHz against 38.15. Probes at 38.18 and 38.28 GHz judge locked
+       with KLU and unlocked with the default solver, so the ss top end
+       carries about 1.1 GHz of numerical uncertainty.
+     - The default solver and the 1.5 ratio walk are kept above 20 GHz, and
+       the uncertainty is listed in ``signoff/pending``.
+   * - ``counter``, ``fbdiv`` and ``detector`` decks with larger steps,
+       ff_m40c
+     - Larger largest steps, gear, trtol, xmu, itl4, rshunt and sources
+       without breakpoints all stopped with "timestep too small". An OSDI
+       device restarts every retry of a failed step from the failed Newton
+       iterate, so one failed step is fatal, and the step must be small
+       enough that Newton never fails.
+     - Steps of 5 ps (counter) and 4 ps (fbdiv) are kept. The detector
+       bench takes 1.5 ps, which moves its sel 0 reading by 0.11 ps.
+   * - ``loop`` bench, larger step or shorter probe
+     - A largest step of 4 or 5 ps on the whole IP stopped at ff_m40c within
+       133 ps of the start. A 5 ns probe read a frequency modulated at the
+       4 ns divider period, which moved the start vctrl by 0.5 mV and the
+       reference placement by 5 ps.
+     - The 2.5 ps step and the 7.5 ns probe are kept.
+   * - ``model`` bench, cold start at 16 ps
+     - The coarser cold start left the logic's records unchanged but moved
+       the locked vctrl by 1 to 19 uV, and the jitter estimate moved by up
+       to 3 % (1.676 to 1.730 ps at ff_m40c). The noise budget's
+       impulse-sensitivity extraction resolves the jitter to about 3 %.
+     - Accepted, and the resolution is given with the jitter figures.

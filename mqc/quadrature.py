@@ -189,6 +189,58 @@ def flash_threshold(differences, decisions):
     return 0.5 * (differences[low] + differences[high]), float(differences[high] - differences[low])
 
 
+def threshold_search(decide, low, high, step):
+    """The comparator's flip on the grid low, low + step, ... high, by bisection.
+
+    decide(differences) runs the comparator once at each difference and
+    returns a decision for each, as flash_threshold takes them. Each round
+    halves the bracket between the last 1 and the first 0, or each side of
+    an unresolved copy. The ends are taken to decide 1 and 0 and are run
+    only when the flip lies next to one. Returns (threshold, step,
+    differences, decisions), the first two from flash_threshold over every
+    difference that was run.
+    """
+    if not step > 0 or not high > low:
+        raise ValueError("the search needs low < high and a positive step")
+    points = int(round((high - low) / step))
+    if points < 2 or abs(low + points * step - high) > 1e-6 * step:
+        raise ValueError("high - low must be a whole number of steps, two or more")
+    known = {}
+
+    def run(indices):
+        indices = sorted(set(indices) - set(known))
+        if not indices:
+            return
+        decisions = list(decide([low + index * step for index in indices]))
+        if len(decisions) != len(indices):
+            raise ValueError(f"{len(indices)} differences run, {len(decisions)} decisions returned")
+        if any(decision not in (0, 1, None) for decision in decisions):
+            raise ValueError("decisions must be 0, 1 or None")
+        known.update(zip(indices, decisions))
+
+    # bisect inside the bracket
+    while True:
+        last_one = max((index for index, decision in known.items() if decision == 1), default=0)
+        first_zero = min((index for index, decision in known.items() if decision == 0), default=points)
+        if last_one >= first_zero:
+            break
+        unresolved = sorted(index for index, decision in known.items()
+                            if decision is None and last_one < index < first_zero)
+        gaps = [(last_one, unresolved[0]), (unresolved[-1], first_zero)] if unresolved else [(last_one, first_zero)]
+        probes = [(begin + end) // 2 for begin, end in gaps if end - begin > 1]
+        if not probes:
+            break
+        run(probes)
+
+    # run the ends that the bracket rests on
+    run([index for index, edge in ((0, last_one == 0), (points, first_zero == points)) if edge])
+    indices = sorted(known)
+    differences = np.array([low + index * step for index in indices])
+    decisions = [known[index] for index in indices]
+    threshold, width = flash_threshold(differences, decisions)
+    return threshold, width, differences, decisions
+
+
 # Trim
 
 def trim_delays(codes, delays, top=127):

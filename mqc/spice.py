@@ -23,6 +23,12 @@ class SpiceError(RuntimeError):
     """An ngspice run that failed or left no usable output."""
 
 
+def cpu_seconds():
+    """CPU seconds of this process and of every child it has waited for."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(use.ru_utime + use.ru_stime for use in usage)
+
+
 def run(folder, deck, outputs=(), done_mark="Total analysis time", env=None, quiet=False):
     """Run one deck in its own folder and check its log.
 

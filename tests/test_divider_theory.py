@@ -159,6 +159,24 @@ def test_high_grid_climbs_to_the_ceiling():
     assert all(later > earlier for earlier, later in zip(grid, grid[1:]))
 
 
+# Transient step and solver
+
+def test_step_is_held_at_2_ps_and_scales_above_10_ghz():
+    print("time step at 2, 10 and 60 GHz injection")
+    assert divider.time_step(2 * GHZ) == pytest.approx(2e-12)
+    assert divider.time_step(10 * GHZ) == pytest.approx(2e-12)
+    assert divider.time_step(60 * GHZ) == pytest.approx(1 / (50 * 60 * GHZ))
+
+
+def test_sweep_keeps_the_default_solver_above_20_ghz(tmp_path):
+    print("solver option of the transient deck at 5 and 40 GHz")
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    low = divider.transient_deck(header, netlist, 5 * GHZ, divider.SWEEP_CYCLES)
+    high = divider.transient_deck(header, netlist, 40 * GHZ, divider.SWEEP_CYCLES)
+    assert ".options method=trap klu\n" in low
+    assert ".options method=trap\n" in high
+
+
 # Duty cycle and clock edges
 
 def test_worst_duty_in_either_order():

@@ -103,6 +103,54 @@ def test_flash_threshold_fails(decisions):
         quadrature.flash_threshold(np.arange(-5, 6) * 1e-3, decisions)
 
 
+def comparator(threshold, unresolved=0.0):
+    """A decide function for threshold_search, logging each run's size."""
+    runs = []
+
+    def decide(differences):
+        runs.append(len(differences))
+        return [None if abs(difference - threshold) < unresolved else int(difference < threshold)
+                for difference in differences]
+    return decide, runs
+
+
+@pytest.mark.parametrize("threshold", [-0.8e-3, 0.1e-3, 10.8e-3, -23.9e-3, 23.9e-3])
+def test_threshold_search_matches_the_whole_grid(threshold):
+    grid = np.arange(-24, 24.25, 0.5) * 1e-3
+    expected = quadrature.flash_threshold(grid, [int(difference < threshold) for difference in grid])
+    decide, runs = comparator(threshold)
+    found, step, differences, decisions = quadrature.threshold_search(decide, -24e-3, 24e-3, 0.5e-3)
+    print(f"flip at {threshold * 1e3} mV: {len(runs)} runs, {sum(runs)} copies")
+    assert (found, step) == pytest.approx(expected)
+    assert sum(runs) <= 8
+    assert len(differences) == len(decisions) == sum(runs)
+
+
+def test_threshold_search_spans_unresolved_copies():
+    decide, runs = comparator(0.3e-3, unresolved=0.4e-3)
+    found, step, _, decisions = quadrature.threshold_search(decide, -24e-3, 24e-3, 0.5e-3)
+    print(f"{len(runs)} runs, {decisions.count(None)} unresolved")
+    assert found == pytest.approx(0.25e-3)
+    assert step == pytest.approx(1.5e-3)
+    assert max(runs) == 2
+
+
+@pytest.mark.parametrize("threshold", [-30e-3, 30e-3])
+def test_threshold_search_fails_outside_the_span(threshold):
+    decide, _ = comparator(threshold)
+    with pytest.raises(ValueError):
+        quadrature.threshold_search(decide, -24e-3, 24e-3, 0.5e-3)
+
+
+def test_threshold_search_fails_on_bad_decisions():
+    with pytest.raises(ValueError):
+        quadrature.threshold_search(lambda differences: [2] * len(differences), -24e-3, 24e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        quadrature.threshold_search(lambda differences: [1, 0], -24e-3, 24e-3, 0.5e-3)
+    with pytest.raises(ValueError):
+        quadrature.threshold_search(comparator(0.0)[0], -24e-3, 24e-3, 0.7e-3)
+
+
 def test_trim_delays_and_spacings():
     delays = quadrature.trim_delays([0, 64, 127], [80.0, 67.2, 54.6])
     assert delays[32] == pytest.approx(73.6)
