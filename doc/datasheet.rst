@@ -361,20 +361,20 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``model``, model with the logic in d_cosim
    * - Integrated random jitter, 10 kHz to 100 MHz
      - ≤ 4 ps (3 ps stretch)
-     - 2.15 ps
-     - 2.94 ps
-     - 1.68 ps
+     - 2.14 ps
+     - 3.03 ps
+     - 1.73 ps
      - ``model``, estimate
    * - PFD phase error, last five of ten cycles after a 20 ps step
      - ≤ 10 ps
-     - 6.00 ps
-     - 7.29 ps
+     - 6.01 ps
+     - 7.27 ps
      - 2.21 ps
      - ``loop``, transistors
    * - Step response, transistors against the model
      - ≤ 20 %
      - 44.9 %
-     - 46.3 %
+     - 46.2 %
      - 19.4 %
      - ``loop``, open (see ``signoff/pending``)
    * - Supply power of the locked IP at 5 GHz, detector in reset
@@ -397,9 +397,9 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``divider``, transistors
 
 The figures are from CI's run of ``.ci/run`` on a clean clone of commit
-ae1670e (``signoff run`` ended SIGNOFF OPEN, 26 of 30 items met). The FoM
+5dc3782 (``signoff run`` ended SIGNOFF OPEN, 26 of 30 items met). The FoM
 of the locked IP, 10·log10((jitter/1 s)²·(power/1 mW)), with the detector's
-power added, is −229.8 dB at tt_25c, −228.5 dB at ss_125c and −230.5 dB at
+power added, is −229.9 dB at tt_25c, −228.2 dB at ss_125c and −230.3 dB at
 ff_m40c, computed here from the ``model`` bench's jitter and the ``loop``
 and ``detector`` benches' power at the same corner.
 
@@ -407,8 +407,14 @@ The jitter is an estimate from simulated impulse sensitivities and device
 noise through the sampled loop model, because ngspice has no periodic noise
 analysis and its devices are silent in transient. The reference is taken as
 noiseless, and the VCO buffers, dividers and phase buffers are not in it.
+The impulse-sensitivity extraction resolves the estimate to about 3 %. The
+3 ps stretch row is missed at ss_125c (3.03 ps).
 The loop bench holds the detector in reset, as it is until the skew loop
-starts, so the detector's own power comes from the detector bench.
+starts, so the detector's own power comes from the detector bench. Its
+transistor runs leave out the counter's eleven bit flip-flops, which hold the
+count while the gate is closed. Against the whole IP (``make loop-whole``)
+the ten phase errors moved by 0.012 ps at most and the power by less than
+1 µW.
 
 Quadrature
 ----------

@@ -98,7 +98,8 @@ First review
        from its measured CPU time.
      - The whole IP on transistors runs at about 25 s of CPU a simulated
        nanosecond at tt, so the ``loop`` bench takes the two-run form. CI
-       prints each bench's time.
+       prints each bench's time, and their sum with the CPU of parallel
+       workers was 9,779 s against 12,000 s in the run on 5dc3782.
 
 Second review
 -------------

@@ -34,7 +34,7 @@ loop. Its ports and registers are in `doc/logic.rst`.
 Every figure is from the schematic with estimated wire loads (0.15 fF a net),
 and each row names its bench and whether it comes from the transistors or the
 model. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
---corner CORNER`. The figures are those of the last CI run on a clean clone (commit ae1670e).
+--corner CORNER`. The figures are those of the last CI run on a clean clone (commit 5dc3782).
 The datasheet, `doc/datasheet.rst`, has the quadrature, locking-range, duty
 cycle, doubled-wire and crossing results.
 
@@ -63,21 +63,22 @@ cycle, doubled-wire and crossing results.
 | bandwidth before trim (code 16) | | 22.1 MHz | 19.5 MHz | 24.1 MHz | `model`, sampled loop model |
 | bandwidth after trim at N = 16 and 18 | | 18.4, 19.3 MHz | 19.9, 19.3 MHz | 18.0, 17.6 MHz | `model`, sampled loop model |
 | peaking after trim | ≤ 1.5 dB | 0.55 dB | 0.43 dB | 0.75 dB | `model`, sampled loop model |
-| integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.15 ps | 2.94 ps | 1.68 ps | `model`, estimate from impulse sensitivity and .noise |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.00 ps | 7.29 ps | 2.21 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.14 ps | 3.03 ps | 1.73 ps | `model`, estimate from impulse sensitivity and .noise |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.01 ps | 7.27 ps | 2.21 ps | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 44.9 % | 46.3 % | 19.4 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
+| step response, transistors against the model | ≤ 20 % | 44.9 % | 46.2 % | 19.4 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
 | supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 2.04 mW | 1.47 mW | 2.89 mW | `loop`, transistors (the limit is at tt_25c) |
 | detector power | | 0.21 mW | 0.18 mW | 0.26 mW | `detector`, transistors |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 16, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
-silent in transient. The reference is taken as noiseless, and the VCO
+silent in transient. The impulse-sensitivity extraction resolves it to about
+3 %: a shift of 1 to 2 µV in the bias point moved it by that much. The reference is taken as noiseless, and the VCO
 buffers, dividers and phase buffers are not in it. The FoM of the locked IP,
 10·log10((jitter/1 s)²·(power/1 mW)), with the detector's power added, is
-−229.8 dB at tt_25c, −228.5 dB at ss_125c and −230.5 dB at ff_m40c, computed
+−229.9 dB at tt_25c, −228.2 dB at ss_125c and −230.3 dB at ff_m40c, computed
 here from the `model` bench's jitter and the `loop` and `detector` benches'
 power at the same corner.
 
@@ -88,11 +89,20 @@ settling run is the behavioural loop (Verilog-A oscillator, XSPICE dividers
 and PFD) fitted to the transistor blocks at the same corner, with the band and
 pump code that `mqc_logic` chose in the model's cold start, and with the
 measured PFD-and-pump offset and pump mismatch. The other run is ten reference
-cycles of the whole IP on transistors, started in lock with a reference phase
-step, which shows the divider count of 20 and a first correction of the right
-sign. The model then takes a step that puts its first error where the
-transistor run's first error is, and the two responses are compared
-unscaled.
+cycles of the IP on transistors, started in lock with a reference phase step,
+which shows the divider count of 20 and a first correction of the right sign.
+The model then takes a step that puts its first error where the transistor
+run's first error is, and the two responses are compared unscaled.
+
+The transistor runs leave out the counter's eleven bit flip-flops (330 of the
+IP's 1,290 transistors), because the count holds while the gate is closed, and
+the detector is held in reset. The counter's input inverter, gate
+synchroniser and clock gate stay, so ck2 carries its real load. Against a run with
+the whole IP, as `make loop-whole` makes it, every one of the ten phase errors
+came within 0.012 ps and the power within 1 µW at the three corners, and the
+whole IP's transistor runs took about 60 % more CPU. The model and loop benches of one sign-off run share
+their block measurements at each corner: the first to start makes them and the
+other reads them.
 
 ![VCO tuning curves](doc/plots/tuning_curves.png)
 
@@ -135,9 +145,12 @@ Both create the Python environment in `build/venv` from `requirements.txt`
 lints the logic with Verilator and synthesises it with Yosys, `make logic`
 runs its testbench, and `make model-bench` runs the model bench at one corner
 (`CORNER=ss_125c` picks another). `make signoff` runs the whole sign-off,
-every bench at every corner, which took 54 minutes on 8 cores in the last CI run. CI runs
+every bench at every corner, which took 45 minutes on 8 cores in the last CI run. CI runs
 `.ci/run`, which does all of the above and prints the pending list and each
-bench's time.
+bench's time. The bench times must sum to less than 12,000 s, counting the CPU
+time of the benches that run workers side by side, so that a 2-core machine
+finishes CI within its two hours. In the last CI run they summed to 7,358 s,
+and to 9,779 s with that CPU time.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
@@ -146,6 +159,7 @@ the datasheet (`doc/datasheet.rst`):
 |---|---|
 | `make wires2x` | every bench at the three corners with every wire load doubled, and the table `doc/wires2x.rst` against a whole sign-off run (`WIRES_BASE`) |
 | `make crossings` | each block's shortest bench at the corner crossings, and the table `doc/crossings.rst` |
+| `make loop-whole` | the loop bench at one corner with the whole IP in its transistor runs, counter flip-flops included |
 | `make skew-loop` | the whole skew loop of one mismatch seed on transistors with the logic in d_cosim (`SEED`, `SPAN`) |
 | `make detector-matching` | the detector alone over mismatch seeds, its reading error per spacing |
 | `make comparator-noise` | the detector comparator's input-referred noise at the three corners |
