@@ -53,7 +53,7 @@ logic: rtl venv
 loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-# Closed loop with the whole IP, idle detector and counter included, outside CI
+# Closed loop with the whole IP, the counter's bit flip-flops included, outside CI
 .PHONY: loop-whole
 
 loop-whole: all

@@ -41,8 +41,7 @@ EDGE = 20e-12
 MODEL_START_ERROR = 50e-12
 # LOOP_WHOLE=1 runs the whole IP, counter included, to check the idle counter against it.
 WHOLE = os.environ.get("LOOP_WHOLE", "0") == "1"
-IDLE_OUTPUTS = ("count10", "count9", "count8", "count7", "count6", "count5", "count4", "count3", "count2",
-                "count1", "count0")
+COUNT_PORTS = tuple(f"count{bit}" for bit in range(10, -1, -1))
 
 def bits(value, width):
     """Return the bits of value, most significant first."""
@@ -154,18 +153,13 @@ def idle_counter(netlist_text):
     runs through them. Wires left only on the removed flip-flops' nets go too.
     """
     ports, body = cell_lines(netlist_text, "freq_counter")
-    if not ports.split() or ports.split()[:2] != ["ck2", "gate"]:
+    if ports.split()[:2] != ["ck2", "gate"]:
         raise ValueError(f"freq_counter ports {ports.strip()} do not start with ck2 gate")
-    kept = []
-    for line in body:
-        element = instance_nodes(line)
-        if element and element[0].lower().startswith("xbit"):
-            continue
-        kept.append((element, line))
-    removed = [element for element in (instance_nodes(line) for line in body)
-               if element and element[0].lower().startswith("xbit")]
-    if len(removed) != 11:
-        raise ValueError(f"freq_counter has {len(removed)} bit flip-flops, 11 expected")
+    parsed = [(instance_nodes(line), line) for line in body]
+    bits = [element for element, _ in parsed if element and element[0].lower().startswith("xbit")]
+    if len(bits) != len(COUNT_PORTS):
+        raise ValueError(f"freq_counter has {len(bits)} bit flip-flops, {len(COUNT_PORTS)} expected")
+    kept = [(element, line) for element, line in parsed if element not in bits]
     driven = {node for element, _ in kept if element and element[0][0].lower() != "c" for node in element[1]}
     lines = [line for element, line in kept
              if element is None or element[0][0].lower() != "c" or set(element[1]) - {"vss", "vdd"} <= driven]
@@ -183,16 +177,15 @@ def idle_top(netlist_text):
     """
     top = (ROOT / "spice" / "magquadclock.sp").read_text()
     cells = [idle_counter(netlist_text)]
-    counter = re.compile(r"^Xcount ck2 gate count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 "
-                         r"count0 vdd vss freq_counter$", re.MULTILINE)
+    counter = re.compile(rf"^Xcount ck2 gate {' '.join(COUNT_PORTS)} vdd vss freq_counter$", re.MULTILINE)
     if not counter.search(top):
         raise ValueError("spice/magquadclock.sp: the counter instance is not as expected")
     top = counter.sub("Xcount ck2 gate vdd vss freq_counter_idle", top)
     header = re.search(r"^\.subckt magquadclock (.*?)(?=^\*)", top, re.MULTILINE | re.DOTALL)
     ports = header.group(1).replace("\n+", " ").split()
-    if any(name not in ports for name in IDLE_OUTPUTS):
-        raise ValueError("spice/magquadclock.sp: the top's ports lack the counter or detector outputs")
-    kept = [name for name in ports if name not in IDLE_OUTPUTS]
+    if any(name not in ports for name in COUNT_PORTS):
+        raise ValueError("spice/magquadclock.sp: the top's ports lack the counter outputs")
+    kept = [name for name in ports if name not in COUNT_PORTS]
     top = top.replace(header.group(0), ".subckt magquadclock_idle " + " ".join(kept) + "\n\n", 1)
     top = top.replace(".ends magquadclock", ".ends magquadclock_idle")
     return "* magquadclock with the counter's bit flip-flops left out\n\n" + "\n".join(cells) + "\n" + top
@@ -228,7 +221,7 @@ def write_top():
 def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
     """The IP with bench drivers and loads, from the top-level netlist that write_top() gives."""
     path, cell = top
-    counts = "count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 " if WHOLE else ""
+    counts = " ".join(COUNT_PORTS) + " " if WHOLE else ""
     levels = {f"band{k}": bit for k, bit in zip((3, 2, 1, 0), bits(band, 4))}
     levels.update({f"icp{k}": bit for k, bit in zip((4, 3, 2, 1, 0), bits(icp_code, 5))})
     levels.update({"nsel1": NSEL >> 1, "nsel0": NSEL & 1, "vsel1": 0, "vsel0": 0, "gate": 0,

@@ -27,7 +27,7 @@ def subckt(text, name):
 def test_idle_top_drops_the_count_and_keeps_the_detector():
     top = loop.idle_top(cells())
     header = re.search(r"^\.subckt magquadclock_idle (.*)$", top, re.MULTILINE).group(1).split()
-    assert not set(loop.IDLE_OUTPUTS) & set(header)
+    assert not set(loop.COUNT_PORTS) & set(header)
     assert {"ref", "clk_i", "gate", "det_rst", "dout", "vdd", "vss"} <= set(header)
     assert "Xcount ck2 gate vdd vss freq_counter_idle" in top
     assert re.search(r"^Xdet clk_i clk_q clk_ib clk_qb sel1 sel0 chop ref det_rst dout vdd vss quad_detector$", top,
