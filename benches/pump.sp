@@ -124,12 +124,9 @@ Cw_kck3p kck3p 0 {cwire}
 Cw_kck3n kck3n 0 {cwire}
 
 * static pump
-* Held with up or dn on at the swept vctrl. One dc sweep takes every case
-* (codes 1, 16 and 31, up then dn for each), because each dc analysis
-* starts its operating point from scratch with gmin stepping.
-vcase case 0 5
-Bsd sd 0 v = {vdd}*(u(v(case)-0.5) - u(v(case)-1.5) + u(v(case)-2.5) - u(v(case)-3.5) + u(v(case)-4.5))
-Bsu su 0 v = {vdd} - v(sd)
+* Held with up or dn on at the swept vctrl, one code at a time.
+vsu su 0 0
+vsd sd 0 0
 Npsu1 sub su vdd vdd pmos_lvt l=21n nfin=2
 Nnsu1 sub su 0 0 nmos_lvt l=21n nfin=2
 Npsu2 sup sub vdd vdd pmos_lvt l=21n nfin=2
@@ -138,11 +135,11 @@ Npsd1 sdb sd vdd vdd pmos_lvt l=21n nfin=2
 Nnsd1 sdb sd 0 0 nmos_lvt l=21n nfin=2
 Npsd2 sdn sdb vdd vdd pmos_lvt l=21n nfin=2
 Nnsd2 sdn sdb 0 0 nmos_lvt l=21n nfin=2
-Bc4 c4 0 v = {vdd}*u(v(case)-1.5)
-Bc3 c3 0 v = {vdd}*u(v(case)-3.5)
-Bc2 c2 0 v = {vdd}*u(v(case)-3.5)
-Bc1 c1 0 v = {vdd}*u(v(case)-3.5)
-Bc0 c0 0 v = {vdd}*(1 - u(v(case)-1.5) + u(v(case)-3.5))
+vc4 c4 0 0
+vc3 c3 0 0
+vc2 c2 0 0
+vc1 c1 0 0
+vc0 c0 0 0
 vdc vdc 0 0.35
 vmst vdc vst 0
 xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
@@ -154,31 +151,53 @@ xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
 * A 1 Tohm shunt still failed there, and against 100 Gohm the spur moved by
 * 0.6 dB with 1 Gohm and by 0.06 dB with 10 Gohm.
 .options rshunt=1e10
-* Every operating point here, of the dc sweep and of the transient, ends in
-* gmin stepping, so the plain Newton attempt before it is skipped.
-.options noopiter
 
 .control
 let supply = @vdd[dc]
+let codes = vector(3)
+let codes[0] = 1
+let codes[1] = 16
+let codes[2] = 31
 let icp_up = vector(9)
 let icp_dn = vector(9)
 
 * static currents per code at vctrl 0.2, 0.35 and 0.5 V
-save i(vmst)
-dc vdc 0.2 0.5 0.15 vcase 0 5 1
-let sweep_current = i(vmst)
 let k = 0
 while k < 3
+  let code = codes[k]
+  let b4 = floor(code/16)*supply
+  let b3 = (floor(code/8) - 2*floor(code/16))*supply
+  let b2 = (floor(code/4) - 2*floor(code/8))*supply
+  let b1 = (floor(code/2) - 2*floor(code/4))*supply
+  let b0 = (code - 2*floor(code/2))*supply
+  alter vc4 dc = $&b4
+  alter vc3 dc = $&b3
+  alter vc2 dc = $&b2
+  alter vc1 dc = $&b1
+  alter vc0 dc = $&b0
+  alter vsu dc = $&supply
+  alter vsd dc = 0
+  dc vdc 0.2 0.5 0.15
+  let sweep_current = -i(vmst)
   let j = 0
   while j < 3
     let index = 3*k + j
-    let icp_up[index] = -sweep_current[6*k + j]
-    let icp_dn[index] = sweep_current[6*k + 3 + j]
+    let icp_up[index] = sweep_current[j]
     let j = j + 1
   end
+  alter vsu dc = 0
+  alter vsd dc = $&supply
+  dc vdc 0.2 0.5 0.15
+  let sweep_current = i(vmst)
+  let j = 0
+  while j < 3
+    let index = 3*k + j
+    let icp_dn[index] = sweep_current[j]
+    let j = j + 1
+  end
+  setplot const
   let k = k + 1
 end
-setplot const
 
 * mismatch, worst of the three codes over the range
 let mismatch_all = abs(200*(icp_up - icp_dn)/(icp_up + icp_dn))
@@ -208,7 +227,6 @@ echo "icp_mismatch_code31_pct = $&mismatch31"
 echo "icp_mismatch_pct = $&mismatch"
 
 * locked-like transient, 4 ps steps give 50 a cycle at 5 GHz
-save i(vddp) v(vctrl) v(kvctrl) v(ckp) v(kckp)
 tran 1p 15n 0 4p
 
 * pump and pfd power over two reference cycles
