@@ -436,3 +436,11 @@ that the same slip is not made twice.
        to 3 % (1.676 to 1.730 ps at ff_m40c). The noise budget's
        impulse-sensitivity extraction resolves the jitter to about 3 %.
      - Accepted, and the resolution is given with the jitter figures.
+   * - ``loop`` bench, detector cut to its input inverters
+     - With the detector replaced by the two inverters behind each phase
+       input and behind its clock, their outputs carried only a wire load,
+       and the probe run stopped with "timestep too small" at tt_25c and
+       ff_m40c. Before that, KLU refused the ``.ic`` on sel1, sel0 and chop,
+       which then reached only their sources.
+     - The detector stays whole, and only the counter's bit flip-flops,
+       which hold the count while the gate is closed, are left out.
