@@ -149,8 +149,11 @@ every bench at every corner, which took 45 minutes on 8 cores in the last CI run
 `.ci/run`, which does all of the above and prints the pending list and each
 bench's time. The bench times must sum to less than 12,000 s, counting the CPU
 time of the benches that run workers side by side, so that a 2-core machine
-finishes CI within its two hours. In the last CI run they summed to 7,358 s,
-and to 9,779 s with that CPU time.
+finishes CI within its two hours. In the CI run on 5dc3782 they summed to
+7,358 s, and to 9,779 s with that CPU time. The run on 6a73cf6, with the same
+benches but for the pump's return to one dc sweep a case, read 9,113 s and
+11,800 s, because every bench took about a quarter more CPU on the machine
+that day, so the margin is small.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
