@@ -49,21 +49,29 @@ rtl:
 logic: rtl venv
 	$(PYTHON) benches/logic.py
 
+# Logic through the OpenROAD flow into build/flow, without signoff
+.PHONY: flow
+
+flow: venv
+	$(PYTHON) benches/flow.py
+
 # Closed loop on transistors at one corner
+# signoff prints nothing while a bench runs, so the script follows the bench's
+# log until signoff ends. The folder is signoff's default, which plots.py reads.
 loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	bash scripts/follow_bench.sh $(CONFIG) loop $(CORNER) build/signoff/magquadclock.sim.loop
 
 # Closed loop with the whole IP, the counter's bit flip-flops included, outside CI
 .PHONY: loop-whole
 
 loop-whole: all
-	LOOP_WHOLE=1 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_whole_$(CORNER)
+	LOOP_WHOLE=1 bash scripts/follow_bench.sh $(CONFIG) loop $(CORNER) build/signoff/loop_whole_$(CORNER)
 
 # Block fits, cold start and sampled loop at one corner
 .PHONY: model-bench
 
 model-bench: all build/model/vco_bands.osdi
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	bash scripts/follow_bench.sh $(CONFIG) model $(CORNER) build/signoff/magquadclock.sim.model
 
 # Whole sign-off
 signoff: all

@@ -363,6 +363,8 @@ def main():
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
 
+    print(f"{CYCLES} reference cycles on transistors from lock with a {STEP * 1e12:.0f} ps step "
+          "(about 10 minutes at tt_25c)", flush=True)
     waves = run_spice("lock", ip_deck(top, band, icp_code, v_lock, state, reference_points(reference_first, CYCLES), enable, stop),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
