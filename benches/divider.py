@@ -34,9 +34,10 @@ SWEEP_RESOLUTION = 50e6
 DUTY_FREQUENCY = 5.0e9
 
 SWEEP_CYCLES = 22
-# Run the start states as long as the sweep. At the three corners every start
-# state already passes the lock test over injection cycles 2 to 18.
-START_CYCLES = 22
+# Run the start states for 18 cycles, so the lock test takes injection cycles 2
+# to 18. Every start state passed it at the three corners. The sweep keeps 22,
+# because near its top end the divider needs more cycles to settle.
+START_CYCLES = 18
 JUDGE_CYCLES = 16
 # Hold the clock for 1 ns, three times what the held divider takes to settle at
 # ss_125c.
@@ -72,19 +73,6 @@ JOBS = int(os.environ.get("DIVIDER_JOBS", "1"))
 
 class RunFailed(Exception):
     pass
-
-
-def environment():
-    """Read the sign-off settings, failing on any that is missing."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SPICE_USERINIT_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"divider: not set: {', '.join(missing)}")
-    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    if not init.is_file() or "osdi" not in init.read_text():
-        sys.exit(f"divider: {init} does not load the OSDI model")
-    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
 
 
 def run_deck(folder, text, data_name=None):
@@ -597,7 +585,7 @@ def start_states(vdd):
 
 
 def main():
-    work, header, netlist, vdd = environment()
+    work, header, netlist, vdd = spice.environment("divider")
     print(f"divider: corner {os.environ.get('SIGNOFF_CORNER', '?')}, vdd {vdd} V, {JOBS} ngspice at once", flush=True)
 
     # measure the unit cell

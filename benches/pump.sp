@@ -5,6 +5,14 @@ magquadclock pump bench
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
 
+* circuits of the two runs
+* The DC sweeps take only the static pump, and the transient only the loop,
+* because neither run reads the other's devices, and the ring oscillators'
+* operating point at every sweep point cost about a quarter of the bench.
+.param static_pump=1
+
+.if (static_pump == 0)
+
 * reference and feedback clocks
 * Both come from identical sources through kit inverters, so their edges
 * coincide and the loop sits exactly in phase.
@@ -123,6 +131,10 @@ Cw_kckfb_dummy kckfb_dummy 0 {cwire}
 Cw_kck3p kck3p 0 {cwire}
 Cw_kck3n kck3n 0 {cwire}
 
+.endif
+
+.if (static_pump == 1)
+
 * static pump
 * Held with up or dn on at the swept vctrl, one code at a time.
 vsu su 0 0
@@ -144,6 +156,8 @@ vdc vdc 0 0.35
 vmst vdc vst 0
 xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
 
+.endif
+
 .options method=trap
 * The stacked gates of the pfd and the preset decode leave nodes that only
 * off devices reach. At ss and -40 C their leakage is too small for the
@@ -153,6 +167,9 @@ xstatic sup sub sdn sdb vst c4 c3 c2 c1 c0 vdd 0 charge_pump
 .options rshunt=1e10
 
 .control
+* keep only the measured vectors
+save i(vmst)
+
 let supply = @vdd[dc]
 let codes = vector(3)
 let codes[0] = 1
@@ -227,6 +244,9 @@ echo "icp_mismatch_code31_pct = $&mismatch31"
 echo "icp_mismatch_pct = $&mismatch"
 
 * locked-like transient, 4 ps steps give 50 a cycle at 5 GHz
+alterparam static_pump=0
+reset
+save i(vddp) v(vctrl) v(kvctrl) v(ckp) v(kckp)
 tran 1p 15n 0 4p
 
 * pump and pfd power over two reference cycles

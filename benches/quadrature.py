@@ -103,21 +103,6 @@ def say(text):
         print(text, flush=True)
 
 
-def environment():
-    """Read the sign-off settings, failing on any that is missing."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VT_SIGMA_ONE_FIN",
-             "SPICE_USERINIT_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        sys.exit(f"quadrature: not set: {', '.join(missing)}")
-    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
-    if not init.is_file() or "osdi" not in init.read_text():
-        sys.exit(f"quadrature: {init} does not load the OSDI model")
-    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-            Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]),
-            float(os.environ["SIGNOFF_VT_SIGMA_ONE_FIN"]))
-
-
 def trim_nets(code):
     return " ".join("trim_high" if (code >> bit) & 1 else "trim_low" for bit in range(6, -1, -1))
 
@@ -450,16 +435,16 @@ def comparator_search(folder, header, netlist, cells, common, inputs, vdd):
     """a2 - b2 (V) at which dout flips, with the decisions at the given inputs.
 
     The inputs go into the first run beside the first step of the search,
-    because they do not depend on the threshold.
+    because they do not depend on the threshold. Each run's folder is named
+    after its first difference, which no other run repeats.
     """
-    runs = []
     decided = []
 
     def decide(differences):
         pairs = [(common + difference / 2, common - difference / 2) for difference in differences]
-        extra = [] if runs else list(inputs)
-        runs.append(len(pairs))
-        result = comparator_decisions(folder / f"run_{len(runs)}", header, netlist, cells, extra + pairs, vdd)
+        extra = [] if decided else list(inputs)
+        run = folder / f"at_{1e3 * differences[0]:.1f}mv"
+        result = comparator_decisions(run, header, netlist, cells, extra + pairs, vdd)
         decided.extend(result[:len(extra)])
         return result[len(extra):]
 
@@ -595,8 +580,12 @@ def run_seed(name, seed, sigma, extra, context):
                                 f"sel {key[0]} chop {key[1]}, {1e3 * (difference - threshold):.2f} mV from the threshold")
 
     # chain at the chosen codes
+    # Reuse the middle run when every code is the middle one, since the deck is then the same.
     codes = tuple(values[f"trim_{phase}"] for phase in PHASES)
-    trimmed, trimmed_duty, _ = chain_spacings(folder / "chain_trimmed", header, netlist, cells, codes, vdd)
+    if codes == (MIDDLE,) * 4:
+        trimmed = untrimmed
+    else:
+        trimmed, _, _ = chain_spacings(folder / "chain_trimmed", header, netlist, cells, codes, vdd)
     result = {
         "name": name, "untrimmed": untrimmed, "trimmed": trimmed, "codes": codes, "frozen": values["frozen"],
         "rounds": values["rounds"], "mismatches": mismatches, "duty": duty, "threshold": threshold,
@@ -630,7 +619,7 @@ def worst_error(spacings):
 
 
 def main():
-    work, header, netlist, vdd, sigma = environment()
+    work, header, netlist, vdd, sigma = spice.environment("quadrature", sigma=True)
     started = time.time()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     say(f"quadrature: corner {corner}, vdd {vdd} V, sigma {1e3 * sigma:.1f} mV for one fin, "

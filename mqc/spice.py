@@ -1,8 +1,10 @@
 """ngspice runs"""
 
+import os
 import re
 import resource
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -21,6 +23,29 @@ FAILED = re.compile(
 
 class SpiceError(RuntimeError):
     """An ngspice run that failed or left no usable output."""
+
+
+def environment(bench, sigma=False):
+    """Sign-off settings of a command bench: its folder, header, netlist and vdd.
+
+    With sigma the one-fin threshold sigma follows. Exits with the bench's
+    name on any setting that is missing, or when the user init does not load
+    the OSDI model.
+    """
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SPICE_USERINIT_DIR"]
+    if sigma:
+        names.append("SIGNOFF_VT_SIGMA_ONE_FIN")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        sys.exit(f"{bench}: not set: {', '.join(missing)}")
+    init = Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    if not init.is_file() or "osdi" not in init.read_text():
+        sys.exit(f"{bench}: {init} does not load the OSDI model")
+    settings = (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]), float(os.environ["SIGNOFF_VDD"]))
+    if sigma:
+        settings += (float(os.environ["SIGNOFF_VT_SIGMA_ONE_FIN"]),)
+    return settings
 
 
 def cpu_seconds():

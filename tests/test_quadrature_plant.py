@@ -60,3 +60,25 @@ def test_garbled_plant_fails(tmp_path, image):
     path.write_text("\n".join(lines[:-1] + ["1234"]) + "\n")
     with pytest.raises(bench.RunFailed):
         bench.run_loop(tmp_path, image, path)
+
+
+# Runs of the bench
+
+def test_comparator_search_runs_the_inputs_once(tmp_path, monkeypatch):
+    print("threshold search against a comparator that flips at +3.2 mV")
+    runs = []
+
+    def decisions(folder, header, netlist, cells, inputs, vdd):
+        runs.append((folder, len(inputs)))
+        return [int(a - b < 3.2e-3) for a, b in inputs]
+
+    monkeypatch.setattr(bench, "comparator_decisions", decisions)
+    inputs = [(0.54, 0.53), (0.53, 0.54), (0.5315, 0.53)]
+    threshold, step, decided = bench.comparator_search(tmp_path, None, None, None, 0.53, inputs, VDD)
+    print(f"{len(runs)} runs, threshold {1e3 * threshold:.2f} mV")
+    assert threshold == pytest.approx(3.25e-3)
+    assert step == pytest.approx(bench.THRESHOLD_STEP)
+    assert decided == [0, 1, 1]
+    assert runs[0][1] == len(inputs) + 1
+    assert all(size == 1 for _, size in runs[1:])
+    assert len({folder for folder, _ in runs}) == len(runs)

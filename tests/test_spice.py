@@ -95,3 +95,47 @@ def test_source_stepping_failure_voids_the_run():
     print("source stepping fails as well")
     log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
     assert spice.FAILED.search(log)
+
+
+# Sign-off settings
+
+@pytest.fixture
+def settings(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\nosdi /kit/bsimcmg.osdi\n")
+    values = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+              "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "0.665",
+              "SIGNOFF_VT_SIGMA_ONE_FIN": "0.015", "SPICE_USERINIT_DIR": str(init)}
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    return tmp_path, init
+
+
+def test_environment_reads_the_settings(settings):
+    print("every setting present, with and without the sigma")
+    folder, _ = settings
+    work, header, netlist, vdd = spice.environment("divider")
+    assert (work, header, netlist) == (folder / "run", folder / "header.spice", folder / "cells.spice")
+    assert vdd == pytest.approx(0.665)
+    *_, sigma = spice.environment("quadrature", sigma=True)
+    assert sigma == pytest.approx(0.015)
+
+
+def test_environment_exits_on_a_missing_setting(settings, monkeypatch):
+    print("SIGNOFF_VDD unset, then the sigma unset")
+    monkeypatch.delenv("SIGNOFF_VT_SIGMA_ONE_FIN")
+    assert len(spice.environment("divider")) == 4
+    with pytest.raises(SystemExit, match="quadrature: not set: SIGNOFF_VT_SIGMA_ONE_FIN"):
+        spice.environment("quadrature", sigma=True)
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(SystemExit, match="divider: not set: SIGNOFF_VDD"):
+        spice.environment("divider")
+
+
+def test_environment_exits_without_the_osdi_model(settings):
+    print("user init that does not load the OSDI model")
+    _, init = settings
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    with pytest.raises(SystemExit, match="does not load the OSDI model"):
+        spice.environment("divider")
