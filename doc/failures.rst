@@ -444,3 +444,80 @@ that the same slip is not made twice.
        which then reached only their sources.
      - The detector stays whole, and only the counter's bit flip-flops,
        which hold the count while the gate is closed, are left out.
+   * - ``flow`` bench, first run at 40 % utilisation
+     - The stock flow took 13.0 min of wall time and 1,322 CPU seconds on
+       two cores, against a budget of about 10 min. Detailed routing took
+       540 s of it, with about 4.5 min in the router's first three passes
+       over the whole block and the rest in the passes that cleared the last
+       few violations. Area-mapped synthesis gave more cells (3,182 against
+       3,038), and a lower placement density left the first pass unchanged.
+     - Utilisation raised to 55 % with a placement density of 0.65, and
+       fewer hold buffers (below). On two cores the bench still took 12 to
+       14 min. It now gives the flow half the machine's cores, at most four,
+       and took 7.8 min and 1,092 CPU seconds on 8 cores.
+   * - ``flow``, hold check on ``count``
+     - With ``-min 0`` on ``count`` and a hold check against the rising
+       edge, the flow put 87 of its 206 hold buffers on the eleven count
+       inputs, although ``count`` does not change from the edge that lowers
+       ``gate`` until the gate opens again, eight cycles after the read.
+     - ``set_false_path -hold`` from ``count``, beside its two-cycle setup
+       path. With this, a hold margin of 10 ps in place of 20 ps and 55 %
+       utilisation, the block fell from 3,594 to 3,473 cells.
+   * - ``flow``, a second run in a used work folder
+     - ORFS rebuilds from file dates, not from changed settings, so a run
+       with new settings in a used folder kept the previous run's netlist.
+     - The bench empties its ORFS folders (results, logs, reports, objects)
+       before every run.
+   * - ``flow``, Liberty of the timing session
+     - A file glob of the platform's fast Liberty read two SIMPLE libraries,
+       and OpenSTA warned that the library already existed (STA-1140).
+     - The bench reads SLOW_LIB_FILES and FAST_LIB_FILES from the ORFS
+       Makefile, so its session loads exactly the files that the flow
+       loaded.
+   * - ``counter`` bench with KLU and a largest step of 6 to 8 ps, ff_m40c
+     - "timestep too small" on ck2, 14 ps and 0.41 ns after the start with
+       7 and 8 ps, and at 131.2 ns, just after the gate closes, with 6 ps.
+     - The 5 ps step is kept.
+   * - ``counter`` bench with KLU alone
+     - The counts held, but the hold's leakage power at ff_m40c moved from
+       0.96 to 1.06 nW. That figure reads 0.88 to 1.06 nW with either solver
+       and a largest hold step of 0.5 to 2 ns, and the CPU that KLU saved
+       could not be told from the spread between runs.
+     - The default solver is kept.
+   * - ``pfd`` bench with a largest step above 1.9 ps, ff_m40c
+     - 8 and 20 ps stopped with "timestep too small" on ref between 1.5 and
+       3.1 ns. 4 ps ran, but the static offset moved from −1.205 to
+       −0.829 ps and the gain linearity from 2.39 to 3.78 %, because the net
+       charge integrates pump pulses a few tens of picoseconds long.
+     - The 1.9 ps step is kept.
+   * - ``quadrature`` bench, duty_offset case on the nominal detector run
+     - The nominal run starts its averagers at vdd·(1 − 100/400), 7 to
+       10 mV from where the other draws start them, and its readings came
+       out 0.05 to 0.27 ps from those of the case's own run, by up to
+       0.07 ps more on one spacing than on another. Put into the case's
+       plant, they changed the untrimmed decision at sel 1, chop 1 at
+       ss_125c and ff_m40c, and the i code at ff_m40c from 64 to 65.
+     - The case keeps its own detector run.
+   * - ``pfd`` bench started 0.5 ns earlier and stopped 50 ps after its window
+     - With the clocks first rising at 0.5 ns and the run cut from 6.5 to
+       5.55 ns, ss_125c and ff_m40c stopped with "timestep too small" on
+       ven#branch at 2.5 ns, on the falling clock edge, although nothing
+       switches in the time taken out.
+     - The original schedule is kept.
+   * - ``divider`` bench, sweep of 18 injection cycles
+     - The lock test then starts two cycles after the metastable start, and
+       the divider needs longer near its top end. The top end fell from
+       52.04 to 16.77 GHz at tt_25c, from 38.15 to 12.31 GHz at ss_125c and
+       from 67.39 to 22.62 GHz at ff_m40c.
+     - The sweep keeps 22 cycles. Only the start states, which all lock
+       within two cycles at the three corners, run 18.
+   * - KLU in the ``quadrature``, ``fbdiv``, ``detector``, ``pump``, ``pfd``
+       and ``vco`` decks
+     - No saving could be told from the spread between runs on the shared
+       machine, where the unchanged pump deck took 77 s of CPU in one run
+       and 105 s in another. In ngspice's own breakdown of a quadrature
+       detector run, the OSDI model evaluation took 92 % of the analysis
+       and factoring and solving 5 %, which KLU cut by a quarter. In the
+       5 GHz run of the ``fbdiv`` deck it took longer.
+     - The default solver is kept. The ``pump`` deck runs its DC sweeps on
+       the static pump alone and its transient without it.
