@@ -53,7 +53,7 @@ logic: rtl venv
 .PHONY: flow
 
 flow: venv
-	$(PYTHON) benches/flow.py
+	$(PYTHON) benches/flow.py --plot doc/plots/routed_logic.png
 
 # Closed loop on transistors at one corner
 # signoff prints nothing while a bench runs, so the script follows the bench's
