@@ -259,7 +259,7 @@ changes, and why they were made.
 Results
 -------
 
-The figures below are from the CI run named at the end of this section,
+The figures below are from the release run named at the end of this section,
 at the three corners that are signed off. Each row names its bench and
 whether the figure comes from the transistors (schematic with estimated wire
 loads) or from the model. A bench is rerun with ``signoff sim
@@ -396,25 +396,113 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - 103, 15, 8 µW
      - ``divider``, transistors
 
-The figures are from CI's run of ``.ci/run`` on a clean clone of commit
-5dc3782 (``signoff run`` ended SIGNOFF OPEN, 26 of 30 items met). The FoM
-of the locked IP, 10·log10((jitter/1 s)²·(power/1 mW)), with the detector's
-power added, is −229.9 dB at tt_25c, −228.2 dB at ss_125c and −230.3 dB at
-ff_m40c, computed here from the ``model`` bench's jitter and the ``loop``
-and ``detector`` benches' power at the same corner.
+The figures are from the release run, ``signoff run --release`` on a clean
+clone of commit fb35a7f (see the README's sign-off state). The random
+jitter, its sources and the FoM are in the next section.
 
-The jitter is an estimate from simulated impulse sensitivities and device
-noise through the sampled loop model, because ngspice has no periodic noise
-analysis and its devices are silent in transient. The reference is taken as
-noiseless, and the VCO buffers, dividers and phase buffers are not in it.
-The impulse-sensitivity extraction resolves the estimate to about 3 %. The
-3 ps stretch row is missed at ss_125c (3.03 ps).
 The loop bench holds the detector in reset, as it is until the skew loop
 starts, so the detector's own power comes from the detector bench. Its
 transistor runs leave out the counter's eleven bit flip-flops, which hold the
 count while the gate is closed. Against the whole IP (``make loop-whole``)
 the ten phase errors moved by 0.012 ps at most and the power by less than
 1 µW.
+
+.. image:: plots/tuning_curves.png
+
+.. image:: plots/lock_transient.png
+
+The tuning curves are the ``vco`` bench's 16 bands at tt_25c. The lock
+transient shows the model's cold start with the logic at tt_25c and the
+``loop`` bench's ten transistor cycles after the 20 ps step against the
+behavioural loop. Both are drawn by ``scripts/plots.py`` from the release
+run.
+
+Phase noise and jitter
+----------------------
+
+The random jitter is an estimate. The ``model`` bench kicks the running ring
+with 20 small charges to get its impulse sensitivity, holds the ring at 16
+points of its cycle for ``.noise``, and adds the replica bias, the pump and
+the filter resistor, each through its own transfer of the sampled loop
+model, from 10 kHz to 100 MHz. ngspice has no periodic noise analysis and its
+devices are silent in transient, so no transient run gives random jitter.
+The reference is taken as noiseless, and the VCO buffers, dividers and phase
+buffers are not in the estimate. The extraction resolves it to about 3 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 18 18
+
+   * - Source (``model`` bench, estimate, schematic)
+     - Budget
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Ring with its replica bias
+     - 1.5 ps
+     - 1.99 ps
+     - 2.76 ps
+     - 1.61 ps
+   * - of it, the ring's devices
+     -
+     - 1.586 ps
+     - 2.308 ps
+     - 1.243 ps
+   * - of it, the replica bias
+     -
+     - 1.202 ps
+     - 1.509 ps
+     - 1.023 ps
+   * - Charge pump and PFD
+     - 1.0 ps
+     - 0.71 ps
+     - 1.18 ps
+     - 0.57 ps
+   * - Filter resistor
+     - 0.5 ps
+     - 0.33 ps
+     - 0.38 ps
+     - 0.27 ps
+   * - Dividers and buffers
+     - 0.5 ps
+     - not estimated
+     - not estimated
+     - not estimated
+   * - Total, 10 kHz to 100 MHz
+     - 4.0 ps (3.0 ps stretch)
+     - 2.14 ps
+     - 3.03 ps
+     - 1.73 ps
+   * - Locked L(f) at 100 kHz, 1 MHz and 10 MHz
+     -
+     - −109.1, −102.5, −100.8 dBc/Hz
+     - −104.5, −98.8, −97.6 dBc/Hz
+     - −111.5, −106.0, −102.6 dBc/Hz
+   * - Free-running ring L(1 MHz)
+     -
+     - −78.7 dBc/Hz
+     - −76.4 dBc/Hz
+     - −80.1 dBc/Hz
+   * - FoM, with the power of the locked IP and the detector
+     -
+     - −229.9 dB
+     - −228.2 dB
+     - −230.3 dB
+
+The ring sets most of the total. At tt_25c its thermal noise is 86 % of the
+variance, the pump 11 %, the filter resistor 2 % and the ring's flicker noise
+1 %. The pump sets the locked phase noise below about 300 kHz, and the ring's
+thermal noise sets it above. The ring with its bias is over its 1.5 ps share
+at every corner, and the pump over its 1.0 ps share at ss_125c (1.18 ps). The
+total still meets 4 ps at every corner, because the shares add up linearly to
+3.5 ps while the sources add as variances. The 3 ps stretch row is missed at
+ss_125c (3.03 ps).
+
+The FoM is 10·log10((jitter/1 s)²·(power/1 mW)), with the ``loop`` bench's
+power of the locked IP and the ``detector`` bench's power added at the same
+corner.
+
+.. image:: plots/phase_noise.png
 
 Quadrature
 ----------
@@ -564,6 +652,37 @@ The divider's own outputs are within 1 % of 50 %. The phase buffers add up
 to 3.5 %, because the trim load slows one edge of the input stage more than
 the other. The ADC samples on rising edges only, which the skew loop aligns.
 
+Control logic
+-------------
+
+The control logic goes through the stock OpenROAD flow of the ASAP7 platform
+in the ``flow`` bench, with the project's SDC at the 250 MHz reference, a 5 %
+derate and the slow and fast corners in one run. The routed block is timed
+again with the parasitics extracted from its layout. Its constraints and the
+worst paths are in the logic's guide (``doc/logic.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure (``flow`` bench, routed layout of the logic)
+     - slow corner
+     - fast corner
+   * - Worst setup slack at 4000 ps, 5 % derate
+     - 245.24 ps
+     - 534.48 ps
+   * - Worst hold slack, 5 % derate
+     - 53.06 ps
+     - 17.49 ps
+   * - Route violations (DRC markers and antenna nets)
+     - 0
+     -
+   * - Cells with a timing view, and their area
+     - 3,473 cells, 406.37 µm²
+     -
+
+.. image:: plots/routed_logic.png
+
 Wire loads doubled
 ------------------
 
@@ -623,5 +742,7 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-Every figure not yet met and every part not yet built is listed in
-``signoff/pending``, which CI prints.
+The release run on commit fb35a7f ended ``SIGNOFF FAIL`` on one row, the
+step comparison of transistors and model (``model_agreement``), which is
+unmet after three recorded attempts. Every figure not yet met is listed in
+``signoff/pending``, which CI prints, with its run.

@@ -410,3 +410,82 @@ three cycles after release. It prints ``unknown_outputs = 0``.
 The planted slip ``tests/faults/band_search_compare.patch`` makes the band
 search keep a bit when the count is below the target. With it applied, the
 bench reports 23 failed checks.
+
+Physical implementation
+-----------------------
+
+The ``flow`` bench (``benches/flow.py``, also ``make flow``) takes
+``mqc_logic`` through the stock OpenROAD-flow-scripts ASAP7 platform from
+RTL to a routed block and GDS. Its settings are in ``flow/config.mk`` and
+its constraints in ``flow/mqc_logic.sdc``. Synthesis maps to the slow
+corner's Liberty, and the flow repairs timing at the slow and the fast
+corner together (``CORNERS = slow fast``). After the last stage the bench
+times the routed block again in OpenROAD, with both corners' Liberty, the
+extracted parasitics of the final layout and the project's SDC. Built files
+stay in the bench's run folder, or in ``build/flow`` for ``make flow``, and
+are never committed.
+
+The SDC is written in ps and fF, as the platform's Liberty is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Port or path
+     - Constraint
+   * - ``clk``
+     - Clock ``ref``, 4000 ps. Derate 0.95 early and 1.05 late on every
+       cell and net.
+   * - ``fb``
+     - Clock ``fb``, 1970 ps, because the feedback clock reaches about
+       508 MHz in the fastest band at ff_m40c with N = 16 before the band
+       search. The crossings between ``fb`` and ``ref`` are bounded to
+       1000 ps (Gray count into the falling-edge capture) and 2000 ps (reset
+       into the counter), with no hold check.
+   * - Register port
+     - Inputs and ``reg_rdata`` with 1600 ps of the cycle outside the block
+   * - ``dout``
+     - Input delay 1000 ps, since the comparator decides within 0.7 ns of the
+       rising edge
+   * - ``count[10:0]``
+     - Input delay 2000 ps, a two-cycle setup path and no hold check, because
+       the count is read two edges after the one that lowers ``gate`` and
+       holds until the gate opens again
+   * - ``rst_n``
+     - Bounded to 1000 ps, no removal check, because it only clears the
+       reset synchroniser
+   * - Outputs to the analog blocks
+     - Output delay 0 into 5 fF
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure (``flow`` bench, routed layout with extracted parasitics)
+     - slow corner
+     - fast corner
+   * - Worst setup slack
+     - 245.24 ps
+     - 534.48 ps
+   * - Worst hold slack
+     - 53.06 ps
+     - 17.49 ps
+   * - Route violations (DRC markers and antenna nets)
+     - 0
+     -
+   * - Cells with a timing view, and their area
+     - 3,473 cells, 406.37 µm²
+     -
+
+The worst setup path runs from ``reg_addr`` to ``reg_rdata`` through the
+read multiplexer. The figures are those of the release run on commit fb35a7f,
+and every run of the bench since its last SDC change gave the same. The bench took 9 minutes and 1,258 CPU seconds on four
+cores in the release run, most of it in detailed routing.
+
+.. image:: plots/routed_logic.png
+
+The plot is made by ``make flow`` with ``scripts/plot_routed_logic.py`` from
+the final GDS. The planted slip ``tests/faults/flow_period_ns.patch`` writes
+the reference period as 4 in the picosecond SDC. In the release run the flow
+then read −3549.56 ps of setup slack and −73.67 ps of hold slack at the slow
+corner with 4,397 cells, and the ``flow_setup`` row failed.

@@ -27,16 +27,21 @@ tables that `scripts/sizing_tables.py` extracts from the kit's models. The
 control logic in `rtl/` is synthesisable SystemVerilog clocked by the
 reference. After reset it searches the band, trims the pump current from
 counts at two preset taps, closes the loop, detects lock and runs the skew
-loop. Its ports and registers are in `doc/logic.rst`.
+loop. Its ports and registers are in `doc/logic.rst`. The logic goes through
+the kit's stock OpenROAD flow (`benches/flow.py`, settings and SDC in
+`flow/`), and its routed layout is the only one in the IP: no analog block is
+drawn on ASAP7, so doubled wire loads stand in for the analog layout.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads (0.15 fF a net),
-and each row names its bench and whether it comes from the transistors or the
-model. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
---corner CORNER`. The figures are those of the last CI run on a clean clone (commit 5dc3782).
-The datasheet, `doc/datasheet.rst`, has the quadrature, locking-range, duty
-cycle, doubled-wire and crossing results.
+Every figure of the analog blocks is from the schematic with estimated wire
+loads (0.15 fF a net), and the logic's are from its routed layout. Each row
+names its bench and whether it comes from the transistors, the model or the
+layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
+--corner CORNER`. The figures are those of the release run on a clean clone
+of commit fb35a7f. The datasheet, `doc/datasheet.rst`, has
+the phase noise by source, the quadrature, locking-range, duty cycle, logic,
+doubled-wire and crossing results.
 
 | figure | limit | tt_25c | ss_125c | ff_m40c | bench, source |
 |---|---|---|---|---|---|
@@ -71,6 +76,9 @@ cycle, doubled-wire and crossing results.
 | supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 2.04 mW | 1.47 mW | 2.89 mW | `loop`, transistors (the limit is at tt_25c) |
 | detector power | | 0.21 mW | 0.18 mW | 0.26 mW | `detector`, transistors |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 16, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
+| logic route violations after the OpenROAD flow | 0 | 0 | | | `flow`, routed layout of the logic |
+| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 245.24, 17.49 ps | | | `flow`, routed layout with extracted parasitics |
+| logic cells and area | | 3,473, 406.37 µm² | | | `flow`, routed layout |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
@@ -100,9 +108,10 @@ the detector is held in reset. The counter's input inverter, gate
 synchroniser and clock gate stay, so ck2 carries its real load. Against a run with
 the whole IP, as `make loop-whole` makes it, every one of the ten phase errors
 came within 0.012 ps and the power within 1 µW at the three corners, and the
-whole IP's transistor runs took about 60 % more CPU. The model and loop benches of one sign-off run share
+whole IP's transistor runs took about 60 % more CPU. The model and loop benches of one sign-off run still share
 their block measurements at each corner: the first to start makes them and the
-other reads them.
+other reads them. That breaks the rule that benches share no results, and it
+is listed in `signoff/pending` until each bench measures its own blocks.
 
 ![VCO tuning curves](doc/plots/tuning_curves.png)
 
@@ -112,14 +121,43 @@ other reads them.
 
 ![Divider locking ranges](doc/plots/locking_ranges.png)
 
-The tuning curves and the lock transient are made by `scripts/plots.py` from
-the `vco`, `model` and `loop` runs at tt_25c, the locking ranges by the same
-script from the `divider` runs at the three corners, and the phase noise by
-`python -m mqc.noise --plot` from the noise budget of the `model` run at
-tt_25c.
+![Routed control logic](doc/plots/routed_logic.png)
 
-Figures that are not met yet, and every part of the specification that is not
-built yet, are listed in `signoff/pending`.
+The tuning curves and the lock transient are made by `scripts/plots.py` from
+the `vco`, `model` and `loop` runs at tt_25c of the release run, the locking
+ranges by the same script from its `divider` runs at the three corners, and
+the phase noise by `python -m mqc.noise --plot` from the noise budget of its
+`model` run at tt_25c. The routed logic is drawn by `make flow`
+(`scripts/plot_routed_logic.py`) from the flow's final GDS.
+
+## Sign-off state
+
+The release run, `signoff run signoff/magquadclock.toml --release` on a
+clean clone of commit fb35a7f with an empty HOME, ended `SIGNOFF FAIL`,
+because a release allows nothing open. The lock check passed, 29 of the 30
+rows of the specification were met at every corner, and the four planted
+faults were caught. It took 40 minutes on 8 cores. One row stands:
+
+| row | limit | best figure (tt_25c, ss_125c, ff_m40c) | state |
+|---|---|---|---|
+| `model_agreement` | ≤ 20 % | 44.87, 46.18, 19.35 % | unmet after analysis and three recorded attempts, in `signoff/pending` with its cause; the locked limits give it no `out_of_reach` entry, so it fails the release |
+
+The stretch rows gate nothing. The 3 ps jitter row is missed at ss_125c
+(3.03 ps), and the 1 ps quadrature row is met at every corner (0.72 ps at
+worst).
+
+The rest of `signoff/pending` is the project's own list, which signoff does
+not judge: the block measurements that the model and loop benches share, and
+measured shortfalls with their runs (doubled wire loads, corner crossings,
+the averager's kT/C noise, the divider's static low end, the ring's power
+against its budget line, and others).
+
+| planted fault | slip | caught by |
+|---|---|---|
+| `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (23 failed checks) |
+| `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` |
+| `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` |
+| `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3549.56 ps) |
 
 ## Setting up and running
 
@@ -141,19 +179,38 @@ The second passes the unit tests:
     make test
 
 Both create the Python environment in `build/venv` from `requirements.txt`
-(numpy, scipy, python-control, matplotlib, pytest) on first use. `make rtl`
-lints the logic with Verilator and synthesises it with Yosys, `make logic`
-runs its testbench, and `make model-bench` runs the model bench at one corner
-(`CORNER=ss_125c` picks another). `make signoff` runs the whole sign-off,
-every bench at every corner, which took 45 minutes on 8 cores in the last CI run. CI runs
-`.ci/run`, which does all of the above and prints the pending list and each
-bench's time. The bench times must sum to less than 12,000 s, counting the CPU
-time of the benches that run workers side by side, so that a 2-core machine
-finishes CI within its two hours. In the CI run on 5dc3782 they summed to
-7,358 s, and to 9,779 s with that CPU time. The run on 6a73cf6, with the same
-benches but for the pump's return to one dc sweep a case, read 9,113 s and
-11,800 s, because every bench took about a quarter more CPU on the machine
-that day, so the margin is small.
+(numpy, scipy, python-control, matplotlib, pytest) on first use, so the first
+run needs PyPI. `make loop` also writes the sizing tables to `build/tables`
+(printed on every run) and compiles the Verilog-A oscillators into
+`build/model`. It then runs the `loop` bench through `signoff sim` and shows
+the bench's log while it runs, because `signoff sim` itself prints only at
+the end. The bench runs up to three ngspice at once and took 15 minutes on two
+to three cores, about 10 of them in the ten-cycle transistor run, which
+prints nothing until it ends. The run ends with signoff's own lines, one a
+row, and its last line says where the runs are
+(`build/signoff/magquadclock.sim.loop/spec/loop/tt_25c/command.log` is the
+bench's log). `signoff sim` gives no verdict. It exits 1 when a row is
+missed, so while `model_agreement` is open (see below) `make loop` ends with
+`Error 1` after a complete run. `make test` takes under a minute.
+
+`make rtl` lints the logic with Verilator and synthesises it with Yosys,
+`make logic` runs its testbench, `make flow` takes it through the OpenROAD
+flow into `build/flow` and redraws `doc/plots/routed_logic.png`, and
+`make model-bench` runs the model bench at one corner. `CORNER=ss_125c` picks
+another corner for `make loop` and `make model-bench`. If your Python lacks
+`venv`, install Debian's `python3-venv` or give another Python with
+`PYTHON_BASE=/usr/bin/python3`, as `.ci/run` does. `make signoff` runs the
+whole sign-off, every bench at every corner and the planted faults, which
+took 40 minutes on 8 cores in the release run.
+
+CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
+`make test` and `signoff run`, and prints the pending list and each bench's
+time. The bench times must sum to less than 12,000 s, counting the CPU time
+of the benches that run workers side by side, so that a 2-core machine
+finishes CI within its two hours. In the release run they summed to 6,457 s,
+and to 8,733 s with that CPU time, the flow's 1,258 CPU seconds included.
+The same code's CPU times have swung by up to 40 % between runs on this
+machine.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
@@ -167,16 +224,19 @@ the datasheet (`doc/datasheet.rst`):
 | `make detector-matching` | the detector alone over mismatch seeds, its reading error per spacing |
 | `make comparator-noise` | the detector comparator's input-referred noise at the three corners |
 
+The make targets outside CI take `JOBS` (ngspice runs at once, 6 by default), `BENCHES` (a comma list that narrows `wires2x` and `crossings`), `WIRES_BASE` (the sign-off run that the doubled wires are set against), `SEEDS` (detector matching) and `SEED` and `SPAN` (skew loop).
+
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `magquadclock.sp`, which connects them |
 | `rtl/` | the control logic, one module a file, and its lint waivers |
-| `benches/` | ngspice decks and Python command benches, one a row group; `benches/logic/` holds the logic's testbench and plant |
+| `benches/` | ngspice decks and Python command benches, one a row group; `benches/logic/` holds the logic's testbench and plant, and `benches/flow.py` the logic's OpenROAD flow |
+| `flow/` | the flow's settings, the logic's SDC and the timing session of the routed block |
 | `model/` | the behavioural loop and the cold start: Verilog-A oscillators, XSPICE dividers and PFD, the logic in d_cosim |
 | `mqc/` | the ngspice runner, measurement code, the sampled loop model, the step comparison and the noise budget |
-| `scripts/` | sizing tables, the filter sizing, the plots, the wire-load and crossing tables, the detector's matching and noise estimates, and CI's bench times |
+| `scripts/` | sizing tables, the filter sizing, the plots and the routed-logic picture, the wire-load and crossing tables, the detector's matching and noise estimates, the bench-log follower and CI's bench times |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, conventions, the logic's guide, the design review, the design failures met so far, the generated wire-load and crossing tables, and the plots |
