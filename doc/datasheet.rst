@@ -736,6 +736,7 @@ These gave no figure, and each stays in ``signoff/pending``:
 - ``quadrature`` at the passive crossings: not run, because each run takes
   about 1,500 CPU seconds. The detector's own bench covers the detector
   there.
+
 Blocks without a resistor or capacitor of the kit (pfd, feedback divider,
 counter, VCO buffer, divider and phase buffer) get no passive crossing.
 

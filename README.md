@@ -39,7 +39,8 @@ loads (0.15 fF a net), and the logic's are from its routed layout. Each row
 names its bench and whether it comes from the transistors, the model or the
 layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
 --corner CORNER`. The figures are those of the release run on a clean clone
-of commit fb35a7f. The datasheet, `doc/datasheet.rst`, has
+of commit fb35a7f, and CI's run of `.ci/run` on a clean clone of 7912694
+printed every one of them again. The datasheet, `doc/datasheet.rst`, has
 the phase noise by source, the quadrature, locking-range, duty cycle, logic,
 doubled-wire and crossing results.
 
@@ -144,7 +145,10 @@ faults were caught. It took 40 minutes on 8 cores. One row stands:
 
 The stretch rows gate nothing. The 3 ps jitter row is missed at ss_125c
 (3.03 ps), and the 1 ps quadrature row is met at every corner (0.72 ps at
-worst).
+worst). CI's run of `.ci/run` on a clean clone of commit 7912694, with
+shared/ beside it and an empty HOME, ended `SIGNOFF OPEN` with the same
+items (the one failing row is on the pending list), 346 tests passed and one
+listed miss, exit 0, in 38 minutes.
 
 The rest of `signoff/pending` is the project's own list, which signoff does
 not judge: the block measurements that the model and loop benches share, and
@@ -155,15 +159,17 @@ against its budget line, and others).
 | planted fault | slip | caught by |
 |---|---|---|
 | `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (23 failed checks) |
-| `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` |
-| `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` |
+| `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` (8.28 to 11.28 dB) |
+| `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` (7 runs at each corner) |
 | `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3549.56 ps) |
 
 ## Setting up and running
 
 You need the tools of this machine: ngspice 45 with OSDI and d_cosim,
-OpenVAF, Icarus Verilog 13, Verilator, Yosys with `read_slang`, GNU make,
-Python 3.11 with `venv`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
+OpenVAF, Icarus Verilog 13, Verilator, Yosys with `read_slang`, OpenROAD with
+OpenROAD-flow-scripts and its ASAP7 platform under `$FLOW_HOME`, KLayout's
+Python module in `$PYTHON_EXE` (for the routed-logic plot), GNU make, Python
+3.11 with `venv`, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
 project's sign-off tool, which must be installed on the PATH. `signoff`
 judges every figure against the specification's locked limits. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -201,14 +207,15 @@ another corner for `make loop` and `make model-bench`. If your Python lacks
 `venv`, install Debian's `python3-venv` or give another Python with
 `PYTHON_BASE=/usr/bin/python3`, as `.ci/run` does. `make signoff` runs the
 whole sign-off, every bench at every corner and the planted faults, which
-took 40 minutes on 8 cores in the release run.
+took 38 minutes on 8 cores in the last CI run.
 
 CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
 `make test` and `signoff run`, and prints the pending list and each bench's
 time. The bench times must sum to less than 12,000 s, counting the CPU time
 of the benches that run workers side by side, so that a 2-core machine
-finishes CI within its two hours. In the release run they summed to 6,457 s,
-and to 8,733 s with that CPU time, the flow's 1,258 CPU seconds included.
+finishes CI within its two hours. In the CI run on 7912694 they summed to
+5,968 s, and to 8,396 s with that CPU time, the flow's 1,221 CPU seconds
+included (6,457 and 8,733 s in the release run).
 The same code's CPU times have swung by up to 40 % between runs on this
 machine.
 
