@@ -6,36 +6,39 @@ vbuf vdd_buf 0 pwl(0 0 100p {vdd})
 vload vdd_load 0 pwl(0 0 100p {vdd})
 
 * control voltage through the loop filter resistance, 0.2 to 0.5 V in four steps
-vsrc vsrc 0 pwl(0 0.2 13.5n 0.2 13.51n 0.3 26n 0.3 26.01n 0.4 38.5n 0.4 38.51n 0.5)
+vsrc vsrc 0 pwl(0 0.2 15.5n 0.2 15.51n 0.3 30n 0.3 30.01n 0.4 44.5n 0.4 44.51n 0.5)
 rctrl vsrc vctrl {10k*rscale}
 cw_vctrl vctrl 0 {cwire}
 
-* band code 0 to 15 in 0.75 ns steps, starting 0.5 ns after each step of vctrl
+* band code 0 to 15, starting 0.5 ns after each step of vctrl
+* Codes 0 to 7 hold for 0.75 ns and codes 8 to 15 for 1.0 ns. The slow codes need the
+* longer window because ss_125c's band 15 runs near 2.1 GHz, and the period fit is sure
+* of two edges of one kind only when about 1.2 periods follow the 0.2 ns of settling.
 * The sources give the complement, and kit inverters drive the band inputs with rail levels.
 vcode0 code0b 0 pwl(0 {vdd}
-+ 2.25n {vdd} 2.26n 0 3n 0 3.01n {vdd} 3.75n {vdd} 3.76n 0 4.5n 0 4.51n {vdd} 5.25n {vdd} 5.26n 0 6n 0 6.01n {vdd} 6.75n {vdd} 6.76n 0 7.5n 0 7.51n {vdd}
-+ 8.25n {vdd} 8.26n 0 9n 0 9.01n {vdd} 9.75n {vdd} 9.76n 0 10.5n 0 10.51n {vdd} 11.25n {vdd} 11.26n 0 12n 0 12.01n {vdd} 12.75n {vdd} 12.76n 0
-+ 13.5n 0 13.51n {vdd} 14.75n {vdd} 14.76n 0 15.5n 0 15.51n {vdd} 16.25n {vdd} 16.26n 0 17n 0 17.01n {vdd} 17.75n {vdd} 17.76n 0 18.5n 0 18.51n {vdd} 19.25n {vdd} 19.26n 0
-+ 20n 0 20.01n {vdd} 20.75n {vdd} 20.76n 0 21.5n 0 21.51n {vdd} 22.25n {vdd} 22.26n 0 23n 0 23.01n {vdd} 23.75n {vdd} 23.76n 0 24.5n 0 24.51n {vdd} 25.25n {vdd} 25.26n 0
-+ 26n 0 26.01n {vdd} 27.25n {vdd} 27.26n 0 28n 0 28.01n {vdd} 28.75n {vdd} 28.76n 0 29.5n 0 29.51n {vdd} 30.25n {vdd} 30.26n 0 31n 0 31.01n {vdd} 31.75n {vdd} 31.76n 0
-+ 32.5n 0 32.51n {vdd} 33.25n {vdd} 33.26n 0 34n 0 34.01n {vdd} 34.75n {vdd} 34.76n 0 35.5n 0 35.51n {vdd} 36.25n {vdd} 36.26n 0 37n 0 37.01n {vdd} 37.75n {vdd} 37.76n 0
-+ 38.5n 0 38.51n {vdd} 39.75n {vdd} 39.76n 0 40.5n 0 40.51n {vdd} 41.25n {vdd} 41.26n 0 42n 0 42.01n {vdd} 42.75n {vdd} 42.76n 0 43.5n 0 43.51n {vdd} 44.25n {vdd} 44.26n 0
-+ 45n 0 45.01n {vdd} 45.75n {vdd} 45.76n 0 46.5n 0 46.51n {vdd} 47.25n {vdd} 47.26n 0 48n 0 48.01n {vdd} 48.75n {vdd} 48.76n 0 49.5n 0 49.51n {vdd} 50.25n {vdd} 50.26n 0)
++ 2.25n {vdd} 2.26n 0 3n 0 3.01n {vdd} 3.75n {vdd} 3.76n 0 4.5n 0 4.51n {vdd} 5.25n {vdd} 5.26n 0 6n 0 6.01n {vdd} 6.75n {vdd} 6.76n 0
++ 7.5n 0 7.51n {vdd} 8.5n {vdd} 8.51n 0 9.5n 0 9.51n {vdd} 10.5n {vdd} 10.51n 0 11.5n 0 11.51n {vdd} 12.5n {vdd} 12.51n 0 13.5n 0 13.51n {vdd} 14.5n {vdd} 14.51n 0
++ 15.5n 0 15.51n {vdd} 16.75n {vdd} 16.76n 0 17.5n 0 17.51n {vdd} 18.25n {vdd} 18.26n 0 19n 0 19.01n {vdd} 19.75n {vdd} 19.76n 0 20.5n 0 20.51n {vdd} 21.25n {vdd} 21.26n 0
++ 22n 0 22.01n {vdd} 23n {vdd} 23.01n 0 24n 0 24.01n {vdd} 25n {vdd} 25.01n 0 26n 0 26.01n {vdd} 27n {vdd} 27.01n 0 28n 0 28.01n {vdd} 29n {vdd} 29.01n 0
++ 30n 0 30.01n {vdd} 31.25n {vdd} 31.26n 0 32n 0 32.01n {vdd} 32.75n {vdd} 32.76n 0 33.5n 0 33.51n {vdd} 34.25n {vdd} 34.26n 0 35n 0 35.01n {vdd} 35.75n {vdd} 35.76n 0
++ 36.5n 0 36.51n {vdd} 37.5n {vdd} 37.51n 0 38.5n 0 38.51n {vdd} 39.5n {vdd} 39.51n 0 40.5n 0 40.51n {vdd} 41.5n {vdd} 41.51n 0 42.5n 0 42.51n {vdd} 43.5n {vdd} 43.51n 0
++ 44.5n 0 44.51n {vdd} 45.75n {vdd} 45.76n 0 46.5n 0 46.51n {vdd} 47.25n {vdd} 47.26n 0 48n 0 48.01n {vdd} 48.75n {vdd} 48.76n 0 49.5n 0 49.51n {vdd} 50.25n {vdd} 50.26n 0
++ 51n 0 51.01n {vdd} 52n {vdd} 52.01n 0 53n 0 53.01n {vdd} 54n {vdd} 54.01n 0 55n 0 55.01n {vdd} 56n {vdd} 56.01n 0 57n 0 57.01n {vdd} 58n {vdd} 58.01n 0)
 vcode1 code1b 0 pwl(0 {vdd}
-+ 3n {vdd} 3.01n 0 4.5n 0 4.51n {vdd} 6n {vdd} 6.01n 0 7.5n 0 7.51n {vdd} 9n {vdd} 9.01n 0 10.5n 0 10.51n {vdd} 12n {vdd} 12.01n 0
-+ 13.5n 0 13.51n {vdd} 15.5n {vdd} 15.51n 0 17n 0 17.01n {vdd} 18.5n {vdd} 18.51n 0 20n 0 20.01n {vdd} 21.5n {vdd} 21.51n 0 23n 0 23.01n {vdd} 24.5n {vdd} 24.51n 0
-+ 26n 0 26.01n {vdd} 28n {vdd} 28.01n 0 29.5n 0 29.51n {vdd} 31n {vdd} 31.01n 0 32.5n 0 32.51n {vdd} 34n {vdd} 34.01n 0 35.5n 0 35.51n {vdd} 37n {vdd} 37.01n 0
-+ 38.5n 0 38.51n {vdd} 40.5n {vdd} 40.51n 0 42n 0 42.01n {vdd} 43.5n {vdd} 43.51n 0 45n 0 45.01n {vdd} 46.5n {vdd} 46.51n 0 48n 0 48.01n {vdd} 49.5n {vdd} 49.51n 0)
++ 3n {vdd} 3.01n 0 4.5n 0 4.51n {vdd} 6n {vdd} 6.01n 0 7.5n 0 7.51n {vdd} 9.5n {vdd} 9.51n 0 11.5n 0 11.51n {vdd} 13.5n {vdd} 13.51n 0
++ 15.5n 0 15.51n {vdd} 17.5n {vdd} 17.51n 0 19n 0 19.01n {vdd} 20.5n {vdd} 20.51n 0 22n 0 22.01n {vdd} 24n {vdd} 24.01n 0 26n 0 26.01n {vdd} 28n {vdd} 28.01n 0
++ 30n 0 30.01n {vdd} 32n {vdd} 32.01n 0 33.5n 0 33.51n {vdd} 35n {vdd} 35.01n 0 36.5n 0 36.51n {vdd} 38.5n {vdd} 38.51n 0 40.5n 0 40.51n {vdd} 42.5n {vdd} 42.51n 0
++ 44.5n 0 44.51n {vdd} 46.5n {vdd} 46.51n 0 48n 0 48.01n {vdd} 49.5n {vdd} 49.51n 0 51n 0 51.01n {vdd} 53n {vdd} 53.01n 0 55n 0 55.01n {vdd} 57n {vdd} 57.01n 0)
 vcode2 code2b 0 pwl(0 {vdd}
-+ 4.5n {vdd} 4.51n 0 7.5n 0 7.51n {vdd} 10.5n {vdd} 10.51n 0
-+ 13.5n 0 13.51n {vdd} 17n {vdd} 17.01n 0 20n 0 20.01n {vdd} 23n {vdd} 23.01n 0
-+ 26n 0 26.01n {vdd} 29.5n {vdd} 29.51n 0 32.5n 0 32.51n {vdd} 35.5n {vdd} 35.51n 0
-+ 38.5n 0 38.51n {vdd} 42n {vdd} 42.01n 0 45n 0 45.01n {vdd} 48n {vdd} 48.01n 0)
++ 4.5n {vdd} 4.51n 0 7.5n 0 7.51n {vdd} 11.5n {vdd} 11.51n 0
++ 15.5n 0 15.51n {vdd} 19n {vdd} 19.01n 0 22n 0 22.01n {vdd} 26n {vdd} 26.01n 0
++ 30n 0 30.01n {vdd} 33.5n {vdd} 33.51n 0 36.5n 0 36.51n {vdd} 40.5n {vdd} 40.51n 0
++ 44.5n 0 44.51n {vdd} 48n {vdd} 48.01n 0 51n 0 51.01n {vdd} 55n {vdd} 55.01n 0)
 vcode3 code3b 0 pwl(0 {vdd}
 + 7.5n {vdd} 7.51n 0
-+ 13.5n 0 13.51n {vdd} 20n {vdd} 20.01n 0
-+ 26n 0 26.01n {vdd} 32.5n {vdd} 32.51n 0
-+ 38.5n 0 38.51n {vdd} 45n {vdd} 45.01n 0)
++ 15.5n 0 15.51n {vdd} 22n {vdd} 22.01n 0
++ 30n 0 30.01n {vdd} 36.5n {vdd} 36.51n 0
++ 44.5n 0 44.51n {vdd} 51n {vdd} 51.01n 0)
 Nbn0 band0 code0b 0 0 nmos_lvt l=21n nfin=2
 Nbp0 band0 code0b vdd_load vdd_load pmos_lvt l=21n nfin=2
 Nbn1 band1 code1b 0 0 nmos_lvt l=21n nfin=2
@@ -95,7 +98,7 @@ set wr_singlescale
 set wr_vecnames
 
 * run the sweep, 3 ps steps give 50 a cycle at 6.7 GHz
-tran 3p 51n
+tran 3p 59n
 
 * write the waveforms for vco_post.py
 wrdata vco_sweep.txt v(p1) v(n1) v(p2) v(n2) v(p3) v(n3) v(band3) v(band2) v(band1) v(band0) v(vsrc) v(vdd_ring) i(vring) i(vbuf)

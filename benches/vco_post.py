@@ -10,13 +10,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from mqc import measure  # noqa: E402
 
-# Sweep schedule of benches/vco.sp: a step of vctrl every 12.5 ns from 1 ns, then 0.5 ns
-# of settling and 16 bands of 0.75 ns
+# Sweep schedule of benches/vco.sp: a step of vctrl every 14.5 ns from 1 ns, then 0.5 ns
+# of settling, bands 0 to 7 of 0.75 ns and bands 8 to 15 of 1.0 ns
 LEVELS = (0.2, 0.3, 0.4, 0.5)
 FIRST = 1.0e-9
-GROUP = 12.5e-9
 SETTLE_STEP = 0.5e-9
-BAND_TIME = 0.75e-9
+BAND_TIME = (0.75e-9,) * 8 + (1.0e-9,) * 8
+BAND_START = tuple(SETTLE_STEP + sum(BAND_TIME[:band]) for band in range(16))
+GROUP = SETTLE_STEP + sum(BAND_TIME)
 STOP = FIRST + len(LEVELS) * GROUP
 SETTLE = 0.2e-9
 NODES = ("p1", "n1", "p2", "n2", "p3", "n3")
@@ -47,16 +48,21 @@ def period(t, data, level):
     gives a result.
     """
     numerator = denominator = 0.0
+    edges = 0
     for node in NODES:
         for edge in ("rise", "fall"):
             times = measure.crossings(t, data[node], level, edge)
+            edges += times.size
             if times.size < 2:
                 continue
             index = np.arange(times.size) - (times.size - 1) / 2
             numerator += np.sum(index * (times - times.mean()))
             denominator += np.sum(index * index)
+    if denominator == 0 and edges:
+        raise ValueError(f"{edges} edges but no node has two of one kind, so the window is too short for "
+                         "this band's period, and the bench cannot read it")
     if denominator == 0:
-        raise ValueError("no node has two edges of one kind in the window")
+        raise ValueError("no edge in the window; the ring does not oscillate")
     return numerator / denominator
 
 
@@ -78,8 +84,8 @@ def main():
     buffer_power = np.zeros_like(frequency)
     for step, level in enumerate(LEVELS):
         for band in range(16):
-            begin = FIRST + step * GROUP + SETTLE_STEP + band * BAND_TIME
-            end = begin + BAND_TIME
+            begin = FIRST + step * GROUP + BAND_START[band]
+            end = begin + BAND_TIME[band]
             begin += SETTLE
             inside = (t >= begin) & (t <= end)
             code = sum(int(np.median(data[f"v(band{bit})"][inside]) > vdd / 2) << bit for bit in range(4))
@@ -98,7 +104,7 @@ def main():
             try:
                 frequency[band, step] = 1 / period(t[inside], window, vdd / 2)
             except ValueError as error:
-                fail(f"band {band} at {level} V: {error}; the ring does not oscillate")
+                fail(f"band {band} at {level} V: {error}")
 
             # power over whole periods of p1
             edges = measure.crossings(t[inside], window["p1"], vdd / 2, "rise")

@@ -100,6 +100,18 @@ Ns2_n3 s2_n3 band2 vss vss nmos_lvt l=21n nfin=4
 Cb3_n3 n3 s3_n3 {9.1f*cscale}
 Ns3_n3 s3_n3 band3 vss vss nmos_lvt l=21n nfin=8
 
+* fixed load on every ring node
+* The 1.9 fF moves the bank down by 5 to 17 %, so band 15 at the low preset tap
+* runs below 4.0 GHz at ff and band 0 at the high tap above 5.0 GHz at ss, each
+* with about 4.6 % to spare. A larger value would take from the ss top what it
+* gives to the ff bottom.
+Cfix_p1 p1 vss {1.9f*cscale}
+Cfix_n1 n1 vss {1.9f*cscale}
+Cfix_p2 p2 vss {1.9f*cscale}
+Cfix_n2 n2 vss {1.9f*cscale}
+Cfix_p3 p3 vss {1.9f*cscale}
+Cfix_n3 n3 vss {1.9f*cscale}
+
 * start-up kick
 * A supply ramp lifts p3 and holds n3, which seeds the differential mode. Both
 * capacitors go to a rail, so the two nodes carry the same load in operation.

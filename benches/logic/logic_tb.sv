@@ -214,10 +214,10 @@ module logic_tb;
         end_case();
     endtask
 
-    task automatic ratio_case(input logic [1:0] code, input int modulus);
+    task automatic ratio_case(input string corner, input logic [1:0] code, input int modulus);
         real taken;
-        start_case($sformatf("N from 20 to %0d while locked", modulus));
-        power_up("tt_25c", 1.0);
+        start_case($sformatf("N from 20 to %0d while locked on the %s plant", modulus, corner));
+        power_up(corner, 1.0);
         wait_locked(2.0 * LOCK_LIMIT, taken);
         check(locked === 1'b1, "no first lock at N = 20");
         wait_cycles(100);
@@ -428,8 +428,10 @@ module logic_tb;
         band_case("target 0.9 of a step from band 5 towards band 6", 5.0 / (f5 - 0.9 * (f5 - f6)), 6);
         band_case("target 0.1 of a step from band 5 towards band 6", 5.0 / (f5 - 0.1 * (f5 - f6)), 5);
 
-        ratio_case(2'b00, 16);
-        ratio_case(2'b01, 18);
+        ratio_case("tt_25c", 2'b00, 16);
+        ratio_case("tt_25c", 2'b01, 18);
+        ratio_case("ff_m40c", 2'b00, 16);
+        ratio_case("ss_125c", 2'b01, 18);
         aperture_case();
         fault_case("oscillator 2 % fast after lock", 1'b0);
         fault_case("dead pump after lock, 0.5 uA leakage", 1'b1);
