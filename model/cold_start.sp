@@ -6,7 +6,6 @@
 .param trelease = 21n
 .param tlimit = 8u
 .param tmax = 4p
-.param thold = 200n
 
 * block values, replaced by the bench with the corner's measurements
 .param r1 = 10k
@@ -26,9 +25,9 @@
 .param tedge = 10p
 .param tgate = 1p
 
-* register write strobe from we_at over one reference edge (1 s means no write)
+* ratio change: 1 writes the control register once the loop holds lock at N = 20
 * The address and data levels are in registers.inc, written by the bench.
-.param we_at = 1
+.param change = 0
 
 * Oscillator tuning curves and pump currents per code, written by the bench
 .include blocks.inc
@@ -36,8 +35,8 @@
 * reference and reset
 Vref ref 0 pulse(0 {vdd} 2n 20p 20p {0.5/fref-20p} {1/fref})
 Vrst rst 0 pwl(0 0 {trelease} 0 {trelease+20p} {vdd})
-Vwe we 0 pwl(0 0 {we_at} 0 {we_at+20p} {vdd} {we_at+4n} {vdd} {we_at+4n+20p} 0)
-Aanalog_in [ref rst we] [ref_d rst_d we_d] bridge_in
+Vchange change 0 {change*vdd}
+Aanalog_in [ref rst change] [ref_d rst_d change_d] bridge_in
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tgate} fall_delay={tgate})
 
 * register address and data
@@ -112,18 +111,17 @@ C1 vc1 0 {c1}
 C2 vctrl 0 {c2}
 
 * control logic and frequency counter
-Alogic [ref_d rst_d fb_d ck2_d we_d addr3 addr2 addr1 addr0
-+ data7 data6 data5 data4 data3 data2 data1 data0]
+* ref_p and fb_p go in only so that the top logs the edges at the PFD.
+Alogic [ref_d rst_d fb_d ck2_d change_d addr3 addr2 addr1 addr0
++ data7 data6 data5 data4 data3 data2 data1 data0 ref_p fb_p]
 + [en_d vsel1_d vsel0_d icp4_d icp3_d icp2_d icp1_d icp0_d band3_d band2_d band1_d band0_d
-+ nsel1_d nsel0_d gate_d locked_d cal_fail_d] logic_model
++ nsel1_d nsel0_d gate_d locked_d cal_fail_d finished_d] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["cold_start.vvp"] delay={tgate}
 
 * end of the run
-* The run stops thold after lock, so that the locked vctrl can be averaged,
-* or as calibration fails.
-Ahold locked_d locked_late hold
-.model hold d_buffer(rise_delay={thold} fall_delay={tgate})
-Amarks [locked_late locked_d cal_fail_d] [stop_lock locked fail] bridge_level
+* The top raises finished once the last lock has held, so that the locked
+* vctrl can be averaged. The run also stops as calibration fails.
+Amarks [finished_d locked_d cal_fail_d] [stop_lock locked fail] bridge_level
 
 .ic v(vctrl)=0 v(vc1)=0
 .options method=trap

@@ -1,15 +1,17 @@
 // Cold-start top for d_cosim
 
-`timescale 1ps/1ps
+`timescale 1ps/1fs
 
 module cold_start_top (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       fb,
     input  logic       ck2,
-    input  logic       reg_we,
+    input  logic       change,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
+    input  logic       ref_pfd,
+    input  logic       fb_pfd,
     output logic       en,
     output logic [1:0] vsel,
     output logic [4:0] icp,
@@ -17,8 +19,18 @@ module cold_start_top (
     output logic [1:0] nsel,
     output logic       gate,
     output logic       locked,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       finished
 );
+
+    // A lock is held at least HOLD_CYCLES, and then until the phase error at
+    // the PFD has stayed within QUIET_PS for QUIET_CYCLES, before the ratio
+    // changes and before the run ends. The error settles with the filter zero
+    // (R1 C1, 160 ns and more) for up to several hundred ns after the lock
+    // flag, and the bench must see it settled.
+    localparam int  HOLD_CYCLES = 50;
+    localparam int  QUIET_CYCLES = 50;
+    localparam real QUIET_PS = 10.0;
 
     logic [10:0] count;
     logic        gate_sampled, gate_counting;
@@ -26,6 +38,11 @@ module cold_start_top (
     logic [3:0]  band_open;
     logic        opened = 1'b0;
     integer      records;
+    integer      edges;
+    logic        reg_we = 1'b0;
+    logic        written = 1'b0;
+    real         ref_last = -1.0e9, fb_last = -1.0e9, fb_before = -1.0e9, fb_after = -1.0e9;
+    int          quiet = 0;
 
     // Retime the gate on falling ck2, clear for one ck2 cycle as it opens, then count rising ck2
     always @(negedge ck2) begin
@@ -53,6 +70,46 @@ module cold_start_top (
     // Report every count window and the end of calibration for the bench
     // The records go to a file of their own, because ngspice's notes can split a line of its log.
     initial records = $fopen("cold_start_records.txt", "w");
+    initial edges = $fopen("cold_start_edges.txt", "w");
+    initial finished = 1'b0;
+
+    // Count reference cycles whose error lies within QUIET_PS
+    // Each reference edge pairs with the nearer of the feedback edges either
+    // side of it, so it is judged at the next reference edge.
+    always @(posedge fb_pfd) begin
+        fb_last = $realtime;
+        if (fb_after < ref_last) fb_after = $realtime;
+    end
+
+    always @(posedge ref_pfd) begin
+        real error_before, error_after;
+        error_before = ref_last - fb_before;
+        error_after = (fb_after >= ref_last) ? fb_after - ref_last : 1.0e9;
+        if (error_before <= QUIET_PS || error_after <= QUIET_PS) quiet = quiet + 1;
+        else quiet = 0;
+        ref_last = $realtime;
+        fb_before = fb_last;
+    end
+
+    // Write the register once the reset ratio has held lock, as a user changes the ratio
+    always @(posedge locked) begin
+        repeat (HOLD_CYCLES) @(posedge clk);
+        while (locked && quiet < QUIET_CYCLES) @(posedge clk);
+        if (locked && change && !written) begin
+            reg_we <= 1'b1;
+            written = 1'b1;
+            $fdisplay(records, "cold_start write t_ps=%0d addr=%0d data=%0d", $time, reg_addr, reg_wdata);
+            $fflush(records);
+            @(posedge clk) reg_we <= 1'b0;
+        end else if (locked && (written || !change)) begin
+            finished <= 1'b1;
+        end
+    end
+
+    // Log the edges at the PFD's inputs in fs
+    always @(posedge ref_pfd) $fdisplay(edges, "ref %0.0f", $realtime * 1000.0);
+    always @(posedge fb_pfd) $fdisplay(edges, "fb %0.0f", $realtime * 1000.0);
+    always @(posedge finished or posedge cal_fail) $fflush(edges);
 
     always @(posedge gate) begin
         vsel_open = vsel;
@@ -64,18 +121,18 @@ module cold_start_top (
     always @(negedge gate) if (opened) begin
         repeat (2) @(posedge clk);
         #1;
-        $fdisplay(records, "cold_start window t_ps=%0t vsel=%0d band=%0d vsel_open=%0d band_open=%0d nsel=%0d count=%0d",
+        $fdisplay(records, "cold_start window t_ps=%0d vsel=%0d band=%0d vsel_open=%0d band_open=%0d nsel=%0d count=%0d",
                   $time, vsel, band, vsel_open, band_open, nsel, count);
         $fflush(records);
     end
 
     always @(posedge locked) begin
-        $fdisplay(records, "cold_start locked t_ps=%0t band=%0d icp=%0d nsel=%0d", $time, band, icp, nsel);
+        $fdisplay(records, "cold_start locked t_ps=%0d band=%0d icp=%0d nsel=%0d", $time, band, icp, nsel);
         $fflush(records);
     end
 
     always @(posedge cal_fail) begin
-        $fdisplay(records, "cold_start cal_fail t_ps=%0t band=%0d icp=%0d", $time, band, icp);
+        $fdisplay(records, "cold_start cal_fail t_ps=%0d band=%0d icp=%0d", $time, band, icp);
         $fflush(records);
     end
 

@@ -5,7 +5,6 @@ import argparse
 import csv
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -15,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from mqc import loopmodel  # noqa: E402
+from mqc import loopmodel, spice  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 from mqc.measure import crossings, load_wrdata, phase_error, worst  # noqa: E402
 
@@ -23,11 +22,6 @@ DECK = ROOT / "model" / "loop.sp"
 OSDI = ROOT / "build" / "model" / "vco.osdi"
 SETTLE_BAND = 10e-12
 LOCK_CYCLES = 5
-
-# Log lines that mean the run cannot be trusted, whatever the exit code.
-LOG_FAILURES = re.compile(
-    r"error|abort|too small|singular|interrupted|fatal|not found|can't|cannot",
-    re.IGNORECASE)
 
 
 def parse_arguments(argv=None):
@@ -56,7 +50,7 @@ def parse_arguments(argv=None):
     parser.add_argument("--start-error-ps", type=float, default=50.0,
                         help="feedback minus reference at the first edges")
     parser.add_argument("--step-ps", type=float, default=20.0,
-                        help="delay added to the reference after the settling run")
+                        help="delay added to the reference after the settling run, 0 for none")
     parser.add_argument("--cycles-before", type=int, default=400,
                         help="reference cycles before the step")
     parser.add_argument("--cycles-after", type=int, default=100,
@@ -69,8 +63,6 @@ def parse_arguments(argv=None):
 
     if arguments.cycles_before < LOCK_CYCLES + 1 or arguments.cycles_after < 1:
         parser.error(f"need at least {LOCK_CYCLES + 1} cycles before the step and one after")
-    if arguments.step_ps == 0:
-        parser.error("the reference phase step must not be zero")
     if arguments.n < 2:
         parser.error("the division ratio must be 2 or more")
     steps = 1e6 / (arguments.tmax_ps * arguments.n * arguments.fref_mhz)
@@ -120,12 +112,12 @@ def write_deck(folder, parameters):
         text, count = pattern.subn(f".param {name} = {value:.12g}", text)
         if count != 1:
             raise SystemExit(f"error: {DECK} has {count} lines '.param {name} = ...', one expected")
-    (folder / "loop.sp").write_text(text)
 
     # load the oscillator before the netlist is read
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\n"
         f"osdi {OSDI}\n")
+    return text
 
 
 def compile_oscillator():
@@ -138,29 +130,13 @@ def compile_oscillator():
         raise SystemExit(f"error: {OSDI} was not built")
 
 
-def run_ngspice(folder):
-    data = folder / "loop.dat"
-    if data.exists():
-        data.unlink()
+def run_ngspice(folder, deck):
     print(f"running ngspice in {folder}", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / "loop.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-
-    # check the log, since ngspice can exit with 0 after an abort
-    log_text = (folder / "loop.log").read_text(errors="replace")
-    failures = [line for line in log_text.splitlines() if LOG_FAILURES.search(line)]
-    if result.returncode != 0 or failures or "Total analysis time" not in log_text:
-        for line in failures[:20]:
-            print(f"  log: {line}")
-        raise SystemExit(f"error: ngspice run failed (exit {result.returncode}), "
-                         f"see {folder / 'loop.log'}")
-    if not data.is_file():
-        raise SystemExit(f"error: ngspice wrote no {data}")
-    return data, cpu
+    try:
+        _, cpu = spice.run(folder, deck, outputs=("loop.dat",), quiet=True)
+    except spice.SpiceError as error:
+        raise SystemExit(f"error: {error}") from None
+    return folder / "loop.dat", cpu
 
 
 def analyse(data, parameters, folder):
@@ -221,9 +197,11 @@ def analyse(data, parameters, folder):
         "c2": parameters["c2"] * parameters["cscale"],
         "f_ref": parameters["fref"],
     }
-    predicted = parameters["pstep"] * loopmodel.step_response(params, times[after_step])
-    control_error = step_error_pct(times[after_step], follow[after_step],
-                                   times[after_step], predicted, parameters["pstep"])
+    control_error = None
+    if parameters["pstep"] != 0:
+        predicted = parameters["pstep"] * loopmodel.step_response(params, times[after_step])
+        control_error = step_error_pct(times[after_step], follow[after_step],
+                                       times[after_step], predicted, parameters["pstep"])
 
     change = change[before:] * 1e12
     return {
@@ -245,8 +223,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     compile_oscillator()
-    write_deck(folder, parameters)
-    data, cpu = run_ngspice(folder)
+    deck = write_deck(folder, parameters)
+    data, cpu = run_ngspice(folder, deck)
 
     print("measuring edges", flush=True)
     figures = analyse(data, parameters, folder)
@@ -261,7 +239,8 @@ def main(argv=None):
         print(f"settle_time_ns = {figures['settle_time_ns']:.1f}")
     print(f"step_peak_ps = {figures['step_peak_ps']:.2f}")
     print(f"step_final_ps = {figures['step_final_ps']:.2f}")
-    print(f"control_step_error_pct = {figures['control_step_error_pct']:.2f}")
+    if figures["control_step_error_pct"] is not None:
+        print(f"control_step_error_pct = {figures['control_step_error_pct']:.2f}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"step response written to {folder / 'loop_step.csv'}")
     return 0

@@ -5,14 +5,21 @@ import re
 import numpy as np
 
 WINDOW = re.compile(r"cold_start window (.*)$", re.MULTILINE)
-EVENT = re.compile(r"cold_start (locked|cal_fail) (.*)$", re.MULTILINE)
+EVENT = re.compile(r"cold_start (locked|cal_fail|write) (.*)$", re.MULTILINE)
 FIELD = re.compile(r"(\w+)=(-?\d+)")
 WINDOW_FIELDS = ("t_ps", "vsel", "band", "vsel_open", "band_open", "nsel", "count")
-EVENT_FIELDS = {"locked": ("t_ps", "band", "icp", "nsel"), "cal_fail": ("t_ps", "band", "icp")}
+EVENT_FIELDS = {"locked": ("t_ps", "band", "icp", "nsel"), "cal_fail": ("t_ps", "band", "icp"),
+                "write": ("t_ps", "addr", "data")}
+EDGE = re.compile(r"^(ref|fb) (\d+)$")
 
 # vsel codes of the preset taps
 LOW_TAP = 1
+MID_TAP = 2
 HIGH_TAP = 3
+
+# band search: 32-cycle windows of VCO/2, fail beyond a sixteenth of the target
+SEARCH_CYCLES = 32
+ERROR_SHIFT = 4
 
 
 def _fields(text, names, line):
@@ -51,6 +58,67 @@ def tap_counts(windows, band, before_ps):
     if missing:
         raise ValueError(f"no count at the {' and '.join(missing)} tap on band {band}")
     return found[LOW_TAP], found[HIGH_TAP]
+
+
+def search_margin(windows, band, ratio, after_ps, before_ps):
+    """Band search's room at a ratio, as (count, error, limit, margin) in counts.
+
+    The count is the last one at the mid tap on the chosen band between two
+    times, error its distance from the target of 32 cycles x N / 2, and the
+    margin the fail limit (a sixteenth of the target) less the error.
+    """
+    target = SEARCH_CYCLES * ratio // 2
+    counts = [window["count"] for window in windows
+              if after_ps < window["t_ps"] <= before_ps and window["vsel_open"] == MID_TAP
+              and window["band_open"] == band]
+    if not counts:
+        raise ValueError(f"no count at the mid tap on band {band} between {after_ps} and {before_ps} ps")
+    error = abs(counts[-1] - target)
+    limit = target >> ERROR_SHIFT
+    return counts[-1], error, limit, limit - error
+
+
+def read_edges(text):
+    """Reference and feedback edge times in seconds from the top's edge log, in fs."""
+    edges = {"ref": [], "fb": []}
+    for line in text.splitlines():
+        match = EDGE.match(line.strip())
+        if not match:
+            raise ValueError(f"edge log line does not parse: {line!r}")
+        edges[match[1]].append(int(match[2]) * 1e-15)
+    for name, times in edges.items():
+        if len(times) < 2:
+            raise ValueError(f"{len(times)} {name} edges in the edge log, two needed")
+        if any(b <= a for a, b in zip(times, times[1:])):
+            raise ValueError(f"{name} edges are not increasing")
+    return np.array(edges["ref"]), np.array(edges["fb"])
+
+
+def phase_settled(ref_edges, fb_edges, since, band, until=None):
+    """Time from since after which the phase error stays within band up to until, or None.
+
+    The error at each reference edge is the nearest feedback edge less the
+    reference edge. A reference edge more than half a feedback period past
+    the last feedback edge, as a run stops, has no partner and is left out.
+    None means the error is still outside the band at the last reference edge.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if fb.size < 2:
+        raise ValueError(f"{fb.size} feedback edges, two needed")
+    last = fb[-1] + 0.5 * np.median(np.diff(fb))
+    ref = ref[(ref > since) & (ref <= min(last, np.inf if until is None else until))]
+    if ref.size < 2:
+        raise ValueError(f"{ref.size} reference edges paired after {since:.4e} s, two needed")
+    right = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    left = right - 1
+    nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
+    outside = np.flatnonzero(np.abs(nearest - ref) > band)
+    if outside.size == 0:
+        return float(ref[0] - since)
+    if outside[-1] == ref.size - 1:
+        return None
+    return float(ref[outside[-1] + 1] - since)
 
 
 def fit_tuning(vctrl, frequency, centre):

@@ -47,39 +47,49 @@ def tuning_curves(vco_run, out):
     print(f"wrote {out / 'tuning_curves.png'}")
 
 
+def step_errors(folder):
+    """Phase errors of a behavioural run from its step on, with their times in ns."""
+    rows = [row for row in csv.DictReader(open(folder / "loop_step.csv")) if int(row["cycle"]) >= 0]
+    return np.array([float(row["time_ns"]) for row in rows]), np.array([float(row["phase_error_ps"]) for row in rows])
+
+
+def transistor_errors(folder):
+    """fb - ref at each reference edge of a transistor run, in ps."""
+    waves = measure.load_wrdata(folder / "waves.dat")
+    ref_edges = measure.crossings(waves["time"], waves["v(ref)"], 0.35)
+    fb_edges = measure.crossings(waves["time"], waves["v(fb)"], 0.35)
+    return measure.phase_error(ref_edges, fb_edges) * 1e12
+
+
 def lock_transient(model_run, loop_run, out):
-    """Cold start with the logic, and the transistor step against the model."""
-    cold = measure.load_wrdata(model_run / "cold_start_n20" / "cold_start.dat")
+    """Cold start and a change to N = 16 with the logic, and the step responses of transistors and model."""
+    cold = measure.load_wrdata(model_run / "cold_start_to_n16" / "cold_start.dat")
     t = cold["time"]
-    locked = np.flatnonzero(cold["locked"] > 0.5)
-    if locked.size == 0:
-        sys.exit(f"error: the cold start in {model_run} never locked")
-    stop = locked[0] + 1
+    rises = np.flatnonzero(np.diff((cold["locked"] > 0.5).astype(int)) == 1) + 1
+    if rises.size < 2:
+        sys.exit(f"error: the cold start in {model_run} did not lock at N = 20 and again at N = 16")
 
-    rows = list(csv.DictReader(open(loop_run / "model_step" / "loop_step.csv")))
-    after = [row for row in rows if int(row["cycle"]) >= 0]
-    model_times = np.array([float(row["time_ns"]) for row in after])
-    model_errors = np.array([float(row["phase_error_ps"]) for row in after])
-
-    waves = measure.load_wrdata(loop_run / "lock" / "waves.dat")
-    tt = waves["time"]
-    ref_edges = measure.crossings(tt, waves["v(ref)"], 0.35)
-    fb_edges = measure.crossings(tt, waves["v(fb)"], 0.35)
-    transistor = measure.phase_error(ref_edges, fb_edges)
+    model_times, model_step = step_errors(loop_run / "model_step")
+    _, model_plain = step_errors(loop_run / "model_no_step")
+    transistor = transistor_errors(loop_run / "lock_step") - transistor_errors(loop_run / "lock_no_step")
     cycles = np.arange(transistor.size) * 4.0
+    model = (model_step - model_plain)[:cycles.size + 1]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.2), dpi=100)
-    top.plot(t[:stop] * 1e6, cold["vctrl"][:stop], linewidth=0.8)
-    top.axvline(t[locked[0]] * 1e6, color="0.5", linestyle="--", linewidth=0.8)
+    top.plot(t * 1e6, cold["vctrl"], linewidth=0.8)
+    for index, label in zip(rises[:2], ("locked, N = 20", "locked, N = 16")):
+        top.axvline(t[index] * 1e6, color="0.5", linestyle="--", linewidth=0.8)
+        top.annotate(label, (t[index] * 1e6, top.get_ylim()[1]), fontsize=7, ha="right", va="top", rotation=90)
     top.set_xlabel("time after reset release (us)")
     top.set_ylabel("vctrl (V)")
-    top.set_title(f"Cold start with the logic in d_cosim, behavioural loop, {model_run.name}", fontsize=9)
-    bottom.plot(model_times[:cycles.size + 1], model_errors[:cycles.size + 1], label="behavioural loop", marker=".")
-    bottom.plot(cycles, transistor * 1e12, label="transistors", marker="o", linestyle="none")
+    top.set_title(f"Cold start and a write of N = 16, behavioural loop with the logic, {model_run.name}", fontsize=8)
+    bottom.plot(model_times[:model.size], model, label="behavioural loop", marker=".")
+    bottom.plot(cycles, transistor, label="transistors", marker="o", linestyle="none")
     bottom.set_xlim(-1, cycles[-1] + 1)
     bottom.set_xlabel("time after the reference phase step (ns)")
-    bottom.set_ylabel("fb - ref (ps)")
-    bottom.set_title(f"Reference phase step, transistor run against the model, {loop_run.name}", fontsize=9)
+    bottom.set_ylabel("fb - ref, with less without step (ps)")
+    bottom.set_title(f"20 ps reference step, difference of the runs with and without it, {loop_run.name}",
+                     fontsize=8)
     bottom.legend(fontsize=8)
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
