@@ -41,6 +41,23 @@ BIAS_NODES = ("vbp", "vbn")
 # Cycle points held for .noise
 POINTS = 16
 
+# Free nodes of the held ring and its devices, read in the transient too
+INNER_NODES = tuple(f"xvco.{end}_{node}" for node in RING_NODES for end in ("h", "f"))
+DEVICES = tuple(f"n.xvco.n{kind}_{node}" for node in RING_NODES for kind in ("h", "pm", "pc", "nm", "nc", "f"))
+CURRENTS = tuple(f"@{device}[ids]" for device in DEVICES)
+
+# Held point judging
+# The limits are twice the worst good point of the model bench at the three
+# corners and at passives of 0.8 and 1.2: 14.3 mV and 24.8 % of a device's
+# peak current off the transient, 1.25 (white) and 3.21 (flicker) times the
+# geometric mean of the two neighbours. A good point is never exact, because
+# the free nodes of the transient lag their DC values during the edges.
+VOLTAGE_TOLERANCE = 0.03
+CURRENT_TOLERANCE = 0.5
+WHITE_FACTOR = 2.5
+FLICKER_FACTOR = 6.5
+NEARBY_PHASES = (0.0, 0.25, -0.25)
+
 # A held ring leaves the open band switches' nodes with no DC path but
 # leakage, and gmin stepping then fails at some points. The shunt gives
 # every node 1 TOhm to ground, which moves no current that the runs read.
@@ -380,19 +397,106 @@ def read_kicks(waves, starts, f0, first=FIT_START):
     return np.array(phases), gains, residual
 
 
-def cycle_points(waves, starts, points=POINTS):
-    """Node voltages at evenly spaced phases of the last whole cycle of p1
-    before the first kick, from its rising mid-swing crossing."""
+def cycle_timing(waves, starts):
+    """Start and length of the last whole cycle of p1 before the first
+    kick, from its rising mid-swing crossing."""
     t = waves["time"]
     level = 0.5 * (np.max(waves["v(p1)"]) + np.min(waves["v(p1)"]))
     rises = measure.crossings(t, waves["v(p1)"], level, "rise")
     rises = rises[rises < starts[0]]
     if rises.size < 2:
         raise ValueError("no whole cycle of p1 before the first kick")
-    begin, period = rises[-2], rises[-1] - rises[-2]
-    times = begin + period * np.arange(points) / points
-    nodes = RING_NODES + BIAS_NODES
-    return {node: np.interp(times, t, waves[f"v({node})"]) for node in nodes}, 1 / period
+    return rises[-2], rises[-1] - rises[-2]
+
+
+def sample_cycle(waves, begin, period, phases, names):
+    """Vectors of the transient at the given phases (0 to 1) of one cycle."""
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ValueError(f"the transient holds no {', '.join(missing[:3])}")
+    times = begin + period * np.asarray(phases, dtype=float)
+    return {name: np.interp(times, waves["time"], waves[name]) for name in names}
+
+
+def current_scales(waves, begin, period, names=CURRENTS):
+    """Peak magnitude of each device current over one cycle of the transient."""
+    inside = (waves["time"] >= begin) & (waves["time"] <= begin + period)
+    scales = {}
+    for name in names:
+        if name not in waves:
+            raise ValueError(f"the transient holds no {name}")
+        scales[name] = float(np.max(np.abs(waves[name][inside])))
+        if not (math.isfinite(scales[name]) and scales[name] > 0):
+            raise ValueError(f"{name} has no current over the cycle")
+    return scales
+
+
+# Held point judging
+
+def judge_operating_point(held, reference, scales, voltage_tolerance=VOLTAGE_TOLERANCE,
+                          current_tolerance=CURRENT_TOLERANCE):
+    """Worst departure of a held point's operating point from the transient
+    at its phase.
+
+    held and reference map each free node (V) and device current (A) to a
+    value, and scales gives each current's peak over the cycle. A node is
+    judged by its voltage, a current by its difference as a fraction of its
+    peak. Returns the worst node and its difference (V), the worst current
+    and its fraction, and whether both lie within the tolerances.
+    """
+    nodes = [name for name in reference if not name.startswith("@")]
+    currents = [name for name in reference if name.startswith("@")]
+    if not nodes or not currents:
+        raise ValueError("the reference needs node voltages and device currents")
+    missing = [name for name in reference if name not in held]
+    if missing:
+        raise ValueError(f"the held point gives no {', '.join(missing[:3])}")
+    for name in reference:
+        for value in (held[name], reference[name]):
+            if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value)):
+                raise ValueError(f"{name} is not a finite number: {value!r}")
+    for name in currents:
+        if name not in scales or not (math.isfinite(scales[name]) and scales[name] > 0):
+            raise ValueError(f"no positive current scale for {name}")
+    node = max(nodes, key=lambda name: abs(held[name] - reference[name]))
+    device = max(currents, key=lambda name: abs(held[name] - reference[name]) / scales[name])
+    volts = abs(held[node] - reference[node])
+    fraction = abs(held[device] - reference[device]) / scales[device]
+    return {"node": node, "volts": volts, "device": device, "fraction": fraction,
+            "good": volts <= voltage_tolerance and fraction <= current_tolerance}
+
+
+def neighbour_ratios(density):
+    """Each point's density over the geometric mean of its two neighbours
+    on the cycle. The ratio is 1 wherever the density runs exponentially
+    over the cycle, as flicker does through an edge, and a spike stands
+    well above it."""
+    density = np.asarray(density, dtype=float)
+    if density.ndim != 1 or density.size < 3:
+        raise ValueError("the densities must be one value a cycle point, three points at least")
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise ValueError("the densities must be finite and positive")
+    return density / np.sqrt(np.roll(density, 1) * np.roll(density, -1))
+
+
+def read_held(text, label, names):
+    """Values printed after the 'held LABEL' line of a held point's file."""
+    match = re.search(rf"^held {label}[ \t]*\n((?:[ \t]*\S+ = \S+[ \t]*\n)+)", text, re.MULTILINE)
+    if not match:
+        raise ValueError(f"no operating point of held point {label} in its file")
+    values = {}
+    for line in match[1].splitlines():
+        name, _, value = line.partition("=")
+        name = name.strip()
+        name = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise ValueError(f"held point {label}: {line.strip()!r} does not parse") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"held point {label}: its file gives no {', '.join(missing[:3])}")
+    return {name: values[name] for name in names}
 
 
 # Noise plots
@@ -454,29 +558,42 @@ def _noise_line(output, source):
     return f"noise v({output}) {source} dec {decades} {NOISE_START:.4g} {NOISE_STOP:.4g} 1"
 
 
-def ring_noise_deck(band, vdd, points):
+def ring_noise_deck(band, vdd, points, labels=None, nodeset=None):
     """Ring with its six nodes, vbp and vbn held, at each cycle point.
 
-    .noise gives the short-circuit noise current of p1's holding source,
-    and AC at a low frequency its response to vbp and to vbn. An AC run at
-    1 GHz on p1 at the first point gives the node's capacitance.
+    The operating point's free nodes and device currents go first into
+    pointN.txt, and every figure below is printed there too. .noise gives
+    the short-circuit noise current of p1's holding source, and AC at a low
+    frequency its response to vbp and to vbn. An AC run at 1 GHz on p1 at
+    point 0 gives the node's capacitance. labels number the points (0 up by
+    default), and nodeset maps free nodes to starting voltages for the
+    operating point.
     """
+    labels = range(len(points["p1"])) if labels is None else labels
     lines = ["set filetype=ascii"]
-    for index in range(len(points["p1"])):
+    for index, label in enumerate(labels):
         lines += [f"alter vh_{node} dc = {points[node][index]:.6f}" for node in RING_NODES + BIAS_NODES]
-        lines += [_noise_line("current", "vh_p1"), "setplot previous", f"write point{index}.raw"]
+        # ngspice's notes on stderr can split a line of the log, so the prints go to a file
+        out = f">> point{label}.txt"
+        lines += ["op", f"echo held {label} {out}", f"print {' '.join(f'v({node})' for node in INNER_NODES)} {out}",
+                  f"print {' '.join(CURRENTS)} {out}"]
+        lines += [_noise_line("current", "vh_p1"), "setplot previous", f"write point{label}.raw"]
         lines.append("alter vh_p1 ac = 0")
         for bias in BIAS_NODES:
             lines += [f"alter vh_{bias} ac = 1", f"ac lin 1 {SENSE_FREQUENCY:.4g} {SENSE_FREQUENCY:.4g}",
-                      f"echo sense {index} {bias}", "print real(i(vh_p1))", f"alter vh_{bias} ac = 0"]
+                      f"echo sense {label} {bias} {out}", f"print real(i(vh_p1)) {out}", f"alter vh_{bias} ac = 0"]
         lines.append("alter vh_p1 ac = 1")
-        if index == 0:
-            lines += ["ac lin 1 1e9 1e9", "echo capacitance", "print imag(i(vh_p1))"]
+        if label == 0:
+            lines += ["ac lin 1 1e9 1e9", f"echo capacitance {out}", f"print imag(i(vh_p1)) {out}"]
     lines.append("echo ring noise done")
-    return _held_ring(band, vdd, points, "ring noise at the cycle points", "\n".join(lines))
+    return _held_ring(band, vdd, points, "ring noise at the cycle points", "\n".join(lines), nodeset)
 
 
-def _held_ring(band, vdd, points, title, control):
+def _nodeset(values):
+    return ".nodeset " + " ".join(f"v({node})={value:.6f}" for node, value in values.items()) if values else ""
+
+
+def _held_ring(band, vdd, points, title, control, nodeset=None):
     holds = "\n".join(f"Vh_{node} {node} 0 {points[node][0]:.6f}" + (" ac 1" if node == "p1" else "")
                       for node in RING_NODES + BIAS_NODES)
     return f"""{title}
@@ -485,6 +602,7 @@ def _held_ring(band, vdd, points, title, control):
 Vdd vdd 0 {vdd}
 {holds}
 {_ring(band, vdd, buffers=False)}
+{_nodeset(nodeset)}
 Hcurrent current 0 Vh_p1 1
 .control
 {control}
@@ -493,9 +611,11 @@ Hcurrent current 0 Vh_p1 1
 """
 
 
-def bias_noise_deck(band, vctrl, vdd, points, gain_vbp, gain_vbn):
+def bias_noise_deck(band, vctrl, vdd, points, gain_vbp, gain_vbn, nodeset=None):
     """Replica bias into the ring held at its first cycle point. The output
-    is the frequency deviation (Hz) that the noise on vbp and vbn makes."""
+    is the frequency deviation (Hz) that the noise on vbp and vbn makes.
+    The operating point goes into bias.txt as the held points' does."""
+    out = ">> bias.txt"
     holds = "\n".join(f"Vh_{node} {node} 0 {points[node][0]:.6f}" for node in RING_NODES)
     return f"""bias noise
 {{include}}
@@ -505,9 +625,14 @@ Vctrl vctrl 0 {vctrl:.6f} ac 1
 Xbias vctrl vbp vbn vdd 0 vco_bias
 {holds}
 {_ring(band, vdd, buffers=False)}
+{_nodeset(nodeset)}
 Bdeviation deviation 0 v = {gain_vbp:.6e}*v(vbp) + {gain_vbn:.6e}*v(vbn)
 .control
 set filetype=ascii
+op
+echo held 0 {out}
+print {' '.join(f'v({node})' for node in INNER_NODES + BIAS_NODES)} {out}
+print {' '.join(CURRENTS)} {out}
 {_noise_line("deviation", "vctrl")}
 setplot noise1
 write bias.raw
@@ -583,13 +708,153 @@ def _periodic(phases, values, grid):
                      np.concatenate((values, values, values)))
 
 
-def _isf_run(folder, header, netlist, vdd, band, vctrl, f0, offset):
+def _isf_run(folder, header, netlist, vdd, band, vctrl, f0, offset, reference=False):
     starts = kick_times(f0, KICKS // 2, offset)
     vectors = [f"v({node})" for node in RING_NODES + BIAS_NODES]
+    if reference:
+        vectors += [f"v({node})" for node in INNER_NODES] + list(CURRENTS)
     waves = spice.transient(folder, isf_deck(band, vctrl, vdd, f0, starts), vectors,
                             title="ring impulse sensitivity", header=(header, netlist))
     phases, gains, residual = read_kicks(waves, starts, f0)
     return starts, waves, phases, gains, residual
+
+
+class _Cycle:
+    """One cycle of the free-running transient, sampled at any phase."""
+
+    def __init__(self, waves, begin, period):
+        self.waves, self.begin, self.period = waves, begin, period
+        self.scales = current_scales(waves, begin, period)
+
+    def held(self, phases):
+        return sample_cycle(self.waves, self.begin, self.period, phases, RING_NODES + BIAS_NODES)
+
+    def reference(self, phase):
+        values = sample_cycle(self.waves, self.begin, self.period, [phase], INNER_NODES + CURRENTS)
+        return {name: float(value[0]) for name, value in values.items()}
+
+
+def _held_record(label, phase, values, folder, nodeset, cycle):
+    """A held point's operating point judged against the transient, and its summed noise."""
+    printed = (folder / f"point{label}.txt").read_text(errors="replace")
+    raw = folder / f"point{label}.raw"
+    reference = cycle.reference(phase)
+    judged = judge_operating_point(read_held(printed, label, INNER_NODES + CURRENTS), reference, cycle.scales)
+    spectra = device_spectra(raw)
+    frequency, white, flicker = spectra
+    f0 = 1 / cycle.period
+    white_total = sum(resample(frequency, density, [f0], device)[0] for device, density in white.items())
+    if not flicker:
+        raise ValueError(f"{raw}: no flicker generators in the noise plot")
+    flicker_total = sum(resample(frequency, density, [F_LOW], device)[0] for device, density in flicker.items())
+    return {"label": label, "phase": phase, "values": values, "printed": printed, "nodeset": nodeset,
+            "spectra": spectra, "judged": judged, "white": white_total, "flicker": flicker_total, "how": "as run"}
+
+
+def _device_name(current):
+    return current[1:].split("[")[0].split(".")[-1]
+
+
+def _off(judged):
+    return (f"{judged['node'].split('.')[-1]} {judged['volts'] * 1e3:.1f} mV and "
+            f"{_device_name(judged['device'])} {100 * judged['fraction']:.1f} % of its peak off the transient")
+
+
+def _describe(record, ratios=None):
+    text = f"held point {record['label']:2d} at phase {record['phase']:.4f}: {_off(record['judged'])}"
+    if ratios is not None:
+        text += f", white and flicker noise {ratios[0]:.2f} and {ratios[1]:.2f} times the neighbours'"
+    return text
+
+
+def _ratios(held, index):
+    white = neighbour_ratios([record["white"] for record in held])
+    flicker = neighbour_ratios([record["flicker"] for record in held])
+    return white[index], flicker[index]
+
+
+def _judge_points(work, header, netlist, vdd, band, cycle):
+    """Held points whose operating point follows the transient and whose
+    noise stands in line with their neighbours.
+
+    A point that fails is rerun alone, with the transient's free node
+    voltages at its phase as a nodeset, then at a quarter of a point
+    spacing either side. A point that still fails stops the budget.
+    """
+    held = []
+    for index in range(POINTS):
+        phase = index / POINTS
+        values = {node: float(value[0]) for node, value in cycle.held([phase]).items()}
+        held.append(_held_record(index, phase, values, work / "ring_noise", None, cycle))
+
+    def rerun(index, accept):
+        for attempt, shift in enumerate(NEARBY_PHASES):
+            phase = ((index + shift) / POINTS) % 1.0
+            values = {node: float(value[0]) for node, value in cycle.held([phase]).items()}
+            nodeset = {node: value for node, value in cycle.reference(phase).items() if node in INNER_NODES}
+            folder = work / f"ring_point{index}_{attempt}"
+            deck = ring_noise_deck(band, vdd, {node: [value] for node, value in values.items()}, [index], nodeset)
+            _run_deck(folder, deck, header, netlist, [f"point{index}.raw", f"point{index}.txt"], "ring noise done")
+            record = _held_record(index, phase, values, folder, nodeset, cycle)
+            record["how"] = f"rerun at phase {phase:.4f} from the transient's node voltages"
+            trial = held[:index] + [record] + held[index + 1:]
+            good = accept(trial)
+            print(f"{_describe(record, _ratios(trial, index))}; {record['how']}: "
+                  f"{'taken' if good else 'off again'}", flush=True)
+            if good:
+                held[index] = record
+                return
+        raise ValueError(f"held point {index} stays off after {len(NEARBY_PHASES)} reruns, so its noise "
+                         "cannot be summed")
+
+    # Rerun the points off the transient
+    for index, record in enumerate(held):
+        if not record["judged"]["good"]:
+            print(f"{_describe(record)}, beyond {VOLTAGE_TOLERANCE * 1e3:.0f} mV or "
+                  f"{100 * CURRENT_TOLERANCE:.0f} %", flush=True)
+            rerun(index, lambda trial, index=index: trial[index]["judged"]["good"])
+
+    # Rerun the points that stand out from their neighbours
+    def in_line(trial, index):
+        white, flicker = _ratios(trial, index)
+        return trial[index]["judged"]["good"] and white <= WHITE_FACTOR and flicker <= FLICKER_FACTOR
+
+    for index in range(POINTS):
+        if not in_line(held, index):
+            white, flicker = _ratios(held, index)
+            print(f"{_describe(held[index], (white, flicker))}: above its neighbours by more than "
+                  f"{WHITE_FACTOR:g} (white) or {FLICKER_FACTOR:g} (flicker)", flush=True)
+            rerun(index, lambda trial, index=index: in_line(trial, index))
+
+    # Report every point as summed
+    for index, record in enumerate(held):
+        if not in_line(held, index):
+            raise ValueError(f"{_describe(record, _ratios(held, index))}: out of line after the reruns")
+        print(f"{_describe(record, _ratios(held, index))}; {record['how']}", flush=True)
+    return held
+
+
+def _bias_run(work, header, netlist, vdd, band, vctrl, cycle, first, slopes):
+    """Bias noise run, judged against the transient as the held points are.
+    The replica bias drives vbp and vbn here, so they are judged too. A run
+    off the transient is rerun once with the transient's voltages as a
+    nodeset."""
+    points = {node: [value] for node, value in first["values"].items()}
+    reference = cycle.reference(first["phase"])
+    reference.update({node: first["values"][node] for node in BIAS_NODES})
+    nodesets = [first["nodeset"], {node: value for node, value in reference.items() if not node.startswith("@")}]
+    for attempt, nodeset in enumerate(nodesets):
+        folder = work / ("bias_noise" if attempt == 0 else "bias_noise_rerun")
+        _run_deck(folder, bias_noise_deck(band, vctrl, vdd, points, slopes["vbp"], slopes["vbn"], nodeset),
+                  header, netlist, ("bias.raw", "bias.txt"), "bias noise done")
+        held = read_held((folder / "bias.txt").read_text(errors="replace"), 0, list(reference))
+        judged = judge_operating_point(held, reference, cycle.scales)
+        how = "with the transient's node voltages as a nodeset" if nodeset else "as run"
+        print(f"bias noise run, ring held at phase {first['phase']:.4f}: {_off(judged)}; {how}: "
+              f"{'taken' if judged['good'] else 'rejected'}", flush=True)
+        if judged["good"]:
+            return folder
+    raise ValueError("the bias noise run stays off the transient with a nodeset, so its noise cannot be summed")
 
 
 def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code=None, overlap=PUMP_OVERLAP):
@@ -623,13 +888,15 @@ def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code
 
     # Run the impulse sensitivity transients
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(_isf_run, work / f"isf{k}", header, netlist, vdd, band, vctrl, f_lock, 0.5 * k)
-                for k in (0, 1)]
+        jobs = [pool.submit(_isf_run, work / f"isf{k}", header, netlist, vdd, band, vctrl, f_lock, 0.5 * k,
+                            k == 0) for k in (0, 1)]
         runs = [job.result() for job in jobs]
     kick_phases = np.concatenate([run[2] for run in runs])
     kick_gains = np.concatenate([run[3] for run in runs])
     residual = max(run[4] for run in runs)
-    points, f0 = cycle_points(runs[0][1], runs[0][0])
+    cycle = _Cycle(runs[0][1], *cycle_timing(runs[0][1], runs[0][0]))
+    f0 = 1 / cycle.period
+    points = cycle.held(np.arange(POINTS) / POINTS)
 
     # Run .noise at the cycle points and of the pump
     if icp_code is None:
@@ -640,23 +907,27 @@ def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code
             raise ValueError(f"pump up current reads {lsb * PUMP_LSB_CODE:.3g} A at code {PUMP_LSB_CODE}")
         icp_code = int(np.clip(round(values["icp"] / lsb), 1, 31))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_job = pool.submit(_run_deck, work / "ring_noise", ring_noise_deck(band, vdd, points), header,
-                               netlist, [f"point{k}.raw" for k in range(POINTS)], "ring noise done")
+        ring_job = pool.submit(_run_deck, work / "ring_noise", ring_noise_deck(band, vdd, points), header, netlist,
+                               [f"point{k}.{kind}" for k in range(POINTS) for kind in ("raw", "txt")],
+                               "ring noise done")
         pump_job = pool.submit(_run_deck, work / "pump_noise", pump_deck(vctrl, vdd, icp_code, noise=True),
                                header, netlist, ("pump.raw",), "pump noise done")
-        ring_log, _ = ring_job.result()
+        ring_job.result()
         pump_job.result()
+
+    # Judge the held points, and rerun those that fail
+    held = _judge_points(work, header, netlist, vdd, band, cycle)
 
     # Put sensitivity and node noise on one phase grid
     phase = np.arange(4 * POINTS) / (4 * POINTS)
-    point_phase = np.arange(POINTS) / POINTS
+    point_phase = np.array([record["phase"] for record in held])
     gamma = _periodic(kick_phases, kick_gains, phase)
     grid = band_grid()
     white, flicker = {}, {}
     # The white densities are flat from 10 MHz up, and are read at the
     # carrier, where the sensitivity's fundamental folds them down.
     for index in range(POINTS):
-        frequency, device_white, device_flicker = device_spectra(work / "ring_noise" / f"point{index}.raw")
+        frequency, device_white, device_flicker = held[index]["spectra"]
         for device, density in device_white.items():
             white.setdefault(device, np.zeros(POINTS))[index] = resample(frequency, density, [f0], device)[0]
         for device, density in device_flicker.items():
@@ -672,21 +943,20 @@ def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code
     slopes = {}
     for bias in BIAS_NODES:
         # A current that the circuit drives into p1 flows on into the holding source's positive terminal.
-        sense = np.array([_printed(ring_log, f"sense {k} {bias}", "real(i(vh_p1))") for k in range(POINTS)])
+        sense = np.array([_printed(held[k]["printed"], f"sense {k} {bias}", "real(i(vh_p1))") for k in range(POINTS)])
         slopes[bias] = len(RING_NODES) * np.mean(gamma * _periodic(point_phase, sense, phase)) / (2 * np.pi)
-    capacitance = -_printed(ring_log, "capacitance", "imag(i(vh_p1))") / (2 * np.pi * 1e9)
-    _run_deck(work / "bias_noise", bias_noise_deck(band, vctrl, vdd, points, slopes["vbp"], slopes["vbn"]),
-              header, netlist, ("bias.raw",), "bias noise done")
-    frequency, bias_white, bias_flicker = device_spectra(work / "bias_noise" / "bias.raw")
-    raw = dict(read_raw(work / "bias_noise" / "bias.raw"))
+    capacitance = -_printed(held[0]["printed"], "capacitance", "imag(i(vh_p1))") / (2 * np.pi * 1e9)
+    bias_folder = _bias_run(work, header, netlist, vdd, band, vctrl, cycle, held[0], slopes)
+    frequency, bias_white, bias_flicker = device_spectra(bias_folder / "bias.raw")
+    raw = dict(read_raw(bias_folder / "bias.raw"))
     if not {"onoise_spectrum", "inoise_spectrum"} <= set(raw):
-        raise ValueError(f"{work / 'bias_noise' / 'bias.raw'}: no output or input spectrum")
+        raise ValueError(f"{bias_folder / 'bias.raw'}: no output or input spectrum")
     kvco_estimate = float(resample(frequency, raw["onoise_spectrum"] / raw["inoise_spectrum"], [1e6])[0])
-    # A held point that settled on a wrong operating point shows first as a tuning slope far from the
-    # measured one, so the budget stops there rather than print a wrong jitter.
+    # Stop on a tuning slope far from the measured one, because the
+    # sensitivities or the bias would then not be those of the locked ring.
     if not 0.75 < kvco_estimate / values["kvco"] < 1.25:
         raise ValueError(f"Kvco from the sensitivities is {kvco_estimate / 1e9:.4g} GHz/V against "
-                         f"{values['kvco'] / 1e9:.4g} measured, so a held point of the ring is off")
+                         f"{values['kvco'] / 1e9:.4g} measured, so the sensitivities or the bias are off")
     bias_thermal = resample(frequency, sum(bias_white.values()), grid, "bias white") / (2 * grid ** 2)
     bias_slow = resample(frequency, sum(bias_flicker.values()), grid, "bias flicker") / (2 * grid ** 2) \
         if bias_flicker else np.zeros(grid.size)
@@ -777,6 +1047,13 @@ def budget(work, header, netlist, vdd, band, vctrl, loop, power_w=None, icp_code
         f"# ring free-running L(1 MHz): {dbc(free_devices + free_bias, 1e6):.1f} dBc/Hz, ring devices alone"
         f" {dbc(free_devices, 1e6):.1f}, replica bias alone {dbc(free_bias, 1e6):.1f}",
         f"# ring jitter by part: devices {ps(devices_variance):.3f} ps, replica bias {ps(bias_variance):.3f} ps",
+        f"# held points: {POINTS} judged against the transient (free nodes within {VOLTAGE_TOLERANCE * 1e3:.0f} mV,"
+        f" device currents within {100 * CURRENT_TOLERANCE:.0f} % of their peak) and against their neighbours"
+        f" (white noise within {WHITE_FACTOR:g}, flicker within {FLICKER_FACTOR:g} times their geometric mean);"
+        " rerun: "
+        + (", ".join(f"point {record['label']} at phase {record['phase']:.4f}" for record in held
+                     if record["how"] != "as run") or "none")
+        + ("; bias noise run rerun with a nodeset" if bias_folder.name != "bias_noise" else ""),
         f"# bias: Kvco from the sensitivities {kvco_estimate / 1e9:.3f} GHz/V against {values['kvco'] / 1e9:.3f}"
         " in the loop",
         f"# pump: code {icp_code}, noise with up and dn on for {overlap * 1e12:.0f} ps of each reference"

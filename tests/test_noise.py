@@ -1,6 +1,7 @@
 """Noise budget tests"""
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -299,3 +300,262 @@ def test_spectra_file_with_nan_or_missing_column_fails(tmp_path):
     path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(",", 1)[0]]) + "\n")
     with pytest.raises(ValueError, match="rows must hold"):
         noise.read_spectra(path)
+
+
+# Held point judging
+
+# Held point 3 of the ring at tt_25c with passives +20 % (band 3), as the
+# held deck printed it but cut to p1's nodes and devices, and the
+# free-running transient at the same phase.
+GOOD_HELD = """held 3
+v(xvco.h_p1) = 6.7803887000e-01
+v(xvco.f_p1) = 1.8406680000e-06
+@n.xvco.nh_p1[ids] = -7.707690000e-05
+@n.xvco.npm_p1[ids] = -6.113264000e-05
+@n.xvco.npc_p1[ids] = -1.594419000e-05
+@n.xvco.nnm_p1[ids] = 8.9223080000e-09
+@n.xvco.nnc_p1[ids] = 9.7671690000e-10
+@n.xvco.nf_p1[ids] = 9.9014450000e-09
+sense 3 vbp
+real(i(vh_p1)) = -4.843380905e-04
+"""
+GOOD_REFERENCE = {
+    "xvco.h_p1": 6.786403e-01, "xvco.f_p1": 6.063424e-04,
+    "@n.xvco.nh_p1[ids]": -7.519063e-05, "@n.xvco.npm_p1[ids]": -6.391930e-05,
+    "@n.xvco.npc_p1[ids]": -1.666985e-05, "@n.xvco.nnm_p1[ids]": 8.742382e-09,
+    "@n.xvco.nnc_p1[ids]": 9.540723e-10, "@n.xvco.nf_p1[ids]": 3.247317e-06,
+}
+SCALES = {
+    "@n.xvco.nh_p1[ids]": 2.6779e-04, "@n.xvco.npm_p1[ids]": 2.7210e-04, "@n.xvco.npc_p1[ids]": 9.8857e-05,
+    "@n.xvco.nnm_p1[ids]": 2.8089e-04, "@n.xvco.nnc_p1[ids]": 1.1767e-04, "@n.xvco.nf_p1[ids]": 2.6608e-04,
+}
+
+# Held point 11 of the same run, cut in the same way, which converged to a
+# second solution (the internal drain node of p1's header at -34 kV).
+OFF_HELD = """held 11
+v(xvco.h_p1) = 6.1103259260e-01
+v(xvco.f_p1) = 1.1774713244e-02
+@n.xvco.nh_p1[ids] = -5.963322867e-03
+@n.xvco.npm_p1[ids] = -1.978680000e-03
+@n.xvco.npc_p1[ids] = -4.946589296e-04
+@n.xvco.nnm_p1[ids] = 4.6291120000e-05
+@n.xvco.nnc_p1[ids] = 1.1698050000e-05
+@n.xvco.nf_p1[ids] = 5.7989200000e-05
+"""
+OFF_REFERENCE = {
+    "xvco.h_p1": 6.989234e-01, "xvco.f_p1": 1.092614e-02,
+    "@n.xvco.nh_p1[ids]": -4.171595e-06, "@n.xvco.npm_p1[ids]": -1.293180e-08,
+    "@n.xvco.npc_p1[ids]": -2.302537e-09, "@n.xvco.nnm_p1[ids]": 5.195240e-05,
+    "@n.xvco.nnc_p1[ids]": 1.312822e-05, "@n.xvco.nf_p1[ids]": 5.415919e-05,
+}
+
+
+def test_held_point_on_the_transient_passes():
+    held = noise.read_held(GOOD_HELD, 3, list(GOOD_REFERENCE))
+    judged = noise.judge_operating_point(held, GOOD_REFERENCE, SCALES)
+    print(f"good point: {judged}")
+    assert judged["good"]
+    assert judged["volts"] < 0.01
+
+
+def test_held_point_on_a_second_solution_is_caught():
+    held = noise.read_held(OFF_HELD, 11, list(OFF_REFERENCE))
+    judged = noise.judge_operating_point(held, OFF_REFERENCE, SCALES)
+    print(f"point on a second solution: {judged}")
+    assert not judged["good"]
+    assert judged["device"] == "@n.xvco.nh_p1[ids]"
+    assert judged["node"] == "xvco.h_p1"
+
+
+@pytest.mark.parametrize("name, sign", [("xvco.f_p1", 1), ("xvco.h_p1", -1), ("@n.xvco.npc_p1[ids]", 1),
+                                        ("@n.xvco.nf_p1[ids]", -1)])
+def test_held_point_a_little_off_is_caught(name, sign):
+    # move one value a fifth beyond its limit
+    held = noise.read_held(GOOD_HELD, 3, list(GOOD_REFERENCE))
+    if name.startswith("@"):
+        shift = sign * 1.2 * noise.CURRENT_TOLERANCE * SCALES[name]
+    else:
+        shift = sign * 1.2 * noise.VOLTAGE_TOLERANCE
+    held[name] += shift
+    judged = noise.judge_operating_point(held, GOOD_REFERENCE, SCALES)
+    print(f"{name} moved by {shift:.3g}: {judged}")
+    assert not judged["good"]
+
+
+def test_held_file_garbled_or_short_fails():
+    names = list(GOOD_REFERENCE)
+    with pytest.raises(ValueError, match="no operating point"):
+        noise.read_held(GOOD_HELD, 4, names)
+    with pytest.raises(ValueError, match="gives no"):
+        noise.read_held(GOOD_HELD.replace("@n.xvco.nf_p1[ids] = 9.9014450000e-09\n", ""), 3, names)
+    # a line cut by a note that ngspice wrote on stderr
+    cut = GOOD_HELD.replace("@n.xvco.npc_p1[ids] = -1.594419000e-05\n",
+                            "@n.xvco.Note: Starting dynamic gmin stepping\n")
+    with pytest.raises(ValueError):
+        noise.read_held(cut, 3, names)
+    with pytest.raises(ValueError, match="does not parse"):
+        noise.read_held(GOOD_HELD.replace("= 8.9223080000e-09", "= 8.92x"), 3, names)
+
+
+def test_judging_refuses_missing_or_unset_values():
+    held = noise.read_held(GOOD_HELD, 3, list(GOOD_REFERENCE))
+    short = {name: value for name, value in held.items() if name != "@n.xvco.nnm_p1[ids]"}
+    with pytest.raises(ValueError, match="gives no"):
+        noise.judge_operating_point(short, GOOD_REFERENCE, SCALES)
+    with pytest.raises(ValueError, match="finite"):
+        noise.judge_operating_point({**held, "xvco.h_p1": float("nan")}, GOOD_REFERENCE, SCALES)
+    with pytest.raises(ValueError, match="scale"):
+        noise.judge_operating_point(held, GOOD_REFERENCE, {**SCALES, "@n.xvco.nh_p1[ids]": 0.0})
+    nodes_only = {name: value for name, value in GOOD_REFERENCE.items() if not name.startswith("@")}
+    with pytest.raises(ValueError, match="node voltages and device currents"):
+        noise.judge_operating_point(held, nodes_only, SCALES)
+
+
+# Noise against the neighbours
+
+# Summed device noise of p1 at the 16 held points of the model bench at
+# tt_25c: white at the carrier, flicker at 10 kHz (A^2/Hz).
+WHITE = np.array([4.438e-23, 3.853e-23, 3.768e-23, 3.937e-23, 3.786e-23, 4.232e-23, 5.949e-23, 6.641e-23,
+                  6.210e-23, 5.944e-23, 5.530e-23, 5.884e-23, 5.746e-23, 5.590e-23, 4.628e-23, 5.185e-23])
+FLICKER = np.array([8.857e-22, 5.822e-22, 1.805e-22, 4.828e-23, 1.200e-23, 7.033e-23, 7.039e-22, 1.393e-21,
+                    8.565e-22, 6.370e-22, 1.733e-22, 2.725e-23, 3.355e-24, 9.475e-23, 8.089e-22, 1.803e-21])
+
+
+def test_noise_of_a_good_cycle_stands_in_line():
+    white, flicker = noise.neighbour_ratios(WHITE), noise.neighbour_ratios(FLICKER)
+    print(f"largest ratio to the larger neighbour: white {white.max():.2f}, flicker {flicker.max():.2f}")
+    assert np.all(white <= noise.WHITE_FACTOR)
+    assert np.all(flicker <= noise.FLICKER_FACTOR)
+
+
+@pytest.mark.parametrize("factor", [1e6, 10.0])
+def test_planted_white_spike_is_caught_at_every_point(factor):
+    for index in range(noise.POINTS):
+        planted = WHITE.copy()
+        planted[index] *= factor
+        ratios = noise.neighbour_ratios(planted)
+        print(f"white at point {index} x {factor:g}: ratio {ratios[index]:.3g}, limit {noise.WHITE_FACTOR:g}")
+        assert list(np.flatnonzero(ratios > noise.WHITE_FACTOR)) == [index]
+
+
+@pytest.mark.parametrize("index, factor", [(11, 1e6), (12, 1e6), (0, 10.0), (7, 10.0), (11, 10.0), (15, 10.0)])
+def test_planted_flicker_spike_is_caught(index, factor):
+    # Flicker falls by up to 28 times from one point to the next through an
+    # edge, so a tenfold spike at the bottom of such a dip stays inside the limit.
+    planted = FLICKER.copy()
+    planted[index] *= factor
+    ratios = noise.neighbour_ratios(planted)
+    print(f"flicker at point {index} x {factor:g}: ratio {ratios[index]:.3g}, limit {noise.FLICKER_FACTOR:g}")
+    assert list(np.flatnonzero(ratios > noise.FLICKER_FACTOR)) == [index]
+
+
+def test_neighbour_ratios_refuse_bad_densities():
+    for bad in (WHITE[:2], np.zeros(16), WHITE.reshape(4, 4)):
+        with pytest.raises(ValueError):
+            noise.neighbour_ratios(bad)
+    for value in (float("nan"), float("inf"), -1e-23):
+        planted = WHITE.copy()
+        planted[4] = value
+        with pytest.raises(ValueError, match="finite and positive"):
+            noise.neighbour_ratios(planted)
+
+
+# Reruns of the held points
+
+NOISE_RAW = """Title: test
+Date: none
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_n.xvco.nh_p1\tvoltage-density
+\t2\tonoise_n.xvco.nh_p1_1overf\tvoltage-density
+\t3\tonoise_n.xvco.nh_p1_id\tvoltage-density
+Values:
+"""
+
+
+class FakeCycle:
+    """Transient stand-in with every free node at 0.5 V and every device current at 100 uA."""
+
+    period = 1 / F0
+    scales = {name: 2e-4 for name in noise.CURRENTS}
+
+    def held(self, phases):
+        return {node: np.full(len(phases), 0.35) for node in noise.RING_NODES + noise.BIAS_NODES}
+
+    def reference(self, phase):
+        return {**{node: 0.5 for node in noise.INNER_NODES}, **{name: 1e-4 for name in noise.CURRENTS}}
+
+
+def write_point(folder, label, off=False, white=5e-23, flicker=1e-21):
+    """A held point's printed file and noise plot; off gives p1's header the current of a second solution."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [f"held {label}"] + [f"v({node}) = {0.5:.6e}" for node in noise.INNER_NODES]
+    lines += [f"{name} = {(-6e-3 if off and 'nh_p1' in name else 1e-4):.6e}" for name in noise.CURRENTS]
+    lines += [f"sense {label} vbp", "real(i(vh_p1)) = -1e-4", f"sense {label} vbn", "real(i(vh_p1)) = 1e-5"]
+    (folder / f"point{label}.txt").write_text("\n".join(lines) + "\n")
+    # flicker falls as 1/f to 10 kHz, and the white floor is flat
+    rows = [[1e3, 0.0, math.sqrt(flicker * 10), math.sqrt(white)], [1e10, 0.0, math.sqrt(flicker * 1e-6),
+                                                                     math.sqrt(white)]]
+    for row in rows:
+        row[1] = math.sqrt(row[2] ** 2 + row[3] ** 2)
+    (folder / f"point{label}.raw").write_text(NOISE_RAW + raw_rows(rows))
+
+
+def fake_reruns(monkeypatch, behaviour):
+    """Replace ngspice in the reruns: behaviour(folder name) gives write_point's keywords."""
+    folders = []
+
+    def run(folder, deck, header, netlist, outputs, done):
+        assert ".nodeset v(xvco.h_p1)=" in deck
+        label = int(re.search(r"^echo held (\d+)", deck, re.MULTILINE)[1])
+        folders.append(folder.name)
+        write_point(folder, label, **behaviour(folder.name))
+        return "", 0.0
+
+    monkeypatch.setattr(noise, "_run_deck", run)
+    return folders
+
+
+def main_deck(tmp_path, **planted):
+    for label in range(noise.POINTS):
+        write_point(tmp_path / "ring_noise", label, **(planted if label == 11 else {}))
+
+
+def test_point_on_a_second_solution_is_rerun_and_mended(tmp_path, monkeypatch):
+    main_deck(tmp_path, off=True)
+    folders = fake_reruns(monkeypatch, lambda name: {})
+    held = noise._judge_points(tmp_path, "header", "netlist", 0.7, 3, FakeCycle())
+    print(f"reruns: {folders}; point 11 {held[11]['how']}")
+    assert folders == ["ring_point11_0"]
+    assert held[11]["how"].startswith("rerun") and held[11]["judged"]["good"]
+    assert all(record["how"] == "as run" for index, record in enumerate(held) if index != 11)
+
+
+def test_point_that_stays_off_stops_the_budget(tmp_path, monkeypatch):
+    main_deck(tmp_path, off=True)
+    folders = fake_reruns(monkeypatch, lambda name: {"off": True})
+    with pytest.raises(ValueError, match="held point 11 stays off"):
+        noise._judge_points(tmp_path, "header", "netlist", 0.7, 3, FakeCycle())
+    print(f"reruns: {folders}")
+    assert folders == ["ring_point11_0", "ring_point11_1", "ring_point11_2"]
+
+
+def test_noise_spike_is_rerun_at_a_nearby_phase(tmp_path, monkeypatch):
+    main_deck(tmp_path, white=5e-22)
+    folders = fake_reruns(monkeypatch, lambda name: {"white": 5e-22} if name.endswith("_0") else {})
+    held = noise._judge_points(tmp_path, "header", "netlist", 0.7, 3, FakeCycle())
+    print(f"reruns: {folders}; point 11 at phase {held[11]['phase']:.4f}")
+    assert folders == ["ring_point11_0", "ring_point11_1"]
+    assert held[11]["white"] == pytest.approx(5e-23)
+    assert held[11]["phase"] == pytest.approx(11.25 / 16)
+
+
+def test_held_file_missing_stops_the_budget(tmp_path):
+    main_deck(tmp_path)
+    (tmp_path / "ring_noise" / "point7.txt").unlink()
+    with pytest.raises(OSError):
+        noise._judge_points(tmp_path, "header", "netlist", 0.7, 3, FakeCycle())
