@@ -71,6 +71,11 @@ Cw_ck2l ck2l 0 {cwire}
 .ic v(nsel1)={vdd} v(nsel0)=0
 
 .options method=trap
+* The stack nodes inside the TSPC flip-flops (s1, s2, s3) that only off
+* devices reach leak too little at ss and -40 C for the operating point,
+* which ends in NaN, so every node gets a 10 Gohm shunt. 100 Gohm also
+* found it and 1 Tohm did not.
+.options rshunt=1e10
 
 .control
 * keep only the measured vectors

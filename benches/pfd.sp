@@ -14,8 +14,12 @@ Nnfs fb fs 0 0 nmos_lvt l=21n nfin=2
 
 * enable
 * en starts low, which holds both latches in reset and gives the pfd a dc
-* state for the operating point.
-ven ens 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
+* state for the operating point. The source reaches the inverter's gates
+* through 1 ohm, because a source node that carries only gates stopped
+* ngspice with 'timestep too small' on ven#branch at the 3 ns clock edge
+* with the pump's passives at +20 %.
+ven ensrc 0 pwl(0 {vdd} 1.5n {vdd} 1.55n 0)
+Ren ensrc ens 1
 Npen en ens vdd vdd pmos_lvt l=21n nfin=1
 Nnen en ens 0 0 nmos_lvt l=21n nfin=1
 
@@ -50,6 +54,7 @@ let charge = vector(9)
 let supply = @vdd[dc]
 let overlap = 0
 let reset_delay = 0
+let ends = vector(9)
 
 * net charge into vctrl over the cycle of the first edge
 * A positive offset makes fb late, so the pump must source charge.
@@ -58,11 +63,13 @@ while k < 9
   let delay = 1n + offsets[k]*1p
   alter @vfs[pulse] = [ 0 $&supply $&delay 20p 20p 1.98n 4n ]
   tran 1p 6.5n 0 1.9p
+  let ends[k] = time[length(time) - 1]
   let ipump = i(vhold)
   meas tran qnet integ ipump from=2n to=6n
   let charge[k] = qnet
   let offset = offsets[k]
-  echo "offset $&offset ps: net charge $&qnet C"
+  let tend = ends[k]
+  echo "offset $&offset ps: net charge $&qnet C, run ended at $&tend s"
   if k = 4
     meas tran up_rise when v(up)=$&supply/2 rise=1
     meas tran up_fall when v(up)=$&supply/2 fall=1
@@ -126,11 +133,20 @@ let residual = charge - mq - fit*(offsets - mo)
 let linearity = 100*vecmax(abs(residual))/(fit*20)
 let static_offset = -(mq - fit*mo)/fit
 let gain_ua = gain*1e12*1e6
-echo "pfd_gain_ua = $&gain_ua"
-echo "dead_zone_ps = $&dead"
-echo "reset_pulse_ps = $&overlap"
-echo "reset_delay_ps = $&reset_delay"
-echo "pfd_gain_linearity_pct = $&linearity"
-echo "static_offset_ps = $&static_offset"
+
+* print figures only when every offset ran to the end
+* A stopped run leaves a charge integrated over part of the window, which
+* reads as a gain linearity error and a plausible dead zone.
+let shortest = vecmin(ends)
+if shortest > 6.499n
+  echo "pfd_gain_ua = $&gain_ua"
+  echo "dead_zone_ps = $&dead"
+  echo "reset_pulse_ps = $&overlap"
+  echo "reset_delay_ps = $&reset_delay"
+  echo "pfd_gain_linearity_pct = $&linearity"
+  echo "static_offset_ps = $&static_offset"
+else
+  echo "error: an offset's run stopped before 6.5 ns, so no figure is printed"
+end
 .endc
 .end
