@@ -5,8 +5,8 @@ frequency counter bench
 *
 * The 512 ns hold is a second transient with ck2 stopped and the gate low,
 * started from the count set by .ic. ASAP7 needs short steps while anything
-* switches, and the window takes about 3.5 s of CPU per simulated
-* nanosecond, so a hold with the clock running would add about 30 minutes.
+* switches, and the window takes about 1.1 s of CPU per simulated
+* nanosecond, so a hold with the clock running would add about 10 minutes.
 * The counter's flip-flops are static and their clock is gated off during a
 * hold, so a running ck2 would reach only the retiming flip-flops.
 
@@ -96,12 +96,14 @@ echo "count_start = $&count_start"
 echo "counter_power_mw = $&counter_power_mw"
 
 * Hold 512 ns with the gate low, from the same count. With ck2 stopped
-* nothing switches, so the step may grow to 1 ns. The slow period leaves no
-* source breakpoints in the hold.
+* nothing switches, so the step may grow to 20 ns once the preset nodes have
+* settled. The slow clock period and the late gate pulse keep every source
+* breakpoint out of the hold.
 alterparam running=0
-alterparam tck=1u
+alterparam tck=2u
+alterparam topen=1u
 reset
-tran 1n 560n 0 1n uic
+tran 20n 560n 0 20n uic
 meas tran vheld find v(vdd) at=100n
 let vheld = vheld / 2
 let count_held = 0

@@ -14,9 +14,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wires2x import (CONFIG, ROOT, ValuesError, commit_text, failure_lines, gather, load_config,  # noqa: E402
-                     number, parse_printed, read_commit, read_values, relative, rst_table, run_state,
-                     sim_command, verdict)
+from wires2x import (CONFIG, ROOT, ValuesError, commit_text, failure_lines, folder_name, gather,  # noqa: E402
+                     load_config, number, parse_printed, project_text, read_commit, read_values, rst_table,
+                     run_state, sim_command, verdict)
 
 RUNS = "build/crossings"
 TABLE = "doc/crossings.rst"
@@ -232,7 +232,7 @@ def rerun(config, bench, corner, at, out, log):
         say(f"{bench} rerun: {error}")
         (target / "exits.txt").write_text("setup 2\n")
         return 2
-    say(f"rerun {relative(target)} with {', '.join(f'{key}={value:g}' for key, value in at.items())}")
+    say(f"rerun {folder_name(target, False)} with {', '.join(f'{key}={value:g}' for key, value in at.items())}")
 
     # Run the deck, then the bench's post script
     exits = []
@@ -283,7 +283,7 @@ def rerun_result(config, bench, out):
     problems = []
     exits = target / "exits.txt"
     if not exits.is_file():
-        return {}, [f"{relative(target)}: no rerun recorded"], []
+        return {}, [f"{folder_name(target, False)}: no rerun recorded"], []
     for line in exits.read_text().splitlines():
         step, _, code = line.partition(" ")
         if code != "0":
@@ -389,7 +389,7 @@ def crossing_table(config, runs, conditions, folder_of):
     for bench, name, method in runs:
         state = run_state(folder_of(bench, name))
         if state != "not run":
-            where = f"``{relative(folder_of(bench, name))}/{RERUN}``" if method == "own" else ""
+            where = folder_name(folder_of(bench, name) / RERUN) if method == "own" else ""
             lines.append([f"``{bench}``", f"``{name}``", read_commit(folder_of(bench, name)), state,
                           where or "signoff"])
     text += ["Runs", "----", "",
@@ -428,8 +428,8 @@ def crossing_table(config, runs, conditions, folder_of):
                 if state_of_run != "not run":
                     evidence = f"{len(moved)} printed figures moved, for example {moved[0]}" if moved \
                         else "no printed figure moved"
-                    reruns.append([f"``{bench}``", f"``{relative(folder)}/{RERUN}``", evidence,
-                                   "; ".join(problems) or "none"])
+                    reruns.append([f"``{bench}``", folder_name(folder / RERUN), project_text(evidence),
+                                   project_text("; ".join(problems)) or "none"])
             else:
                 path = folder / "spec" / "values.csv"
                 figures = gather(read_values(folder), config, at, source=str(path)) if path.is_file() else {}
@@ -449,7 +449,8 @@ def crossing_table(config, runs, conditions, folder_of):
                     if state == "missed":
                         causes = ["Cause: not yet stated."]
                     elif method == "own" and state_of_run != "not run":
-                        causes = problems or ["the rerun printed no figure for this row"]
+                        causes = [project_text(problem) for problem in problems] \
+                            or ["the rerun printed no figure for this row"]
                     else:
                         causes = failure_lines(folder, bench)
                     notes.append((name, bench, row, state, causes))

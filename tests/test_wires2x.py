@@ -28,6 +28,20 @@ def figures(config, folder, conditions):
     return wires2x.gather(wires2x.read_values(CASES / folder), config, conditions)
 
 
+def checkout(folder):
+    (folder / "signoff").mkdir(parents=True)
+    (folder / wires2x.CONFIG).write_text("")
+    return folder
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A checkout of the project in tmp_path, taken as the project's root."""
+    root = checkout(tmp_path / "main")
+    monkeypatch.setattr(wires2x, "ROOT", root)
+    return root
+
+
 # Known margins
 
 def test_max_only_row(config):
@@ -166,6 +180,95 @@ def test_table_marks_missed_and_missing(config):
     assert missing == 3 * 2 + 1
 
 
+# Runs named by folder and commit
+
+def test_folders_are_named_from_the_project_root(project):
+    print(f"runs under {project}")
+    named = ("build/wires2x/loop_ss_125c", False)
+    assert wires2x.project_folder(project / "build" / "wires2x" / "loop_ss_125c") == named
+    assert wires2x.project_folder("build/wires2x/loop_ss_125c") == named
+    assert wires2x.folder_name(project / "build" / "crossings" / ".." / "wires2x" / "loop_ss_125c") \
+        == "``build/wires2x/loop_ss_125c``"
+
+
+def test_folder_of_another_checkout_says_so(project, tmp_path):
+    clone = checkout(tmp_path / "ci" / "main")
+    print(f"base run in {clone}")
+    base = clone / "build" / "signoff" / "magquadclock"
+    assert wires2x.project_folder(base) == ("build/signoff/magquadclock", True)
+    assert wires2x.folder_name(base) == "``build/signoff/magquadclock`` in another checkout"
+
+
+def test_folder_outside_every_checkout_is_refused(project, tmp_path):
+    print("a folder of this machine that no checkout holds")
+    with pytest.raises(ValuesError, match="no checkout"):
+        wires2x.project_folder(tmp_path / "elsewhere" / "loop_ss_125c")
+    with pytest.raises(ValuesError, match="no checkout"):
+        wires2x.folder_name("../elsewhere/loop_ss_125c")
+
+
+def test_log_lines_lose_the_project_root(project):
+    line = f"ngspice failed in {project}/build/wires2x/pump_tt_25c/spec; cd {project} && ngspice; {project}2/spec"
+    print(wires2x.project_text(line))
+    assert wires2x.project_text(line) == \
+        f"ngspice failed in build/wires2x/pump_tt_25c/spec; cd . && ngspice; {project}2/spec"
+
+
+def test_table_names_runs_by_project_folder_and_commit(config, project, tmp_path):
+    base = checkout(tmp_path / "ci" / "main") / "build" / "signoff" / "magquadclock"
+    (base / "spec").mkdir(parents=True)
+    (base / "spec" / "values.csv").write_text((CASES / "base" / "spec" / "values.csv").read_text())
+    Path(f"{base}.commit").write_text("ae1670e83bbd\n")
+    run = project / "build" / "wires2x" / "pump_tt_25c"
+    run.parent.mkdir(parents=True)
+    Path(f"{run}.commit").write_text("3b63567c5e2b with uncommitted changes\n")
+    Path(f"{run}.log").write_text(f"pump tt_25c cwire=3e-16: ngspice failed in {run}/spec/pump/tt_25c_cwire_3e-16\n"
+                                  "exit 1\n")
+    logs = {("pump", corner): run.parent / f"pump_{corner}" for corner in config.corners}
+    text, _ = wires2x.wire_table(config, [row(config, "spur")], figures(config, "base", {}), {}, [base],
+                                 [("pump tt_25c", run)], logs)
+    print(text)
+    assert str(tmp_path) not in text
+    assert ".. At 0.15 fF: build/signoff/magquadclock in another checkout (commit ae1670e83bbd)." in text
+    assert "     - ``build/signoff/magquadclock`` in another checkout\n     - ae1670e83bbd\n" in text
+    assert "     - ``build/wires2x/pump_tt_25c``\n     - 3b63567c5e2b with uncommitted changes\n" in text
+    assert "ngspice failed in build/wires2x/pump_tt_25c/spec/pump/tt_25c_cwire_3e-16" in text
+
+
+@pytest.mark.parametrize("where, message", [("outside", "no checkout"), ("inside", "commit")])
+def test_base_run_without_a_name_is_refused(config, project, tmp_path, monkeypatch, where, message):
+    base = tmp_path / "elsewhere" if where == "outside" else project / "build" / "signoff" / "magquadclock"
+    (base / "spec").mkdir(parents=True)
+    (base / "spec" / "values.csv").write_text((CASES / "base" / "spec" / "values.csv").read_text())
+    monkeypatch.setattr(wires2x, "load_config", lambda: config)
+    monkeypatch.setattr(sys, "argv", ["wires2x.py", "--no-run", "--benches", "pfd", "--base", str(base)])
+    print(f"base run {where} the project, no commit file")
+    with pytest.raises(SystemExit, match=message):
+        wires2x.main()
+    assert not (project / wires2x.TABLE).exists()
+
+
+def test_crossing_table_names_folders_from_the_root(config, project):
+    runs = project / "build" / "crossings"
+    pump = runs / "pump_ss_cold"
+    runs.mkdir(parents=True)
+    Path(f"{pump}.log").write_text(f"pump ss_125c temp=-40.0: ngspice: timestep too small; see {pump}/spec/run.log\n"
+                                   "exit 1\n")
+    Path(f"{pump}.commit").write_text("ae1670e83bbd\n")
+    out = rerun_case(runs, "garbled_run.log")
+    Path(f"{out}.log").write_text("exit 2\n")
+    Path(f"{out}.commit").write_text("3b63567c5e2b\n")
+    conditions = [one for one in crossings.CONDITIONS if one[0] in ("ss_cold", "tt_low_passives")]
+    planned = [("pump", "ss_cold", "signoff"), ("pump", "tt_low_passives", "own")]
+    text, _ = crossings.crossing_table(config, planned, conditions, lambda bench, name: runs / f"{bench}_{name}")
+    print(text)
+    assert str(project) not in text
+    assert "see build/crossings/pump_ss_cold/spec/run.log" in text
+    assert "``build/crossings/pump_tt_low_passives/rerun``" in text
+    assert "build/crossings/pump_tt_low_passives/rerun/run.log:" in text
+    assert "ae1670e83bbd" in text and "3b63567c5e2b" in text
+
+
 def test_every_block_has_a_crossing_bench(config):
     benches = crossings.check_blocks(config)
     print(f"crossing benches {benches}")
@@ -280,26 +383,26 @@ def test_bad_rerun_fails(config, tmp_path, log, exits, problem):
     assert any(problem in one for one in problems)
 
 
-def test_own_rerun_rows_are_marked(config, tmp_path):
-    out = rerun_case(tmp_path, "moved_run.log")
+def test_own_rerun_rows_are_marked(config, project):
+    out = rerun_case(project, "moved_run.log")
     Path(f"{out}.log").write_text("exit 0\n")
     condition = [one for one in crossings.CONDITIONS if one[0] == "tt_low_passives"]
     text, counts = crossings.crossing_table(config, [("pump", "tt_low_passives", "own")], condition,
-                                            lambda bench, name: tmp_path / f"{bench}_{name}")
+                                            lambda bench, name: project / f"{bench}_{name}")
     print(text)
     assert counts == {"met": 1, "missed": 0, "missing": 0}
     assert "met (own rerun, not judged by signoff)" in text
     assert "spur_dbc -61.85 to -59.9" in text
 
 
-def test_failed_rerun_counts_no_figure(config, tmp_path):
-    out = rerun_case(tmp_path, "moved_run.log", "ngspice 1\n")
+def test_failed_rerun_counts_no_figure(config, project):
+    out = rerun_case(project, "moved_run.log", "ngspice 1\n")
     (out / crossings.RERUN / "run.log").write_text(
         (CROSSING_CASES / "moved_run.log").read_text() + "Warning: source stepping failed\n")
     Path(f"{out}.log").write_text("exit 2\n")
     condition = [one for one in crossings.CONDITIONS if one[0] == "tt_low_passives"]
     text, counts = crossings.crossing_table(config, [("pump", "tt_low_passives", "own")], condition,
-                                            lambda bench, name: tmp_path / f"{bench}_{name}")
+                                            lambda bench, name: project / f"{bench}_{name}")
     print(text)
     assert counts == {"met": 0, "missed": 0, "missing": 1}
     assert "ngspice exited 1" in text and "source stepping failed" in text
