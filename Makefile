@@ -79,7 +79,8 @@ signoff: all
 
 # Doubled wire loads and corner crossings, outside CI
 # BENCHES narrows either target to some benches. WIRES_BASE is the run with
-# 0.15 fF wire loads that the doubled figures are set against.
+# 0.15 fF wire loads that the doubled figures are set against. signoff records
+# no commit, so write the commit it ran on into WIRES_BASE.commit first.
 JOBS ?= 6
 BENCHES ?=
 WIRES_BASE ?= build/signoff/magquadclock

@@ -108,7 +108,9 @@ def main():
 
             # power over whole periods of p1
             edges = measure.crossings(t[inside], window["p1"], vdd / 2, "rise")
-            first, last = (edges[0], edges[-1]) if edges.size >= 2 else (begin, end)
+            # A slow band can hold a single rising edge, and then the whole window counts. The last
+            # window ends where the run does, which rounding can put a hair past the last point.
+            first, last = (edges[0], edges[-1]) if edges.size >= 2 else (begin, min(end, t[-1]))
             ring_power[band, step] = measure.supply_power(t, data["i(vring)"], vdd, first, last)
             buffer_power[band, step] = measure.supply_power(t, data["i(vbuf)"], vdd, first, last)
 

@@ -7,8 +7,10 @@ through it by hand and reported the faults that they could show. A second
 reading of the plan and the specification added the cases R1 to R6. Nothing in
 either reading was simulated. A third reading took the first closed loop on
 transistors, its benches and the logs of a whole sign-off run, and added the
-cases L1 to L7. These tables keep the results and say where each case is
-covered now.
+cases L1 to L7. A fourth reading took the calibrated IP (netlists, logic,
+benches, the doubled-wire and crossing tables and a whole sign-off run) and
+added the cases C1 to C12. These tables keep the results and say where each
+case is covered now.
 
 First review
 ------------
@@ -230,3 +232,112 @@ Review of the first loop
        ss_125c for the detector alone (``make detector-matching``, listed in
        ``signoff/pending``); the ``quadrature`` bench's worst spacing after
        trim at every corner.
+
+Review of the calibrated IP
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The skew loop keeps the detector running once frozen, while the loop
+       bench holds it in reset.
+     - the signed state is not the state in use
+     - Open: decide the detector's state after the freeze and run the loop
+       bench in it.
+     - Listed in ``signoff/pending``.
+   * - C2
+     - Each trim bit of ``phase_buffer`` carries channel charge from the
+       2.5 GHz node, from ideal shared sources in the benches.
+     - bench realism
+     - Open: trim bits switch gates only, each driven by its own driver.
+     - Listed in ``signoff/pending``.
+   * - C3
+     - N = 16 and 18 were trimmed by a Python copy of the search without its
+       fail test. Run by the logic, N = 16 ended in ``cal_fail`` at ff_m40c
+       (band 15 counted 273 against 256, limit 16).
+     - N = 16 did not calibrate at ff
+     - The band bank moved down by 1.9 fF a ring node. The model bench's
+       cold start writes N = 16 and N = 18 to the control register from lock
+       at N = 20, as a user does, and prints lock time, the search's margin
+       in counts, lock vctrl, bandwidth and peaking at each ratio.
+     - ``model`` bench rows ``lock_time_n16``, ``lock_time_n18``,
+       ``bandwidth_n16``, ``bandwidth_n18``, ``peaking_n16``, ``peaking_n18``
+       and ``band_margin`` at N = 16, 18 and 20 at every corner; ``logic``
+       bench ratio changes at the tt_25c, ff_m40c and ss_125c plants.
+   * - C4
+     - The skew loop decides 32 ns after a change of ``sel`` or ``chop``,
+       against averager poles up to 14.4 ns at ss_125c, and the quadrature
+       bench's plant answers at once.
+     - costs quadrature margin at ss
+     - Open: settle for five time constants of the slow corner, and a plant
+       that lags as the averagers do.
+     - Listed in ``signoff/pending``.
+   * - C5
+     - The model and loop benches shared their block measurements through a
+       file under a lock.
+     - breaks a sign-off rule
+     - One script (``benches/loop.py``) run as two benches, each measuring
+       its own blocks in its own folder.
+     - ``loop`` and ``model`` benches, each with its block figures in its
+       log.
+   * - C6
+     - The step comparison read 44.9 % and 46.2 % at tt_25c and ss_125c,
+       because the transistor run does not start in lock.
+     - ``model_agreement`` missed at two corners
+     - The transistor deck runs twice from the same start, with and without
+       the 20 ps step, and the step response is their difference; the
+       behavioural loop likewise.
+     - ``model_agreement`` at every corner in the ``loop`` bench, and the
+       loop bench rerun with doubled wires (datasheet).
+   * - C7
+     - With doubled wires the quadrature row reads 4.73 ps at ss_125c and
+       gives no figure at ff_m40c.
+     - blocks quadrature after layout
+     - Open: find the node and redesign the toggle.
+     - Listed in ``signoff/pending`` (``wires2x_quadrature``).
+   * - C8
+     - fbdiv and the model bench's divider delay at ss cold found no
+       operating point, and the pfd bench stopped with passives +20 %, its
+       gain linearity reading 12.9 %.
+     - an unknown at a legal condition
+     - A leakage path for the TSPC stack nodes in the decks, the pfd
+       enable through 1 Ω, and no pfd figure from a run that stopped early.
+       The linearity was the stopped run's.
+     - ``make crossings`` (``doc/crossings.rst``).
+   * - C9
+     - The lock time is the lock detector's flag, with no figure for the
+       phase.
+     - the lock row may not mean phase lock
+     - The model bench prints ``phase_settled_us`` beside each lock time,
+       and the cold start holds each lock until the error has stayed within
+       10 ps.
+     - ``model`` bench at every corner and ratio.
+   * - C10
+     - ``doc/wires2x.rst`` named its runs by a machine's absolute folders.
+     - the record cannot be followed
+     - The generators write folders relative to the project with the
+       commit, and ``model/run_loop.py`` runs ngspice through
+       ``mqc/spice.py``.
+     - ``tests/test_wires2x.py``.
+   * - C11
+     - On a draw outside the bench's seeds the comparator's threshold lay
+       beyond the quadrature bench's ±24 mV search at ss_125c.
+     - a share of parts at ss may not trim
+     - Open: size the comparator against the trim's reach and search all of
+       it.
+     - Listed in ``signoff/pending``.
+   * - C12
+     - One held point of the ring's noise budget sat on a second DC solution
+       and the jitter read 58.9 ps with its only guard passed.
+     - the jitter row can be wrong in either direction
+     - Every held point is judged against the transient at its phase and
+       against its neighbours, and is rerun or stops the budget.
+     - ``tests/test_noise.py``; ``model`` bench at the passive crossings
+       (``make crossings``, datasheet).

@@ -222,8 +222,8 @@ that the same slip is not made twice.
        With the level cut by 15 % the ss_125c bench failed with "band 13 at
        0.2 V does not oscillate", although the ring ran at about 2.1 GHz,
        because the bench's 0.55 ns window then holds one period.
-     - A weaker triode share and about 10 % more tuning gain. Below about
-       2.2 GHz the vco bench cannot read a window.
+     - A weaker triode share and about 10 % more tuning gain. The vco bench
+       now holds codes 8 to 15 for 1.0 ns, so it reads down to about 1.5 GHz.
    * - Noise budget, held ring at tt_25c
      - One held point of the ring returned a sensitivity of +151 A/V instead
        of about −2e-4 A/V, and the budget printed 7.5e5 ps without an error.
@@ -385,9 +385,16 @@ that the same slip is not made twice.
      - The loop bench holds the detector in reset, as it is until the skew
        loop starts after lock, and the detector bench gives its power.
    * - ``fbdiv`` bench at ss_125c taken to −40 °C (crossing)
-     - "Transient op failed, timestep too small" at the operating point, as
-       in the pump bench at the same crossing.
-     - Not mended; listed in ``signoff/pending``.
+     - "Transient op failed, timestep too small" at the operating point. The
+       stack nodes s1 to s3 inside the TSPC flip-flops sit between two off
+       devices and are reached only by leakage, about 1 to 5 pA a fin at
+       −40 °C against 2 nA at 125 °C, too little for Newton. Each node has a
+       single state set by leakage, so the circuit is not at fault. The
+       model bench's divider-delay deck failed the same way, so no loop
+       figure existed at ss cold.
+     - ``.options rshunt=1e10`` in the fbdiv bench and the divider-delay deck,
+       as in the pump bench (100 GΩ also works, 1 TΩ does not). The delay
+       moves by 0.003 ps at the three corners.
    * - ``quadrature`` bench, detector deck above 2 ps
      - With a largest step of 2.5, 3, 4, 6 or 10 ps every run at tt_25c
        stopped with "timestep too small" on a phase node. In the 3 ps run
@@ -521,3 +528,83 @@ that the same slip is not made twice.
        5 GHz run of the ``fbdiv`` deck it took longer.
      - The default solver is kept. The ``pump`` deck runs its DC sweeps on
        the static pump alone and its transient without it.
+   * - ``pfd`` bench with passives +20 % at tt_25c and ff_m40c (crossing)
+     - The −5 ps offset stopped with "timestep too small" on ven#branch at
+       the 3.0 ns clock edge, because the enable source drove only gates. The
+       passives move only the pump's bias, and with it where ngspice puts its
+       steps. The stopped run had integrated 2 to 3 ns of charge, and the
+       bench still fitted it, so the gain linearity read 12.9 % instead of
+       0.65 %. ngspice exited 0.
+     - The enable source reaches the gates through 1 Ω, and a bench run in
+       which any offset stops before 6.5 ns prints no figure.
+   * - Band bank at ff_m40c, N = 16 (model bench with a register write)
+     - The bank sat too high at ff. Band 15, the slowest, counted 273 at the
+       mid tap against the N = 16 target of 256, 17 over the search's limit of
+       16, and the logic ended in ``cal_fail`` after three tries. The model
+       bench's N = 16 bandwidth came from a Python copy of the search that has
+       no fail test, and the logic bench's ff_m40c plant carried tuning
+       tables from an earlier ring (3.83 GHz at the mid tap on band 15,
+       against 4.265 GHz), so neither showed it.
+     - 1.9 fF on each ring node moves the bank down by 5.5 % (band 15 at ff)
+       to 16.8 % (band 0 at ss), which leaves 4.7 % between band 15 at the low
+       tap and 4.0 GHz at ff, and 4.6 % between band 0 at the high tap and
+       5.0 GHz at ss. The model bench runs the logic at N = 16 and 18 by a
+       register write, the plant's tables come from the vco bench, and the
+       logic bench changes the ratio at the ff_m40c and ss_125c plants.
+   * - ``vco`` bench window at ss_125c after the bank moved down
+     - Band 15 ran at 2.08 GHz, and its 0.55 ns window held 1.14 periods. It
+       read, but a six-phase fit reads at every start phase only from about
+       1.2 periods.
+     - Codes 8 to 15 are held for 1.0 ns.
+   * - Model and loop benches sharing block measurements
+     - The first bench of a sign-off run to reach the blocks measured them and
+       the other read them from a file under a lock, so a fault in one
+       bench's measurement could pass into the other.
+     - One script, run as two benches, and each measures its own blocks in
+       its own folder, for about 110 s more CPU a corner in the loop bench.
+   * - Step comparison (``model_agreement``)
+     - The transistor run does not start in lock (see the loop bench's start
+       entries above), and a start-up transient of about 9 ps rode on the
+       20 ps step, so the comparison read 44.9 % and 46.2 % at tt_25c and
+       ss_125c after three attempts.
+     - The transistor deck runs twice side by side from the same start, with
+       and without the step, and the step response is their difference. The
+       behavioural loop runs the same two ways. 0.85 % at tt_25c on the first
+       run.
+   * - Cold-start top, record times
+     - With the top's precision at 1 fs, for the edge log, ``%0t`` printed
+       its times in fs, so every record read 1000 times late and no vctrl
+       window was found after lock.
+     - The records print ``$time`` with ``%0d``, in the module's ps.
+   * - Cold start, phase after the lock flag
+     - The lock detector judges cycle counts over 32-cycle windows. At the
+       flag the phase error at the PFD was 31 ps at N = 20 and 35 ps at N = 18
+       (tt_25c), and about 350 ps at ss_125c taken to −40 °C. It settles with
+       the filter zero (R1 C1, 160 ns and more), so a fixed 200 ns hold after
+       the flag ended with the error still outside 10 ps.
+     - The top holds each lock until the error has stayed within 10 ps for 50
+       reference cycles, and the bench prints the time after which it stays
+       there (``phase_settled_us``).
+   * - Phase settling at the end of a run
+     - The run stops just after a reference edge, before its feedback edge,
+       and that edge paired with the previous feedback edge read −4 ns.
+     - A reference edge more than half a feedback period past the last
+       feedback edge is left out.
+   * - Noise budget, held point on a second DC solution
+     - At tt_25c with the passives at +20 % (band 3) the ring held at point 11
+       of 16 converged to another DC solution: the internal node of p1's
+       header sat at −34 kV inside the model and p1's PMOS read 3.3e-17
+       A²/Hz, about a million times its neighbours. The tuning-slope guard
+       passed (2.443 against 2.446 GHz/V), so 58.9 ps was printed.
+     - Every held point is judged against the free-running transient at its
+       phase (free nodes within 30 mV, device currents within 50 % of their
+       peak) and its noise against its two neighbours. A point that fails is
+       rerun from the transient's voltages as ``.nodeset``, or a quarter
+       spacing either side, or stops the budget. The point then reads 2.57 ps.
+   * - ``counter`` bench, coarse hold
+     - The 512 ns hold with 20 ns steps and every source breakpoint moved out
+       of it took 0.24 s instead of 2.4 s, about 1.5 % of the bench, because
+       the 132.6 ns count window with ck2 running takes the rest. A copy of
+       the window with a 10 ps largest step stopped with "timestep too small"
+       at ck2.
+     - The coarse hold is kept. The window keeps its 5 ps step.
