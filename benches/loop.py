@@ -537,7 +537,8 @@ def cold_start(work, blocks, ratio=None):
     (folder / "blocks.inc").write_text(blocks_include(blocks))
     (folder / "registers.inc").write_text(registers_include(CONTROL_REGISTER, RATIO_NSEL[ratio] if change else 0))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {COLD_OSDI}\n")
-    deck = write_cold_deck(folder, cold_parameters(blocks, change))
+    parameters = cold_parameters(blocks, change)
+    deck = write_cold_deck(folder, parameters)
     outputs = ("cold_start.dat", "cold_start_end.txt", "cold_start_records.txt", "cold_start_edges.txt")
     spice.run(folder, deck, outputs=outputs, done_mark="cold start finished")
 
@@ -558,7 +559,9 @@ def cold_start(work, blocks, ratio=None):
     except (IndexError, ValueError):
         raise spice.SpiceError(f"{folder.name}: cold_start_end.txt gives no end time") from None
     waves = measure.load_wrdata(folder / "cold_start.dat")
+    # The top logs the logic's clock and fb, and each reaches the PFD later by its own delay.
     ref_edges, fb_edges = coldstart.read_edges((folder / "cold_start_edges.txt").read_text())
+    fb_edges = fb_edges + parameters["tfb_pfd"] - parameters["tref_pfd"]
 
     # one stretch a ratio: from release, or from the write, to the next lock and on
     stretches = [(20, COLD_RELEASE, writes[0]["t_ps"] * 1e-12 if change else end)]

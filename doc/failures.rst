@@ -571,11 +571,16 @@ that the same slip is not made twice.
        and without the step, and the step response is their difference. The
        behavioural loop runs the same two ways. 0.85 % at tt_25c on the first
        run.
-   * - Cold-start top, record times
-     - With the top's precision at 1 fs, for the edge log, ``%0t`` printed
-       its times in fs, so every record read 1000 times late and no vctrl
-       window was found after lock.
-     - The records print ``$time`` with ``%0d``, in the module's ps.
+   * - Cold-start top at 1 fs precision, for its edge log
+     - ``%0t`` printed the records' times in fs, so every record read 1000
+       times late and no vctrl window was found after lock. Once that was
+       mended, CI's planted 1 kΩ filter resistor went uncaught: at tt_25c
+       Icarus reported "time reversal" when ngspice stepped back by 0.27 ps
+       after a rejected step, which at 1 ps precision falls within one tick,
+       and the model bench stopped without a peaking figure there.
+     - The top keeps 1 ps precision, logs its edges to the nearest ps and
+       prints ``$time`` with ``%0d``. The planted case then reads 9.55 dB of
+       peaking at tt_25c.
    * - Cold start, phase after the lock flag
      - The lock detector judges cycle counts over 32-cycle windows. At the
        flag the phase error at the PFD was 31 ps at N = 20 and 35 ps at N = 18

@@ -111,9 +111,8 @@ C1 vc1 0 {c1}
 C2 vctrl 0 {c2}
 
 * control logic and frequency counter
-* ref_p and fb_p go in only so that the top logs the edges at the PFD.
 Alogic [ref_d rst_d fb_d ck2_d change_d addr3 addr2 addr1 addr0
-+ data7 data6 data5 data4 data3 data2 data1 data0 ref_p fb_p]
++ data7 data6 data5 data4 data3 data2 data1 data0]
 + [en_d vsel1_d vsel0_d icp4_d icp3_d icp2_d icp1_d icp0_d band3_d band2_d band1_d band0_d
 + nsel1_d nsel0_d gate_d locked_d cal_fail_d finished_d] logic_model
 .model logic_model d_cosim simulation="ivlng" sim_args=["cold_start.vvp"] delay={tgate}

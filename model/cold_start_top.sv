@@ -1,6 +1,6 @@
 // Cold-start top for d_cosim
 
-`timescale 1ps/1fs
+`timescale 1ps/1ps
 
 module cold_start_top (
     input  logic       clk,
@@ -10,8 +10,6 @@ module cold_start_top (
     input  logic       change,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
-    input  logic       ref_pfd,
-    input  logic       fb_pfd,
     output logic       en,
     output logic [1:0] vsel,
     output logic [4:0] icp,
@@ -23,11 +21,12 @@ module cold_start_top (
     output logic       finished
 );
 
-    // A lock is held at least HOLD_CYCLES, and then until the phase error at
-    // the PFD has stayed within QUIET_PS for QUIET_CYCLES, before the ratio
-    // changes and before the run ends. The error settles with the filter zero
-    // (R1 C1, 160 ns and more) for up to several hundred ns after the lock
-    // flag, and the bench must see it settled.
+    // A lock is held at least HOLD_CYCLES, and then until the phase error of
+    // fb against clk has stayed within QUIET_PS for QUIET_CYCLES, before the
+    // ratio changes and before the run ends. The error settles with the filter
+    // zero (R1 C1, 160 ns and more) for up to several hundred ns after the lock
+    // flag, and the bench must see it settled. The PFD's own input delays, a
+    // few ps, are left out here and added by the bench.
     localparam int  HOLD_CYCLES = 50;
     localparam int  QUIET_CYCLES = 50;
     localparam real QUIET_PS = 10.0;
@@ -76,12 +75,12 @@ module cold_start_top (
     // Count reference cycles whose error lies within QUIET_PS
     // Each reference edge pairs with the nearer of the feedback edges either
     // side of it, so it is judged at the next reference edge.
-    always @(posedge fb_pfd) begin
+    always @(posedge fb) begin
         fb_last = $realtime;
         if (fb_after < ref_last) fb_after = $realtime;
     end
 
-    always @(posedge ref_pfd) begin
+    always @(posedge clk) begin
         real error_before, error_after;
         error_before = ref_last - fb_before;
         error_after = (fb_after >= ref_last) ? fb_after - ref_last : 1.0e9;
@@ -106,9 +105,11 @@ module cold_start_top (
         end
     end
 
-    // Log the edges at the PFD's inputs in fs
-    always @(posedge ref_pfd) $fdisplay(edges, "ref %0.0f", $realtime * 1000.0);
-    always @(posedge fb_pfd) $fdisplay(edges, "fb %0.0f", $realtime * 1000.0);
+    // Log the reference and feedback edges in fs, to the nearest ps
+    // A finer precision makes Icarus report time reversals whenever ngspice
+    // steps back by less than a ps, which it does after a rejected step.
+    always @(posedge clk) $fdisplay(edges, "ref %0d", $time * 1000);
+    always @(posedge fb) $fdisplay(edges, "fb %0d", $time * 1000);
     always @(posedge finished or posedge cal_fail) $fflush(edges);
 
     always @(posedge gate) begin

@@ -63,9 +63,13 @@ def transistor_errors(folder):
 
 def lock_transient(model_run, loop_run, out):
     """Cold start and a change to N = 16 with the logic, and the step responses of transistors and model."""
-    cold = measure.load_wrdata(model_run / "cold_start_to_n16" / "cold_start.dat")
-    t = cold["time"]
-    rises = np.flatnonzero(np.diff((cold["locked"] > 0.5).astype(int)) == 1) + 1
+    folder = model_run / "cold_start_to_n16"
+    cold = measure.load_wrdata(folder / "cold_start.dat")
+    # The saved vectors run on to the time limit after the run stops, so cut them at its end.
+    end = float((folder / "cold_start_end.txt").read_text().split()[0])
+    kept = cold["time"] <= end
+    t, vctrl, locked = cold["time"][kept], cold["vctrl"][kept], cold["locked"][kept]
+    rises = np.flatnonzero(np.diff((locked > 0.5).astype(int)) == 1) + 1
     if rises.size < 2:
         sys.exit(f"error: the cold start in {model_run} did not lock at N = 20 and again at N = 16")
 
@@ -76,7 +80,7 @@ def lock_transient(model_run, loop_run, out):
     model = (model_step - model_plain)[:cycles.size + 1]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 5.2), dpi=100)
-    top.plot(t * 1e6, cold["vctrl"], linewidth=0.8)
+    top.plot(t * 1e6, vctrl, linewidth=0.8)
     for index, label in zip(rises[:2], ("locked, N = 20", "locked, N = 16")):
         top.axvline(t[index] * 1e6, color="0.5", linestyle="--", linewidth=0.8)
         top.annotate(label, (t[index] * 1e6, top.get_ylim()[1]), fontsize=7, ha="right", va="top", rotation=90)
