@@ -679,8 +679,8 @@ def model_bench():
     print("# cold start: behavioural loop (band oscillator, XSPICE dividers, PFD and pump) fitted to this corner's "
           "transistor runs, logic in d_cosim; N = 16 and 18 each by a register write from lock at N = 20")
     print("# lock_time: reset release (N = 20) or register write (N = 16, 18) to the logic's locked flag; "
-          f"phase_settled: from the same start to the last reference edge with the PFD input error over "
-          f"{PHASE_BAND * 1e12:.0f} ps")
+          f"phase_settled: from the same start to the reference edge from which the PFD input error stays "
+          f"within {PHASE_BAND * 1e12:.0f} ps")
     for ratio, result in results.items():
         suffix = "" if ratio == 20 else f"_n{ratio}"
         print(f"lock_time{suffix}_us = {result['lock_time_s'] * 1e6:.4f}")

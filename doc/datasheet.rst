@@ -180,7 +180,8 @@ It then searches the oscillator band by counting VCO/2 edges over 32
 reference cycles, trims the pump current from the counts at the low and high
 taps, presets vctrl to the mid tap again and closes the loop. Lock is declared
 after two 32-cycle windows with exactly 32 feedback edges. The whole sequence
-takes about 2.9 µs, against 5 µs allowed. A write to CONTROL, BAND_VALUE or
+takes about 2.7 µs, against 5 µs allowed, and the phase error comes within
+10 ps by about 2.9 µs. A write to CONTROL, BAND_VALUE or
 ICP_VALUE, or a confirmed loss of lock, opens the loop and starts again at
 the preset. Three failed tries in a row set ``cal_fail``.
 
@@ -259,8 +260,8 @@ changes, and why they were made.
 Results
 -------
 
-The figures below are from the release run named at the end of this section,
-at the three corners that are signed off. Each row names its bench and
+The figures below are from the CI run named at the end of this section, at
+the three corners that are signed off. Each row names its bench and
 whether the figure comes from the transistors (schematic with estimated wire
 loads) or from the model. A bench is rerun with ``signoff sim
 signoff/magquadclock.toml BENCH --corner CORNER``.
@@ -277,15 +278,15 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - Bench, source
    * - Lowest and highest VCO frequency, any band
      - ≤ 4.0, ≥ 5.0 GHz
-     - 2.98, 7.44 GHz
-     - 2.26, 6.44 GHz
-     - 3.92, 8.12 GHz
+     - 2.78, 6.46 GHz
+     - 2.08, 5.36 GHz
+     - 3.71, 7.37 GHz
      - ``vco``, transistors
    * - Least overlap of adjacent bands
      - ≥ 20 %
-     - 54.4 %
-     - 39.9 %
-     - 65.6 %
+     - 57.0 %
+     - 45.7 %
+     - 67.7 %
      - ``vco``, transistors
    * - Divider locked range, injection
      - 3.6 to 5.5 GHz
@@ -313,9 +314,9 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``quadrature``, transistors
    * - Reference spur
      - ≤ −35 dBc
-     - −63.4 dBc
-     - −65.0 dBc
-     - −60.5 dBc
+     - −63.9 dBc
+     - −65.4 dBc
+     - −61.2 dBc
      - ``pump``, transistors
    * - PFD dead zone; PFD and pump static offset
      - ≤ 1 ps
@@ -325,63 +326,64 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``pfd``, transistors
    * - Band and pump code chosen by the logic
      -
-     - 6, 14
-     - 3, 16
-     - 10, 13
+     - 3, 14
+     - 0, 18
+     - 8, 13
      - ``model``, model with the logic in d_cosim
+   * - Band search's error and its fail limit, counts at the mid tap
+     - margin ≥ 4
+     - 8 of 20
+     - 1 of 20
+     - 6 of 20
+     - ``model``, model
    * - vctrl in lock; Kvco there
      - 0.2 to 0.5 V
-     - 0.404 V; 2.29 GHz/V
-     - 0.367 V; 2.16 GHz/V
-     - 0.343 V; 2.42 GHz/V
+     - 0.301 V; 2.40 GHz/V
+     - 0.313 V; 1.87 GHz/V
+     - 0.330 V; 2.42 GHz/V
      - ``model``, fitted to transistor runs
    * - Bandwidth after trim (before trim)
      - 15 to 25 MHz
-     - 19.1 (22.1) MHz
-     - 19.5 (19.5) MHz
-     - 19.0 (24.1) MHz
-     - ``model``, sampled loop model
-   * - Bandwidth after trim at N = 16 and 18
-     -
-     - 18.4, 19.3 MHz
-     - 19.9, 19.3 MHz
-     - 18.0, 17.6 MHz
+     - 19.6 (22.7) MHz
+     - 18.7 (16.6) MHz
+     - 18.9 (23.9) MHz
      - ``model``, sampled loop model
    * - Peaking after trim
      - ≤ 1.5 dB
-     - 0.55 dB
-     - 0.43 dB
+     - 0.54 dB
+     - 0.44 dB
      - 0.75 dB
      - ``model``, sampled loop model
-   * - Lock time from reset release
+   * - Lock time from reset release; phase within 10 ps from
      - ≤ 5 µs
-     - 2.86 µs
-     - 2.86 µs
-     - 2.86 µs
+     - 2.73; 2.89 µs
+     - 2.73; 2.53 µs
+     - 2.73; 2.71 µs
      - ``model``, model with the logic in d_cosim
    * - Integrated random jitter, 10 kHz to 100 MHz
      - ≤ 4 ps (3 ps stretch)
-     - 2.14 ps
-     - 3.03 ps
-     - 1.73 ps
+     - 2.27 ps
+     - 2.66 ps
+     - 1.74 ps
      - ``model``, estimate
    * - PFD phase error, last five of ten cycles after a 20 ps step
      - ≤ 10 ps
-     - 6.01 ps
-     - 7.27 ps
-     - 2.21 ps
+     - 2.29 ps
+     - 3.05 ps
+     - 1.16 ps
      - ``loop``, transistors
-   * - Step response, transistors against the model
+   * - Step response, transistors against the model, each the difference
+       of runs with and without the step
      - ≤ 20 %
-     - 44.9 %
-     - 46.2 %
-     - 19.4 %
-     - ``loop``, open (see ``signoff/pending``)
+     - 0.84 %
+     - 2.23 %
+     - 2.46 %
+     - ``loop``, transistors and the behavioural loop
    * - Supply power of the locked IP at 5 GHz, detector in reset
      - ≤ 20 mW at tt
-     - 2.04 mW
-     - 1.47 mW
-     - 2.89 mW
+     - 1.98 mW
+     - 1.44 mW
+     - 2.88 mW
      - ``loop``, transistors
    * - Detector power
      - 
@@ -396,9 +398,9 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - 103, 15, 8 µW
      - ``divider``, transistors
 
-The figures are from the release run, ``signoff run --release`` on a clean
-clone of commit fb35a7f (see the README's sign-off state). The random
-jitter, its sources and the FoM are in the next section.
+The figures are from CI's run of ``.ci/run`` on a clean clone of commit
+d33a1db (see the README's sign-off state). The random jitter, its sources and
+the FoM are in a section of their own, and the other ratios in the next.
 
 The loop bench holds the detector in reset, as it is until the skew loop
 starts, so the detector's own power comes from the detector bench. Its
@@ -412,10 +414,78 @@ the ten phase errors moved by 0.012 ps at most and the power by less than
 .. image:: plots/lock_transient.png
 
 The tuning curves are the ``vco`` bench's 16 bands at tt_25c. The lock
-transient shows the model's cold start with the logic at tt_25c and the
-``loop`` bench's ten transistor cycles after the 20 ps step against the
-behavioural loop. Both are drawn by ``scripts/plots.py`` from the release
-run.
+transient shows the model's cold start with the logic at tt_25c, lock at
+N = 20, the write of N = 16 and the lock there, and below it the step
+response of the ``loop`` bench's transistor runs against the behavioural
+loop's, each the difference of its runs with and without the 20 ps step. Both
+are drawn by ``scripts/plots.py`` from the CI run on d33a1db.
+
+The lock detector flags lock after two 32-cycle windows with exactly 32
+feedback edges, which can come while the phase error at the PFD is still
+tens of ps (about 30 ps at tt_25c at N = 20), because the error settles with
+the filter zero (R1 C1, 160 ns and more). The second time in the lock-time
+row is the model's time after which the error stays within 10 ps.
+
+Other ratios
+~~~~~~~~~~~~
+
+The model bench writes N = 16 and N = 18 to the control register once the
+loop holds lock at N = 20, as you would, and the logic searches the band and
+trims the pump again. The times run from the write. The band search fails a
+band whose count at the mid tap lies more than a sixteenth of the target from
+it (16, 18 and 20 counts), so the margin is that limit less the error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Figure (``model`` bench, model with the logic in d_cosim)
+     - Limit
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+     - Ratio
+   * - Lock time from the write; phase within 10 ps from
+     - ≤ 5 µs
+     - 2.67; 2.65 µs
+     - 2.80; 3.23 µs
+     - 2.80; 2.70 µs
+     - N = 16
+   * - Band, pump code; search error of limit
+     - margin ≥ 4
+     - 8, 14; 2 of 16
+     - 4, 17; 7 of 16
+     - 15, 12; 2 of 16
+     - N = 16
+   * - vctrl in lock; bandwidth; peaking
+     - 0.2 to 0.5 V; 15 to 25 MHz; ≤ 1.5 dB
+     - 0.336 V; 19.4 MHz; 0.54 dB
+     - 0.394 V; 19.6 MHz; 0.43 dB
+     - 0.352 V; 17.4 MHz; 0.79 dB
+     - N = 16
+   * - Lock time from the write; phase within 10 ps from
+     - ≤ 5 µs
+     - 2.80; 2.70 µs
+     - 2.67; 3.14 µs
+     - 2.80; 2.80 µs
+     - N = 18
+   * - Band, pump code; search error of limit
+     - margin ≥ 4
+     - 5, 13; 7 of 18
+     - 2, 17; 4 of 18
+     - 12, 13; 3 of 18
+     - N = 18
+   * - vctrl in lock; bandwidth; peaking
+     - 0.2 to 0.5 V; 15 to 25 MHz; ≤ 1.5 dB
+     - 0.301 V; 18.4 MHz; 0.56 dB
+     - 0.370 V; 19.0 MHz; 0.44 dB
+     - 0.394 V; 18.4 MHz; 0.76 dB
+     - N = 18
+
+The band bank carries 1.9 fF on each ring node so that the slowest band at
+the low tap lies 4.7 % below 4.0 GHz at ff_m40c and the fastest at the high
+tap 4.6 % above 5.0 GHz at ss_125c. At ss_125c N = 20 takes band 0, the
+fastest, at 0.31 V.
 
 Phase noise and jitter
 ----------------------
@@ -427,7 +497,10 @@ the filter resistor, each through its own transfer of the sampled loop
 model, from 10 kHz to 100 MHz. ngspice has no periodic noise analysis and its
 devices are silent in transient, so no transient run gives random jitter.
 The reference is taken as noiseless, and the VCO buffers, dividers and phase
-buffers are not in the estimate. The extraction resolves it to about 3 %.
+buffers are not in the estimate. The extraction resolves it to a few per
+cent: at ff_m40c, at the same lock point (0.3296 V), the CI runs on 17efb09
+and d33a1db read 1.84 and 1.74 ps, because the impulse sensitivity came out
+0.0332 and 0.0307 rad/fC.
 
 .. list-table::
    :header-rows: 1
@@ -440,28 +513,28 @@ buffers are not in the estimate. The extraction resolves it to about 3 %.
      - ff_m40c
    * - Ring with its replica bias
      - 1.5 ps
-     - 1.99 ps
-     - 2.76 ps
-     - 1.61 ps
+     - 2.12 ps
+     - 2.41 ps
+     - 1.62 ps
    * - of it, the ring's devices
      -
-     - 1.586 ps
-     - 2.308 ps
-     - 1.243 ps
+     - 1.700 ps
+     - 1.997 ps
+     - 1.253 ps
    * - of it, the replica bias
      -
-     - 1.202 ps
-     - 1.509 ps
-     - 1.023 ps
+     - 1.265 ps
+     - 1.351 ps
+     - 1.029 ps
    * - Charge pump and PFD
      - 1.0 ps
-     - 0.71 ps
-     - 1.18 ps
+     - 0.73 ps
+     - 1.08 ps
      - 0.57 ps
    * - Filter resistor
      - 0.5 ps
-     - 0.33 ps
-     - 0.38 ps
+     - 0.34 ps
+     - 0.34 ps
      - 0.27 ps
    * - Dividers and buffers
      - 0.5 ps
@@ -470,37 +543,44 @@ buffers are not in the estimate. The extraction resolves it to about 3 %.
      - not estimated
    * - Total, 10 kHz to 100 MHz
      - 4.0 ps (3.0 ps stretch)
-     - 2.14 ps
-     - 3.03 ps
-     - 1.73 ps
+     - 2.27 ps
+     - 2.66 ps
+     - 1.74 ps
    * - Locked L(f) at 100 kHz, 1 MHz and 10 MHz
      -
-     - −109.1, −102.5, −100.8 dBc/Hz
-     - −104.5, −98.8, −97.6 dBc/Hz
-     - −111.5, −106.0, −102.6 dBc/Hz
+     - −109.0, −102.2, −100.4 dBc/Hz
+     - −105.1, −99.6, −98.6 dBc/Hz
+     - −111.5, −105.9, −102.6 dBc/Hz
    * - Free-running ring L(1 MHz)
      -
-     - −78.7 dBc/Hz
-     - −76.4 dBc/Hz
-     - −80.1 dBc/Hz
+     - −78.1 dBc/Hz
+     - −77.7 dBc/Hz
+     - −80.0 dBc/Hz
    * - FoM, with the power of the locked IP and the detector
      -
-     - −229.9 dB
-     - −228.2 dB
-     - −230.3 dB
+     - −229.5 dB
+     - −229.4 dB
+     - −230.2 dB
 
 The ring sets most of the total. At tt_25c its thermal noise is 86 % of the
-variance, the pump 11 %, the filter resistor 2 % and the ring's flicker noise
+variance, the pump 10 %, the filter resistor 2 % and the ring's flicker noise
 1 %. The pump sets the locked phase noise below about 300 kHz, and the ring's
 thermal noise sets it above. The ring with its bias is over its 1.5 ps share
-at every corner, and the pump over its 1.0 ps share at ss_125c (1.18 ps). The
-total still meets 4 ps at every corner, because the shares add up linearly to
-3.5 ps while the sources add as variances. The 3 ps stretch row is missed at
-ss_125c (3.03 ps).
+at every corner, and the pump over its 1.0 ps share at ss_125c (1.08 ps). The
+total still meets 4 ps and the 3 ps stretch at every corner, because the
+shares add up linearly to 3.5 ps while the sources add as variances.
 
 The FoM is 10·log10((jitter/1 s)²·(power/1 mW)), with the ``loop`` bench's
 power of the locked IP and the ``detector`` bench's power added at the same
 corner.
+
+Every point at which the noise budget holds the ring is judged before its
+noise is summed: its free nodes must lie within 30 mV of the free-running
+transient at the same phase and every device current within half of that
+device's peak, and its white and flicker noise within 2.5 and 6.5 times the
+geometric mean of its two neighbours. A point that fails is held again from
+the transient's voltages, and the budget stops if it still fails. The log
+shows the judgement of each point.
 
 .. image:: plots/phase_noise.png
 
@@ -705,13 +785,41 @@ about 2 ps, and every one of those rows is still met. Three rows are not:
 - ``quadrature`` at ff_m40c gave no figure, because ngspice stopped with
   "timestep too small" in one seed's detector deck. At tt_25c the row reads
   0.54 ps.
-- ``model_agreement`` at ff_m40c passes 20 % (22.97 %), while tt_25c and
-  ss_125c, already missed at 0.15 fF, read about 37 %.
-
-The stretch jitter row at ss_125c reads 3.03 ps against 3.0 ps.
 
 Every row at every corner, with its margin at both loads, is in
-``doc/wires2x.rst``, which the make target generates.
+``doc/wires2x.rst``, which the make target generates. Those runs predate the
+band bank's move and the step comparison by difference.
+
+The loop bench was rerun once at each corner with doubled wires
+(``signoff sim signoff/magquadclock.toml loop --corner CORNER --at
+cwire=3e-16``), on the schematic. tt_25c and ff_m40c ran on commit 41a6106,
+and ss_125c on the working tree just before it, with the same cells and loop
+bench. The step comparison holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (``loop`` bench, transistors, 0.3 fF)
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Step response, transistors against the model (≤ 20 %)
+     - 0.86 %
+     - 3.69 %
+     - 0.74 %
+   * - PFD phase error, last five of ten cycles (≤ 10 ps)
+     - 6.39 ps
+     - 13.02 ps
+     - 2.73 ps
+   * - Power of the locked IP
+     - 2.02 mW
+     - 1.50 mW
+     - 2.93 mW
+
+The phase error at ss_125c is over 10 ps there, because the transistor run
+does not start in lock: the run without the step reads −10.89 ps in the same
+cycle, so the step adds only 2.1 ps. It is listed in ``signoff/pending``.
 
 Corner crossings
 ----------------
@@ -721,21 +829,64 @@ specification's ranges allow: the slow corner at −40 °C, the fast corner at
 125 °C and 0.665 V, and each corner with the opposite passive spread. The
 full table, with each run, is in ``doc/crossings.rst`` (``make crossings``).
 
-The runs were made with ``make crossings`` on commit ae1670e, on the
-schematic. Where a deck bench's passives are spread, signoff does not take
-the change, so the script reruns the deck that signoff wrote with only the
-two scale parameters changed and marks those rows as its own rerun. No row
-that gave a figure is missed. The closest margins are the highest VCO
-frequency at ff_m40c with passives +20 % (5.88 GHz against 5.0 GHz) and the
-lowest at ff_m40c taken to 125 °C and 0.665 V (3.79 GHz against 4.0 GHz).
-These gave no figure, and each stays in ``signoff/pending``:
+The runs were made with ``make crossings`` on commit 41a6106 (the vco bench
+at ss_125c taken to −40 °C again with the mend of its last window, which
+17efb09 holds), on the schematic. Where a deck bench's passives are spread,
+signoff does not take the change, so the script reruns the deck that signoff
+wrote with only the two scale parameters changed and marks those rows as its
+own rerun. Every row of every run that gave a figure is met. The
+``quadrature`` bench was not run at the passive crossings, because each run
+takes about 1,500 CPU seconds, and stays in ``signoff/pending``. The
+detector's own bench covers the detector there.
 
-- ``fbdiv`` at ss_125c taken to −40 °C: ngspice finds no operating point.
-- ``pfd`` with passives +20 % at tt_25c and ff_m40c: the rerun stops with
-  "timestep too small" at the −5 ps offset.
-- ``quadrature`` at the passive crossings: not run, because each run takes
-  about 1,500 CPU seconds. The detector's own bench covers the detector
-  there.
+The model bench at the passive crossings gives the loop and the jitter
+estimate there:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure (``model`` bench, model and estimate)
+     - tt_25c, 0.8
+     - tt_25c, 1.2
+     - ss_125c, 0.8
+     - ff_m40c, 1.2
+   * - Band; vctrl in lock at N = 20
+     - 8; 0.367 V
+     - 1; 0.376 V
+     - 4; 0.273 V
+     - 0; 0.454 V
+   * - Lock time; bandwidth; peaking
+     - 2.86 µs; 18.1 MHz; 0.77 dB
+     - 2.86 µs; 18.6 MHz; 0.44 dB
+     - 2.86 µs; 19.1 MHz; 0.74 dB
+     - 2.86 µs; 18.8 MHz; 0.44 dB
+   * - Integrated random jitter (≤ 4 ps)
+     - 1.77 ps
+     - 2.30 ps
+     - 2.25 ps
+     - 2.12 ps
+   * - The same corner with its own passives (CI run on 17efb09)
+     - 2.25 ps
+     - 2.25 ps
+     - 2.66 ps
+     - 1.84 ps
+
+The jitter moves by −21 to +15 % against its corner. With the capacitors
++20 % the logic picks a faster band to reach 5 GHz, so the ring runs with
+less band capacitance on its nodes and the same bias, and its noise rises.
+With them −20 % it picks a slower one. At ff_m40c with passives +20 % the
+fastest band is needed, at 0.454 V, inside the pump's 0.2 to 0.5 V window.
+
+At ss_125c taken to −40 °C the model bench's divider-delay deck now finds its
+operating point (48.23 ps). Run there once (``signoff sim ... model --corner
+ss_125c --at temp=-40`` on 17efb09's loop bench and cells) the loop locks at
+every ratio: 2.86 µs to lock at N = 20 on band 1 at 0.406 V, phase within
+10 ps from 3.37 µs, bandwidth 17.1 MHz, peaking 0.47 dB, jitter 2.53 ps, and
+after the writes 2.80 µs (N = 16, band 4, margin 11 counts) and 2.80 µs
+(N = 18, band 2, margin 18 counts). At the lock flag the phase error was
+still about 100 ps at N = 20 and 90 ps at N = 16 there, and it took 0.50 and
+0.47 µs more to come within 10 ps.
 
 Blocks without a resistor or capacitor of the kit (pfd, feedback divider,
 counter, VCO buffer, divider and phase buffer) get no passive crossing.
@@ -743,7 +894,7 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-The release run on commit fb35a7f ended ``SIGNOFF FAIL`` on one row, the
-step comparison of transistors and model (``model_agreement``), which is
-unmet after three recorded attempts. Every figure not yet met is listed in
-``signoff/pending``, which CI prints, with its run.
+CI's run on commit d33a1db met every row of the specification and every row
+of the project's own at the three corners. The project's own shortfalls and
+the design review's findings not yet repaired are listed in
+``signoff/pending``, which CI prints, each with its run.

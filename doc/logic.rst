@@ -357,8 +357,8 @@ and a common offset that it does not, and holds its previous decision until
 30 ns after any change. The trim steps of 0.18 to 0.21 ps are an estimate
 from the ``phase_buffer`` netlist and its trim sweeps at ss_125c.
 
-The results below are from ``signoff sim signoff/magquadclock.toml logic
---corner tt_25c`` on the behavioural plant (model, not transistors).
+The results below are from the ``logic`` bench in CI's run on commit
+d33a1db, on the behavioural plant (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -367,17 +367,21 @@ The results below are from ``signoff sim signoff/magquadclock.toml logic
    * - Case
      - Result
    * - Cold start, tt_25c plant
-     - Lock 2.74 µs after reset, band 5, code 13, vctrl 0.381 V
+     - Lock 2.74 µs after reset, band 3, code 14, vctrl 0.303 V
    * - Cold start, ss_125c plant
-     - Lock 2.87 µs, band 3, code 16, vctrl 0.308 V
+     - Lock 2.74 µs, band 0, code 17, vctrl 0.310 V
    * - Cold start, ff_m40c plant
-     - Lock 2.87 µs, band 7, code 11, vctrl 0.353 V
+     - Lock 2.87 µs, band 8, code 13, vctrl 0.330 V
    * - Target just above band 0 and just below band 15
-     - Bands 0 and 15 kept, lock in 2.74 and 2.87 µs
+     - Bands 0 and 15 kept, lock in 2.87 and 2.74 µs
    * - Target 0.9 and 0.1 of a band step from band 5 towards band 6
      - Bands 6 and 5, the nearer ones
-   * - N from 20 to 16 and to 18 while locked
-     - Relock 2.66 and 2.79 µs after the write, at 4.0 and 4.5 GHz
+   * - N from 20 to 16 and to 18 while locked, tt_25c plant
+     - Relock 2.79 and 2.79 µs after the write, at 4.0 and 4.5 GHz
+   * - N from 20 to 16 while locked, ff_m40c plant
+     - Relock 2.66 µs after the write on band 15, the slowest, at 0.350 V
+   * - N from 20 to 18 while locked, ss_125c plant
+     - Relock 2.79 µs after the write on band 2, at 0.367 V
    * - ``fb`` 1 ps after and 1 ps before the reference edge, then six
        relocks with each edge 1 ps either side at random
      - Lock 66 cycles after ``en`` each time (two windows and two cycles of
@@ -396,12 +400,12 @@ The results below are from ``signoff sim signoff/magquadclock.toml logic
    * - Register write and read
      - Reset values, read-back, overrides and trim hold as in the map
    * - Reset during the band search
-     - Outputs at their reset values 10 ps into reset, lock 2.74 µs after
+     - Outputs at their reset values 10 ps into reset, lock 2.87 µs after
        release
    * - Every band far below the target
      - ``cal_fail`` after 3.4 µs and three tries, cleared by a CONTROL write
 
-The bench ends with ``failures = 0`` and ``cases = 16``. The reset test
+The bench ends with ``failures = 0`` and ``cases = 18``. The reset test
 (``benches/logic/reset_tb.sv``) drives ``count``, ``dout`` and the write
 data unknown, and counts every output bit that is X or Z, ``reg_rdata`` at
 all 16 addresses included, 10 ps into reset, after five cycles of reset and
@@ -437,9 +441,9 @@ The SDC is written in ps and fF, as the platform's Liberty is.
      - Clock ``ref``, 4000 ps. Derate 0.95 early and 1.05 late on every
        cell and net.
    * - ``fb``
-     - Clock ``fb``, 1970 ps, because the feedback clock reaches about
-       508 MHz in the fastest band at ff_m40c with N = 16 before the band
-       search. The crossings between ``fb`` and ``ref`` are bounded to
+     - Clock ``fb``, 1970 ps (508 MHz), above the feedback clock's fastest:
+       about 461 MHz in the fastest band at ff_m40c with N = 16 before the
+       band search. The crossings between ``fb`` and ``ref`` are bounded to
        1000 ps (Gray count into the falling-edge capture) and 2000 ps (reset
        into the counter), with no hold check.
    * - Register port

@@ -4,7 +4,7 @@ current_design mqc_logic
 
 # clocks
 create_clock -name ref -period 4000 [get_ports clk]
-# fb is 250 MHz in lock but reaches 508 MHz in the fastest band at ff_m40c with N = 16
+# fb is 250 MHz in lock but reaches about 461 MHz in the fastest band at ff_m40c with N = 16
 create_clock -name fb -period 1970 [get_ports fb]
 
 # derates

@@ -38,45 +38,49 @@ Every figure of the analog blocks is from the schematic with estimated wire
 loads (0.15 fF a net), and the logic's are from its routed layout. Each row
 names its bench and whether it comes from the transistors, the model or the
 layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
---corner CORNER`. The figures are those of the release run on a clean clone
-of commit fb35a7f, and CI's run of `.ci/run` on a clean clone of 7912694
-printed every one of them again. The datasheet, `doc/datasheet.rst`, has
-the phase noise by source, the quadrature, locking-range, duty cycle, logic,
-doubled-wire and crossing results.
+--corner CORNER`. The figures are those of CI's run of `.ci/run` on a clean
+clone of commit d33a1db. The datasheet, `doc/datasheet.rst`, has the phase
+noise by source, the other ratios, the quadrature, locking-range, duty cycle,
+logic, doubled-wire and crossing results.
 
 | figure | limit | tt_25c | ss_125c | ff_m40c | bench, source |
 |---|---|---|---|---|---|
-| lowest VCO frequency, any band | ≤ 4.0 GHz | 2.98 GHz | 2.26 GHz | 3.92 GHz | `vco`, transistors |
-| highest VCO frequency, any band | ≥ 5.0 GHz | 7.44 GHz | 6.44 GHz | 8.12 GHz | `vco`, transistors |
-| least overlap of adjacent bands | ≥ 20 % | 54.4 % | 39.9 % | 65.6 % | `vco`, transistors |
+| lowest VCO frequency, any band | ≤ 4.0 GHz | 2.78 GHz | 2.08 GHz | 3.71 GHz | `vco`, transistors |
+| highest VCO frequency, any band | ≥ 5.0 GHz | 6.46 GHz | 5.36 GHz | 7.37 GHz | `vco`, transistors |
+| least overlap of adjacent bands | ≥ 20 % | 57.0 % | 45.7 % | 67.7 % | `vco`, transistors |
 | divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 52.0 GHz | 2.0 to 38.1 GHz | 2.0 to 67.4 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
 | runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
 | duty cycle at the divider and at the phase-buffer outputs | | 49.5, 47.5 % | 49.2, 49.2 % | 49.7, 46.5 % | `divider`, transistors |
 | quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps | 0.64 ps | 0.72 ps | 0.51 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes |
 | quadrature spacing error before trim | | 5.88 ps | 7.47 ps | 4.53 ps | `quadrature`, transistors |
-| reference spur | ≤ −35 dBc | −63.4 dBc | −65.0 dBc | −60.5 dBc | `pump`, transistors |
+| reference spur | ≤ −35 dBc | −63.9 dBc | −65.4 dBc | −61.2 dBc | `pump`, transistors |
 | PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
 | PFD and pump static offset | | −2.3 ps | −3.0 ps | −1.2 ps | `pfd`, transistors |
 | feedback ratio errors (16, 18, 20 at 3 and 7 GHz, 20 at 5 GHz) | 0 | 0 | 0 | 0 | `fbdiv`, transistors |
 | count over 32 reference cycles, less 320 | ±1 | 0 | 0 | 0 | `counter`, transistors |
 | right detector decisions | 5 of 5 | 5 | 5 | 5 | `detector`, transistors |
-| lock time from reset release | ≤ 5 µs | 2.86 µs | 2.86 µs | 2.86 µs | `model`, model with the logic in d_cosim |
-| band and pump code that the logic chose | | 6, 14 | 3, 16 | 10, 13 | `model`, model |
-| count difference between the taps | | 125 | 108 | 137 | `model`, model |
-| vctrl in lock | 0.2 to 0.5 V | 0.404 V | 0.367 V | 0.343 V | `model`, model |
-| Kvco at the lock point | | 2.29 GHz/V | 2.16 GHz/V | 2.42 GHz/V | `model`, fitted to transistor runs |
-| bandwidth after trim | 15 to 25 MHz | 19.1 MHz | 19.5 MHz | 19.0 MHz | `model`, sampled loop model |
-| bandwidth before trim (code 16) | | 22.1 MHz | 19.5 MHz | 24.1 MHz | `model`, sampled loop model |
-| bandwidth after trim at N = 16 and 18 | | 18.4, 19.3 MHz | 19.9, 19.3 MHz | 18.0, 17.6 MHz | `model`, sampled loop model |
-| peaking after trim | ≤ 1.5 dB | 0.55 dB | 0.43 dB | 0.75 dB | `model`, sampled loop model |
-| integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.14 ps | 3.03 ps | 1.73 ps | `model`, estimate from impulse sensitivity and .noise |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.01 ps | 7.27 ps | 2.21 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| lock time from reset release | ≤ 5 µs | 2.73 µs | 2.73 µs | 2.73 µs | `model`, model with the logic in d_cosim |
+| phase error within 10 ps from | | 2.89 µs | 2.53 µs | 2.71 µs | `model`, model |
+| band and pump code that the logic chose | | 3, 14 | 0, 18 | 8, 13 | `model`, model |
+| band search's margin to its fail limit | ≥ 4 counts | 12 | 19 | 14 | `model`, model |
+| count difference between the taps | | 127 | 94 | 135 | `model`, model |
+| vctrl in lock | 0.2 to 0.5 V | 0.301 V | 0.313 V | 0.330 V | `model`, model |
+| Kvco at the lock point | | 2.40 GHz/V | 1.87 GHz/V | 2.42 GHz/V | `model`, fitted to transistor runs |
+| bandwidth after trim | 15 to 25 MHz | 19.6 MHz | 18.7 MHz | 18.9 MHz | `model`, sampled loop model |
+| bandwidth before trim (code 16) | | 22.7 MHz | 16.6 MHz | 23.9 MHz | `model`, sampled loop model |
+| peaking after trim | ≤ 1.5 dB | 0.54 dB | 0.44 dB | 0.75 dB | `model`, sampled loop model |
+| lock time after a write of N = 16 and of N = 18 | ≤ 5 µs | 2.67, 2.80 µs | 2.80, 2.67 µs | 2.80, 2.80 µs | `model`, model with the logic in d_cosim |
+| band search's margin at N = 16 and 18 | ≥ 4 counts | 14, 11 | 9, 14 | 14, 15 | `model`, model |
+| bandwidth after trim at N = 16 and 18 | 15 to 25 MHz | 19.4, 18.4 MHz | 19.6, 19.0 MHz | 17.4, 18.4 MHz | `model`, sampled loop model |
+| peaking after trim at N = 16 and 18 | ≤ 1.5 dB | 0.54, 0.56 dB | 0.43, 0.44 dB | 0.79, 0.76 dB | `model`, sampled loop model |
+| integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.27 ps | 2.66 ps | 1.74 ps | `model`, estimate from impulse sensitivity and .noise |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 2.29 ps | 3.05 ps | 1.16 ps | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 44.9 % | 46.2 % | 19.4 % | `loop`, transistor run against the behavioural loop fitted at the corner (open, see `signoff/pending`) |
-| supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 2.04 mW | 1.47 mW | 2.89 mW | `loop`, transistors (the limit is at tt_25c) |
+| step response, transistors against the model | ≤ 20 % | 0.84 % | 2.23 % | 2.46 % | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
+| supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 1.98 mW | 1.44 mW | 2.88 mW | `loop`, transistors (the limit is at tt_25c) |
 | detector power | | 0.21 mW | 0.18 mW | 0.26 mW | `detector`, transistors |
-| logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 16, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 18, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 | logic route violations after the OpenROAD flow | 0 | 0 | | | `flow`, routed layout of the logic |
 | logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 245.24, 17.49 ps | | | `flow`, routed layout with extracted parasitics |
 | logic cells and area | | 3,473, 406.37 µm² | | | `flow`, routed layout |
@@ -87,21 +91,28 @@ silent in transient. The impulse-sensitivity extraction resolves it to about
 3 %: a shift of 1 to 2 µV in the bias point moved it by that much. The reference is taken as noiseless, and the VCO
 buffers, dividers and phase buffers are not in it. The FoM of the locked IP,
 10·log10((jitter/1 s)²·(power/1 mW)), with the detector's power added, is
-−229.9 dB at tt_25c, −228.2 dB at ss_125c and −230.3 dB at ff_m40c, computed
+−229.5 dB at tt_25c, −229.4 dB at ss_125c and −230.2 dB at ff_m40c, computed
 here from the `model` bench's jitter and the `loop` and `detector` benches'
 power at the same corner.
 
 The whole IP on transistors takes about 25 to 35 s of CPU for each
 nanosecond of simulated time, so a settling run of several hundred
-nanoseconds would take hours. The loop bench therefore uses two runs. The
-settling run is the behavioural loop (Verilog-A oscillator, XSPICE dividers
-and PFD) fitted to the transistor blocks at the same corner, with the band and
-pump code that `mqc_logic` chose in the model's cold start, and with the
-measured PFD-and-pump offset and pump mismatch. The other run is ten reference
-cycles of the IP on transistors, started in lock with a reference phase step,
-which shows the divider count of 20 and a first correction of the right sign.
-The model then takes a step that puts its first error where the transistor
-run's first error is, and the two responses are compared unscaled.
+nanoseconds would take hours. The loop and model benches are therefore one
+script (`benches/loop.py`), which the configuration runs as two benches, each
+measuring the blocks it uses in its own run folder. The model bench fits the
+behavioural loop (Verilog-A band oscillator, XSPICE dividers and PFD) to
+those measurements, runs `mqc_logic` in d_cosim from reset release to lock
+at N = 20, then writes N = 16 or N = 18 to the control register, as you
+would, and lets the logic calibrate again. It prints the lock time, the time
+after which the phase error stays within 10 ps, the band search's margin and
+the trimmed loop's bandwidth and peaking at each ratio. The loop bench takes
+the band and pump code from its own cold start and runs ten reference cycles
+of the IP on transistors from lock, twice side by side from the same start,
+with a 20 ps reference step and without it. The step response is the
+difference of the two runs, which cancels the transistor run's own start-up
+transient to first order, and the behavioural loop's response is taken the
+same way from two runs. The phase error, divider count, first correction and
+power come from the run with the step.
 
 The transistor runs leave out the counter's eleven bit flip-flops (330 of the
 IP's 1,290 transistors), because the count holds while the gate is closed, and
@@ -109,10 +120,7 @@ the detector is held in reset. The counter's input inverter, gate
 synchroniser and clock gate stay, so ck2 carries its real load. Against a run with
 the whole IP, as `make loop-whole` makes it, every one of the ten phase errors
 came within 0.012 ps and the power within 1 µW at the three corners, and the
-whole IP's transistor runs took about 60 % more CPU. The model and loop benches of one sign-off run still share
-their block measurements at each corner: the first to start makes them and the
-other reads them. That breaks the rule that benches share no results, and it
-is listed in `signoff/pending` until each bench measures its own blocks.
+whole IP's transistor runs took about 60 % more CPU.
 
 ![VCO tuning curves](doc/plots/tuning_curves.png)
 
@@ -125,41 +133,33 @@ is listed in `signoff/pending` until each bench measures its own blocks.
 ![Routed control logic](doc/plots/routed_logic.png)
 
 The tuning curves and the lock transient are made by `scripts/plots.py` from
-the `vco`, `model` and `loop` runs at tt_25c of the release run, the locking
-ranges by the same script from its `divider` runs at the three corners, and
-the phase noise by `python -m mqc.noise --plot` from the noise budget of its
-`model` run at tt_25c. The routed logic is drawn by `make flow`
+the `vco`, `model` and `loop` runs at tt_25c of CI's run on d33a1db, the
+locking ranges by the same script from its `divider` runs at the three
+corners, and the phase noise by `python -m mqc.noise --plot` from the noise
+budget of its `model` run at tt_25c. The routed logic is drawn by `make flow`
 (`scripts/plot_routed_logic.py`) from the flow's final GDS.
 
 ## Sign-off state
 
-The release run, `signoff run signoff/magquadclock.toml --release` on a
-clean clone of commit fb35a7f with an empty HOME, ended `SIGNOFF FAIL`,
-because a release allows nothing open. The lock check passed, 29 of the 30
-rows of the specification were met at every corner, and the four planted
-faults were caught. It took 40 minutes on 8 cores. One row stands:
+CI's run of `.ci/run` on a clean clone of commit d33a1db, with shared/
+beside it and an empty HOME, ended `SIGNOFF PASS` (exit 0). The lock check
+passed, all 39 rows (the specification's 30 and the project's own) were met
+at every corner, the four planted faults were caught, 390 tests passed with
+one listed miss, and CI took 27 minutes on 8 cores. The stretch rows are met too: the 3 ps jitter row at
+2.66 ps at worst (ss_125c) and the 1 ps quadrature row at 0.72 ps. No release
+run (`signoff run --release`) was made on this commit.
 
-| row | limit | best figure (tt_25c, ss_125c, ff_m40c) | state |
-|---|---|---|---|
-| `model_agreement` | ≤ 20 % | 44.87, 46.18, 19.35 % | unmet after analysis and three recorded attempts, in `signoff/pending` with its cause; the locked limits give it no `out_of_reach` entry, so it fails the release |
-
-The stretch rows gate nothing. The 3 ps jitter row is missed at ss_125c
-(3.03 ps), and the 1 ps quadrature row is met at every corner (0.72 ps at
-worst). CI's run of `.ci/run` on a clean clone of commit 7912694, with
-shared/ beside it and an empty HOME, ended `SIGNOFF OPEN` with the same
-items (the one failing row is on the pending list), 346 tests passed and one
-listed miss, exit 0, in 38 minutes.
-
-The rest of `signoff/pending` is the project's own list, which signoff does
-not judge: the block measurements that the model and loop benches share, and
-measured shortfalls with their runs (doubled wire loads, corner crossings,
-the averager's kT/C noise, the divider's static low end, the ring's power
-against its budget line, and others).
+`signoff/pending` holds no sign-off item. It is the project's own list, which
+signoff does not judge: measured shortfalls with their runs (doubled wire
+loads, the quadrature bench at the passive crossings, the averager's kT/C
+noise, the divider's static low end, the ring's power against its budget
+line, and others) and the design review's findings on the quadrature path
+that are not yet repaired.
 
 | planted fault | slip | caught by |
 |---|---|---|
-| `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (23 failed checks) |
-| `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` (8.28 to 11.28 dB) |
+| `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (27 failed checks) |
+| `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` (8.41 to 11.31 dB) |
 | `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` (7 runs at each corner) |
 | `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3549.56 ps) |
 
@@ -190,14 +190,14 @@ run needs PyPI. `make loop` also writes the sizing tables to `build/tables`
 (printed on every run) and compiles the Verilog-A oscillators into
 `build/model`. It then runs the `loop` bench through `signoff sim` and shows
 the bench's log while it runs, because `signoff sim` itself prints only at
-the end. The bench runs up to three ngspice at once and took 15 minutes on two
-to three cores, about 10 of them in the ten-cycle transistor run, which
-prints nothing until it ends. The run ends with signoff's own lines, one a
-row, and its last line says where the runs are
+the end. The bench runs up to three ngspice at once. In CI it took 7 to 8
+minutes a corner, most of them in the two ten-cycle transistor runs side by
+side, which print nothing until they end. The run ends with signoff's own
+lines, one a row, and its last line says where the runs are
 (`build/signoff/magquadclock.sim.loop/spec/loop/tt_25c/command.log` is the
 bench's log). `signoff sim` gives no verdict. It exits 1 when a row is
-missed, so while `model_agreement` is open (see below) `make loop` ends with
-`Error 1` after a complete run. `make test` takes under a minute.
+missed, and `make loop` then ends with `Error 1` after a complete run.
+`make test` takes under a minute.
 
 `make rtl` lints the logic with Verilator and synthesises it with Yosys,
 `make logic` runs its testbench, `make flow` takes it through the OpenROAD
@@ -207,17 +207,17 @@ another corner for `make loop` and `make model-bench`. If your Python lacks
 `venv`, install Debian's `python3-venv` or give another Python with
 `PYTHON_BASE=/usr/bin/python3`, as `.ci/run` does. `make signoff` runs the
 whole sign-off, every bench at every corner and the planted faults, which
-took 38 minutes on 8 cores in the last CI run.
+took 27 minutes on 8 cores in the last CI run.
 
 CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
 `make test` and `signoff run`, and prints the pending list and each bench's
 time. The bench times must sum to less than 12,000 s, counting the CPU time
 of the benches that run workers side by side, so that a 2-core machine
-finishes CI within its two hours. In the CI run on 7912694 they summed to
-5,968 s, and to 8,396 s with that CPU time, the flow's 1,221 CPU seconds
-included (6,457 and 8,733 s in the release run).
-The same code's CPU times have swung by up to 40 % between runs on this
-machine.
+finishes CI within its two hours. In the CI run on d33a1db they summed to
+4,277 s, and to 6,848 s with that CPU time. The loop bench's second
+transistor run and its own block measurements added 200 to 270 s of CPU a
+corner against the CI run before them. The same code's CPU times have swung by up to 40 % between runs on
+this machine.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
