@@ -146,8 +146,11 @@ beside it and an empty HOME, ended `SIGNOFF PASS` (exit 0). The lock check
 passed, all 39 rows (the specification's 30 and the project's own) were met
 at every corner, the four planted faults were caught, 390 tests passed with
 one listed miss, and CI took 27 minutes on 8 cores. The stretch rows are met too: the 3 ps jitter row at
-2.66 ps at worst (ss_125c) and the 1 ps quadrature row at 0.72 ps. No release
-run (`signoff run --release`) was made on this commit.
+2.66 ps at worst (ss_125c) and the 1 ps quadrature row at 0.72 ps. CI's run
+on the next commit, adcb4ed, which changes only documents and comments, ended
+the same way and printed every figure again. The release run, `signoff run
+signoff/magquadclock.toml --release` on a clean clone of adcb4ed with an
+empty HOME, ended `SIGNOFF PASS` with the same figures, in 25 minutes.
 
 `signoff/pending` holds no sign-off item. It is the project's own list, which
 signoff does not judge: measured shortfalls with their runs (doubled wire
