@@ -514,16 +514,6 @@ def cold_parameters(blocks, change):
     }
 
 
-def write_cold_deck(folder, parameters):
-    text = COLD_DECK.read_text()
-    for name, value in parameters.items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.MULTILINE)
-        text, count = pattern.subn(f".param {name} = {value:.12g}", text)
-        if count != 1:
-            raise spice.SpiceError(f"{COLD_DECK} has {count} lines '.param {name} = ...', one expected")
-    return text
-
-
 def cold_start(work, blocks, ratio=None):
     """Band search, pump trim and lock of the behavioural loop with the logic in d_cosim, from reset release.
 
@@ -538,7 +528,7 @@ def cold_start(work, blocks, ratio=None):
     (folder / "registers.inc").write_text(registers_include(CONTROL_REGISTER, RATIO_NSEL[ratio] if change else 0))
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nosdi {COLD_OSDI}\n")
     parameters = cold_parameters(blocks, change)
-    deck = write_cold_deck(folder, parameters)
+    deck = spice.set_params(COLD_DECK.read_text(), parameters, COLD_DECK)
     outputs = ("cold_start.dat", "cold_start_end.txt", "cold_start_records.txt", "cold_start_edges.txt")
     spice.run(folder, deck, outputs=outputs, done_mark="cold start finished")
 
@@ -603,8 +593,8 @@ def cold_start(work, blocks, ratio=None):
 
 def loop_at_lock(work, name, blocks, results):
     """Pump currents at each lock's code and voltage and at code 16, with Kvco there, added to the results."""
-    cases = sorted({(result[key], round(result["lock_vctrl"], 6)) for result in results.values()
-                    for key in ("icp_code", "default_code")})
+    cases = sorted({(code, round(result["lock_vctrl"], 6)) for result in results.values()
+                    for code in (result["icp_code"], ICP_DEFAULT)})
     currents = pump_currents(work, name, cases)
     for result in results.values():
         vctrl = round(result["lock_vctrl"], 6)
@@ -662,8 +652,6 @@ def model_bench():
         raise spice.SpiceError("the two cold starts differ before their writes: "
                                + ", ".join(f"{key} {first[key]} and {second[key]}" for key in same))
     results = {20: first, **{ratio: runs[ratio][ratio] for ratio in OTHER_RATIOS}}
-    for result in results.values():
-        result["default_code"] = ICP_DEFAULT
     loop_at_lock(WORK, "pump_lock", blocks, results)
 
     # sampled loop at each ratio's trimmed code, and at code 16 at N = 20
@@ -976,7 +964,6 @@ def loop_bench():
     print_blocks(blocks)
     print("cold start of the behavioural loop with the logic", flush=True)
     calibration = cold_start(WORK, blocks)[20]
-    calibration["default_code"] = ICP_DEFAULT
     loop_at_lock(WORK, "pump_lock", blocks, {20: calibration})
     band = calibration["band"]
     icp_code = calibration["icp_code"]

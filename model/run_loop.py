@@ -4,7 +4,6 @@
 import argparse
 import csv
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -106,12 +105,10 @@ def run_folder(arguments):
 
 
 def write_deck(folder, parameters):
-    text = DECK.read_text()
-    for name, value in parameters.items():
-        pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.MULTILINE)
-        text, count = pattern.subn(f".param {name} = {value:.12g}", text)
-        if count != 1:
-            raise SystemExit(f"error: {DECK} has {count} lines '.param {name} = ...', one expected")
+    try:
+        text = spice.set_params(DECK.read_text(), parameters, DECK)
+    except spice.SpiceError as error:
+        raise SystemExit(f"error: {error}") from None
 
     # load the oscillator before the netlist is read
     (folder / ".spiceinit").write_text(

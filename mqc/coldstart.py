@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+from mqc import measure
+
 WINDOW = re.compile(r"cold_start window (.*)$", re.MULTILINE)
 EVENT = re.compile(r"cold_start (locked|cal_fail|write) (.*)$", re.MULTILINE)
 FIELD = re.compile(r"(\w+)=(-?\d+)")
@@ -97,23 +99,15 @@ def read_edges(text):
 def phase_settled(ref_edges, fb_edges, since, band, until=None):
     """Time from since after which the phase error stays within band up to until, or None.
 
-    The error at each reference edge is the nearest feedback edge less the
-    reference edge. A reference edge more than half a feedback period past
-    the last feedback edge, as a run stops, has no partner and is left out.
-    None means the error is still outside the band at the last reference edge.
+    The error at each reference edge is that of measure.phase_error, so a
+    reference edge more than half a feedback period past the last feedback
+    edge, as a run stops, has no partner and is left out. None means the
+    error is still outside the band at the last reference edge.
     """
     ref = np.asarray(ref_edges, dtype=float)
-    fb = np.asarray(fb_edges, dtype=float)
-    if fb.size < 2:
-        raise ValueError(f"{fb.size} feedback edges, two needed")
-    last = fb[-1] + 0.5 * np.median(np.diff(fb))
-    ref = ref[(ref > since) & (ref <= min(last, np.inf if until is None else until))]
-    if ref.size < 2:
-        raise ValueError(f"{ref.size} reference edges paired after {since:.4e} s, two needed")
-    right = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
-    left = right - 1
-    nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
-    outside = np.flatnonzero(np.abs(nearest - ref) > band)
+    ref = ref[(ref > since) & (ref <= (np.inf if until is None else until))]
+    ref, errors = measure.paired_phase_error(ref, fb_edges)
+    outside = np.flatnonzero(np.abs(errors) > band)
     if outside.size == 0:
         return float(ref[0] - since)
     if outside[-1] == ref.size - 1:

@@ -173,6 +173,11 @@ def phase_error(ref_edges, fb_edges):
     Reference edges more than half a median feedback period outside the
     span of the feedback edges have no partner and are dropped.
     """
+    return paired_phase_error(ref_edges, fb_edges)[1]
+
+
+def paired_phase_error(ref_edges, fb_edges):
+    """The reference edges that phase_error pairs, and their errors."""
     ref = _check_edges(ref_edges, "reference edges", 1)
     fb = _check_edges(fb_edges, "feedback edges", 2)
     half = 0.5 * np.median(np.diff(fb))
@@ -184,7 +189,7 @@ def phase_error(ref_edges, fb_edges):
     nearest = np.where(np.abs(fb[left] - ref) <= np.abs(fb[right] - ref), fb[left], fb[right])
     if ref.size < 2:
         raise ValueError(f"only {ref.size} reference edges paired, two needed")
-    return nearest - ref
+    return ref, nearest - ref
 
 
 # Quadrature

@@ -48,6 +48,19 @@ def environment(bench, sigma=False):
     return settings
 
 
+def set_params(text, parameters, source):
+    """A deck's text with each named '.param name = value' line set, one line a name.
+
+    source names the deck in the error raised when a name has no line or more than one.
+    """
+    for name, value in parameters.items():
+        pattern = re.compile(rf"^\.param\s+{name}\s*=\s*\S+\s*$", re.MULTILINE)
+        text, count = pattern.subn(f".param {name} = {value:.12g}", text)
+        if count != 1:
+            raise SpiceError(f"{source} has {count} lines '.param {name} = ...', one expected")
+    return text
+
+
 def cpu_seconds():
     """CPU seconds of this process and of every child it has waited for."""
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
