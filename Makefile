@@ -93,27 +93,37 @@ wires2x: venv model
 crossings: venv model
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS) $(if $(BENCHES),--benches $(BENCHES))
 
-# Detector mismatch and comparator noise, outside CI
+# Detector mismatch, comparator noise and comparator offset, outside CI
 SEEDS ?= 12
 
-.PHONY: detector-matching comparator-noise
+.PHONY: detector-matching comparator-noise comparator-offset
 
 detector-matching: venv
-	$(PYTHON) scripts/detector_matching.py --corner $(CORNER) --seeds $(SEEDS)
+	$(PYTHON) scripts/detector_matching.py --corner $(CORNER) --seeds $(SEEDS) --jobs $(JOBS) $(if $(CWIRE),--cwire $(CWIRE))
 
 comparator-noise: venv
 	$(PYTHON) scripts/comparator_noise.py
 
+comparator-offset: venv
+	$(PYTHON) scripts/comparator_offset.py --jobs $(JOBS)
+
 # Whole skew-loop transient of one seed on transistors, outside CI
-# The loop needs about 9 us of reference time, so SPAN can stop it early.
+# The loop needs up to about 73 us of reference time, so SPAN can stop it early.
 SEED ?= s01
-SPAN ?= 12e-6
+SPAN ?= 80e-6
 
 .PHONY: skew-loop
 
 skew-loop: all
 	SKEW_LOOP_SEED=$(SEED) SKEW_LOOP_SPAN=$(SPAN) \
 	    signoff sim benches/skew_loop.toml skew_loop --corner $(CORNER) --out build/skew_loop_$(CORNER)
+
+# Phase-buffer trim at every code, outside CI
+.PHONY: trim-sweep
+
+trim-sweep: venv
+	TRIM_SWEEP_JOBS=$(JOBS) signoff sim benches/trim_sweep.toml trim_sweep --corner $(CORNER) \
+	    $(if $(CWIRE),--at cwire=$(CWIRE)) --out build/trim_sweep_$(CORNER)
 
 clean:
 	rm -rf build

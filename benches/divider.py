@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from mqc import measure, spice  # noqa: E402
+from mqc import measure, spice, trim  # noqa: E402
 
 LAMBDA0 = 0.5
 LAMBDA1 = 2 / math.pi
@@ -55,7 +55,7 @@ KLU_LIMIT = 20e9
 EDGE_FRACTION = 0.3
 SOURCE_RESISTANCE = "1k"
 LOAD = "10f"
-TRIM_MID = (1, 0, 0, 0, 0, 0, 0)
+TRIM_MID = 64
 SEEDS = (11,)
 
 STORE_TIME = 1e-6
@@ -164,19 +164,28 @@ def preamble(title, header, netlist, klu=True):
 
 
 def trim_sources():
-    lines = ["Vtrim_high trim_high 0 {vdd}", "Vtrim_low trim_low 0 0"]
-    return "\n".join(lines)
+    """Every trim line from its own logic-like driver at the middle code."""
+    phases = ("i", "q", "ib", "qb")
+    levels = {}
+    for phase in phases:
+        levels.update(trim.start_state(f"trim_{phase}", TRIM_MID, f"xbuf_{phase}"))
+    # Hold every trim node at its level in the operating point (.ic) and in
+    # the DC sweep (.nodeset), because at ff_m40c the operating point failed
+    # in the four inverters from each source to its plate. With the nodesets
+    # alone, one of the four store runs still failed there.
+    return "\n".join([trim.logic({f"trim_{phase}": TRIM_MID for phase in phases}),
+                      trim.ic_lines(levels, ".nodeset"), trim.ic_lines(levels)])
 
 
-def trim_nets():
-    return " ".join("trim_high" if bit else "trim_low" for bit in TRIM_MID)
+def trim_nets(phase):
+    return " ".join(trim.line_names(f"trim_{phase}"))
 
 
 def output_stage():
     """Phase buffers at mid code into the 10 fF loads, with wire on every net."""
     lines = []
     for phase in ("i", "q", "ib", "qb"):
-        lines.append(f"Xbuf_{phase} {phase} {trim_nets()} clk_{phase} vdd_out 0 phase_buffer")
+        lines.append(f"Xbuf_{phase} {phase} {trim_nets(phase)} clk_{phase} vdd_out 0 phase_buffer")
         lines.append(f"Cload_{phase} clk_{phase} 0 {{{LOAD}*cscale}}")
         lines.append(f"Cw_{phase} {phase} 0 {{cwire}}")
         lines.append(f"Cw_clk_{phase} clk_{phase} 0 {{cwire}}")

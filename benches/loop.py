@@ -14,7 +14,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from mqc import coldstart, loopmodel, measure, noise, quadrature, spice  # noqa: E402
+from mqc import coldstart, loopmodel, measure, noise, quadrature, spice, trim  # noqa: E402
 from mqc.compare import step_error_pct  # noqa: E402
 from mqc.mismatch import cell_lines  # noqa: E402
 
@@ -879,6 +879,10 @@ def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
     starts.update({name: VDD * value for name, value in static.items()})
     preset = "\n".join(f".ic v({name})={value:.6f}" for name, value in starts.items())
     preset += "\n" + "\n".join(f".ic v(xdut.{name})={value:.6f}" for name, value in sorted(state.items()))
+    # start each phase buffer's own trim inverters at the code's levels
+    for phase in ("i", "q", "ib", "qb"):
+        levels = trim.buffer_state(TRIM_CODE, f"xdut.xbuf_{phase}", high=f"{VDD}", low="0")
+        preset += "\n" + trim.ic_lines(levels)
     # KLU factors the whole IP's matrix in half the time of the default solver, with the same waveforms.
     return f""".include {path}
 .options method=trap klu
@@ -886,10 +890,8 @@ Vip vdd 0 {VDD}
 Vdrv vdrv 0 {VDD}
 
 * reference, enable and detector reset through two-inverter drivers
-* The detector stays in reset, as it does until the skew loop starts after
-* lock. With its toggles running, the resized detector stops ngspice at
-* 2.5 ps steps ("timestep too small"), and 1 ps steps would more than double
-* the run. The detector bench gives its power.
+* The detector sleeps (det_rst high, sel 0, chop 0), as mqc_skew_loop holds
+* it once the trims are frozen, so the power is that of the locked IP in use.
 {driver("ref", f"pwl({reference})")}
 {driver("en", enable)}
 {driver("det_rst", f"{VDD}")}

@@ -12,7 +12,7 @@ Vdet vdet 0 {vdd}
 * read are checked independently of the presets. spacing_a and spacing_b are
 * the spacings sel and sel+1, and with chop high they trade averagers.
 .param sel1_bit=0 sel0_bit=0 chop_bit=0 spacing_a=103p spacing_b=97p
-.param wrong=0 rst_on=10p release=0.3n clk_first=2.0n
+.param wrong=0 rst_on=10p release=0.3n clk_first=2.0n sleep=0
 .param held_a={spacing_a*(1-chop_bit)+spacing_b*chop_bit}
 .param held_b={spacing_b*(1-chop_bit)+spacing_a*chop_bit}
 
@@ -76,28 +76,41 @@ Cw_dout dout 0 {cwire}
 Cw_dout_load dout_load 0 {cwire}
 
 * Start state
-* Averagers at vdd*(1 - spacing/400 ps). The toggles start in their reset
-* state, or with wrong = 1 with the q toggle inverted and every release latch
-* set, as after a bad power-up, so the averagers take the wrong spacings
-* until rst.
+* Averagers at vdd*(1 - spacing/400 ps). Every phase starts low. The i
+* toggle starts running, because rst rises only 10 ps into the run, and the
+* others start held by the release chain with their clocks stopped. With wrong = 1 the q toggle starts
+* inverted and every release latch set, as after a bad power-up, so the
+* averagers take the wrong spacings until rst. The result latch starts at
+* dout = 0 in the sleep case and unset otherwise.
 .ic v(xdet.a1)={vdd*(1-held_a/400p)} v(xdet.a2)={vdd*(1-held_a/400p)}
 .ic v(xdet.b1)={vdd*(1-held_b/400p)} v(xdet.b2)={vdd*(1-held_b/400p)}
-.ic v(xdet.x_i)={vdd} v(xdet.y_i)=0 v(xdet.x_ib)={vdd} v(xdet.y_ib)=0 v(xdet.x_qb)={vdd} v(xdet.y_qb)=0
-.ic v(xdet.x_q)={vdd*(1-wrong)} v(xdet.y_q)={vdd*wrong}
+.ic v(xdet.ckb_i)={vdd} v(xdet.ckc_i)=0 v(xdet.ckd_i)=0 v(xdet.cke_i)={vdd} v(xdet.ckb_q)={vdd} v(xdet.ckc_q)=0
+.ic v(xdet.ckd_q)=0 v(xdet.cke_q)={vdd} v(xdet.ckb_ib)={vdd} v(xdet.ckc_ib)=0 v(xdet.ckd_ib)=0 v(xdet.cke_ib)={vdd}
+.ic v(xdet.ckb_qb)={vdd} v(xdet.ckc_qb)=0 v(xdet.ckd_qb)=0 v(xdet.cke_qb)={vdd}
+.ic v(xdet.rl_i)=0 v(xdet.rlb_i)={vdd} v(xdet.rstb_i)={vdd}
+.ic v(xdet.rl_q)={vdd*(1-wrong)} v(xdet.rlb_q)={vdd*wrong} v(xdet.rstb_q)={vdd*wrong}
+.ic v(xdet.rl_ib)={vdd*(1-wrong)} v(xdet.rlb_ib)={vdd*wrong} v(xdet.rstb_ib)={vdd*wrong}
+.ic v(xdet.rl_qb)={vdd*(1-wrong)} v(xdet.rlb_qb)={vdd*wrong} v(xdet.rstb_qb)={vdd*wrong}
+.ic v(xdet.x_i)={vdd} v(xdet.y_i)=0 v(xdet.ma_i)=0 v(xdet.mb_i)={vdd} v(xdet.t_i)=0 v(xdet.tb_i)={vdd} v(xdet.s_i)=0
+.ic v(xdet.x_q)={vdd*(1-wrong)} v(xdet.y_q)={vdd*wrong} v(xdet.ma_q)={vdd*wrong} v(xdet.mb_q)={vdd*(1-wrong)}
+.ic v(xdet.t_q)={vdd*wrong} v(xdet.tb_q)={vdd*(1-wrong)} v(xdet.s_q)={vdd*wrong}
+.ic v(xdet.x_ib)={vdd} v(xdet.y_ib)=0 v(xdet.ma_ib)=0 v(xdet.mb_ib)={vdd} v(xdet.t_ib)=0 v(xdet.tb_ib)={vdd} v(xdet.s_ib)=0
+.ic v(xdet.x_qb)={vdd} v(xdet.y_qb)=0 v(xdet.ma_qb)=0 v(xdet.mb_qb)={vdd} v(xdet.t_qb)=0 v(xdet.tb_qb)={vdd} v(xdet.s_qb)=0
 .ic v(xdet.en_q)={vdd*wrong} v(xdet.rst_q)={vdd*(1-wrong)}
 .ic v(xdet.en_ib)={vdd*wrong} v(xdet.rst_ib)={vdd*(1-wrong)}
 .ic v(xdet.en_qb)={vdd*wrong} v(xdet.rst_qb)={vdd*(1-wrong)}
 .ic v(xdet.run)={vdd*wrong} v(xdet.hold)={vdd*(1-wrong)}
+.ic v(xdet.hr)={vdd*sleep} v(xdet.hs)=0
 
-.options method=trap
+.options method=gear
 
 .control
 * Run sel 0, chop 0
 * The run starts from the .ic state (uic), because the operating point of
 * the latches needs source stepping and costs as much as the run. Every run
-* takes 1.5 ps steps, because with 2 ps ngspice stops on a step too small at
-* node i at ff_m40c since the toggles were sized up. At tt_25c the sel 0
-* reading is 0.11 ps below that of 0.5 ps steps, against 6 ps read.
+* takes 1.5 ps steps with gear, because ngspice stopped on a step too small
+* at node i at ff_m40c with 2 ps (trap or gear) and in the start-up case
+* with trap at 1.5 ps.
 tran 1.5p 2.8n uic
 meas tran supply find v(vdd) at=1n
 meas tran out_00 find v(dout) at=2.7n
@@ -174,9 +187,37 @@ tran 1.5p 2.8n uic
 meas tran out_s find v(dout) at=2.7n
 meas tran drive_a_s avg v(xdet.va) from=1.6n to=2.8n
 meas tran drive_b_s avg v(xdet.vb) from=1.6n to=2.8n
-let decision_startup = out_s gt $vsupply/2
-let spacing_diff_startup_ps = (drive_b_s - drive_a_s)/$vsupply*400
-let right_startup = decision_startup*(spacing_diff_startup_ps gt 0)
+let decision = out_s gt $vsupply/2
+let reading = (drive_b_s - drive_a_s)/$vsupply*400
+let right = decision*(reading gt 0)
+set ds = $&decision
+set rs = $&reading
+set oks = $&right
+
+* Run the sleep case at sel 0, chop 0
+* rst stays high through the run while clk rises at clk_first as in the
+* other runs. The averagers would decide dout = 1 and the result latch starts
+* at 0, so a comparator that fired would flip dout. The toggles must stay in
+* their reset state (t low) and both comparator outputs precharged.
+alterparam wrong=0
+alterparam rst_on=10p
+alterparam release=3n
+alterparam sleep=1
+reset
+tran 1.5p 2.8n uic
+meas tran out_z find v(dout) at=2.7n
+meas tran op_z min v(xdet.op) from=1.2n to=2.8n
+meas tran on_z min v(xdet.on) from=1.2n to=2.8n
+meas tran t_i_z max v(xdet.t_i) from=1.2n to=2.8n
+meas tran t_q_z max v(xdet.t_q) from=1.2n to=2.8n
+meas tran t_ib_z max v(xdet.t_ib) from=1.2n to=2.8n
+meas tran t_qb_z max v(xdet.t_qb) from=1.2n to=2.8n
+meas tran current_z avg i(vdet) from=1.2n to=2.8n
+let held_dout = out_z lt $vsupply/2
+let held_comparator = (op_z gt 0.9*$vsupply)*(on_z gt 0.9*$vsupply)
+let held_toggles = (t_i_z lt 0.1*$vsupply)*(t_q_z lt 0.1*$vsupply)*(t_ib_z lt 0.1*$vsupply)*(t_qb_z lt 0.1*$vsupply)
+let sleep_hold = held_dout*held_comparator*held_toggles
+let sleep_power = -current_z*$vsupply*1e3
 
 * Score the decisions
 * dout = 1 means A longer with chop 0 and B longer with chop 1. A is longer
@@ -186,7 +227,7 @@ let right_startup = decision_startup*(spacing_diff_startup_ps gt 0)
 * differences are spacing sel minus spacing sel+1 as the drives read them,
 * averaged over chop (6 ps at sel 0, -3 ps at sel 3).
 let decisions_run = 5
-let decisions_right = $ok00 + $ok01 + $ok30 + $ok31 + right_startup
+let decisions_right = $ok00 + $ok01 + $ok30 + $ok31 + $oks
 let spacing_diff_sel0_ps = ($r00 + $r01)/2
 let spacing_diff_sel3_ps = ($r30 + $r31)/2
 
@@ -194,13 +235,15 @@ echo "decision_sel0_chop0 = $d00"
 echo "decision_sel0_chop1 = $d01"
 echo "decision_sel3_chop0 = $d30"
 echo "decision_sel3_chop1 = $d31"
-echo "decision_startup = $&decision_startup"
+echo "decision_startup = $ds"
 echo "decisions_right = $&decisions_right"
 echo "decisions_run = $&decisions_run"
 echo "spacing_diff_sel0_ps = $&spacing_diff_sel0_ps"
 echo "spacing_diff_sel3_ps = $&spacing_diff_sel3_ps"
-echo "spacing_diff_startup_ps = $&spacing_diff_startup_ps"
+echo "spacing_diff_startup_ps = $rs"
 echo "detector_power_mw = $power"
+echo "detector_sleep_power_mw = $&sleep_power"
+echo "sleep_hold = $&sleep_hold"
 .endc
 
 .end

@@ -11,11 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from mqc import measure, mismatch, quadrature, spice  # noqa: E402
 from mqc.quadrature import PHASES  # noqa: E402
+from mqc import trim  # noqa: E402
 
 # Mismatch seeds
 SEEDS = {
@@ -64,15 +66,19 @@ TRIM_EDGE = 30e-12
 TRIM_PERIODS = 4
 
 # Detector run
-# Edges are timed from the deck's own phase nodes, so 2 ps steps serve. The
+# Edges are timed from the deck's own phase nodes, so 1.5 ps steps serve. The
 # sources' edges are 30 ps and the method is gear, and the phase inverters
 # start in their first state, because ngspice stopped with 'timestep too
-# small' on a phase node at ff_m40c otherwise.
-DETECTOR_STEP = 2e-12
+# small' on a phase node at ff_m40c otherwise. With 2 ps it stopped so at
+# ff_m40c on 13 of the 16 seeds.
+DETECTOR_STEP = 1.5e-12
 DETECTOR_EDGE = 30e-12
 DETECTOR_START = 200e-12
 DETECTOR_FIRST = 0.65e-9
-DETECTOR_SETTLE = 0.1e-9
+# The multiplexer's glitch after a sel edge ends about 70 ps after it with
+# 0.15 fF wires and about 140 ps after it with 0.3 fF, where it fell inside a
+# window 100 ps after the edge and read averager A 13 ps long a select bit.
+DETECTOR_SETTLE = 0.2e-9
 DETECTOR_WINDOW = 0.8e-9
 
 # Comparator runs
@@ -82,13 +88,29 @@ COMPARATOR_STEP = 1e-12
 CLOCK_EDGE = 0.1e-9
 DECISION_READ = 0.7e-9
 # The threshold is bisected on a 0.5 mV grid with one copy a run, because a
-# run costs about the same for each copy it holds and the bisection reaches
-# the grid with seven copies.
-THRESHOLD_SPAN = 24e-3
+# run costs about the same for each copy it holds. The search spans every
+# difference that the owner phase's trim reaches in some state, from code 0
+# to code 127 with the other phases at the middle code.
 THRESHOLD_STEP = 0.5e-3
 
 # Skew loop
 LOOP_CYCLES = 200000
+REFERENCE_PERIOD = 4e-9
+PLANT_END = 5432.0
+
+# Averager ladders
+# Each driver is measured 10 mV from its rail, about the drop that the
+# averager's 3 uA gives across it, and weighted by the time it drives at a
+# 100 ps spacing (the PMOS for three quarters of the cycle).
+DRIVER_DROP = 0.01
+PULL_UP_SHARE = 1 - QUARTER / PERIOD
+AVERAGERS = {
+    "a": {"ladder": ("R1a", "C1a", "R2a", "C2a"), "ports": ("ya", "hold_ad", "run_a", "va"),
+          "inside": ("pa", "na"), "devices": ("Np_va1", "Np_va2", "Nn_va2", "Nn_va1")},
+    "b": {"ladder": ("R1b", "C1b", "R2b", "C2b"), "ports": ("yb", "hold_bd", "run_b", "vb"),
+          "inside": ("pb", "nb"), "devices": ("Np_vb1", "Np_vb2", "Nn_vb2", "Nn_vb1")},
+}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 JOBS = int(os.environ.get("QUADRATURE_JOBS", "3"))
 PRINT_LOCK = threading.Lock()
@@ -103,8 +125,9 @@ def say(text):
         print(text, flush=True)
 
 
-def trim_nets(code):
-    return " ".join("trim_high" if (code >> bit) & 1 else "trim_low" for bit in range(6, -1, -1))
+def trim_nets(prefix, code):
+    """One buffer's trim lines, each from its own logic-like driver: (driver lines, lines in port order)."""
+    return trim.drivers(prefix, code)
 
 
 def preamble(title, header, netlist, cells, method="trap"):
@@ -161,11 +184,11 @@ def input_slices(text, detector):
                      for phase in PHASES)
 
 
-COMPARATOR_PORTS = ("va", "vb", "clk", "dout", "vdd", "vss")
-COMPARATOR_NODES = ("a1", "a2", "b1", "b2", "clkb_c", "clk_c", "tail", "dp", "dn", "op", "on",
+COMPARATOR_PORTS = ("va", "vb", "clk", "rst", "dout", "vdd", "vss")
+COMPARATOR_NODES = ("a1", "a2", "b1", "b2", "clkb_c", "kg", "clk_c", "tail", "dp", "dn", "op", "on",
                     "opb", "onb", "hsa", "hs", "hr", "hra", "hsd")
-COMPARATOR_REQUIRED = ("Nn_tail", "Nn_inp", "Nn_inn", "Nn_lp", "Nn_ln", "Np_lp", "Np_ln", "Nn_o", "Np_o",
-                       "R1a", "C1a", "R2a", "C2a", "R1b", "C1b", "R2b", "C2b")
+COMPARATOR_REQUIRED = ("Nn_k3", "Np_k3", "Nn_tail", "Nn_inp", "Nn_inn", "Nn_lp", "Nn_ln", "Np_lp", "Np_ln",
+                       "Nn_o", "Np_o", "R1a", "C1a", "R2a", "C2a", "R1b", "C1b", "R2b", "C2b")
 
 
 def comparator_cell(text):
@@ -190,8 +213,12 @@ Cw_n n 0 {{cwire}}"""
 
 def chain_deck(header, netlist, cells, codes, whole_detector=False):
     lines = []
+    starts = {}
     for phase, code in zip(PHASES, codes):
-        lines.append(f"Xbuf_{phase} {phase} {trim_nets(code)} clk_{phase} vdd_out 0 phase_buffer_{phase}")
+        drive, nets = trim_nets(f"trim_{phase}", code)
+        starts.update(trim.start_state(f"trim_{phase}", code, f"xbuf_{phase}"))
+        lines.append(drive)
+        lines.append(f"Xbuf_{phase} {phase} {nets} clk_{phase} vdd_out 0 phase_buffer_{phase}")
         lines.append(f"Cload_{phase} clk_{phase} 0 {{{LOAD}*cscale}}")
         lines.append(f"Cw_{phase} {phase} 0 {{cwire}}")
         lines.append(f"Cw_clk_{phase} clk_{phase} 0 {{cwire}}")
@@ -209,8 +236,7 @@ Vdd_ring vdd_ring 0 {{vdd}}
 Vdd_div vdd_div 0 {{vdd}}
 Vdd_out vdd_out 0 {{vdd}}
 Vdd_det vdd_det 0 {{vdd}}
-Vtrim_high trim_high 0 {{vdd}}
-Vtrim_low trim_low 0 0
+{trim.supply()}
 
 * injection through the VCO buffer
 {injection(INJECTION)}
@@ -230,6 +256,7 @@ Xdivider ckp ckn i q ib qb vdd_div 0 shil_divider_0
 .ic v(clk_i)={{vdd}} v(clk_q)=0 v(clk_ib)=0 v(clk_qb)={{vdd}}
 .ic v(xbuf_i.mid)=0 v(xbuf_q.mid)={{vdd}} v(xbuf_ib.mid)={{vdd}} v(xbuf_qb.mid)=0
 .ic v(ckp)=0 v(ckn)={{vdd}} v(xring_buffer.a)={{vdd}} v(xring_buffer.b)=0 v(n)={{vdd}}
+{trim.ic_lines(starts)}
 """ + control(CHAIN_STEP, stop, vectors, uic=True)
 
 
@@ -256,16 +283,20 @@ def chain_spacings(folder, header, netlist, cells, codes, vdd, whole_detector=Fa
 
 # Trim table of the phase buffer
 
-def trim_start(index):
+def trim_start(index, code):
     """Start state of one buffer copy with its input low, because the operating
     point needs source stepping with the detector's input slice on the output."""
     node = f"xinput_{index}"
     return (f".ic v(in_{index})=0 v(xbuf_{index}.mid)={{vdd}} v(out_{index})=0 "
-            f"v({node}.ckb_i)={{vdd}} v({node}.ckd_i)=0")
+            f"v({node}.ckb_i)={{vdd}} v({node}.ckd_i)=0\n"
+            + trim.ic_lines(trim.start_state(f"trim_{index}_", code, f"xbuf_{index}")))
 
 
-def trim_table(folder, header, netlist, vdd):
-    """Rising-edge delay (ps) of nominal buffers at TRIM_CODES, from one deck."""
+def trim_table(folder, header, netlist, vdd, codes=TRIM_CODES, falling=False):
+    """Rising-edge delay (ps) of nominal buffers at each code, from one deck.
+
+    With falling, the falling-edge delays (ps) follow as a second array.
+    """
     cells = folder / "cells.sp"
     folder.mkdir(parents=True, exist_ok=True)
     cells.write_text(quadrature.input_slice(netlist.read_text(), "quad_detector", "i", "detector_input"))
@@ -273,9 +304,11 @@ def trim_table(folder, header, netlist, vdd):
     width = period / 2 - TRIM_EDGE
     lines = []
     vectors = []
-    for index, code in enumerate(TRIM_CODES):
-        lines += [f"Vin_{index} in_{index} 0 pulse(0 {{vdd}} 100p {TRIM_EDGE:.4g} {TRIM_EDGE:.4g} {width:.4g} {period:.4g})",
-                  f"Xbuf_{index} in_{index} {trim_nets(code)} out_{index} vdd_out 0 phase_buffer",
+    for index, code in enumerate(codes):
+        drive, nets = trim_nets(f"trim_{index}_", code)
+        lines += [drive,
+                  f"Vin_{index} in_{index} 0 pulse(0 {{vdd}} 100p {TRIM_EDGE:.4g} {TRIM_EDGE:.4g} {width:.4g} {period:.4g})",
+                  f"Xbuf_{index} in_{index} {nets} out_{index} vdd_out 0 phase_buffer",
                   f"Cload_{index} out_{index} 0 {{{LOAD}*cscale}}",
                   f"Cw_out_{index} out_{index} 0 {{cwire}}",
                   f"Xinput_{index} out_{index} vdd_det 0 detector_input"]
@@ -283,26 +316,62 @@ def trim_table(folder, header, netlist, vdd):
     deck = preamble("quadrature trim table", header, netlist, cells) + f"""
 Vdd_out vdd_out 0 {{vdd}}
 Vdd_det vdd_det 0 {{vdd}}
-Vtrim_high trim_high 0 {{vdd}}
-Vtrim_low trim_low 0 0
+{trim.supply()}
 {chr(10).join(lines)}
-""" + "\n".join(trim_start(index) for index in range(len(TRIM_CODES))) + "\n" \
+""" + "\n".join(trim_start(index, code) for index, code in enumerate(codes)) + "\n" \
         + control(TRIM_STEP, 100e-12 + TRIM_PERIODS * period + STOP_OFFSET, vectors, uic=True)
     data = transient(folder, deck)
     t = data["time"]
-    delays = []
-    for index, code in enumerate(TRIM_CODES):
-        rises_in = measure.crossings(t, data[f"in_{index}"], vdd / 2, "rise")
-        rises_out = measure.crossings(t, data[f"out_{index}"], vdd / 2, "rise")
-        if rises_in.size < TRIM_PERIODS or rises_out.size < TRIM_PERIODS:
-            raise RunFailed(f"{folder}: code {code} has {rises_out.size} output edges")
-        last_in = rises_in[-2:]
-        last_out = np.array([rises_out[rises_out > edge][0] for edge in last_in])
-        delays.append(1e12 * float(np.mean(last_out - last_in)))
-    return np.array(delays)
+    delays = {"rise": [], "fall": []}
+    for index, code in enumerate(codes):
+        for edge, found in delays.items():
+            edges_in = measure.crossings(t, data[f"in_{index}"], vdd / 2, edge)
+            edges_out = measure.crossings(t, data[f"out_{index}"], vdd / 2, edge)
+            if edges_in.size < TRIM_PERIODS or edges_out.size < TRIM_PERIODS:
+                raise RunFailed(f"{folder}: code {code} has {edges_out.size} output edges ({edge})")
+            last_in = edges_in[-2:]
+            last_out = np.array([edges_out[edges_out > moment][0] for moment in last_in])
+            found.append(1e12 * float(np.mean(last_out - last_in)))
+    if falling:
+        return np.array(delays["rise"]), np.array(delays["fall"])
+    return np.array(delays["rise"])
 
 
 # Detector readings
+
+# Logic state of the detector at the start of its deck: sel 0, chop 0, clk low,
+# averager drivers off and the result latch at dout = 0
+DETECTOR_LOGIC = {"sel1b": 1, "sel1d": 0, "sel0b": 1, "sel0d": 0, "chopb": 1, "chopd": 0,
+                  "dec0": 1, "dec1": 0, "dec2": 0, "dec3": 0,
+                  "enba0": 0, "ena0": 1, "enba1": 1, "ena1": 0, "enba2": 1, "ena2": 0, "enba3": 1, "ena3": 0,
+                  "enbb0": 1, "enb0": 0, "enbb1": 0, "enb1": 1, "enbb2": 1, "enb2": 0, "enbb3": 1, "enb3": 0,
+                  "x0": 0, "x1": 0, "x2": 0, "x3": 1, "mxa": 1, "mxb": 1, "ya": 0, "yb": 0,
+                  "hold_a": 1, "run_a": 0, "hold_ad": 1, "hold_b": 1, "run_b": 0, "hold_bd": 1,
+                  "clkb_c": 1, "clk_c": 0, "op": 1, "on": 1, "dp": 1, "dn": 1, "opb": 0, "onb": 0,
+                  "hr": 1, "hs": 0, "hsd": 1}
+
+
+def detector_start(cells):
+    """.ic lines for the detector copy's logic state and for every node inside a series stack.
+
+    A node that only PMOS sources and drains reach starts at vdd, one that only
+    NMOS reach at 0 V, so that no stack node starts a rail away from its
+    neighbours, because at ff_m40c a start with them at 0 V stopped ngspice
+    with 'timestep too small' 15 ps into the run.
+    """
+    ports, found = quadrature.elements(Path(cells).read_text(), "quad_detector_0")
+    kinds = {}
+    for _, nodes, line in found:
+        model = line.split("$", 1)[0].split()[5].lower() if line.split()[0][0].lower() in "nm" else ""
+        if "mos" in model:
+            for node in (nodes[0], nodes[2]):
+                kinds.setdefault(node, set()).add("p" if "pmos" in model else "n")
+    levels = {node: "{vdd}" if kind == {"p"} else "0" for node, kind in kinds.items()
+              if len(kind) == 1 and node not in ports}
+    levels.update({node: "{vdd}" if level else "0" for node, level in DETECTOR_LOGIC.items()})
+    entries = [f"v(xdet.{node})={level}" for node, level in sorted(levels.items())]
+    return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)) + "\n"
+
 
 def detector_deck(header, netlist, cells, presets):
     """The whole detector on exact 100 ps spacings, sel stepped 0 to 3 at chop 0.
@@ -354,15 +423,19 @@ Xdet i q ib qb sel1 sel0 chop clk rst dout vdet 0 quad_detector_0
 Nn_load dout_load dout 0 0 nmos_lvt l=21n nfin=1
 Np_load dout_load dout vdd vdd pmos_lvt l=21n nfin=1
 
-* start state: phases low, averagers near their settled value, toggles in reset
-.ic v(i)=0 v(q)=0 v(ib)=0 v(qb)=0 v(xdet.ckb_i)={{vdd}} v(xdet.ckb_q)={{vdd}} v(xdet.ckb_ib)={{vdd}} v(xdet.ckb_qb)={{vdd}}
-.ic v(xdet.ckd_i)=0 v(xdet.ckd_q)=0 v(xdet.ckd_ib)=0 v(xdet.ckd_qb)=0
-.ic v(xdet.a1)={presets[0]:.5f} v(xdet.a2)={presets[0]:.5f} v(xdet.b1)={presets[1]:.5f} v(xdet.b2)={presets[1]:.5f}
-.ic v(xdet.x_i)={{vdd}} v(xdet.y_i)=0 v(xdet.x_q)={{vdd}} v(xdet.y_q)=0
-.ic v(xdet.x_ib)={{vdd}} v(xdet.y_ib)=0 v(xdet.x_qb)={{vdd}} v(xdet.y_qb)=0
+* start state: phases low, averagers near their settled value
+* rst rises 25 ps into the run, so the i toggle starts running, and the
+* release chain holds the others in reset with their clocks stopped.
+.ic v(i)=0 v(q)=0 v(ib)=0 v(qb)=0 v(xdet.a1)={presets[0]:.5f} v(xdet.a2)={presets[0]:.5f}
+.ic v(xdet.b1)={presets[1]:.5f} v(xdet.b2)={presets[1]:.5f}
+.ic v(xdet.rl_i)=0 v(xdet.rlb_i)={{vdd}} v(xdet.rstb_i)={{vdd}}
+""" + "\n".join(f".ic v(xdet.rl_{phase})={{vdd}} v(xdet.rlb_{phase})=0 v(xdet.rstb_{phase})=0" for phase in PHASES[1:]) \
+    + "\n" + "\n".join(f".ic v(xdet.ckb_{phase})={{vdd}} v(xdet.ckc_{phase})=0 v(xdet.ckd_{phase})=0 v(xdet.cke_{phase})={{vdd}} "
+                        f"v(xdet.x_{phase})={{vdd}} v(xdet.y_{phase})=0 v(xdet.ma_{phase})=0 v(xdet.mb_{phase})={{vdd}} "
+                        f"v(xdet.t_{phase})=0 v(xdet.tb_{phase})={{vdd}} v(xdet.s_{phase})=0" for phase in PHASES) + f"""
 .ic v(xdet.en_q)=0 v(xdet.rst_q)={{vdd}} v(xdet.en_ib)=0 v(xdet.rst_ib)={{vdd}}
 .ic v(xdet.en_qb)=0 v(xdet.rst_qb)={{vdd}} v(xdet.run)=0 v(xdet.hold)={{vdd}}
-""" + control(DETECTOR_STEP, stop, vectors, uic=True)
+""" + detector_start(cells) + control(DETECTOR_STEP, stop, vectors, uic=True)
 
 
 def detector_readings(folder, header, netlist, cells, vdd, presets):
@@ -397,7 +470,7 @@ def comparator_deck(header, netlist, cells, inputs, vdd):
     for index, (a, b) in enumerate(inputs):
         lines += [f"Va_{index} va_{index} 0 {a:.6f}",
                   f"Vb_{index} vb_{index} 0 {b:.6f}",
-                  f"Xcmp_{index} va_{index} vb_{index} clk dout_{index} vcmp 0 comparator_0",
+                  f"Xcmp_{index} va_{index} vb_{index} clk 0 dout_{index} vcmp 0 comparator_0",
                   f"Nn_load_{index} load_{index} dout_{index} 0 0 nmos_lvt l=21n nfin=1",
                   f"Np_load_{index} load_{index} dout_{index} vdd vdd pmos_lvt l=21n nfin=1",
                   f"Cw_dout_{index} dout_{index} 0 {{cwire}}"]
@@ -431,12 +504,35 @@ def comparator_decisions(folder, header, netlist, cells, inputs, vdd):
     return result
 
 
-def comparator_search(folder, header, netlist, cells, common, inputs, vdd):
+def threshold_span(untrimmed, delays, states, origins, supply):
+    """The a2 - b2 (V) that the trims can reach, widened to the search grid.
+
+    In each state the owner phase (sel + 1) runs from code 0 to code 127 with
+    the others at the middle code, around the seed's own untrimmed spacings
+    and averager origins. The span covers every state.
+    """
+    differences = []
+    for key, (_, _, spacing_a, spacing_b) in states.items():
+        owner = (key[0] + 1) % 4
+        for code in (0, len(delays) - 1):
+            codes = [MIDDLE] * 4
+            codes[owner] = code
+            spacings = quadrature.trimmed_spacings(untrimmed, delays, codes)
+            origin_a, origin_b = origins[key]
+            differences.append(origin_a - origin_b - supply / 400 * (spacings[spacing_a] - spacings[spacing_b]))
+    low = THRESHOLD_STEP * np.floor(min(differences) / THRESHOLD_STEP)
+    high = THRESHOLD_STEP * np.ceil(max(differences) / THRESHOLD_STEP)
+    return float(low), float(high)
+
+
+def comparator_search(folder, header, netlist, cells, common, inputs, vdd, span):
     """a2 - b2 (V) at which dout flips, with the decisions at the given inputs.
 
     The inputs go into the first run beside the first step of the search,
     because they do not depend on the threshold. Each run's folder is named
-    after its first difference, which no other run repeats.
+    after its first difference, which no other run repeats. A flip outside
+    the span is a miss: the threshold returned is the span's end that it lies
+    beyond, and the last item names the side ("above" or "below", else None).
     """
     decided = []
 
@@ -448,11 +544,150 @@ def comparator_search(folder, header, netlist, cells, common, inputs, vdd):
         decided.extend(result[:len(extra)])
         return result[len(extra):]
 
+    low, high = span
     try:
-        threshold, step, _, _ = quadrature.threshold_search(decide, -THRESHOLD_SPAN, THRESHOLD_SPAN, THRESHOLD_STEP)
+        threshold, step, _, _ = quadrature.threshold_search(decide, low, high, THRESHOLD_STEP)
+    except quadrature.FlipOutside as outside:
+        return (high if outside.side == "above" else low), THRESHOLD_STEP, decided, outside.side
     except ValueError as error:
         raise RunFailed(f"{folder}: comparator threshold: {error}") from None
-    return threshold, step, decided
+    return threshold, step, decided, None
+
+
+# Averager ladders
+
+def header_parameter(header_text, name):
+    """One '.param name=value' of the corner's header."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise RunFailed(f"the header has {len(found)} lines '.param {name}=...', one expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunFailed(f"the header's {name} is not a number: {found[0]}") from None
+
+
+def scaled_value(token, header_text):
+    """An element value written as {number*scale}, at the corner's scale."""
+    found = re.fullmatch(r"\{\s*([0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg]?)\s*\*\s*(rscale|cscale)\s*\}", token.lower())
+    if not found:
+        raise RunFailed(f"averager value {token} is not written as {{number*rscale}} or {{number*cscale}}")
+    number, suffix, scale = found.groups()
+    return float(number) * SUFFIXES.get(suffix, 1.0) * header_parameter(header_text, scale)
+
+
+def averager_values(netlist_text, header_text):
+    """R1, C1, R2 and C2 of averagers A and B from the detector's netlist, at the corner's scales."""
+    _, found = quadrature.elements(netlist_text, "quad_detector")
+    lines = {element.lower(): line for element, _, line in found}
+    values = {}
+    for averager, layout in AVERAGERS.items():
+        row = []
+        for element, scale in zip(layout["ladder"], ("rscale", "cscale", "rscale", "cscale")):
+            line = lines.get(element.lower())
+            if line is None:
+                raise RunFailed(f"quad_detector has no {element}")
+            token = line.split("$", 1)[0].split()[3]
+            if scale not in token:
+                raise RunFailed(f"{element} = {token} does not scale with {scale}")
+            row.append(scaled_value(token, header_text))
+        values[averager] = tuple(row)
+    return values
+
+
+def driver_resistance(folder, header, cells_text):
+    """On resistance (ohms) of each averager driver of one draw, pulling up and pulling down."""
+    folder.mkdir(parents=True, exist_ok=True)
+    cuts = []
+    lines = []
+    sides = []
+    for averager, layout in AVERAGERS.items():
+        try:
+            cuts.append(quadrature.node_cut(cells_text, "quad_detector_0", (*layout["ports"], "vdd", "vss"),
+                                            layout["inside"], f"driver_{averager}", layout["devices"]))
+        except ValueError as error:
+            raise RunFailed(f"{folder}: {error}") from None
+        for side, data, level in (("up", "low", f"{{vdd-{DRIVER_DROP}}}"), ("down", "high", f"{DRIVER_DROP}")):
+            name = f"{averager}_{side}"
+            lines += [f"X{name} {data} low high out_{name} vdd 0 driver_{averager}",
+                      f"V{name} out_{name} 0 {level}"]
+            sides.append(name)
+    cells = folder / "drivers.sp"
+    cells.write_text("\n".join(cuts))
+    echoes = "\n".join(f"let r_{name} = {DRIVER_DROP}/abs(i(v{name}))\n"
+                       f"echo \"driver {name} $&r_{name}\" >> values.txt" for name in sides)
+    deck = f"""quadrature averager drivers
+.include {header}
+.include {cells}
+Vdd vdd 0 {{vdd}}
+Vhigh high 0 {{vdd}}
+Vlow low 0 0
+{chr(10).join(lines)}
+.control
+set num_threads=1
+op
+{echoes}
+echo "driver finished" >> values.txt
+.endc
+.end
+"""
+    spice.run(folder, deck, outputs=("values.txt",), done_mark=None, quiet=True)
+    text = (folder / "values.txt").read_text().splitlines()
+    if not text or text[-1].strip() != "driver finished":
+        raise RunFailed(f"{folder}/values.txt does not end with 'driver finished'")
+    found = {}
+    for line in text[:-1]:
+        fields = line.split()
+        try:
+            value = float(fields[2])
+        except (IndexError, ValueError):
+            raise RunFailed(f"{folder}/values.txt: line does not parse: {line!r}") from None
+        if len(fields) != 3 or fields[0] != "driver" or not np.isfinite(value) or value <= 0:
+            raise RunFailed(f"{folder}/values.txt: line does not parse: {line!r}")
+        found[fields[1]] = value
+    if sorted(found) != sorted(sides):
+        raise RunFailed(f"{folder}/values.txt holds {sorted(found)}, not {sorted(sides)}")
+    return {averager: (found[f"{averager}_up"], found[f"{averager}_down"]) for averager in AVERAGERS}
+
+
+def ladder_update(drive, r1, c1, r2, c2, period=REFERENCE_PERIOD):
+    """Exact update of (v1, v2) over one period of a constant drive u: x' = A x + B u.
+
+    The ladder is the driver's resistance and R1 into C1, then R2 into C2.
+    """
+    g1 = 1 / (drive + r1)
+    g2 = 1 / r2
+    system = np.array([[-(g1 + g2) / c1, g2 / c1], [g2 / c2, -g2 / c2]])
+    update = linalg.expm(system * period)
+    return update, (np.eye(2) - update) @ np.ones(2)
+
+
+def ladder_poles(drive, r1, c1, r2, c2):
+    """Time constants (s) of the ladder, fastest first."""
+    g1 = 1 / (drive + r1)
+    g2 = 1 / r2
+    system = np.array([[-(g1 + g2) / c1, g2 / c1], [g2 / c2, -g2 / c2]])
+    return tuple(sorted(-1 / np.linalg.eigvals(system).real))
+
+
+def averager_ladders(name, folder, header, netlist, cells):
+    """Discrete updates of averagers A and B at the corner, with this draw's drivers.
+
+    Each driver's pull-up and pull-down are weighted as the ladder sees them
+    through R1, by the share of the cycle in which each one drives.
+    """
+    header_text = Path(header).read_text()
+    values = averager_values(Path(netlist).read_text(), header_text)
+    drivers = driver_resistance(folder, header, Path(cells).read_text())
+    ladders = {}
+    for averager, (r1, c1, r2, c2) in values.items():
+        up, down = drivers[averager]
+        drive = 1 / (PULL_UP_SHARE / (up + r1) + (1 - PULL_UP_SHARE) / (down + r1)) - r1
+        ladders[averager] = (drive, ladder_update(drive, r1, c1, r2, c2))
+    fast, slow = ladder_poles(ladders["a"][0], *values["a"])
+    say(f"quadrature: {name}: averager drivers {ladders['a'][0] / 1e3:.2f} and {ladders['b'][0] / 1e3:.2f} kohm, "
+        f"poles of A {1e9 * fast:.2f} and {1e9 * slow:.2f} ns")
+    return ladders
 
 
 # Skew loop in Icarus
@@ -467,24 +702,37 @@ def loop_parameters():
         raise RunFailed("rtl/mqc_logic.sv sets mqc_skew_loop parameters, which the testbench does not copy")
 
 
-def compile_loop(folder):
+def compile_loop(folder, settle_cycles=None):
+    """Compile the skew loop against the plant; settle_cycles sets another wait, for the tests."""
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "quadrature_tb.vvp"
     sources = [ROOT / "rtl" / "mqc_skew_loop.sv", ROOT / "benches" / "quadrature" / "quadrature_plant.sv",
                ROOT / "benches" / "quadrature" / "quadrature_tb.sv"]
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "quadrature_tb", *map(str, sources)],
+    tops = ["-s", "quadrature_tb"]
+    if settle_cycles is not None:
+        override = folder / "settle_override.sv"
+        override.write_text("module settle_override;\n"
+                            f"    defparam quadrature_tb.skew_loop.SETTLE_CYCLES = {int(settle_cycles)};\n"
+                            "endmodule\n")
+        sources.append(override)
+        tops += ["-s", "settle_override"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *tops, *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RunFailed(f"iverilog failed: {done.stderr.strip()[:400]}")
     return image
 
 
-def plant_file(path, vdd, threshold, untrimmed, delays, states):
+def plant_file(path, vdd, threshold, untrimmed, delays, states, ladders):
+    """Write one seed's plant; ladders holds the (update, input) pair of averagers A and B."""
     numbers = [vdd, threshold, *untrimmed, *delays]
     for sel in range(4):
         for chop in (0, 1):
             numbers += list(states[(sel, chop)])
-    numbers.append(4321.0)
+    for averager in ("a", "b"):
+        update, drive = ladders[averager]
+        numbers += [*np.asarray(update, dtype=float).ravel(), *np.asarray(drive, dtype=float)]
+    numbers.append(PLANT_END)
     path.write_text("\n".join(f"{value:.9g}" for value in numbers) + "\n")
 
 
@@ -498,13 +746,17 @@ def run_loop(folder, image, plant):
     for match in re.finditer(r"^untrimmed sel (\d) chop (\d) dout (\d)$", done.stdout, re.MULTILINE):
         untrimmed[(int(match.group(1)), int(match.group(2)))] = int(match.group(3))
     values = {}
-    for name in ("frozen", "rounds", "trim_i", "trim_q", "trim_ib", "trim_qb"):
+    for name in ("frozen", "rounds", "calibration_cycles", "decisions", "unsettled_decisions",
+                 "unsettled_first_decisions", "trim_i", "trim_q", "trim_ib", "trim_qb"):
         found = re.findall(rf"^{name} = (\d+)$", done.stdout, re.MULTILINE)
         if len(found) != 1:
             raise RunFailed(f"{folder}: vvp printed {len(found)} '{name}' lines")
         values[name] = int(found[0])
     if len(untrimmed) != 8:
         raise RunFailed(f"{folder}: vvp printed {len(untrimmed)} untrimmed decisions, not 8")
+    say(f"quadrature: {folder.parent.name}: skew loop {'frozen' if values['frozen'] else 'NOT FROZEN'} "
+        f"after {values['calibration_cycles']} reference cycles, {values['unsettled_decisions']} of "
+        f"{values['decisions']} decisions unlike the settled plant's ({values['unsettled_first_decisions']} first)")
     return untrimmed, values
 
 
@@ -555,14 +807,21 @@ def run_seed(name, seed, sigma, extra, context):
         spacing_a, spacing_b = states[key][2], states[key][3]
         presets[key] = (origin_a - supply / 400 * untrimmed[spacing_a], origin_b - supply / 400 * untrimmed[spacing_b])
     keys = sorted(presets)
-    threshold, step, decided = comparator_search(folder / "comparator", header, netlist, cells, common,
-                                                 [presets[key] for key in keys], vdd)
+    delays = table_delays()
+    span = threshold_span(untrimmed, delays, states, truth_by_path, supply)
+    threshold, step, decided, miss = comparator_search(folder / "comparator", header, netlist, cells, common,
+                                                       [presets[key] for key in keys], vdd, span)
+    if miss:
+        say(f"quadrature: {name}: MISS: the comparator flips {miss} {1e3 * threshold:+.1f} mV "
+            f"({threshold * 400 / supply:+.2f} ps), beyond all that the trims reach "
+            f"({1e3 * span[0]:+.1f} to {1e3 * span[1]:+.1f} mV); the loop runs with the threshold at that bound")
 
     # skew loop against the plant
-    delays = table_delays()
     plant = folder / "plant.txt"
     plant_states = {key: (states[key][2], states[key][3], *truth_by_path[key]) for key in keys}
-    plant_file(plant, supply, threshold, untrimmed, delays, plant_states)
+    ladders = averager_ladders(name, folder / "drivers", header, netlist, cells)
+    plant_file(plant, supply, threshold, untrimmed, delays, plant_states,
+               {averager: update for averager, (_, update) in ladders.items()})
     loop_folder = folder / "loop"
     loop_folder.mkdir(exist_ok=True)
     modelled, values = run_loop(loop_folder, image, plant)
@@ -570,12 +829,12 @@ def run_seed(name, seed, sigma, extra, context):
     for key, transistor in zip(keys, decided):
         difference = presets[key][0] - presets[key][1]
         near = abs(difference - threshold) <= step
-        if transistor is None and not near:
+        if transistor is None and not near and not miss:
             raise RunFailed(f"{name}: comparator unresolved at sel {key[0]} chop {key[1]}, "
                             f"{1e3 * (difference - threshold):.2f} mV from the threshold")
         if transistor != modelled[key]:
             mismatches += 1
-            if not near:
+            if not near and not miss:
                 raise RunFailed(f"{name}: the plant decides {modelled[key]} and the transistors {transistor} at "
                                 f"sel {key[0]} chop {key[1]}, {1e3 * (difference - threshold):.2f} mV from the threshold")
 
@@ -589,14 +848,15 @@ def run_seed(name, seed, sigma, extra, context):
     result = {
         "name": name, "untrimmed": untrimmed, "trimmed": trimmed, "codes": codes, "frozen": values["frozen"],
         "rounds": values["rounds"], "mismatches": mismatches, "duty": duty, "threshold": threshold,
-        "step": step, "error_a": error_a, "error_b": error_b, "supply": supply,
+        "step": step, "miss": miss, "span": span, "error_a": error_a, "error_b": error_b, "supply": supply,
         "predicted": quadrature.trimmed_spacings(untrimmed, delays, codes),
     }
     say(f"quadrature: {name}: untrimmed {format_spacings(untrimmed)}, codes {codes}, "
         f"{'frozen' if values['frozen'] else 'NOT FROZEN'} after {values['rounds']} rounds, "
         f"trimmed {format_spacings(trimmed)}, worst {worst_error(trimmed):.3f} ps "
         f"(the plant's trim table gives {worst_error(result['predicted']):.3f} ps), "
-        f"{mismatches} decisions unlike the transistors' within the threshold step")
+        f"{mismatches} decisions unlike the transistors' within the threshold step"
+        + (f", a MISS whose threshold lies {miss} {1e3 * threshold:+.1f} mV" if miss else ""))
     return result
 
 
@@ -664,6 +924,19 @@ def main():
     print(f"decision_mismatches = {sum(result['mismatches'] for result in results)}")
     print(f"skew_untrimmed_ps = {max(worst_error(result['untrimmed']) for result in seeds):.3f}")
     print(f"skew_ps = {worst_error(worst['trimmed']):.3f}")
+    trimmed_errors = np.concatenate([result["trimmed"] - np.sum(result["trimmed"]) / 4 for result in seeds])
+    print(f"skew_sigma_ps = {float(np.sqrt(np.mean(trimmed_errors ** 2))):.3f}")
+    print(f"skew_3sigma_ps = {3 * float(np.sqrt(np.mean(trimmed_errors ** 2))):.3f}")
+    misses = [result for result in results if result["miss"]]
+    for result in misses:
+        say(f"quadrature: {result['name']}: threshold miss, flip {result['miss']} {1e3 * result['threshold']:+.1f} mV, "
+            f"{worst_error(result['trimmed']):.3f} ps left after trim")
+    print(f"threshold_misses = {len(misses)}")
+    offsets = np.array([result["threshold"] for result in seeds if not result["miss"]])
+    offsets_ps = np.array([result["threshold"] * 400 / result["supply"] for result in seeds if not result["miss"]])
+    say(f"quadrature: comparator offset over the {offsets.size} seeds that flip inside the span")
+    print(f"comparator_offset_sigma_mv = {1e3 * float(np.std(offsets, ddof=1)):.3f}")
+    print(f"comparator_offset_sigma_ps = {float(np.std(offsets_ps, ddof=1)):.3f}")
     print(f"duty_offset_pct = {duty[1] - np.mean(np.delete(duty, 1)):.3f}")
     print(f"duty_offset_trimmed_ps = {worst_error(cases['duty_offset']['trimmed']):.3f}")
     print(f"common_offset_comparator_ps = {common['threshold'] * 400 / common['supply']:.3f}")

@@ -16,10 +16,11 @@ from mqc import spice  # noqa: E402
 from mqc.quadrature import PHASES  # noqa: E402
 
 SEED = os.environ.get("SKEW_LOOP_SEED", "s01")
-# The whole loop takes about 9 us of reference time (two rounds), far more
-# than a session can simulate on transistors, so the span is a setting and
-# the log says how far the run got.
-SPAN = float(os.environ.get("SKEW_LOOP_SPAN", "12e-6"))
+# The whole loop takes 4 to 73 us of reference time at tt_25c (the quadrature
+# bench's Icarus runs, 19 cycles a decision), far more than a session can
+# simulate on transistors, so the span is a setting and the log says how far
+# the run got.
+SPAN = float(os.environ.get("SKEW_LOOP_SPAN", "80e-6"))
 STEP = 1e-12
 REFERENCE = 250e6
 RELEASE = 10e-9
@@ -109,7 +110,7 @@ echo "reached $&reached"
 
 
 def main():
-    work, header, netlist, vdd, sigma = bench.environment()
+    work, header, netlist, vdd, sigma = spice.environment("skew_loop", sigma=True)
     if SEED not in bench.SEEDS:
         sys.exit(f"skew_loop: unknown seed {SEED}; the quadrature bench names {', '.join(bench.SEEDS)}")
     started = time.time()

@@ -249,15 +249,23 @@ Review of the calibrated IP
      - The skew loop keeps the detector running once frozen, while the loop
        bench holds it in reset.
      - the signed state is not the state in use
-     - Open: decide the detector's state after the freeze and run the loop
-       bench in it.
-     - Listed in ``signoff/pending``.
+     - The detector sleeps once the skew loop freezes. ``mqc_skew_loop``
+       holds ``det_rst`` high, ``sel`` 0 and ``chop`` 0 in FROZEN, and
+       ``det_rst`` stops the toggles' second clock gate and the comparator's
+       clock inside the detector. The loop bench runs the IP in that state.
+     - ``logic`` bench (every edge of a frozen loop, a hold and a release);
+       ``detector`` bench row ``detector_sleep``; ``loop`` bench power.
    * - C2
      - Each trim bit of ``phase_buffer`` carries channel charge from the
        2.5 GHz node, from ideal shared sources in the benches.
      - bench realism
-     - Open: trim bits switch gates only, each driven by its own driver.
-     - Listed in ``signoff/pending``.
+     - Each trim line drives the gates of one local inverter on the IP's
+       supply, and a second local inverter drives the capacitor's plate. The
+       divider and quadrature benches drive every bit through its own
+       two-inverter driver on a logic supply (``mqc/trim.py``).
+     - ``divider`` bench; ``quadrature`` bench trim table (``trim_step_ps``
+       at every corner); ``make trim-sweep`` at every code;
+       ``tests/test_trim.py``.
    * - C3
      - N = 16 and 18 were trimmed by a Python copy of the search without its
        fail test. Run by the logic, N = 16 ended in ``cal_fail`` at ff_m40c
@@ -276,9 +284,13 @@ Review of the calibrated IP
        against averager poles up to 14.4 ns at ss_125c, and the quadrature
        bench's plant answers at once.
      - costs quadrature margin at ss
-     - Open: settle for five time constants of the slow corner, and a plant
-       that lags as the averagers do.
-     - Listed in ``signoff/pending``.
+     - The loop waits 19 cycles (76 ns, five time constants of the slow
+       pole with the driver's resistance). The quadrature bench's plant
+       steps both averager ladders each reference cycle at the corner's R
+       and C and the seed's measured driver resistance.
+     - ``quadrature`` bench at every corner; ``tests/test_quadrature_plant.py``
+       (the 8-cycle wait decides wrong on the ss_125c +20 % ladder, 19
+       cycles do not).
    * - C5
      - The model and loop benches shared their block measurements through a
        file under a lock.
@@ -300,8 +312,11 @@ Review of the calibrated IP
      - With doubled wires the quadrature row reads 4.73 ps at ss_125c and
        gives no figure at ff_m40c.
      - blocks quadrature after layout
-     - Open: find the node and redesign the toggle.
-     - Listed in ``signoff/pending`` (``wires2x_quadrature``).
+     - The slave was written against its own cross-coupled pull-ups. Both
+       toggle stages are now clocked inverters with clocked keepers, so no
+       node is written against a latch.
+     - ``make detector-matching`` at three corners and both wire loads;
+       ``quadrature`` bench with doubled wires (``make wires2x``).
    * - C8
      - fbdiv and the model bench's divider delay at ss cold found no
        operating point, and the pfd bench stopped with passives +20 %, its
@@ -330,9 +345,11 @@ Review of the calibrated IP
      - On a draw outside the bench's seeds the comparator's threshold lay
        beyond the quadrature bench's ±24 mV search at ss_125c.
      - a share of parts at ss may not trim
-     - Open: size the comparator against the trim's reach and search all of
-       it.
-     - Listed in ``signoff/pending``.
+     - The comparator is sized so that four sigma of its offset lies well
+       inside the trim's reach, and the bench searches the threshold over
+       every code the trim can reach, reporting a draw beyond it as a miss.
+     - ``quadrature`` bench (``comparator_offset_sigma_mv``,
+       ``threshold_misses``) at every corner; ``make comparator-offset``.
    * - C12
      - One held point of the ring's noise budget sat on a second DC solution
        and the jitter read 58.9 ps with its only guard passed.

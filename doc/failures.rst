@@ -613,3 +613,45 @@ that the same slip is not made twice.
        the window with a 10 ps largest step stopped with "timestep too small"
        at ck2.
      - The coarse hold is kept. The window keeps its 5 ps step.
+   * - ``phase_buffer`` trim lines from logic-like drivers
+     - With the trim bits on the source and drain of the MOS capacitors on
+       ``mid``, each bit driven through a one-fin and a two-fin inverter
+       moved its line by 64 to 95 mV on every output edge (tt_25c). The trim
+       table lost range (23.52 to 22.01 ps) and stepped 0.04 ps a code from
+       56 to 64.
+     - Each trim line drives the gates of one local inverter on the IP's
+       supply, and a second local inverter drives the capacitor's plate. The
+       lines then move by 0.04 mV at most.
+   * - ``phase_buffer``, one-fin plate drivers
+     - The step into code 64 was −4.1 ps at tt_25c (−3.6 ps with a PMOS
+       switch in series with each capacitor), because the channel charge of
+       the large bits moved their plate through the driver and took weight
+       off them.
+     - From bit 2 up the plate driver has one fin for every four capacitor
+       fins. The steps into codes 4 to 64 are then within 0.005 ps of their
+       neighbours.
+   * - ``phase_buffer``, step at ff_m40c
+     - One capacitor fin moved the edge by 0.204 ps at the light end of the
+       range, in the old cell and in the new one with 20 or 36 fins of fixed
+       load.
+     - A weak pull-down leg on ``mid`` (a one-fin NMOS on ``in`` in series
+       with a one-fin PMOS whose gate is at vss). The largest step is then
+       0.195 ps at ff_m40c.
+   * - ``divider`` bench at ff_m40c with the trim drivers
+     - The trip run's operating point failed, and with nodesets alone one of
+       four store runs still failed. With ideal trim sources every run
+       passed, so the four inverters between each source and its plate were
+       the fragile part at −40 °C with KLU.
+     - The bench holds every trim node at its level with ``.ic`` and
+       ``.nodeset``.
+   * - Skew loop, 8-cycle wait against the lagging plant
+     - With the quadrature bench's plant carrying the averagers' two poles,
+       the 32 ns wait left 15 % of a step unsettled at ss_125c with R and C
+       +20 %. Decisions went the wrong way 1 to 8 times a seed, seed s06 ran
+       to the 8-round limit, and several seeds froze one code off at tt_25c
+       and ss_125c. The worst was the first decision of round 2, taken after
+       the solve cycles at the old codes of the pair with a 7 ps difference.
+     - The loop waits 19 cycles (76 ns, five time constants of the 14.9 ns
+       pole with the driver's resistance), which leaves 0.8 % of a step. No
+       first decision then goes the wrong way, and the codes equal those of
+       a plant that answers at once.

@@ -40,8 +40,11 @@ def input_slice(netlist_text, cell, phase, name):
     """A subcircuit NAME (phase, vdd, vss) of the detector's input on one phase.
 
     It holds the devices gated by the phase and those gated by their output,
-    with the wire on both local clocks. The cut fails when the phase reaches
-    anything but gates, or other than one inverter's worth of them.
+    with the wire on that local clock and on the nodes its devices drive. The
+    cut fails when the phase reaches anything but gates, or other than one
+    inverter's worth of them. A device on the local clock that sits in a
+    series stack keeps its drain, and its other stack node goes to its own
+    rail, where the series device holds it while the toggle runs.
     """
     ports, found = elements(netlist_text, cell)
     for port in (phase, "vdd", "vss"):
@@ -60,15 +63,23 @@ def input_slice(netlist_text, cell, phase, name):
     local = first.pop()
     second = [(element, nodes, line) for element, nodes, line in found
               if element[0].lower() in "nm" and nodes[1] == local]
-    if len(second) != 2:
-        raise ValueError(f"{cell}: {local} gates {len(second)} devices, not one inverter")
+    if len(second) < 2:
+        raise ValueError(f"{cell}: {local} gates {len(second)} devices, less than one inverter")
     outer = {nodes[0] for _, nodes, _ in second}
-    if len(outer) != 1:
-        raise ValueError(f"{cell}: the devices on {local} drive {sorted(outer)}, not one node")
     keep = {local, *outer, phase, "vdd", "vss"}
     wires = [(element, nodes, line) for element, nodes, line in found
              if element[0].lower() == "c" and set(nodes) <= keep]
-    lines = [line for _, _, line in gated + second + wires]
+    tied = []
+    for element, nodes, line in second:
+        tokens = line.split("$", 1)[0].split()
+        if nodes[2] not in keep:
+            model = tokens[5].lower() if len(tokens) > 5 else ""
+            if "nmos" not in model and "pmos" not in model:
+                raise ValueError(f"{cell}: {element} is in a stack, but its model {model or 'is missing and'} "
+                                 "does not tell its type")
+            tokens[3] = "vss" if "nmos" in model else "vdd"
+        tied.append(" ".join(tokens))
+    lines = [line for _, _, line in gated] + tied + [line for _, _, line in wires]
     return f".subckt {name} {phase} vdd vss\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
 
@@ -189,6 +200,18 @@ def flash_threshold(differences, decisions):
     return 0.5 * (differences[low] + differences[high]), float(differences[high] - differences[low])
 
 
+class FlipOutside(ValueError):
+    """The comparator decided alike at every difference run, so its flip lies outside the span.
+
+    side is "above" when every run decided 1, "below" when every run decided 0.
+    """
+
+    def __init__(self, side, low, high):
+        self.side = side
+        super().__init__(f"the comparator does not flip between {low * 1e3:.2f} and {high * 1e3:.2f} mV "
+                         f"(its flip lies {side})")
+
+
 def threshold_search(decide, low, high, step):
     """The comparator's flip on the grid low, low + step, ... high, by bisection.
 
@@ -237,6 +260,10 @@ def threshold_search(decide, low, high, step):
     indices = sorted(known)
     differences = np.array([low + index * step for index in indices])
     decisions = [known[index] for index in indices]
+    if known.get(points) == 1 and 0 not in decisions:
+        raise FlipOutside("above", low, high)
+    if known.get(0) == 0 and 1 not in decisions:
+        raise FlipOutside("below", low, high)
     threshold, width = flash_threshold(differences, decisions)
     return threshold, width, differences, decisions
 

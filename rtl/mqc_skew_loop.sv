@@ -2,7 +2,11 @@
 
 `timescale 1ps/1ps
 module mqc_skew_loop #(
-    parameter int SETTLE_CYCLES = 8,
+    // The averagers' slow pole is 14.9 ns at ss_125c, from R1 60k plus about
+    // 3k of driver, C1 120f, R2 120k and C2 60f (R and C +20 %). Five time
+    // constants are 74 ns, so each decision waits 19 reference cycles (76 ns),
+    // which leaves 0.8 % of the step between two states.
+    parameter int SETTLE_CYCLES = 19,
     parameter int MAX_ROUNDS    = 8
 ) (
     input  logic       clk,
@@ -48,6 +52,8 @@ module mqc_skew_loop #(
         FROZEN = 3'd5
     } phase_t;
 
+    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + 1);
+
     phase_t            phase;
     logic [3:0][6:0]   trim;
     logic [3:0][10:0]  measured;
@@ -57,7 +63,7 @@ module mqc_skew_loop #(
     logic signed [13:0] step;
     logic signed [9:0] target;
     logic [6:0]        corrected;
-    logic [4:0]        timer;
+    logic [TIMER_BITS-1:0] timer;
     logic [1:0]        owner;
     logic [6:0]        base;
     logic [6:0]        code;
@@ -155,11 +161,11 @@ module mqc_skew_loop #(
 
                 // let the averagers settle, then one cycle for the comparator
                 WAIT: begin
-                    if (timer == 5'(SETTLE_CYCLES - 1)) begin
+                    if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
                         timer <= '0;
                         phase <= DECIDE;
                     end else begin
-                        timer <= timer + 5'd1;
+                        timer <= timer + TIMER_BITS'(1);
                     end
                 end
 
@@ -196,7 +202,10 @@ module mqc_skew_loop #(
                     if (solve_pair == 2'd3) begin
                         rounds <= rounds + 4'd1;
                         if ((!moved && step == 14'sd0) || rounds == 4'(MAX_ROUNDS - 1)) begin
-                            phase <= FROZEN;
+                            det_rst <= 1'b1;
+                            sel     <= 2'd0;
+                            chop    <= 1'b0;
+                            phase   <= FROZEN;
                         end else begin
                             phase <= START;
                         end
@@ -205,8 +214,13 @@ module mqc_skew_loop #(
                     end
                 end
 
+                // Hold the detector in reset once the trims are fixed, because its
+                // toggles and drivers add supply current and a kick on the
+                // sampling phases. A new lock or a restart runs the loop again.
                 FROZEN: begin
-                    chop <= 1'b0;
+                    det_rst <= 1'b1;
+                    sel     <= 2'd0;
+                    chop    <= 1'b0;
                 end
 
                 default: phase <= IDLE;

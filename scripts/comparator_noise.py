@@ -26,10 +26,10 @@ STEP = 0.1e-12
 # Integration ends when dp and dn have fallen far enough to turn on the latch NMOS
 LATCH_TURN_ON = 0.25
 
-COMPARATOR = ("Nn_k1", "Np_k1", "Nn_k2", "Np_k2", "Nn_tail", "Nn_inp", "Nn_inn", "Nn_lp", "Nn_ln",
-              "Np_lp", "Np_ln", "Np_rop", "Np_ron", "Np_rdp", "Np_rdn", "Nn_bp", "Np_bp", "Nn_bn", "Np_bn",
+COMPARATOR = ("Nn_k1", "Np_k1", "Nn_k2", "Np_k2", "Nn_k3", "Np_k3", "Nn_tail", "Nn_inp", "Nn_inn", "Nn_lp",
+              "Nn_ln", "Np_lp", "Np_ln", "Np_rop", "Np_ron", "Np_rdp", "Np_rdn", "Nn_bp", "Np_bp", "Nn_bn", "Np_bn",
               "Ci_dp", "Ci_dn")
-NODES = ("clkb_c", "clk_c", "tail", "dp", "dn", "op", "on", "opb", "onb")
+NODES = ("clkb_c", "kg", "clk_c", "tail", "dp", "dn", "op", "on", "opb", "onb")
 
 
 # Noise arithmetic
@@ -147,6 +147,7 @@ def integration(folder, header, devices, vdd, vin):
     common = vdd * (1 - SPACING / PERIOD)
     body = f"""{header}Vdd vdd 0 {{vdd}}
 Vss vss 0 0
+Vrst rst 0 0
 Va a2 0 {common + vin / 2}
 Vb b2 0 {common - vin / 2}
 Vclk src_clk 0 pulse({{vdd}} 0 100p 15p 15p 1n 2n)

@@ -25,7 +25,10 @@ WINDOW = (0.8e-9, 1.6e-9)
 
 # Phase drivers as the phase buffer's output stage, which sets the input edge rate
 DRIVER_FINS = 12
-STEP = 2e-12
+
+# 1.5 ps steps with gear, because ngspice stopped with 'timestep too small' at ff_m40c
+# with 2 ps steps, and the detector bench did with trap at 1.5 ps
+STEP = 1.5e-12
 
 # Device groups, by instance name inside quad_detector
 GROUPS = {
@@ -33,7 +36,7 @@ GROUPS = {
     "xor": r"N[np]_x[0-3][a-d]",
     "mux": r"N[np]_[ab][0-3][de]",
     "driver": r"N[np]_(?:y[ab]|v[ab][12]|h[ab]|r[ab]|p[ab])",
-    "comparator": r"N[np]_(?:k[12]|tail|in[pn]|l[pn]|r[od][pn]|b[pn]|l[ab][12]|od?)",
+    "comparator": r"N[np]_(?:k[1-3]|tail|in[pn]|l[pn]|r[od][pn]|b[pn]|l[ab][12]|od?)",
     "logic": r"N[np]_(?:s[01][bd]|c[bd]|g[0-3][ab]|o[ab][0-3][a-d]|e[ab][0-3]|e(?:q|ib|qb|e)[12]|r(?:q|ib|qb|e)[12])",
 }
 
@@ -148,9 +151,16 @@ def summary(errors):
 
 # Decks
 
-def corner_header(corner):
-    """Model, temperature and parameters of one corner of the specification."""
+def corner_header(corner, cwire=None):
+    """Model, temperature and parameters of one corner of the specification.
+
+    cwire, when given, replaces the corner's wire load on every net.
+    """
     header, vdd, _, _ = comparator_noise.corner(corner)
+    if cwire is not None:
+        header, count = re.subn(r"^\.param cwire=\S+$", f".param cwire={cwire:g}", header, flags=re.MULTILINE)
+        if count != 1:
+            raise ValueError(f"corner {corner} sets cwire {count} times, not once")
     return header, vdd
 
 
@@ -178,8 +188,11 @@ def instance(index, cell, vdd):
     held = vdd * (1 - SPACING / PERIOD)
     start = " ".join(f"v(xdet{k}.{node})={held:.6f}" for node in ("a1", "a2", "b1", "b2"))
     text.append(f".ic {start}")
-    toggles = " ".join(f"v(xdet{k}.x_{phase})={vdd} v(xdet{k}.y_{phase})=0" for phase in ("i", "q", "ib", "qb"))
-    text.append(f".ic {toggles}")
+    # Toggles in reset, as rst holds them until 35 ps, with the phases low
+    for phase in ("i", "q", "ib", "qb"):
+        state = (("x", vdd), ("y", 0), ("ma", 0), ("mb", vdd), ("t", 0), ("tb", vdd), ("s", 0), ("ckb", vdd),
+                 ("ckc", 0), ("ckd", 0), ("cke", vdd), ("rl", vdd), ("rlb", 0), ("rstb", 0))
+        text.append(".ic " + " ".join(f"v(xdet{k}.{node}_{phase})={value}" for node, value in state))
     latches = " ".join(f"v(xdet{k}.{node})={value}" for node, value in
                        (("en_q", 0), ("rst_q", vdd), ("en_ib", 0), ("rst_ib", vdd),
                         ("en_qb", 0), ("rst_qb", vdd), ("run", 0), ("hold", vdd)))
@@ -202,7 +215,7 @@ def run_case(folder, header, vdd, netlist_text, seed, groups, only=None):
     body += "".join(instance(k, cell, vdd) for k in range(4))
     names = " ".join(vectors())
     deck = f"""detector matching
-{body}.options method=trap
+{body}.options method=gear
 .control
 set wr_singlescale
 set wr_vecnames
@@ -253,16 +266,18 @@ def main():
     parser.add_argument("--groups", default=",".join(GROUPS),
                         help="device groups that get mismatch, comma-separated")
     parser.add_argument("--devices", help="regular expression that narrows the mismatch to some devices")
+    parser.add_argument("--cwire", type=float, help="wire load on every net (F), the corner's when left out")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--netlist", default=str(SUBCIRCUIT))
     parser.add_argument("--out", default="build/dev/detector_matching")
     args = parser.parse_args()
 
     groups = [name for name in args.groups.split(",") if name]
-    header, vdd = corner_header(args.corner)
+    header, vdd = corner_header(args.corner, args.cwire)
+    wire = re.search(r"^\.param cwire=(\S+)$", header, re.MULTILINE).group(1)
     text = Path(args.netlist).read_text()
-    work = Path(args.out) / args.corner
-    print(f"detector matching at {args.corner}, groups {', '.join(groups)}, "
+    work = Path(args.out) / (args.corner if args.cwire is None else f"{args.corner}_cwire{wire}")
+    print(f"detector matching at {args.corner}, wire load {float(wire) * 1e15:.2f} fF, groups {', '.join(groups)}, "
           f"seeds {args.first_seed} to {args.first_seed + args.seeds - 1}", flush=True)
 
     # Run the nominal detector beside the seeds

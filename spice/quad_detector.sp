@@ -5,204 +5,338 @@
 * Phase toggles
 * Each phase toggles a master-slave flip-flop on its rising edge, so the XOR
 * of two toggle outputs is high for exactly their rising-edge spacing and
-* duty-cycle error does not enter. The slave is a cross-coupled pair written
-* from both sides, so the rising output always leads the falling one by the
-* same amount and the true and complement outputs have the same timing. That
-* lets the qb-i XOR take the i toggle inverted without a systematic error.
-* The master resets through a NAND, so releasing rst while the phase is high
-* does not flip the output. The delay mismatch of a toggle adds directly to
-* the two spacings its XORs read, so the devices that time the rising phase
-* edge are sized from a scan of each device's threshold at one sigma. Most of
-* the error came from the first clock inverter, whose threshold is compared
-* with a phase edge of about 20 mV/ps, so it is skewed to a large NMOS that
-* sets the trip point on the rising edge. The master input and the other
-* logic stay at one or two fins.
+* duty-cycle error does not enter. Both stages are clocked inverters with
+* clocked keepers, built once for x and once for y, so no node is written
+* against a latch and the master has settled long before the edge. The
+* slave's falling output is timed by ckd and its rising output by cke, one
+* inverter later, for x and y alike, so t and tb have the same mean delay
+* over a rise and a fall and the qb-i XOR can take the i toggle inverted.
+* The data devices sit at the rails and the clock devices at the outputs,
+* because with the clock devices at the rails the switching output kicked
+* the master through the data gates, and the master's devices moved the
+* output edge by up to 0.05 ps a sigma.
+*
+* rst holds ckd low through the second clock gate, so the slave stays closed
+* and only the first clock inverter and the reset latch's clock run while
+* the detector sleeps, with the phase's load unchanged. The slave's keepers
+* then force x high and y low, and the open master follows them, ready to
+* toggle. rst reaches the clock gate through a latch that is open only while
+* the phase is low, so a release while the phase is high waits for the next
+* rising edge instead of opening the slave at once.
+*
+* The delay mismatch of a toggle adds directly to the two spacings its XORs
+* read. Most of it comes from the first clock inverter, whose threshold is
+* compared with the phase edge, so that inverter is skewed to a large NMOS
+* that sets the trip point on the rising edge. The sigmas below are the
+* shift of the toggle's mean output delay for a one-sigma threshold shift of
+* the device, at ss_125c with 0.3 fF wires.
 
 * i toggle
-Nn_ck1_i ckb_i i vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Nn_ck1_i ckb_i i vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins, 0.13 ps with 32, most of the toggle's 0.12 ps
 Np_ck1_i ckb_i i vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
-Nn_ck2_i ckd_i ckb_i vss vss nmos_lvt l=21n nfin=16
-Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
-Nn_ck3_i cke_i ckd_i vss vss nmos_lvt l=21n nfin=2
-Np_ck3_i cke_i ckd_i vdd vdd pmos_lvt l=21n nfin=2
-Nn_rb_i rstb_i rst vss vss nmos_lvt l=21n nfin=2
+Np_cr_i ckr_i rl_i vdd vdd pmos_lvt l=21n nfin=56 $ ckd = nor(ckb, rl), 56+56 fins raise ckd into about 130 fins, 0.01 ps a sigma
+Np_ck2_i ckd_i ckb_i ckr_i vdd pmos_lvt l=21n nfin=56 $ 0.03 ps a sigma
+Nn_ck2_i ckd_i ckb_i vss vss nmos_lvt l=21n nfin=16 $ ckd falls on the falling phase, outside the timing
+Nn_cr_i ckd_i rl_i vss vss nmos_lvt l=21n nfin=8 $ holds ckd low in reset
+Nn_ck3_i cke_i ckd_i vss vss nmos_lvt l=21n nfin=32 $ cke times the rising outputs, 0.02 ps a sigma, 0.06 ps with 16 fins
+Np_ck3_i cke_i ckd_i vdd vdd pmos_lvt l=21n nfin=32
+Nn_cb_i ckc_i ckb_i vss vss nmos_lvt l=21n nfin=6 $ clock of the reset latch
+Np_cb_i ckc_i ckb_i vdd vdd pmos_lvt l=21n nfin=6
+Np_ld_i pl_i rst vdd vdd pmos_lvt l=21n nfin=6 $ reset latch, open while the phase is low, sized with rl for the release time
+Np_lc_i rlb_i ckc_i pl_i vdd pmos_lvt l=21n nfin=6
+Nn_lc_i rlb_i ckb_i nl_i vss nmos_lvt l=21n nfin=6
+Nn_ld_i nl_i rst vss vss nmos_lvt l=21n nfin=6
+Np_lkd_i plk_i rl_i vdd vdd pmos_lvt l=21n nfin=6
+Np_lkc_i rlb_i ckb_i plk_i vdd pmos_lvt l=21n nfin=6
+Nn_lkc_i rlb_i ckc_i nlk_i vss nmos_lvt l=21n nfin=6
+Nn_lkd_i nlk_i rl_i vss vss nmos_lvt l=21n nfin=6
+Nn_rl_i rl_i rlb_i vss vss nmos_lvt l=21n nfin=16 $ drives the 64 fins of the clock gate
+Np_rl_i rl_i rlb_i vdd vdd pmos_lvt l=21n nfin=16
+Nn_rb_i rstb_i rst vss vss nmos_lvt l=21n nfin=2 $ for the x keeper's reset
 Np_rb_i rstb_i rst vdd vdd pmos_lvt l=21n nfin=2
-Nn_dm_i m_i cke_i d_i vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
-Np_dm_i m_i ckd_i d_i vdd pmos_lvt l=21n nfin=1
-Np_ma_i mb_i m_i vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
-Np_mb_i mb_i rstb_i vdd vdd pmos_lvt l=21n nfin=8
-Nn_ma_i mb_i m_i ms_i vss nmos_lvt l=21n nfin=8
-Nn_mb_i ms_i rstb_i vss vss nmos_lvt l=21n nfin=8
-Nn_mf_i mf_i mb_i vss vss nmos_lvt l=21n nfin=8
-Np_mf_i mf_i mb_i vdd vdd pmos_lvt l=21n nfin=8
-Nn_km_i m_i ckd_i mf_i vss nmos_lvt l=21n nfin=1
-Np_km_i m_i cke_i mf_i vdd pmos_lvt l=21n nfin=1
-Nn_wx_i x_i ckd_i wx_i vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
-Nn_vx_i wx_i mf_i vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
-Nn_wy_i y_i ckd_i wy_i vss nmos_lvt l=21n nfin=48
-Nn_vy_i wy_i mb_i vss vss nmos_lvt l=21n nfin=48
-Np_lx_i x_i y_i vdd vdd pmos_lvt l=21n nfin=16
-Nn_lx_i x_i y_i vss vss nmos_lvt l=21n nfin=8
-Np_ly_i y_i x_i vdd vdd pmos_lvt l=21n nfin=16
-Nn_ly_i y_i x_i vss vss nmos_lvt l=21n nfin=8
-Nn_ry_i y_i rst vss vss nmos_lvt l=21n nfin=8 $ reset to 0
-Nn_rx_i x_i vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_i t_i x_i vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_mad_i pma_i x_i vdd vdd pmos_lvt l=21n nfin=8 $ master, settles 45 ps after it opens, 175 ps before the slave opens
+Np_mac_i ma_i ckd_i pma_i vdd pmos_lvt l=21n nfin=8
+Nn_mac_i ma_i cke_i nma_i vss nmos_lvt l=21n nfin=8
+Nn_mad_i nma_i x_i vss vss nmos_lvt l=21n nfin=8
+Np_mbd_i pmb_i y_i vdd vdd pmos_lvt l=21n nfin=8
+Np_mbc_i mb_i ckd_i pmb_i vdd pmos_lvt l=21n nfin=8
+Nn_mbc_i mb_i cke_i nmb_i vss nmos_lvt l=21n nfin=8
+Nn_mbd_i nmb_i y_i vss vss nmos_lvt l=21n nfin=8
+Np_kad_i pka_i mb_i vdd vdd pmos_lvt l=21n nfin=4 $ hold the master while the slave switches, under 0.01 ps a sigma
+Np_kac_i ma_i cke_i pka_i vdd pmos_lvt l=21n nfin=4
+Nn_kac_i ma_i ckd_i nka_i vss nmos_lvt l=21n nfin=4
+Nn_kad_i nka_i mb_i vss vss nmos_lvt l=21n nfin=4
+Np_kbd_i pkb_i ma_i vdd vdd pmos_lvt l=21n nfin=4
+Np_kbc_i mb_i cke_i pkb_i vdd pmos_lvt l=21n nfin=4
+Nn_kbc_i mb_i ckd_i nkb_i vss nmos_lvt l=21n nfin=4
+Nn_kbd_i nkb_i ma_i vss vss nmos_lvt l=21n nfin=4
+Np_sxd_i psx_i mb_i vdd vdd pmos_lvt l=21n nfin=32 $ data at the rail, so the switching output does not kick the master, 0.01 ps a sigma
+Np_sxc_i x_i cke_i psx_i vdd pmos_lvt l=21n nfin=32 $ clock at the output, 32 fins into 64 fins of output inverter, 0.03 ps a sigma, 0.04 ps with 24
+Nn_sxc_i x_i ckd_i nsx_i vss nmos_lvt l=21n nfin=32
+Nn_sxd_i nsx_i mb_i vss vss nmos_lvt l=21n nfin=32
+Np_syd_i psy_i ma_i vdd vdd pmos_lvt l=21n nfin=32
+Np_syc_i y_i cke_i psy_i vdd pmos_lvt l=21n nfin=32
+Nn_syc_i y_i ckd_i nsy_i vss nmos_lvt l=21n nfin=32
+Nn_syd_i nsy_i ma_i vss vss nmos_lvt l=21n nfin=32
+Np_hxd_i phx_i y_i vdd vdd pmos_lvt l=21n nfin=4 $ keeper, off while the slave drives, under 0.01 ps a sigma
+Np_hxr_i phx_i rstb_i vdd vdd pmos_lvt l=21n nfin=4 $ x = nand(y, rstb), forced high in reset
+Np_hxc_i x_i ckd_i phx_i vdd pmos_lvt l=21n nfin=4
+Nn_hxc_i x_i cke_i nhx_i vss nmos_lvt l=21n nfin=4
+Nn_hxd_i nhx_i y_i nhr_i vss nmos_lvt l=21n nfin=4
+Nn_hxr_i nhr_i rstb_i vss vss nmos_lvt l=21n nfin=4
+Np_hyr_i phr_i rst vdd vdd pmos_lvt l=21n nfin=4 $ y = nor(x, rst), forced low in reset
+Np_hyd_i phy_i x_i phr_i vdd pmos_lvt l=21n nfin=4
+Np_hyc_i y_i ckd_i phy_i vdd pmos_lvt l=21n nfin=4
+Nn_hyc_i y_i cke_i nhy_i vss nmos_lvt l=21n nfin=4
+Nn_hyd_i nhy_i x_i vss vss nmos_lvt l=21n nfin=4
+Nn_hyr_i nhy_i rst vss vss nmos_lvt l=21n nfin=4
+Nn_t_i t_i x_i vss vss nmos_lvt l=21n nfin=32 $ into two 16-fin XOR gate pairs, 0.02 ps a sigma
 Np_t_i t_i x_i vdd vdd pmos_lvt l=21n nfin=32
 Nn_tb_i tb_i y_i vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_i tb_i y_i vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_i s_i x_i vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_i s_i x_i vdd vdd pmos_lvt l=21n nfin=2
-Nn_d_i d_i y_i vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
-Np_d_i d_i y_i vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_i vss y_i vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_i vdd y_i vdd vdd pmos_lvt l=21n nfin=2
 
 * q toggle
-Nn_ck1_q ckb_q q vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Nn_ck1_q ckb_q q vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins, 0.13 ps with 32, most of the toggle's 0.12 ps
 Np_ck1_q ckb_q q vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
-Nn_ck2_q ckd_q ckb_q vss vss nmos_lvt l=21n nfin=16
-Np_ck2_q ckd_q ckb_q vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
-Nn_ck3_q cke_q ckd_q vss vss nmos_lvt l=21n nfin=2
-Np_ck3_q cke_q ckd_q vdd vdd pmos_lvt l=21n nfin=2
-Nn_rb_q rstb_q rst_q vss vss nmos_lvt l=21n nfin=2
+Np_cr_q ckr_q rl_q vdd vdd pmos_lvt l=21n nfin=56 $ ckd = nor(ckb, rl), 56+56 fins raise ckd into about 130 fins, 0.01 ps a sigma
+Np_ck2_q ckd_q ckb_q ckr_q vdd pmos_lvt l=21n nfin=56 $ 0.03 ps a sigma
+Nn_ck2_q ckd_q ckb_q vss vss nmos_lvt l=21n nfin=16 $ ckd falls on the falling phase, outside the timing
+Nn_cr_q ckd_q rl_q vss vss nmos_lvt l=21n nfin=8 $ holds ckd low in reset
+Nn_ck3_q cke_q ckd_q vss vss nmos_lvt l=21n nfin=32 $ cke times the rising outputs, 0.02 ps a sigma, 0.06 ps with 16 fins
+Np_ck3_q cke_q ckd_q vdd vdd pmos_lvt l=21n nfin=32
+Nn_cb_q ckc_q ckb_q vss vss nmos_lvt l=21n nfin=6 $ clock of the reset latch
+Np_cb_q ckc_q ckb_q vdd vdd pmos_lvt l=21n nfin=6
+Np_ld_q pl_q rst_q vdd vdd pmos_lvt l=21n nfin=6 $ reset latch, open while the phase is low, sized with rl for the release time
+Np_lc_q rlb_q ckc_q pl_q vdd pmos_lvt l=21n nfin=6
+Nn_lc_q rlb_q ckb_q nl_q vss nmos_lvt l=21n nfin=6
+Nn_ld_q nl_q rst_q vss vss nmos_lvt l=21n nfin=6
+Np_lkd_q plk_q rl_q vdd vdd pmos_lvt l=21n nfin=6
+Np_lkc_q rlb_q ckb_q plk_q vdd pmos_lvt l=21n nfin=6
+Nn_lkc_q rlb_q ckc_q nlk_q vss nmos_lvt l=21n nfin=6
+Nn_lkd_q nlk_q rl_q vss vss nmos_lvt l=21n nfin=6
+Nn_rl_q rl_q rlb_q vss vss nmos_lvt l=21n nfin=16 $ drives the 64 fins of the clock gate
+Np_rl_q rl_q rlb_q vdd vdd pmos_lvt l=21n nfin=16
+Nn_rb_q rstb_q rst_q vss vss nmos_lvt l=21n nfin=2 $ for the x keeper's reset
 Np_rb_q rstb_q rst_q vdd vdd pmos_lvt l=21n nfin=2
-Nn_dm_q m_q cke_q d_q vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
-Np_dm_q m_q ckd_q d_q vdd pmos_lvt l=21n nfin=1
-Np_ma_q mb_q m_q vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
-Np_mb_q mb_q rstb_q vdd vdd pmos_lvt l=21n nfin=8
-Nn_ma_q mb_q m_q ms_q vss nmos_lvt l=21n nfin=8
-Nn_mb_q ms_q rstb_q vss vss nmos_lvt l=21n nfin=8
-Nn_mf_q mf_q mb_q vss vss nmos_lvt l=21n nfin=8
-Np_mf_q mf_q mb_q vdd vdd pmos_lvt l=21n nfin=8
-Nn_km_q m_q ckd_q mf_q vss nmos_lvt l=21n nfin=1
-Np_km_q m_q cke_q mf_q vdd pmos_lvt l=21n nfin=1
-Nn_wx_q x_q ckd_q wx_q vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
-Nn_vx_q wx_q mf_q vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
-Nn_wy_q y_q ckd_q wy_q vss nmos_lvt l=21n nfin=48
-Nn_vy_q wy_q mb_q vss vss nmos_lvt l=21n nfin=48
-Np_lx_q x_q y_q vdd vdd pmos_lvt l=21n nfin=16
-Nn_lx_q x_q y_q vss vss nmos_lvt l=21n nfin=8
-Np_ly_q y_q x_q vdd vdd pmos_lvt l=21n nfin=16
-Nn_ly_q y_q x_q vss vss nmos_lvt l=21n nfin=8
-Nn_ry_q y_q rst_q vss vss nmos_lvt l=21n nfin=8 $ reset to 0
-Nn_rx_q x_q vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_q t_q x_q vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_mad_q pma_q x_q vdd vdd pmos_lvt l=21n nfin=8 $ master, settles 45 ps after it opens, 175 ps before the slave opens
+Np_mac_q ma_q ckd_q pma_q vdd pmos_lvt l=21n nfin=8
+Nn_mac_q ma_q cke_q nma_q vss nmos_lvt l=21n nfin=8
+Nn_mad_q nma_q x_q vss vss nmos_lvt l=21n nfin=8
+Np_mbd_q pmb_q y_q vdd vdd pmos_lvt l=21n nfin=8
+Np_mbc_q mb_q ckd_q pmb_q vdd pmos_lvt l=21n nfin=8
+Nn_mbc_q mb_q cke_q nmb_q vss nmos_lvt l=21n nfin=8
+Nn_mbd_q nmb_q y_q vss vss nmos_lvt l=21n nfin=8
+Np_kad_q pka_q mb_q vdd vdd pmos_lvt l=21n nfin=4 $ hold the master while the slave switches, under 0.01 ps a sigma
+Np_kac_q ma_q cke_q pka_q vdd pmos_lvt l=21n nfin=4
+Nn_kac_q ma_q ckd_q nka_q vss nmos_lvt l=21n nfin=4
+Nn_kad_q nka_q mb_q vss vss nmos_lvt l=21n nfin=4
+Np_kbd_q pkb_q ma_q vdd vdd pmos_lvt l=21n nfin=4
+Np_kbc_q mb_q cke_q pkb_q vdd pmos_lvt l=21n nfin=4
+Nn_kbc_q mb_q ckd_q nkb_q vss nmos_lvt l=21n nfin=4
+Nn_kbd_q nkb_q ma_q vss vss nmos_lvt l=21n nfin=4
+Np_sxd_q psx_q mb_q vdd vdd pmos_lvt l=21n nfin=32 $ data at the rail, so the switching output does not kick the master, 0.01 ps a sigma
+Np_sxc_q x_q cke_q psx_q vdd pmos_lvt l=21n nfin=32 $ clock at the output, 32 fins into 64 fins of output inverter, 0.03 ps a sigma, 0.04 ps with 24
+Nn_sxc_q x_q ckd_q nsx_q vss nmos_lvt l=21n nfin=32
+Nn_sxd_q nsx_q mb_q vss vss nmos_lvt l=21n nfin=32
+Np_syd_q psy_q ma_q vdd vdd pmos_lvt l=21n nfin=32
+Np_syc_q y_q cke_q psy_q vdd pmos_lvt l=21n nfin=32
+Nn_syc_q y_q ckd_q nsy_q vss nmos_lvt l=21n nfin=32
+Nn_syd_q nsy_q ma_q vss vss nmos_lvt l=21n nfin=32
+Np_hxd_q phx_q y_q vdd vdd pmos_lvt l=21n nfin=4 $ keeper, off while the slave drives, under 0.01 ps a sigma
+Np_hxr_q phx_q rstb_q vdd vdd pmos_lvt l=21n nfin=4 $ x = nand(y, rstb), forced high in reset
+Np_hxc_q x_q ckd_q phx_q vdd pmos_lvt l=21n nfin=4
+Nn_hxc_q x_q cke_q nhx_q vss nmos_lvt l=21n nfin=4
+Nn_hxd_q nhx_q y_q nhr_q vss nmos_lvt l=21n nfin=4
+Nn_hxr_q nhr_q rstb_q vss vss nmos_lvt l=21n nfin=4
+Np_hyr_q phr_q rst_q vdd vdd pmos_lvt l=21n nfin=4 $ y = nor(x, rst), forced low in reset
+Np_hyd_q phy_q x_q phr_q vdd pmos_lvt l=21n nfin=4
+Np_hyc_q y_q ckd_q phy_q vdd pmos_lvt l=21n nfin=4
+Nn_hyc_q y_q cke_q nhy_q vss nmos_lvt l=21n nfin=4
+Nn_hyd_q nhy_q x_q vss vss nmos_lvt l=21n nfin=4
+Nn_hyr_q nhy_q rst_q vss vss nmos_lvt l=21n nfin=4
+Nn_t_q t_q x_q vss vss nmos_lvt l=21n nfin=32 $ into two 16-fin XOR gate pairs, 0.02 ps a sigma
 Np_t_q t_q x_q vdd vdd pmos_lvt l=21n nfin=32
 Nn_tb_q tb_q y_q vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_q tb_q y_q vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_q s_q x_q vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_q s_q x_q vdd vdd pmos_lvt l=21n nfin=2
-Nn_d_q d_q y_q vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
-Np_d_q d_q y_q vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_q vss y_q vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_q vdd y_q vdd vdd pmos_lvt l=21n nfin=2
 
 * ib toggle
-Nn_ck1_ib ckb_ib ib vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Nn_ck1_ib ckb_ib ib vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins, 0.13 ps with 32, most of the toggle's 0.12 ps
 Np_ck1_ib ckb_ib ib vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
-Nn_ck2_ib ckd_ib ckb_ib vss vss nmos_lvt l=21n nfin=16
-Np_ck2_ib ckd_ib ckb_ib vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
-Nn_ck3_ib cke_ib ckd_ib vss vss nmos_lvt l=21n nfin=2
-Np_ck3_ib cke_ib ckd_ib vdd vdd pmos_lvt l=21n nfin=2
-Nn_rb_ib rstb_ib rst_ib vss vss nmos_lvt l=21n nfin=2
+Np_cr_ib ckr_ib rl_ib vdd vdd pmos_lvt l=21n nfin=56 $ ckd = nor(ckb, rl), 56+56 fins raise ckd into about 130 fins, 0.01 ps a sigma
+Np_ck2_ib ckd_ib ckb_ib ckr_ib vdd pmos_lvt l=21n nfin=56 $ 0.03 ps a sigma
+Nn_ck2_ib ckd_ib ckb_ib vss vss nmos_lvt l=21n nfin=16 $ ckd falls on the falling phase, outside the timing
+Nn_cr_ib ckd_ib rl_ib vss vss nmos_lvt l=21n nfin=8 $ holds ckd low in reset
+Nn_ck3_ib cke_ib ckd_ib vss vss nmos_lvt l=21n nfin=32 $ cke times the rising outputs, 0.02 ps a sigma, 0.06 ps with 16 fins
+Np_ck3_ib cke_ib ckd_ib vdd vdd pmos_lvt l=21n nfin=32
+Nn_cb_ib ckc_ib ckb_ib vss vss nmos_lvt l=21n nfin=6 $ clock of the reset latch
+Np_cb_ib ckc_ib ckb_ib vdd vdd pmos_lvt l=21n nfin=6
+Np_ld_ib pl_ib rst_ib vdd vdd pmos_lvt l=21n nfin=6 $ reset latch, open while the phase is low, sized with rl for the release time
+Np_lc_ib rlb_ib ckc_ib pl_ib vdd pmos_lvt l=21n nfin=6
+Nn_lc_ib rlb_ib ckb_ib nl_ib vss nmos_lvt l=21n nfin=6
+Nn_ld_ib nl_ib rst_ib vss vss nmos_lvt l=21n nfin=6
+Np_lkd_ib plk_ib rl_ib vdd vdd pmos_lvt l=21n nfin=6
+Np_lkc_ib rlb_ib ckb_ib plk_ib vdd pmos_lvt l=21n nfin=6
+Nn_lkc_ib rlb_ib ckc_ib nlk_ib vss nmos_lvt l=21n nfin=6
+Nn_lkd_ib nlk_ib rl_ib vss vss nmos_lvt l=21n nfin=6
+Nn_rl_ib rl_ib rlb_ib vss vss nmos_lvt l=21n nfin=16 $ drives the 64 fins of the clock gate
+Np_rl_ib rl_ib rlb_ib vdd vdd pmos_lvt l=21n nfin=16
+Nn_rb_ib rstb_ib rst_ib vss vss nmos_lvt l=21n nfin=2 $ for the x keeper's reset
 Np_rb_ib rstb_ib rst_ib vdd vdd pmos_lvt l=21n nfin=2
-Nn_dm_ib m_ib cke_ib d_ib vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
-Np_dm_ib m_ib ckd_ib d_ib vdd pmos_lvt l=21n nfin=1
-Np_ma_ib mb_ib m_ib vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
-Np_mb_ib mb_ib rstb_ib vdd vdd pmos_lvt l=21n nfin=8
-Nn_ma_ib mb_ib m_ib ms_ib vss nmos_lvt l=21n nfin=8
-Nn_mb_ib ms_ib rstb_ib vss vss nmos_lvt l=21n nfin=8
-Nn_mf_ib mf_ib mb_ib vss vss nmos_lvt l=21n nfin=8
-Np_mf_ib mf_ib mb_ib vdd vdd pmos_lvt l=21n nfin=8
-Nn_km_ib m_ib ckd_ib mf_ib vss nmos_lvt l=21n nfin=1
-Np_km_ib m_ib cke_ib mf_ib vdd pmos_lvt l=21n nfin=1
-Nn_wx_ib x_ib ckd_ib wx_ib vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
-Nn_vx_ib wx_ib mf_ib vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
-Nn_wy_ib y_ib ckd_ib wy_ib vss nmos_lvt l=21n nfin=48
-Nn_vy_ib wy_ib mb_ib vss vss nmos_lvt l=21n nfin=48
-Np_lx_ib x_ib y_ib vdd vdd pmos_lvt l=21n nfin=16
-Nn_lx_ib x_ib y_ib vss vss nmos_lvt l=21n nfin=8
-Np_ly_ib y_ib x_ib vdd vdd pmos_lvt l=21n nfin=16
-Nn_ly_ib y_ib x_ib vss vss nmos_lvt l=21n nfin=8
-Nn_ry_ib y_ib rst_ib vss vss nmos_lvt l=21n nfin=8 $ reset to 0
-Nn_rx_ib x_ib vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_ib t_ib x_ib vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_mad_ib pma_ib x_ib vdd vdd pmos_lvt l=21n nfin=8 $ master, settles 45 ps after it opens, 175 ps before the slave opens
+Np_mac_ib ma_ib ckd_ib pma_ib vdd pmos_lvt l=21n nfin=8
+Nn_mac_ib ma_ib cke_ib nma_ib vss nmos_lvt l=21n nfin=8
+Nn_mad_ib nma_ib x_ib vss vss nmos_lvt l=21n nfin=8
+Np_mbd_ib pmb_ib y_ib vdd vdd pmos_lvt l=21n nfin=8
+Np_mbc_ib mb_ib ckd_ib pmb_ib vdd pmos_lvt l=21n nfin=8
+Nn_mbc_ib mb_ib cke_ib nmb_ib vss nmos_lvt l=21n nfin=8
+Nn_mbd_ib nmb_ib y_ib vss vss nmos_lvt l=21n nfin=8
+Np_kad_ib pka_ib mb_ib vdd vdd pmos_lvt l=21n nfin=4 $ hold the master while the slave switches, under 0.01 ps a sigma
+Np_kac_ib ma_ib cke_ib pka_ib vdd pmos_lvt l=21n nfin=4
+Nn_kac_ib ma_ib ckd_ib nka_ib vss nmos_lvt l=21n nfin=4
+Nn_kad_ib nka_ib mb_ib vss vss nmos_lvt l=21n nfin=4
+Np_kbd_ib pkb_ib ma_ib vdd vdd pmos_lvt l=21n nfin=4
+Np_kbc_ib mb_ib cke_ib pkb_ib vdd pmos_lvt l=21n nfin=4
+Nn_kbc_ib mb_ib ckd_ib nkb_ib vss nmos_lvt l=21n nfin=4
+Nn_kbd_ib nkb_ib ma_ib vss vss nmos_lvt l=21n nfin=4
+Np_sxd_ib psx_ib mb_ib vdd vdd pmos_lvt l=21n nfin=32 $ data at the rail, so the switching output does not kick the master, 0.01 ps a sigma
+Np_sxc_ib x_ib cke_ib psx_ib vdd pmos_lvt l=21n nfin=32 $ clock at the output, 32 fins into 64 fins of output inverter, 0.03 ps a sigma, 0.04 ps with 24
+Nn_sxc_ib x_ib ckd_ib nsx_ib vss nmos_lvt l=21n nfin=32
+Nn_sxd_ib nsx_ib mb_ib vss vss nmos_lvt l=21n nfin=32
+Np_syd_ib psy_ib ma_ib vdd vdd pmos_lvt l=21n nfin=32
+Np_syc_ib y_ib cke_ib psy_ib vdd pmos_lvt l=21n nfin=32
+Nn_syc_ib y_ib ckd_ib nsy_ib vss nmos_lvt l=21n nfin=32
+Nn_syd_ib nsy_ib ma_ib vss vss nmos_lvt l=21n nfin=32
+Np_hxd_ib phx_ib y_ib vdd vdd pmos_lvt l=21n nfin=4 $ keeper, off while the slave drives, under 0.01 ps a sigma
+Np_hxr_ib phx_ib rstb_ib vdd vdd pmos_lvt l=21n nfin=4 $ x = nand(y, rstb), forced high in reset
+Np_hxc_ib x_ib ckd_ib phx_ib vdd pmos_lvt l=21n nfin=4
+Nn_hxc_ib x_ib cke_ib nhx_ib vss nmos_lvt l=21n nfin=4
+Nn_hxd_ib nhx_ib y_ib nhr_ib vss nmos_lvt l=21n nfin=4
+Nn_hxr_ib nhr_ib rstb_ib vss vss nmos_lvt l=21n nfin=4
+Np_hyr_ib phr_ib rst_ib vdd vdd pmos_lvt l=21n nfin=4 $ y = nor(x, rst), forced low in reset
+Np_hyd_ib phy_ib x_ib phr_ib vdd pmos_lvt l=21n nfin=4
+Np_hyc_ib y_ib ckd_ib phy_ib vdd pmos_lvt l=21n nfin=4
+Nn_hyc_ib y_ib cke_ib nhy_ib vss nmos_lvt l=21n nfin=4
+Nn_hyd_ib nhy_ib x_ib vss vss nmos_lvt l=21n nfin=4
+Nn_hyr_ib nhy_ib rst_ib vss vss nmos_lvt l=21n nfin=4
+Nn_t_ib t_ib x_ib vss vss nmos_lvt l=21n nfin=32 $ into two 16-fin XOR gate pairs, 0.02 ps a sigma
 Np_t_ib t_ib x_ib vdd vdd pmos_lvt l=21n nfin=32
 Nn_tb_ib tb_ib y_ib vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_ib tb_ib y_ib vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_ib s_ib x_ib vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_ib s_ib x_ib vdd vdd pmos_lvt l=21n nfin=2
-Nn_d_ib d_ib y_ib vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
-Np_d_ib d_ib y_ib vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_ib vss y_ib vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_ib vdd y_ib vdd vdd pmos_lvt l=21n nfin=2
 
 * qb toggle
-Nn_ck1_qb ckb_qb qb vss vss nmos_lvt l=21n nfin=32 $ trip point on the rising phase, 0.17 ps a sigma with 8 fins, 0.09 ps with 32
+Nn_ck1_qb ckb_qb qb vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins, 0.13 ps with 32, most of the toggle's 0.12 ps
 Np_ck1_qb ckb_qb qb vdd vdd pmos_lvt l=21n nfin=8 $ times only the falling phase, kept small for the phase's load
-Nn_ck2_qb ckd_qb ckb_qb vss vss nmos_lvt l=21n nfin=16
-Np_ck2_qb ckd_qb ckb_qb vdd vdd pmos_lvt l=21n nfin=32 $ raises ckd into 96 fins of slave write
-Nn_ck3_qb cke_qb ckd_qb vss vss nmos_lvt l=21n nfin=2
-Np_ck3_qb cke_qb ckd_qb vdd vdd pmos_lvt l=21n nfin=2
-Nn_rb_qb rstb_qb rst_qb vss vss nmos_lvt l=21n nfin=2
+Np_cr_qb ckr_qb rl_qb vdd vdd pmos_lvt l=21n nfin=56 $ ckd = nor(ckb, rl), 56+56 fins raise ckd into about 130 fins, 0.01 ps a sigma
+Np_ck2_qb ckd_qb ckb_qb ckr_qb vdd pmos_lvt l=21n nfin=56 $ 0.03 ps a sigma
+Nn_ck2_qb ckd_qb ckb_qb vss vss nmos_lvt l=21n nfin=16 $ ckd falls on the falling phase, outside the timing
+Nn_cr_qb ckd_qb rl_qb vss vss nmos_lvt l=21n nfin=8 $ holds ckd low in reset
+Nn_ck3_qb cke_qb ckd_qb vss vss nmos_lvt l=21n nfin=32 $ cke times the rising outputs, 0.02 ps a sigma, 0.06 ps with 16 fins
+Np_ck3_qb cke_qb ckd_qb vdd vdd pmos_lvt l=21n nfin=32
+Nn_cb_qb ckc_qb ckb_qb vss vss nmos_lvt l=21n nfin=6 $ clock of the reset latch
+Np_cb_qb ckc_qb ckb_qb vdd vdd pmos_lvt l=21n nfin=6
+Np_ld_qb pl_qb rst_qb vdd vdd pmos_lvt l=21n nfin=6 $ reset latch, open while the phase is low, sized with rl for the release time
+Np_lc_qb rlb_qb ckc_qb pl_qb vdd pmos_lvt l=21n nfin=6
+Nn_lc_qb rlb_qb ckb_qb nl_qb vss nmos_lvt l=21n nfin=6
+Nn_ld_qb nl_qb rst_qb vss vss nmos_lvt l=21n nfin=6
+Np_lkd_qb plk_qb rl_qb vdd vdd pmos_lvt l=21n nfin=6
+Np_lkc_qb rlb_qb ckb_qb plk_qb vdd pmos_lvt l=21n nfin=6
+Nn_lkc_qb rlb_qb ckc_qb nlk_qb vss nmos_lvt l=21n nfin=6
+Nn_lkd_qb nlk_qb rl_qb vss vss nmos_lvt l=21n nfin=6
+Nn_rl_qb rl_qb rlb_qb vss vss nmos_lvt l=21n nfin=16 $ drives the 64 fins of the clock gate
+Np_rl_qb rl_qb rlb_qb vdd vdd pmos_lvt l=21n nfin=16
+Nn_rb_qb rstb_qb rst_qb vss vss nmos_lvt l=21n nfin=2 $ for the x keeper's reset
 Np_rb_qb rstb_qb rst_qb vdd vdd pmos_lvt l=21n nfin=2
-Nn_dm_qb m_qb cke_qb d_qb vss nmos_lvt l=21n nfin=1 $ master input, opens as the slave write closes
-Np_dm_qb m_qb ckd_qb d_qb vdd pmos_lvt l=21n nfin=1
-Np_ma_qb mb_qb m_qb vdd vdd pmos_lvt l=21n nfin=8 $ mb and mf drive 48-fin write gates and must settle between release and the next edge
-Np_mb_qb mb_qb rstb_qb vdd vdd pmos_lvt l=21n nfin=8
-Nn_ma_qb mb_qb m_qb ms_qb vss nmos_lvt l=21n nfin=8
-Nn_mb_qb ms_qb rstb_qb vss vss nmos_lvt l=21n nfin=8
-Nn_mf_qb mf_qb mb_qb vss vss nmos_lvt l=21n nfin=8
-Np_mf_qb mf_qb mb_qb vdd vdd pmos_lvt l=21n nfin=8
-Nn_km_qb m_qb ckd_qb mf_qb vss nmos_lvt l=21n nfin=1
-Np_km_qb m_qb cke_qb mf_qb vdd pmos_lvt l=21n nfin=1
-Nn_wx_qb x_qb ckd_qb wx_qb vss nmos_lvt l=21n nfin=48 $ slave write against the 16-fin latch pull-up, 0.09 ps a sigma at 24 fins, 0.02 ps at 48
-Nn_vx_qb wx_qb mf_qb vss vss nmos_lvt l=21n nfin=48 $ as wx, so the whole stack doubles its drive
-Nn_wy_qb y_qb ckd_qb wy_qb vss nmos_lvt l=21n nfin=48
-Nn_vy_qb wy_qb mb_qb vss vss nmos_lvt l=21n nfin=48
-Np_lx_qb x_qb y_qb vdd vdd pmos_lvt l=21n nfin=16
-Nn_lx_qb x_qb y_qb vss vss nmos_lvt l=21n nfin=8
-Np_ly_qb y_qb x_qb vdd vdd pmos_lvt l=21n nfin=16
-Nn_ly_qb y_qb x_qb vss vss nmos_lvt l=21n nfin=8
-Nn_ry_qb y_qb rst_qb vss vss nmos_lvt l=21n nfin=8 $ reset to 0
-Nn_rx_qb x_qb vss vss vss nmos_lvt l=21n nfin=8 $ dummy, matches the reset drain
-Nn_t_qb t_qb x_qb vss vss nmos_lvt l=21n nfin=32 $ true output into two 16-fin XOR gate pairs, 0.06 ps a sigma with 16 fins
+Np_mad_qb pma_qb x_qb vdd vdd pmos_lvt l=21n nfin=8 $ master, settles 45 ps after it opens, 175 ps before the slave opens
+Np_mac_qb ma_qb ckd_qb pma_qb vdd pmos_lvt l=21n nfin=8
+Nn_mac_qb ma_qb cke_qb nma_qb vss nmos_lvt l=21n nfin=8
+Nn_mad_qb nma_qb x_qb vss vss nmos_lvt l=21n nfin=8
+Np_mbd_qb pmb_qb y_qb vdd vdd pmos_lvt l=21n nfin=8
+Np_mbc_qb mb_qb ckd_qb pmb_qb vdd pmos_lvt l=21n nfin=8
+Nn_mbc_qb mb_qb cke_qb nmb_qb vss nmos_lvt l=21n nfin=8
+Nn_mbd_qb nmb_qb y_qb vss vss nmos_lvt l=21n nfin=8
+Np_kad_qb pka_qb mb_qb vdd vdd pmos_lvt l=21n nfin=4 $ hold the master while the slave switches, under 0.01 ps a sigma
+Np_kac_qb ma_qb cke_qb pka_qb vdd pmos_lvt l=21n nfin=4
+Nn_kac_qb ma_qb ckd_qb nka_qb vss nmos_lvt l=21n nfin=4
+Nn_kad_qb nka_qb mb_qb vss vss nmos_lvt l=21n nfin=4
+Np_kbd_qb pkb_qb ma_qb vdd vdd pmos_lvt l=21n nfin=4
+Np_kbc_qb mb_qb cke_qb pkb_qb vdd pmos_lvt l=21n nfin=4
+Nn_kbc_qb mb_qb ckd_qb nkb_qb vss nmos_lvt l=21n nfin=4
+Nn_kbd_qb nkb_qb ma_qb vss vss nmos_lvt l=21n nfin=4
+Np_sxd_qb psx_qb mb_qb vdd vdd pmos_lvt l=21n nfin=32 $ data at the rail, so the switching output does not kick the master, 0.01 ps a sigma
+Np_sxc_qb x_qb cke_qb psx_qb vdd pmos_lvt l=21n nfin=32 $ clock at the output, 32 fins into 64 fins of output inverter, 0.03 ps a sigma, 0.04 ps with 24
+Nn_sxc_qb x_qb ckd_qb nsx_qb vss nmos_lvt l=21n nfin=32
+Nn_sxd_qb nsx_qb mb_qb vss vss nmos_lvt l=21n nfin=32
+Np_syd_qb psy_qb ma_qb vdd vdd pmos_lvt l=21n nfin=32
+Np_syc_qb y_qb cke_qb psy_qb vdd pmos_lvt l=21n nfin=32
+Nn_syc_qb y_qb ckd_qb nsy_qb vss nmos_lvt l=21n nfin=32
+Nn_syd_qb nsy_qb ma_qb vss vss nmos_lvt l=21n nfin=32
+Np_hxd_qb phx_qb y_qb vdd vdd pmos_lvt l=21n nfin=4 $ keeper, off while the slave drives, under 0.01 ps a sigma
+Np_hxr_qb phx_qb rstb_qb vdd vdd pmos_lvt l=21n nfin=4 $ x = nand(y, rstb), forced high in reset
+Np_hxc_qb x_qb ckd_qb phx_qb vdd pmos_lvt l=21n nfin=4
+Nn_hxc_qb x_qb cke_qb nhx_qb vss nmos_lvt l=21n nfin=4
+Nn_hxd_qb nhx_qb y_qb nhr_qb vss nmos_lvt l=21n nfin=4
+Nn_hxr_qb nhr_qb rstb_qb vss vss nmos_lvt l=21n nfin=4
+Np_hyr_qb phr_qb rst_qb vdd vdd pmos_lvt l=21n nfin=4 $ y = nor(x, rst), forced low in reset
+Np_hyd_qb phy_qb x_qb phr_qb vdd pmos_lvt l=21n nfin=4
+Np_hyc_qb y_qb ckd_qb phy_qb vdd pmos_lvt l=21n nfin=4
+Nn_hyc_qb y_qb cke_qb nhy_qb vss nmos_lvt l=21n nfin=4
+Nn_hyd_qb nhy_qb x_qb vss vss nmos_lvt l=21n nfin=4
+Nn_hyr_qb nhy_qb rst_qb vss vss nmos_lvt l=21n nfin=4
+Nn_t_qb t_qb x_qb vss vss nmos_lvt l=21n nfin=32 $ into two 16-fin XOR gate pairs, 0.02 ps a sigma
 Np_t_qb t_qb x_qb vdd vdd pmos_lvt l=21n nfin=32
 Nn_tb_qb tb_qb y_qb vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_qb tb_qb y_qb vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_qb s_qb x_qb vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_qb s_qb x_qb vdd vdd pmos_lvt l=21n nfin=2
-Nn_d_qb d_qb y_qb vss vss nmos_lvt l=21n nfin=2 $ toggle feedback, loads y as s loads x
-Np_d_qb d_qb y_qb vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_qb vss y_qb vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_qb vdd y_qb vdd vdd pmos_lvt l=21n nfin=2
 
 * Release chain
 * Each SR latch holds the next toggle in reset until the previous phase has
 * toggled once after rst falls. The toggles then always start in the order
 * i, q, ib, qb, whatever the phase at release, and a toggle that powered up
-* in the wrong state is cleared by rst. The chain has 2 fins because the
-* release must reach the next master within one spacing (45 ps to spare at
-* ss_125c).
+* in the wrong state is cleared by rst within a phase cycle. The NORs that
+* release a toggle have 4 fins, so the release reaches the next toggle's
+* reset latch at least 27 ps before its rising edge at ss_125c with 0.3 fF
+* wires.
 Np_eq1 eqs_q rst vdd vdd pmos_lvt l=21n nfin=2 $ en_q = nor(rst, rst_q)
 Np_eq2 en_q rst_q eqs_q vdd pmos_lvt l=21n nfin=2
 Nn_eq1 en_q rst vss vss nmos_lvt l=21n nfin=2
 Nn_eq2 en_q rst_q vss vss nmos_lvt l=21n nfin=2
-Np_rq1 rqs_q s_i vdd vdd pmos_lvt l=21n nfin=2 $ rst_q = nor(s_i, en_q)
-Np_rq2 rst_q en_q rqs_q vdd pmos_lvt l=21n nfin=2
-Nn_rq1 rst_q s_i vss vss nmos_lvt l=21n nfin=2
-Nn_rq2 rst_q en_q vss vss nmos_lvt l=21n nfin=2
+Np_rq1 rqs_q s_i vdd vdd pmos_lvt l=21n nfin=4 $ rst_q = nor(s_i, en_q)
+Np_rq2 rst_q en_q rqs_q vdd pmos_lvt l=21n nfin=4
+Nn_rq1 rst_q s_i vss vss nmos_lvt l=21n nfin=4
+Nn_rq2 rst_q en_q vss vss nmos_lvt l=21n nfin=4
 
 Np_eib1 eqs_ib rst vdd vdd pmos_lvt l=21n nfin=2
 Np_eib2 en_ib rst_ib eqs_ib vdd pmos_lvt l=21n nfin=2
 Nn_eib1 en_ib rst vss vss nmos_lvt l=21n nfin=2
 Nn_eib2 en_ib rst_ib vss vss nmos_lvt l=21n nfin=2
-Np_rib1 rqs_ib s_q vdd vdd pmos_lvt l=21n nfin=2
-Np_rib2 rst_ib en_ib rqs_ib vdd pmos_lvt l=21n nfin=2
-Nn_rib1 rst_ib s_q vss vss nmos_lvt l=21n nfin=2
-Nn_rib2 rst_ib en_ib vss vss nmos_lvt l=21n nfin=2
+Np_rib1 rqs_ib s_q vdd vdd pmos_lvt l=21n nfin=4
+Np_rib2 rst_ib en_ib rqs_ib vdd pmos_lvt l=21n nfin=4
+Nn_rib1 rst_ib s_q vss vss nmos_lvt l=21n nfin=4
+Nn_rib2 rst_ib en_ib vss vss nmos_lvt l=21n nfin=4
 
 Np_eqb1 eqs_qb rst vdd vdd pmos_lvt l=21n nfin=2
 Np_eqb2 en_qb rst_qb eqs_qb vdd pmos_lvt l=21n nfin=2
 Nn_eqb1 en_qb rst vss vss nmos_lvt l=21n nfin=2
 Nn_eqb2 en_qb rst_qb vss vss nmos_lvt l=21n nfin=2
-Np_rqb1 rqs_qb s_ib vdd vdd pmos_lvt l=21n nfin=2
-Np_rqb2 rst_qb en_qb rqs_qb vdd pmos_lvt l=21n nfin=2
-Nn_rqb1 rst_qb s_ib vss vss nmos_lvt l=21n nfin=2
-Nn_rqb2 rst_qb en_qb vss vss nmos_lvt l=21n nfin=2
+Np_rqb1 rqs_qb s_ib vdd vdd pmos_lvt l=21n nfin=4
+Np_rqb2 rst_qb en_qb rqs_qb vdd pmos_lvt l=21n nfin=4
+Nn_rqb1 rst_qb s_ib vss vss nmos_lvt l=21n nfin=4
+Nn_rqb2 rst_qb en_qb vss vss nmos_lvt l=21n nfin=4
 
 Np_ee1 eqs_run rst vdd vdd pmos_lvt l=21n nfin=2 $ run: all four toggles started, loads s_qb like the others
 Np_ee2 run hold eqs_run vdd pmos_lvt l=21n nfin=2
@@ -219,9 +353,9 @@ Nn_re2 hold run vss vss nmos_lvt l=21n nfin=2
 * XORs always have even parity and qb-i would otherwise read 400 ps minus its
 * spacing. Every toggle output drives one rail-side and one output-side gate
 * pair, and averaged over a rise and a fall of the toggles every gate sees the
-* same delay terms. The XORs have 16 fins to drive two 16-fin multiplexer
-* inputs with the edges that 4-fin XORs gave into 4-fin inputs, and their
-* share of each spacing fell from 0.16 to 0.07 ps sigma.
+* same delay terms. The XORs have 16 fins and drive two 16-fin multiplexer
+* inputs. Their share of each spacing after chopping was 0.09 ps sigma at
+* ss_125c with 0.3 fF wires.
 Np_x0a u0a tb_i vdd vdd pmos_lvt l=21n nfin=16 $ i-q
 Np_x0b x0 t_q u0a vdd pmos_lvt l=21n nfin=16
 Np_x0c u0c t_i vdd vdd pmos_lvt l=21n nfin=16
@@ -382,8 +516,10 @@ Np_eb3 enb3 enbb3 vdd vdd pmos_lvt l=21n nfin=2
 * Tristate inverters, data at the rails and enable at the output, so every
 * XOR sees one gate pair in each multiplexer and every path is alike. chop
 * cancels their mismatch only in part, because each spacing has its own
-* multiplexer in A and in B. They have 16 fins, which cut their share of a
-* reading from 0.33 to 0.16 ps sigma against 4 fins.
+* multiplexer in A and in B. They have 16 fins, and their share after
+* chopping was 0.14 ps sigma at ss_125c with 0.3 fF wires. With 24 fins the
+* enable gates could not hold their nodes against the multiplexers' kick
+* after a sel edge, and ngspice stopped on a step too small at ff_m40c.
 Np_a0d ua0 x0 vdd vdd pmos_lvt l=21n nfin=16
 Np_a0e mxa enba0 ua0 vdd pmos_lvt l=21n nfin=16
 Nn_a0e mxa ena0 la0 vss nmos_lvt l=21n nfin=16
@@ -425,7 +561,9 @@ Nn_b3d lb3 x3 vss vss nmos_lvt l=21n nfin=16
 * rst until the qb toggle has started, so the averagers hold their values
 * through a reset. Without this the qb-i XOR, high in the reset state, would
 * pull its averager to ground. Each driver has its own enable buffers, for
-* the reason given at the decoders.
+* the reason given at the decoders. A driver's mismatch shifts all four
+* spacings of its path alike, 0.15 ps sigma after chopping at ss_125c with
+* 0.3 fF wires, which the skew loop does not see.
 Nn_ha hold_a run vss vss nmos_lvt l=21n nfin=1
 Np_ha hold_a run vdd vdd pmos_lvt l=21n nfin=1
 Nn_ra run_a hold_a vss vss nmos_lvt l=21n nfin=2
@@ -466,21 +604,30 @@ R2b b1 b2 {100k*rscale}
 C2b b2 vss {50f*cscale}
 
 * Comparator clock
+* rst holds clk_c low, so the StrongARM stays in precharge and the result
+* latch keeps dout while the detector sleeps.
 Nn_k1 clkb_c clk vss vss nmos_lvt l=21n nfin=1
 Np_k1 clkb_c clk vdd vdd pmos_lvt l=21n nfin=1
+Np_k3 kg rst vdd vdd pmos_lvt l=21n nfin=8 $ clk_c = nor(clkb_c, rst), 8+8 fins in series for the 4 of an inverter
+Np_k2 clk_c clkb_c kg vdd pmos_lvt l=21n nfin=8
 Nn_k2 clk_c clkb_c vss vss nmos_lvt l=21n nfin=4 $ drives the tail and four reset gates
-Np_k2 clk_c clkb_c vdd vdd pmos_lvt l=21n nfin=4
+Nn_k3 clk_c rst vss vss nmos_lvt l=21n nfin=4
 
 * StrongARM comparator
 * Evaluates while clk is high. The side with the higher input pulls its own
-* output low, so on falls when a2 is below b2 (spacing A longer).
-Nn_tail tail clk_c vss vss nmos_lvt l=21n nfin=4 $ about 150 uA, pair near gm/id 15 /V in the tables
-Nn_inp dp a2 tail vss nmos_lvt l=21n nfin=16 $ offset 15 mV*sqrt(2)/4 = 5.3 mV
-Nn_inn dn b2 tail vss nmos_lvt l=21n nfin=16
-Nn_lp op on dp vss nmos_lvt l=21n nfin=4 $ latch, referred to the input through the pair gain
-Nn_ln on op dn vss nmos_lvt l=21n nfin=4
-Np_lp op on vdd vdd pmos_lvt l=21n nfin=4
-Np_ln on op vdd vdd pmos_lvt l=21n nfin=4
+* output low, so on falls when a2 is below b2 (spacing A longer). The pair
+* and latch are sized for offset, because the skew loop must trim past it.
+* The trims reach about 25 ps of compared difference either side, less up
+* to 7.5 ps of untrimmed spacing difference at ss_125c. With a 16-fin pair
+* and 4-fin latch the offset was 6.0 to 7.0 mV sigma over 64 draws (up to
+* 4.2 ps), so four sigma came to 17 ps.
+Nn_tail tail clk_c vss vss nmos_lvt l=21n nfin=4 $ about 150 uA, 1.8 mS a side in the pair at tt_25c
+Nn_inp dp a2 tail vss nmos_lvt l=21n nfin=64 $ offset 2.6 to 3.0 mV sigma over 64 draws, 4 sigma 7 ps at ss_125c
+Nn_inn dn b2 tail vss nmos_lvt l=21n nfin=64
+Nn_lp op on dp vss nmos_lvt l=21n nfin=16 $ latch, a quarter of the pair, referred to the input through the pair gain
+Nn_ln on op dn vss nmos_lvt l=21n nfin=16
+Np_lp op on vdd vdd pmos_lvt l=21n nfin=16
+Np_ln on op vdd vdd pmos_lvt l=21n nfin=16
 Np_rop op clk_c vdd vdd pmos_lvt l=21n nfin=2 $ reset, 2 ns to precharge
 Np_ron on clk_c vdd vdd pmos_lvt l=21n nfin=2
 Np_rdp dp clk_c vdd vdd pmos_lvt l=21n nfin=2
@@ -489,10 +636,10 @@ Np_rdn dn clk_c vdd vdd pmos_lvt l=21n nfin=2
 * Integration capacitors
 * The pair integrates its own noise and the reset kT/C of dp and dn onto these
 * nodes. With only the device and wire capacitance (0.26 fF) the input noise
-* was 2.2 mV rms at tt_25c and 2.8 mV at ss_125c. With 40 fF the estimate is
-* 0.28, 0.31 and 0.27 mV at tt_25c, ss_125c and ff_m40c (0.16, 0.19 and
-* 0.15 ps), and the integration lasts 0.3 ns at ss_125c, well inside the 2 ns
-* that clk is high.
+* was 2.2 mV rms at tt_25c and 2.8 mV at ss_125c. With 40 fF and the 64-fin
+* pair the estimate is 0.19, 0.23 and 0.18 mV at tt_25c, ss_125c and ff_m40c
+* (0.11, 0.14 and 0.10 ps), and the integration lasts 0.27 ns at ss_125c,
+* well inside the 2 ns that clk is high.
 Ci_dp dp vss {40f*cscale}
 Ci_dn dn vss {40f*cscale}
 
@@ -525,72 +672,156 @@ Np_od hsd hs vdd vdd pmos_lvt l=21n nfin=2
 
 * Wire loads
 Cw_ckb_i ckb_i vss {cwire}
+Cw_ckr_i ckr_i vss {cwire}
 Cw_ckd_i ckd_i vss {cwire}
 Cw_cke_i cke_i vss {cwire}
+Cw_ckc_i ckc_i vss {cwire}
+Cw_pl_i pl_i vss {cwire}
+Cw_nl_i nl_i vss {cwire}
+Cw_rlb_i rlb_i vss {cwire}
+Cw_plk_i plk_i vss {cwire}
+Cw_nlk_i nlk_i vss {cwire}
+Cw_rl_i rl_i vss {cwire}
 Cw_rstb_i rstb_i vss {cwire}
-Cw_m_i m_i vss {cwire}
-Cw_d_i d_i vss {cwire}
+Cw_pma_i pma_i vss {cwire}
+Cw_nma_i nma_i vss {cwire}
+Cw_pmb_i pmb_i vss {cwire}
+Cw_nmb_i nmb_i vss {cwire}
+Cw_ma_i ma_i vss {cwire}
 Cw_mb_i mb_i vss {cwire}
-Cw_ms_i ms_i vss {cwire}
-Cw_mf_i mf_i vss {cwire}
+Cw_pka_i pka_i vss {cwire}
+Cw_nka_i nka_i vss {cwire}
+Cw_pkb_i pkb_i vss {cwire}
+Cw_nkb_i nkb_i vss {cwire}
+Cw_psx_i psx_i vss {cwire}
+Cw_nsx_i nsx_i vss {cwire}
+Cw_psy_i psy_i vss {cwire}
+Cw_nsy_i nsy_i vss {cwire}
+Cw_phx_i phx_i vss {cwire}
+Cw_nhx_i nhx_i vss {cwire}
+Cw_nhr_i nhr_i vss {cwire}
+Cw_phr_i phr_i vss {cwire}
+Cw_phy_i phy_i vss {cwire}
+Cw_nhy_i nhy_i vss {cwire}
 Cw_x_i x_i vss {cwire}
-Cw_wx_i wx_i vss {cwire}
 Cw_y_i y_i vss {cwire}
-Cw_wy_i wy_i vss {cwire}
 Cw_t_i t_i vss {cwire}
 Cw_tb_i tb_i vss {cwire}
 Cw_s_i s_i vss {cwire}
 Cw_ckb_q ckb_q vss {cwire}
+Cw_ckr_q ckr_q vss {cwire}
 Cw_ckd_q ckd_q vss {cwire}
 Cw_cke_q cke_q vss {cwire}
+Cw_ckc_q ckc_q vss {cwire}
+Cw_pl_q pl_q vss {cwire}
+Cw_nl_q nl_q vss {cwire}
+Cw_rlb_q rlb_q vss {cwire}
+Cw_plk_q plk_q vss {cwire}
+Cw_nlk_q nlk_q vss {cwire}
+Cw_rl_q rl_q vss {cwire}
 Cw_rstb_q rstb_q vss {cwire}
-Cw_rst_q rst_q vss {cwire}
-Cw_m_q m_q vss {cwire}
-Cw_d_q d_q vss {cwire}
+Cw_pma_q pma_q vss {cwire}
+Cw_nma_q nma_q vss {cwire}
+Cw_pmb_q pmb_q vss {cwire}
+Cw_nmb_q nmb_q vss {cwire}
+Cw_ma_q ma_q vss {cwire}
 Cw_mb_q mb_q vss {cwire}
-Cw_ms_q ms_q vss {cwire}
-Cw_mf_q mf_q vss {cwire}
+Cw_pka_q pka_q vss {cwire}
+Cw_nka_q nka_q vss {cwire}
+Cw_pkb_q pkb_q vss {cwire}
+Cw_nkb_q nkb_q vss {cwire}
+Cw_psx_q psx_q vss {cwire}
+Cw_nsx_q nsx_q vss {cwire}
+Cw_psy_q psy_q vss {cwire}
+Cw_nsy_q nsy_q vss {cwire}
+Cw_phx_q phx_q vss {cwire}
+Cw_nhx_q nhx_q vss {cwire}
+Cw_nhr_q nhr_q vss {cwire}
+Cw_phr_q phr_q vss {cwire}
+Cw_phy_q phy_q vss {cwire}
+Cw_nhy_q nhy_q vss {cwire}
 Cw_x_q x_q vss {cwire}
-Cw_wx_q wx_q vss {cwire}
 Cw_y_q y_q vss {cwire}
-Cw_wy_q wy_q vss {cwire}
 Cw_t_q t_q vss {cwire}
 Cw_tb_q tb_q vss {cwire}
 Cw_s_q s_q vss {cwire}
+Cw_rst_q rst_q vss {cwire}
 Cw_ckb_ib ckb_ib vss {cwire}
+Cw_ckr_ib ckr_ib vss {cwire}
 Cw_ckd_ib ckd_ib vss {cwire}
 Cw_cke_ib cke_ib vss {cwire}
+Cw_ckc_ib ckc_ib vss {cwire}
+Cw_pl_ib pl_ib vss {cwire}
+Cw_nl_ib nl_ib vss {cwire}
+Cw_rlb_ib rlb_ib vss {cwire}
+Cw_plk_ib plk_ib vss {cwire}
+Cw_nlk_ib nlk_ib vss {cwire}
+Cw_rl_ib rl_ib vss {cwire}
 Cw_rstb_ib rstb_ib vss {cwire}
-Cw_rst_ib rst_ib vss {cwire}
-Cw_m_ib m_ib vss {cwire}
-Cw_d_ib d_ib vss {cwire}
+Cw_pma_ib pma_ib vss {cwire}
+Cw_nma_ib nma_ib vss {cwire}
+Cw_pmb_ib pmb_ib vss {cwire}
+Cw_nmb_ib nmb_ib vss {cwire}
+Cw_ma_ib ma_ib vss {cwire}
 Cw_mb_ib mb_ib vss {cwire}
-Cw_ms_ib ms_ib vss {cwire}
-Cw_mf_ib mf_ib vss {cwire}
+Cw_pka_ib pka_ib vss {cwire}
+Cw_nka_ib nka_ib vss {cwire}
+Cw_pkb_ib pkb_ib vss {cwire}
+Cw_nkb_ib nkb_ib vss {cwire}
+Cw_psx_ib psx_ib vss {cwire}
+Cw_nsx_ib nsx_ib vss {cwire}
+Cw_psy_ib psy_ib vss {cwire}
+Cw_nsy_ib nsy_ib vss {cwire}
+Cw_phx_ib phx_ib vss {cwire}
+Cw_nhx_ib nhx_ib vss {cwire}
+Cw_nhr_ib nhr_ib vss {cwire}
+Cw_phr_ib phr_ib vss {cwire}
+Cw_phy_ib phy_ib vss {cwire}
+Cw_nhy_ib nhy_ib vss {cwire}
 Cw_x_ib x_ib vss {cwire}
-Cw_wx_ib wx_ib vss {cwire}
 Cw_y_ib y_ib vss {cwire}
-Cw_wy_ib wy_ib vss {cwire}
 Cw_t_ib t_ib vss {cwire}
 Cw_tb_ib tb_ib vss {cwire}
 Cw_s_ib s_ib vss {cwire}
+Cw_rst_ib rst_ib vss {cwire}
 Cw_ckb_qb ckb_qb vss {cwire}
+Cw_ckr_qb ckr_qb vss {cwire}
 Cw_ckd_qb ckd_qb vss {cwire}
 Cw_cke_qb cke_qb vss {cwire}
+Cw_ckc_qb ckc_qb vss {cwire}
+Cw_pl_qb pl_qb vss {cwire}
+Cw_nl_qb nl_qb vss {cwire}
+Cw_rlb_qb rlb_qb vss {cwire}
+Cw_plk_qb plk_qb vss {cwire}
+Cw_nlk_qb nlk_qb vss {cwire}
+Cw_rl_qb rl_qb vss {cwire}
 Cw_rstb_qb rstb_qb vss {cwire}
-Cw_rst_qb rst_qb vss {cwire}
-Cw_m_qb m_qb vss {cwire}
-Cw_d_qb d_qb vss {cwire}
+Cw_pma_qb pma_qb vss {cwire}
+Cw_nma_qb nma_qb vss {cwire}
+Cw_pmb_qb pmb_qb vss {cwire}
+Cw_nmb_qb nmb_qb vss {cwire}
+Cw_ma_qb ma_qb vss {cwire}
 Cw_mb_qb mb_qb vss {cwire}
-Cw_ms_qb ms_qb vss {cwire}
-Cw_mf_qb mf_qb vss {cwire}
+Cw_pka_qb pka_qb vss {cwire}
+Cw_nka_qb nka_qb vss {cwire}
+Cw_pkb_qb pkb_qb vss {cwire}
+Cw_nkb_qb nkb_qb vss {cwire}
+Cw_psx_qb psx_qb vss {cwire}
+Cw_nsx_qb nsx_qb vss {cwire}
+Cw_psy_qb psy_qb vss {cwire}
+Cw_nsy_qb nsy_qb vss {cwire}
+Cw_phx_qb phx_qb vss {cwire}
+Cw_nhx_qb nhx_qb vss {cwire}
+Cw_nhr_qb nhr_qb vss {cwire}
+Cw_phr_qb phr_qb vss {cwire}
+Cw_phy_qb phy_qb vss {cwire}
+Cw_nhy_qb nhy_qb vss {cwire}
 Cw_x_qb x_qb vss {cwire}
-Cw_wx_qb wx_qb vss {cwire}
 Cw_y_qb y_qb vss {cwire}
-Cw_wy_qb wy_qb vss {cwire}
 Cw_t_qb t_qb vss {cwire}
 Cw_tb_qb tb_qb vss {cwire}
 Cw_s_qb s_qb vss {cwire}
+Cw_rst_qb rst_qb vss {cwire}
 Cw_eqs_q eqs_q vss {cwire}
 Cw_en_q en_q vss {cwire}
 Cw_rqs_q rqs_q vss {cwire}
@@ -716,6 +947,7 @@ Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_clkb_c clkb_c vss {cwire}
 Cw_clk_c clk_c vss {cwire}
+Cw_kg kg vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_dp dp vss {cwire}
 Cw_dn dn vss {cwire}

@@ -223,3 +223,38 @@ def test_node_cut():
         quadrature.node_cut(CELL, "det", ("a", "b", "vss"), ("tail",), "cmp", ("Nn_cmp",))
     with pytest.raises(ValueError):
         quadrature.node_cut(CELL, "det", ("a", "b", "out", "vss"), ("tail",), "cmp", ("Nn_inp",))
+
+
+@pytest.mark.parametrize("threshold", [-30e-3, 30e-3])
+def test_threshold_search_tells_the_side_of_a_miss(threshold):
+    decide, _ = comparator(threshold)
+    with pytest.raises(quadrature.FlipOutside) as caught:
+        quadrature.threshold_search(decide, -24e-3, 24e-3, 0.5e-3)
+    print(f"flip at {threshold * 1e3} mV: {caught.value}")
+    assert caught.value.side == ("above" if threshold > 0 else "below")
+
+
+GATED = CELL.replace("Np_ck2_i ckd_i ckb_i vdd vdd", "Np_ck2_i ckd_i ckb_i ckr_i vdd").replace(".ends det\n", """\
+Np_cr_i ckr_i rl_i vdd vdd pmos_lvt l=21n nfin=16
+Nn_lc_i rlb_i ckb_i nl_i vss nmos_lvt l=21n nfin=2
+Nn_ld_i nl_i a vss vss nmos_lvt l=21n nfin=2
+Cw_rlb_i rlb_i vss {cwire}
+Cw_ckr_i ckr_i vss {cwire}
+.ends det
+""")
+
+
+def test_input_slice_ties_stacked_devices_to_their_rails():
+    text = quadrature.input_slice(GATED, "det", "i", "slice_i")
+    print(text)
+    lines = text.splitlines()
+    assert "Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=16" in lines
+    assert "Nn_lc_i rlb_i ckb_i vss vss nmos_lvt l=21n nfin=2" in lines
+    names = [line.split()[0] for line in lines[1:-1]]
+    assert "Np_cr_i" not in names and "Nn_ld_i" not in names and "Cw_ckr_i" not in names
+    assert "Cw_rlb_i" in names
+
+
+def test_input_slice_needs_the_model_of_a_stacked_device():
+    with pytest.raises(ValueError):
+        quadrature.input_slice(GATED.replace("nl_i vss nmos_lvt", "nl_i vss unknown"), "det", "i", "slice_i")

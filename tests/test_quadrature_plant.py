@@ -1,5 +1,6 @@
 """Skew loop against the quadrature bench's plant"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,11 @@ import quadrature as bench  # noqa: E402
 from mqc import quadrature  # noqa: E402
 
 VDD = 0.7
+DETECTOR = ROOT / "spice" / "quad_detector.sp"
+
+# The driver's on resistance is taken as about 3k, as the detector's netlist
+# gives it.
+DRIVER_OHMS = 3e3
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +26,17 @@ def image(tmp_path_factory):
     return bench.compile_loop(tmp_path_factory.mktemp("icarus"))
 
 
-def plant(folder, untrimmed, offsets=(0.0, 0.0), threshold=-0.002):
+def corner_header(scale):
+    return f".param vdd=0.7\n.param rscale={scale}\n.param cscale={scale}\n"
+
+
+def ladder(scale=1.0):
+    """One averager's update at a corner whose R and C are both scaled."""
+    values = bench.averager_values(DETECTOR.read_text(), corner_header(scale))
+    return bench.ladder_update(DRIVER_OHMS, *values["a"])
+
+
+def plant(folder, untrimmed, offsets=(0.0, 0.0), threshold=-0.002, scale=1.0):
     """A plant with an ideal detector, apart from offsets on the A and B readings (V)."""
     delays = quadrature.trim_delays([0, 127], [80.0, 80.0 - 0.18 * 127])
     states = {}
@@ -29,7 +45,8 @@ def plant(folder, untrimmed, offsets=(0.0, 0.0), threshold=-0.002):
             spacing_a, spacing_b = quadrature.state_paths(sel, chop)
             states[(sel, chop)] = (spacing_a, spacing_b, VDD + offsets[0], VDD + offsets[1])
     path = folder / "plant.txt"
-    bench.plant_file(path, VDD, threshold, untrimmed, delays, states)
+    update = ladder(scale)
+    bench.plant_file(path, VDD, threshold, untrimmed, delays, states, {"a": update, "b": update})
     return path, delays
 
 
@@ -49,6 +66,49 @@ def test_loop_trims_a_known_skew(tmp_path, image, untrimmed):
 
     # the longer of the first two spacings decides pair 0 at chop 0
     assert decisions[(0, 0)] == int(untrimmed[0] > untrimmed[1])
+
+
+def test_old_wait_decides_first_the_wrong_way_at_ss(tmp_path, image):
+    # Spacings 3 and 0 differ by 7 ps untrimmed. Through the solve cycles of the
+    # first round the detector reads pair 3 at its old codes, and pair 0 then
+    # starts 0.04 ps from its threshold on the other side, so 8 cycles at
+    # ss_125c leave the averagers on the wrong side for its first decision.
+    untrimmed = (103.5, 99.0, 101.0, 96.5)
+    print(f"untrimmed {untrimmed}, ss_125c ladder (R and C +20 %)")
+    path, delays = plant(tmp_path, untrimmed, threshold=-0.25e-3, scale=1.2)
+    old = bench.compile_loop(tmp_path / "old", settle_cycles=8)
+    _, before = bench.run_loop(tmp_path / "old", old, path)
+    _, after = bench.run_loop(tmp_path, image, path)
+    for name, values in (("8 cycles", before), ("default", after)):
+        codes = tuple(values[f"trim_{phase}"] for phase in quadrature.PHASES)
+        print(f"{name}: {values['unsettled_first_decisions']} first and {values['unsettled_decisions']} of "
+              f"{values['decisions']} decisions unlike the settled plant's, {values['rounds']} rounds, codes {codes}")
+    assert before["unsettled_first_decisions"] >= 1
+    assert re.search(r"^unsettled decision in cycle \d+: sel 0 chop 0 first 1 ",
+                     (tmp_path / "old" / "vvp.log").read_text(), re.MULTILINE)
+    assert after["unsettled_decisions"] == 0
+    assert after["frozen"] == 1
+    codes = tuple(after[f"trim_{phase}"] for phase in quadrature.PHASES)
+    assert np.max(np.abs(quadrature.trimmed_spacings(untrimmed, delays, codes) - 100)) < 0.2
+
+
+def test_ladder_update_follows_the_step_response():
+    print("unit step into the ss_125c ladder from rest, against the two-pole response")
+    r1, c1, r2, c2 = bench.averager_values(DETECTOR.read_text(), corner_header(1.2))["a"]
+    assert (r1, c1, r2, c2) == pytest.approx((60e3, 120e-15, 120e3, 60e-15))
+    update, drive = bench.ladder_update(DRIVER_OHMS, r1, c1, r2, c2)
+    g1, g2 = 1 / (DRIVER_OHMS + r1), 1 / r2
+    fast, slow = np.roots([1, (g1 + g2) / c1 + g2 / c2, g1 * g2 / (c1 * c2)])
+    state = np.zeros(2)
+    for cycle in range(1, 41):
+        state = update @ state + drive
+        t = cycle * bench.REFERENCE_PERIOD
+        expected = 1 + (slow * np.exp(fast * t) - fast * np.exp(slow * t)) / (fast - slow)
+        assert state[1] == pytest.approx(expected, abs=1e-12)
+    assert state == pytest.approx([1, 1], abs=1e-4)
+    time_constants = bench.ladder_poles(0, r1, c1, r2, c2)
+    print(f"poles without the driver {1e9 * time_constants[0]:.2f} and {1e9 * time_constants[1]:.2f} ns")
+    assert time_constants == pytest.approx((3.6e-9, 14.4e-9))
 
 
 def test_garbled_plant_fails(tmp_path, image):
@@ -74,11 +134,13 @@ def test_comparator_search_runs_the_inputs_once(tmp_path, monkeypatch):
 
     monkeypatch.setattr(bench, "comparator_decisions", decisions)
     inputs = [(0.54, 0.53), (0.53, 0.54), (0.5315, 0.53)]
-    threshold, step, decided = bench.comparator_search(tmp_path, None, None, None, 0.53, inputs, VDD)
+    threshold, step, decided, miss = bench.comparator_search(tmp_path, None, None, None, 0.53, inputs, VDD,
+                                                             (-24e-3, 24e-3))
     print(f"{len(runs)} runs, threshold {1e3 * threshold:.2f} mV")
     assert threshold == pytest.approx(3.25e-3)
     assert step == pytest.approx(bench.THRESHOLD_STEP)
     assert decided == [0, 1, 1]
+    assert miss is None
     assert runs[0][1] == len(inputs) + 1
     assert all(size == 1 for _, size in runs[1:])
     assert len({folder for folder, _ in runs}) == len(runs)

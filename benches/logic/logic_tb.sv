@@ -29,6 +29,8 @@ module logic_tb;
     string       case_name = "";
     real         release_ps;
     int          seed = 7;
+    int          frozen_edges = 0;
+    int          frozen_awake = 0;
 
     always #(REF_PERIOD / 2.0) clk = ~clk;
 
@@ -58,6 +60,14 @@ module logic_tb;
         end
     end
 
+    // count edges where the detector is awake or selected while the skew loop is frozen
+    always @(posedge clk) begin
+        if (dut.skew_frozen === 1'b1) begin
+            frozen_edges++;
+            if (det_rst !== 1'b1 || sel !== 2'b00 || chop !== 1'b0) frozen_awake++;
+        end
+    end
+
     // count checks and cases
     task automatic check(input logic ok, input string what);
         if (ok !== 1'b1) begin
@@ -75,6 +85,7 @@ module logic_tb;
     task automatic end_case();
         check(plant.nsel_violations == 0, $sformatf("nsel changed %0d times while en was high", plant.nsel_violations));
         check(plant.preset_violations == 0, $sformatf("a preset tap was on with en high at %0d edges", plant.preset_violations));
+        check(frozen_awake == 0, $sformatf("det_rst low, sel or chop set at %0d edges of a frozen skew loop", frozen_awake));
     endtask
 
     function automatic string us(input real ps);
@@ -111,6 +122,8 @@ module logic_tb;
         #(20000.0);
         plant.nsel_violations = 0;
         plant.preset_violations = 0;
+        frozen_edges = 0;
+        frozen_awake = 0;
         @(negedge clk);
         rst_n = 1'b1;
         release_ps = $realtime;
@@ -292,6 +305,7 @@ module logic_tb;
 
     task automatic skew_case();
         real taken, worst, spacing, limit;
+        int  edges;
         logic [7:0] state;
         start_case("skew loop, detector offset 3 ps and common offset 0.8 ps");
         plant.offset_ps = 3.0;
@@ -323,6 +337,31 @@ module logic_tb;
         $display("  frozen %s after lock in %0d rounds: trims %0d %0d %0d %0d, spacings %0.2f %0.2f %0.2f %0.2f ps",
                  us($realtime - taken), state[5:2], trim_i, trim_q, trim_ib, trim_qb,
                  plant.spacing(0), plant.spacing(1), plant.spacing(2), plant.spacing(3));
+
+        // keep the detector asleep for 10 us of the frozen loop
+        edges = frozen_edges;
+        wait_cycles(2500);
+        check(frozen_edges - edges == 2500,
+              $sformatf("skew loop frozen at %0d of 2500 edges after the freeze", frozen_edges - edges));
+        check(det_rst === 1'b1 && sel === 2'b00 && chop === 1'b0,
+              $sformatf("detector not asleep 10 us after the freeze: det_rst %b sel %0d chop %b", det_rst, sel, chop));
+
+        // hold and release the loop, which must wake the detector and freeze again
+        write_reg(4'h3, 8'h01);
+        wait_cycles(3);
+        check(det_rst === 1'b1, "detector awake while the skew loop is held");
+        write_reg(4'h3, 8'h00);
+        wait_cycles(3);
+        check(det_rst === 1'b0 && dut.skew_running === 1'b1, "det_rst not released when the hold is cleared");
+        taken = $realtime;
+        state = 8'h00;
+        while (!state[1] && $realtime - taken < 60.0e6) begin
+            wait_cycles(25);
+            read_reg(4'hE, state);
+        end
+        check(state[1] === 1'b1 && det_rst === 1'b1, "skew loop not frozen again within 60 us of the release");
+        $display("  held and released: frozen again %s later, detector awake at %0d of %0d frozen edges",
+                 us($realtime - taken), frozen_awake, frozen_edges);
         plant.offset_ps = 0.0;
         plant.common_ps = 0.0;
         for (int k = 0; k < 4; k++) plant.skew_ps[k] = 0.0;

@@ -25,8 +25,15 @@ module mqc_plant (
     localparam real PUMP_STEP = 10.0;
     localparam real PRESET_STEP = 200.0;
     localparam real DRIFT_STEP = 500.0;
-    localparam real SETTLE_TIME = 30000.0;
     localparam real PRESET_OHMS = 1.0e3;
+
+    // Averager ladders of quad_detector, with about 3k of driver as its
+    // netlist gives, at the corner's rscale and cscale
+    localparam real DRIVER_OHMS = 3.0e3;
+    localparam real AVERAGER_R1 = 50.0e3;
+    localparam real AVERAGER_C1 = 100.0e-15;
+    localparam real AVERAGER_R2 = 100.0e3;
+    localparam real AVERAGER_C2 = 50.0e-15;
 
     // corner data, loaded by load_corner
     real    table_ghz [0:63];
@@ -60,13 +67,14 @@ module mqc_plant (
     int     preset_violations;
     int     fb_edges;
 
-    // detector state
+    // detector state, the averagers in picoseconds of spacing
     logic   en_s, det_rst_s, chop_s;
     logic [1:0] vsel_s, nsel_s, sel_s;
     logic [4:0] icp_s;
     logic [3:0] band_s;
     logic [6:0] trim_s [0:3];
-    real    change_ps;
+    real    update [0:5];
+    real    a1, a2, b1, b2;
     logic   decision;
 
     // load one corner's block-bench figures
@@ -75,6 +83,32 @@ module mqc_plant (
         table_ghz[4 * b + 1] = f30;
         table_ghz[4 * b + 2] = f40;
         table_ghz[4 * b + 3] = f50;
+    endtask
+
+    // Set the exact update of one averager over a reference cycle, x' = A x + B u,
+    // from the two real poles of its ladder.
+    task automatic set_averager();
+        real g1, g2, c1, c2, m00, m01, m10, m11, trace, root, fast, slow, e_fast, e_slow;
+        g1 = 1.0 / (DRIVER_OHMS + AVERAGER_R1 * rscale);
+        g2 = 1.0 / (AVERAGER_R2 * rscale);
+        c1 = AVERAGER_C1 * cscale;
+        c2 = AVERAGER_C2 * cscale;
+        m00 = -(g1 + g2) / c1;
+        m01 = g2 / c1;
+        m10 = g2 / c2;
+        m11 = -g2 / c2;
+        trace = m00 + m11;
+        root = $sqrt(trace * trace - 4.0 * (m00 * m11 - m01 * m10));
+        fast = 0.5 * (trace - root);
+        slow = 0.5 * (trace + root);
+        e_fast = $exp(fast * REF_PERIOD * 1.0e-12);
+        e_slow = $exp(slow * REF_PERIOD * 1.0e-12);
+        update[0] = (e_slow * (m00 - fast) - e_fast * (m00 - slow)) / (slow - fast);
+        update[1] = (e_slow - e_fast) * m01 / (slow - fast);
+        update[2] = (e_slow - e_fast) * m10 / (slow - fast);
+        update[3] = (e_slow * (m11 - fast) - e_fast * (m11 - slow)) / (slow - fast);
+        update[4] = 1.0 - update[0] - update[1];
+        update[5] = 1.0 - update[2] - update[3];
     endtask
 
     task automatic load_corner(input string name);
@@ -143,6 +177,7 @@ module mqc_plant (
                 // pump bench, signoff sim at ff_m40c: mean of up and down currents
                 pump_ua_1 = 6.850; pump_ua_16 = 108.09; pump_ua_31 = 206.76;
         end
+        set_averager();
     endtask
 
     // model the oscillator, pump and preset
@@ -225,14 +260,30 @@ module mqc_plant (
         return edge_b - edge_a;
     endfunction
 
-    function automatic logic detector_decision();
-        real a, b;
-        if (det_rst_s) return 1'b0;
-        a = spacing(sel_s);
-        b = spacing((sel_s + 1) % 4);
-        if (!chop_s) return (a - b + common_ps + offset_ps) > 0.0;
-        return (b - a - common_ps + offset_ps) > 0.0;
+    // The comparator offset splits between the two averagers, and the common
+    // offset follows the spacings through chop.
+    function automatic real averager_input(input logic side_b);
+        real first, second;
+        first = spacing(sel_s) + 0.5 * common_ps;
+        second = spacing((sel_s + 1) % 4) - 0.5 * common_ps;
+        if (side_b) return ((chop_s ? first : second) - 0.5 * offset_ps);
+        return ((chop_s ? second : first) + 0.5 * offset_ps);
     endfunction
+
+    // step the averagers over the cycle just ended, then compare; both hold in reset
+    task automatic step_detector();
+        real input_a, input_b, next;
+        if (det_rst_s) return;
+        input_a = averager_input(1'b0);
+        input_b = averager_input(1'b1);
+        next = update[0] * a1 + update[1] * a2 + update[4] * input_a;
+        a2 = update[2] * a1 + update[3] * a2 + update[5] * input_a;
+        a1 = next;
+        next = update[0] * b1 + update[1] * b2 + update[4] * input_b;
+        b2 = update[2] * b1 + update[3] * b2 + update[5] * input_b;
+        b1 = next;
+        decision = (a2 - b2) > 0.0;
+    endtask
 
     task automatic reset_state();
         now_ps = $realtime;
@@ -249,7 +300,6 @@ module mqc_plant (
         fb_edges = 0;
         nsel_violations = 0;
         preset_violations = 0;
-        change_ps = now_ps;
         decision = 1'b0;
     endtask
 
@@ -271,19 +321,17 @@ module mqc_plant (
         en_s = 1'b0; det_rst_s = 1'b1; chop_s = 1'b0;
         vsel_s = 2'b10; nsel_s = 2'b10; sel_s = 2'b00; icp_s = 5'd16; band_s = 4'd8;
         modulus = 20;
+
+        // start the averagers discharged, which reads as 400 ps
+        a1 = 400.0; a2 = 400.0; b1 = 400.0; b2 = 400.0;
         load_corner("tt_25c");
         reset_state();
     end
 
     // sample the logic just after each reference edge
     task automatic sample_controls();
-        logic changed;
         if (en_s && nsel != nsel_s) nsel_violations++;
         if (en && vsel != 2'b00) preset_violations++;
-        changed = (sel != sel_s) || (chop != chop_s) || (det_rst != det_rst_s)
-                  || (trim_i != trim_s[0]) || (trim_q != trim_s[1])
-                  || (trim_ib != trim_s[2]) || (trim_qb != trim_s[3]);
-        if (changed) change_ps = now_ps;
         if (!en) begin
             up = 1'b0;
             dn = 1'b0;
@@ -357,7 +405,7 @@ module mqc_plant (
                         if (dn) dn = 1'b0;
                         else up = 1'b1;
                     end
-                    if ($realtime - change_ps >= SETTLE_TIME) decision = detector_decision();
+                    step_detector();
                     dout <= #(100.0) decision;
                     next_ref_ps = next_ref_ps + REF_PERIOD;
                     #(0.001);

@@ -2,6 +2,8 @@
 
 `timescale 1ps/1ps
 module quadrature_plant (
+    input  logic       clk,
+    input  logic       det_rst,
     input  logic [6:0] trim_i,
     input  logic [6:0] trim_q,
     input  logic [6:0] trim_ib,
@@ -12,6 +14,7 @@ module quadrature_plant (
 );
 
     localparam int MIDDLE = 64;
+    localparam real END_MARK = 5432.0;
 
     // seed data, loaded by load
     real vdd;
@@ -22,7 +25,12 @@ module quadrature_plant (
     int  spacing_b [0:7];
     real origin_a [0:7];
     real origin_b [0:7];
+    real update_a [0:5];
+    real update_b [0:5];
     logic loaded = 1'b0;
+
+    // averager states, C1 and C2 of A and B
+    real a1, a2, b1, b2;
 
     // read the numbers in the order the bench writes them
     function automatic real next_number(input int handle, input string what);
@@ -45,7 +53,9 @@ module quadrature_plant (
             origin_a[state] = next_number(handle, "origin of A");
             origin_b[state] = next_number(handle, "origin of B");
         end
-        if (next_number(handle, "end mark") != 4321.0) $fatal(1, "plant file %s: wrong end mark", path);
+        for (int k = 0; k < 6; k++) update_a[k] = next_number(handle, "update of A");
+        for (int k = 0; k < 6; k++) update_b[k] = next_number(handle, "update of B");
+        if (next_number(handle, "end mark") != END_MARK) $fatal(1, "plant file %s: wrong end mark", path);
         $fclose(handle);
         loaded = 1'b1;
     endtask
@@ -56,15 +66,32 @@ module quadrature_plant (
                - (delay_ps[codes[k]] - delay_ps[MIDDLE]);
     endfunction
 
-    // averager voltages against the comparator threshold; 1 when A reads longer
-    function automatic logic decide(input int selected, input int chopped, input logic [3:0][6:0] codes);
+    // settled averager voltages of one state
+    function automatic real drive_a(input int selected, input int chopped, input logic [3:0][6:0] codes);
         int state;
-        real a, b;
         state = 2 * selected + chopped;
-        a = origin_a[state] - vdd / 400.0 * spacing(spacing_a[state], codes);
-        b = origin_b[state] - vdd / 400.0 * spacing(spacing_b[state], codes);
-        return (a - b) < threshold;
+        return origin_a[state] - vdd / 400.0 * spacing(spacing_a[state], codes);
     endfunction
+
+    function automatic real drive_b(input int selected, input int chopped, input logic [3:0][6:0] codes);
+        int state;
+        state = 2 * selected + chopped;
+        return origin_b[state] - vdd / 400.0 * spacing(spacing_b[state], codes);
+    endfunction
+
+    // decision of the settled averagers; 1 when A reads longer
+    function automatic logic decide(input int selected, input int chopped, input logic [3:0][6:0] codes);
+        return (drive_a(selected, chopped, codes) - drive_b(selected, chopped, codes)) < threshold;
+    endfunction
+
+    // start both averagers settled in one state
+    task automatic settle(input int selected, input int chopped, input logic [3:0][6:0] codes);
+        a1 = drive_a(selected, chopped, codes);
+        a2 = a1;
+        b1 = drive_b(selected, chopped, codes);
+        b2 = b1;
+        dout = (a2 - b2) < threshold;
+    endtask
 
     logic [3:0][6:0] codes;
     always @(*) begin
@@ -72,7 +99,28 @@ module quadrature_plant (
         codes[1] = trim_q;
         codes[2] = trim_ib;
         codes[3] = trim_qb;
-        dout = loaded ? decide(int'(sel), int'(chop), codes) : 1'b0;
+    end
+
+    initial dout = 1'b0;
+
+    // Step the averagers over the cycle that ends at this edge, with the
+    // controls that held through it, and let the comparator decide on the
+    // new state. In reset the drivers float and the comparator clock is off,
+    // so both hold. The charge that C1 and C2 still share through R2 then is
+    // left out.
+    always @(posedge clk) begin
+        real drive, next;
+        if (loaded && !det_rst) begin
+            drive = drive_a(int'(sel), int'(chop), codes);
+            next = update_a[0] * a1 + update_a[1] * a2 + update_a[4] * drive;
+            a2 = update_a[2] * a1 + update_a[3] * a2 + update_a[5] * drive;
+            a1 = next;
+            drive = drive_b(int'(sel), int'(chop), codes);
+            next = update_b[0] * b1 + update_b[1] * b2 + update_b[4] * drive;
+            b2 = update_b[2] * b1 + update_b[3] * b2 + update_b[5] * drive;
+            b1 = next;
+            dout <= (a2 - b2) < threshold;
+        end
     end
 
 endmodule

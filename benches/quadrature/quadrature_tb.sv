@@ -4,6 +4,7 @@
 module quadrature_tb;
 
     localparam real PERIOD = 4000.0;
+    localparam logic [2:0] DECIDE = 3'd3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -15,6 +16,12 @@ module quadrature_tb;
     string      path;
     int         cycles;
     logic [3:0][6:0] middle;
+    logic [3:0][6:0] codes;
+    int         cycle = 0;
+    int         calibration_cycles = 0;
+    int         decisions = 0;
+    int         unsettled = 0;
+    int         unsettled_first = 0;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -25,17 +32,34 @@ module quadrature_tb;
     );
 
     quadrature_plant plant (
-        .trim_i(trim_i), .trim_q(trim_q), .trim_ib(trim_ib), .trim_qb(trim_qb),
+        .clk(clk), .det_rst(det_rst), .trim_i(trim_i), .trim_q(trim_q), .trim_ib(trim_ib), .trim_qb(trim_qb),
         .sel(sel), .chop(chop), .dout(dout)
     );
+
+    // compare every decision the loop takes with the settled plant's
+    assign codes = {trim_qb, trim_ib, trim_q, trim_i};
+    always @(posedge clk) begin
+        if (frozen && calibration_cycles == 0) calibration_cycles = cycle;
+        if (enable) cycle++;
+        if (skew_loop.phase == DECIDE) begin
+            decisions++;
+            if (dout !== plant.decide(int'(sel), int'(chop), codes)) begin
+                unsettled++;
+                if (skew_loop.first) unsettled_first++;
+                $display("unsettled decision in cycle %0d: sel %0d chop %0d first %0d dout %0d", cycle, sel, chop,
+                         skew_loop.first, dout);
+            end
+        end
+    end
 
     initial begin
         if (!$value$plusargs("plant=%s", path)) $fatal(1, "no +plant=FILE");
         if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles=N");
         plant.load(path);
 
-        // print the plant's decisions at the untrimmed codes
+        // print the plant's decisions at the untrimmed codes, and start it settled at the first
         for (int k = 0; k < 4; k++) middle[k] = 7'd64;
+        plant.settle(0, 0, middle);
         for (int selected = 0; selected < 4; selected++)
             for (int chopped = 0; chopped < 2; chopped++)
                 $display("untrimmed sel %0d chop %0d dout %0d", selected, chopped,
@@ -50,6 +74,10 @@ module quadrature_tb;
         #1;
         $display("frozen = %0d", frozen);
         $display("rounds = %0d", rounds);
+        $display("calibration_cycles = %0d", calibration_cycles);
+        $display("decisions = %0d", decisions);
+        $display("unsettled_decisions = %0d", unsettled);
+        $display("unsettled_first_decisions = %0d", unsettled_first);
         $display("trim_i = %0d", trim_i);
         $display("trim_q = %0d", trim_q);
         $display("trim_ib = %0d", trim_ib);
