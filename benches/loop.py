@@ -816,7 +816,7 @@ def idle_top(netlist_text):
     """The top level with the counter's bit flip-flops left out.
 
     With the gate closed the count holds, so the eleven bit flip-flops (330 of
-    the IP's 1,290 transistors, each evaluated at every step) do not act on the
+    the IP's 1,532 transistors, each evaluated at every step) do not act on the
     loop. Their outputs (count) leave the port list. The detector stays whole,
     because with only its input inverters left their unloaded outputs stopped
     ngspice with "timestep too small" at tt_25c and ff_m40c.

@@ -209,8 +209,21 @@ the decision reverses, once with ``chop`` low and once with the averagers
 swapped, and keeps the mean of the two flip codes, which cancels the
 comparator's and the averagers' offsets. After all four pairs the trims are
 corrected together, so an offset common to all comparisons cancels too.
-Rounds repeat until no change is asked for, and the loop then freezes. To set
-the trims by hand, write 1 to SKEW and then the trim registers.
+Every decision waits 19 reference cycles (76 ns) after a change of ``sel``,
+``chop`` or a trim, five time constants of the averagers' slow pole at
+ss_125c with R and C +20 %. Rounds repeat until no change is asked for, and
+the loop then freezes. Once frozen it holds ``det_rst`` high, and the
+detector sleeps: its toggles stop, its comparator is not clocked, and it
+draws about 0.03 mW instead of 0.2 to 0.3 mW. Each phase sees the same load
+from the detector awake or asleep, so the trims hold. To follow drift, hold
+and release the skew loop. To set the trims by hand, write 1 to SKEW and then
+the trim registers.
+
+Each trim bit drives the gates of one local inverter on the IP's supply,
+which switches the plate of a binary-weighted MOS capacitor on the phase
+buffer's internal node through a second inverter. A trim line therefore
+carries no charge from the 2.5 GHz edges, and the logic's outputs can drive
+the lines directly.
 
 Changes from the published design
 ---------------------------------
@@ -290,9 +303,9 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``vco``, transistors
    * - Divider locked range, injection
      - 3.6 to 5.5 GHz
-     - 2.0 to 52.0 GHz
-     - 2.0 to 38.1 GHz
-     - 2.0 to 67.4 GHz
+     - 2.0 to 50.8 GHz
+     - 2.0 to 38.3 GHz
+     - 2.0 to 65.8 GHz
      - ``divider``, transistors (2.0 GHz is the sweep's floor)
    * - Runs with the undesired divider mode
      - 0
@@ -302,15 +315,15 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``divider``, transistors
    * - Quadrature spacing error after trim, worst of 16 seeds and two cases
      - ≤ 2.0 ps (1.0 ps stretch)
-     - 0.64 ps
-     - 0.72 ps
-     - 0.51 ps
+     - 0.82 ps
+     - 0.85 ps
+     - 0.59 ps
      - ``quadrature``, transistors with the logic's codes
    * - Quadrature spacing error before trim
      -
-     - 5.88 ps
-     - 7.47 ps
-     - 4.53 ps
+     - 4.03 ps
+     - 5.19 ps
+     - 3.24 ps
      - ``quadrature``, transistors
    * - Reference spur
      - ≤ −35 dBc
@@ -368,42 +381,43 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``model``, estimate
    * - PFD phase error, last five of ten cycles after a 20 ps step
      - ≤ 10 ps
-     - 2.29 ps
-     - 3.05 ps
-     - 1.16 ps
+     - 5.22 ps
+     - 7.34 ps
+     - 1.78 ps
      - ``loop``, transistors
    * - Step response, transistors against the model, each the difference
        of runs with and without the step
      - ≤ 20 %
-     - 0.84 %
+     - 1.39 %
      - 2.23 %
-     - 2.46 %
+     - 2.37 %
      - ``loop``, transistors and the behavioural loop
-   * - Supply power of the locked IP at 5 GHz, detector in reset
+   * - Supply power of the locked IP at 5 GHz, detector asleep
      - ≤ 20 mW at tt
-     - 1.98 mW
-     - 1.44 mW
-     - 2.88 mW
+     - 1.97 mW
+     - 1.43 mW
+     - 2.86 mW
      - ``loop``, transistors
-   * - Detector power
-     - 
-     - 0.21 mW
-     - 0.18 mW
-     - 0.26 mW
+   * - Detector power running, and asleep
+     -
+     - 0.25, 0.027 mW
+     - 0.22, 0.029 mW
+     - 0.31, 0.033 mW
      - ``detector``, transistors
    * - Phase buffers, VCO buffer and divider
      -
-     - 95, 11, 7 µW
-     - 93, 10, 6 µW
-     - 103, 15, 8 µW
+     - 91, 11, 7 µW
+     - 90, 10, 6 µW
+     - 97, 15, 9 µW
      - ``divider``, transistors
 
 The figures are from CI's run of ``.ci/run`` on a clean clone of commit
-d33a1db (see the README's sign-off state). The random jitter, its sources and
+60d619e (see the README's sign-off state). The random jitter, its sources and
 the FoM are in a section of their own, and the other ratios in the next.
 
-The loop bench holds the detector in reset, as it is until the skew loop
-starts, so the detector's own power comes from the detector bench. Its
+The loop bench runs the detector asleep, as the logic holds it once the skew
+loop has frozen, so its power is that of the IP in use. The detector bench
+gives the detector's power while it runs and while it sleeps. The loop bench's
 transistor runs leave out the counter's eleven bit flip-flops, which hold the
 count while the gate is closed. Against the whole IP (``make loop-whole``)
 the ten phase errors moved by 0.012 ps at most and the power by less than
@@ -418,7 +432,7 @@ transient shows the model's cold start with the logic at tt_25c, lock at
 N = 20, the write of N = 16 and the lock there, and below it the step
 response of the ``loop`` bench's transistor runs against the behavioural
 loop's, each the difference of its runs with and without the 20 ps step. Both
-are drawn by ``scripts/plots.py`` from the CI run on d33a1db.
+are drawn by ``scripts/plots.py`` from the CI run on 60d619e.
 
 The lock detector flags lock after two 32-cycle windows with exactly 32
 feedback edges, which can come while the phase error at the PFD is still
@@ -556,11 +570,11 @@ and d33a1db read 1.84 and 1.74 ps, because the impulse sensitivity came out
      - −78.1 dBc/Hz
      - −77.7 dBc/Hz
      - −80.0 dBc/Hz
-   * - FoM, with the power of the locked IP and the detector
+   * - FoM, with the power of the locked IP
      -
-     - −229.5 dB
-     - −229.4 dB
-     - −230.2 dB
+     - −230.0 dB
+     - −229.9 dB
+     - −230.6 dB
 
 The ring sets most of the total. At tt_25c its thermal noise is 86 % of the
 variance, the pump 10 %, the filter resistor 2 % and the ring's flicker noise
@@ -571,8 +585,8 @@ total still meets 4 ps and the 3 ps stretch at every corner, because the
 shares add up linearly to 3.5 ps while the sources add as variances.
 
 The FoM is 10·log10((jitter/1 s)²·(power/1 mW)), with the ``loop`` bench's
-power of the locked IP and the ``detector`` bench's power added at the same
-corner.
+power of the locked IP at the same corner, the detector asleep as it is in
+lock (CI's run on 60d619e).
 
 Every point at which the noise budget holds the ring is judged before its
 noise is summed: its free nodes must lie within 30 mV of the free-running
@@ -607,53 +621,82 @@ to every comparison.
      - ss_125c
      - ff_m40c
    * - Worst spacing error after trim, 16 seeds and two cases
-     - 0.644 ps
-     - 0.717 ps
-     - 0.514 ps
+     - 0.820 ps
+     - 0.853 ps
+     - 0.594 ps
+   * - Spacing error after trim, σ over the seeds, and 3σ
+     - 0.250, 0.751 ps
+     - 0.320, 0.961 ps
+     - 0.194, 0.581 ps
    * - Worst spacing error before trim (code 64)
-     - 5.879 ps
-     - 7.469 ps
-     - 4.526 ps
+     - 4.034 ps
+     - 5.185 ps
+     - 3.236 ps
    * - Seeds frozen by ``mqc_skew_loop``
      - 16 of 16
      - 16 of 16
      - 16 of 16
+   * - Comparator offset, σ over the seeds
+     - 2.44 mV, 1.39 ps
+     - 2.78 mV, 1.67 ps
+     - 2.40 mV, 1.31 ps
+   * - Seeds whose comparator flip lies beyond the trim's reach
+     - 0
+     - 0
+     - 0
    * - Case ``duty_offset``: duty offset on one buffer, error after trim
-     - 0.55 %, 0.188 ps
-     - 0.77 %, 0.166 ps
-     - 0.41 %, 0.016 ps
+     - 0.52 %, 0.016 ps
+     - 0.73 %, 0.171 ps
+     - 0.39 %, 0.005 ps
    * - Case ``common_offset``: comparator offset, error after trim
-     - −3.29 ps, 0.000 ps
-     - −3.76 ps, 0.167 ps
-     - −3.13 ps, 0.000 ps
+     - −3.57 ps, 0.000 ps
+     - −3.76 ps, 0.000 ps
+     - −3.13 ps, 0.002 ps
    * - Detector residual after chopping, σ (worst) over the seeds
-     - 0.152 (0.389) ps
-     - 0.268 (0.728) ps
-     - 0.151 (0.344) ps
-   * - Trim step at code 64
-     - 0.200 ps
+     - 0.211 (0.608) ps
+     - 0.291 (0.785) ps
+     - 0.143 (0.417) ps
+   * - Largest trim step over the table's codes
+     - 0.193 ps
+     - 0.192 ps
      - 0.194 ps
-     - 0.202 ps
 
-Two estimates outside the bench complete the budget. ``make
-detector-matching`` runs the detector alone on exact spacings over 12 seeds:
-its reading error after chopping is 0.26 ps σ at tt_25c and 0.36 ps at
-ss_125c. ``make comparator-noise`` estimates the comparator's input-referred
-noise from ``.noise`` at its integration bias: 0.16, 0.19 and 0.15 ps at
-tt_25c, ss_125c and ff_m40c. The averager's own kT/C noise, about 0.23 ps a
-decision, is not in the bench. The bench's comparator is noiseless, as every
-ngspice device is in transient.
+These figures are from CI's run on commit 60d619e, on the schematic. The
+plant that the skew loop runs against carries both averagers' two poles at
+the corner's R and C and the seed's measured driver resistance, and the
+comparator's threshold is searched over every code that the trim can reach.
+Sixteen draws say little about the tail, so the σ and 3σ of the trimmed
+spacing error are printed beside the worst seed.
+
+Three estimates outside the bench complete the budget, all on the
+schematic. ``make detector-matching`` runs the detector alone on exact
+spacings over 12 seeds: its reading error after chopping is 0.185, 0.270 and
+0.142 ps σ at tt_25c, ss_125c and ff_m40c (0.207, 0.285 and 0.155 ps with
+doubled wires). ``make comparator-offset`` draws the comparator alone 64
+times: 2.69, 3.00 and 2.63 mV σ, at worst 6.6 mV, so four sigma is about 7 ps
+of spacing difference at ss_125c against about 25 ps that the trim reaches
+either side of code 64. ``make comparator-noise`` estimates the comparator's
+input-referred noise from ``.noise`` at its integration bias: 0.110, 0.139
+and 0.098 ps. The averager's own kT/C noise, about 0.23 ps a decision, is not
+in the bench. The bench's comparator is noiseless, as every ngspice device
+is in transient.
+
+``make trim-sweep`` measures the phase buffer's rising-edge delay at every
+code through the bench's bit drivers. The largest step is 0.193, 0.193 and
+0.195 ps at tt_25c, ss_125c and ff_m40c (0.193, 0.192 and 0.195 ps with
+doubled wires), the range is 23.1, 21.1 and 24.0 ps, and no step is
+negative. These are the working-tree runs that led to 60d619e, on the
+schematic.
 
 The whole skew loop on transistors, with ``mqc_skew_loop`` in d_cosim, is
-``make skew-loop``. It needs about 9 µs of reference time at about 23 s of
-CPU a nanosecond, so it has not been run to the freeze. A run of its first
-100 ns at tt_25c for seed s01 (2,326 s of CPU) read two decisions: at 50 ns
-with sel 0 and chop 0 the detector said spacing A was longer, as the
-transistor decision of the quadrature bench does at the middle codes, and at
-86 ns, with trim_q raised to 65, the decision reversed.
+``make skew-loop``. With the 19-cycle wait the loop needs 4 to 73 µs of
+reference time at tt_25c (the quadrature bench's Icarus runs), at about 23 s
+of CPU a nanosecond, so it has not been run to the freeze. A run of its
+first 100 ns at tt_25c for seed s01 with the earlier detector and phase
+buffer read two decisions that agreed with the quadrature bench's.
 
 The error left after trim is set by the detector's reading error that
-chopping does not remove (the residual below) and by the trim step of about
+chopping does not remove (the residual above) and by the trim step of about
 0.2 ps.
 
 Divider locking range
@@ -749,16 +792,16 @@ worst paths are in the logic's guide (``doc/logic.rst``).
      - slow corner
      - fast corner
    * - Worst setup slack at 4000 ps, 5 % derate
-     - 245.24 ps
-     - 534.48 ps
+     - 222.97 ps
+     - 521.44 ps
    * - Worst hold slack, 5 % derate
-     - 53.06 ps
-     - 17.49 ps
+     - 53.18 ps
+     - 14.59 ps
    * - Route violations (DRC markers and antenna nets)
      - 0
      -
    * - Cells with a timing view, and their area
-     - 3,473 cells, 406.37 µm²
+     - 3,588 cells, 418.05 µm²
      -
 
 .. image:: plots/routed_logic.png
@@ -771,24 +814,49 @@ double the estimated wire load on every local net, from 0.15 fF to 0.3 fF.
 ``make wires2x`` reruns every bench at the three corners that way and
 writes the table in ``doc/wires2x.rst`` from the two runs that it names.
 
-The 0.15 fF figures are those of CI's run on commit ae1670e and the 0.3 fF
-figures those of ``make wires2x`` on the same commit, both on the
-schematic. Most margins shrink a little: the highest VCO frequency falls by
-about 0.35 GHz, the divider's top end by about 17 %, the spur rises by 3 to
-4 dB, the jitter estimate by 0.04 to 0.23 ps and the loop's phase error by
-about 2 ps, and every one of those rows is still met. Three rows are not:
+The quadrature path was rerun this way on commit 60d619e, with its
+0.15 fF figures from CI's run on the same commit (``scripts/wires2x.py
+--benches quadrature detector divider --out doc/wires2x_quadrature.rst``,
+which is what ``make wires2x`` runs for those benches), on the schematic.
+The detector and divider rows hold there too:
 
-- ``quadrature`` at ss_125c reads 4.73 ps (0.72 ps at 0.15 fF). The
-  detector's reading error after chopping grows to 2.3 ps σ over the seeds,
-  and the skew loop balances the readings, so the spacings keep it. This is
-  open in ``signoff/pending``.
-- ``quadrature`` at ff_m40c gave no figure, because ngspice stopped with
-  "timestep too small" in one seed's detector deck. At tt_25c the row reads
-  0.54 ps.
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
 
-Every row at every corner, with its margin at both loads, is in
-``doc/wires2x.rst``, which the make target generates. Those runs predate the
-band bank's move and the step comparison by difference.
+   * - Figure (``quadrature`` bench, transistors), 0.15 fF and 0.3 fF
+     - tt_25c
+     - ss_125c
+     - ff_m40c
+   * - Worst spacing error after trim (≤ 2.0 ps, stretch 1.0 ps)
+     - 0.820, 0.753 ps
+     - 0.853, 0.893 ps
+     - 0.594, 0.719 ps
+   * - Spacing error after trim, 3σ over the seeds
+     - 0.751, 0.747 ps
+     - 0.961, 0.959 ps
+     - 0.581, 0.583 ps
+   * - Detector residual after chopping, σ over the seeds
+     - 0.211, 0.195 ps
+     - 0.291, 0.295 ps
+     - 0.143, 0.135 ps
+   * - Seeds frozen, threshold misses
+     - 16, 0 and 16, 0
+     - 16, 0 and 16, 0
+     - 16, 0 and 16, 0
+
+The row and its stretch hold at every corner with doubled wires. Before the
+detector's deck and toggle were mended, the row read 4.73 ps at ss_125c and
+gave no figure at ff_m40c with doubled wires (``make wires2x`` on ae1670e).
+
+The other benches were last run with doubled wires on commit ae1670e, before
+the band bank's move, the step comparison by difference and the present
+detector and phase buffer; their table is ``doc/wires2x.rst``. On those runs
+most margins shrank a little: the highest VCO frequency fell by about
+0.35 GHz, the divider's top end by about 17 %, the spur rose by 3 to 4 dB,
+the jitter estimate by 0.04 to 0.23 ps and the loop's phase error by about
+2 ps, and every one of those rows was still met. Rerunning them on the
+present design is listed in ``signoff/pending``.
 
 The loop bench was rerun once at each corner with doubled wires
 (``signoff sim signoff/magquadclock.toml loop --corner CORNER --at
@@ -836,8 +904,10 @@ signoff does not take the change, so the script reruns the deck that signoff
 wrote with only the two scale parameters changed and marks those rows as its
 own rerun. Every row of every run that gave a figure is met. The
 ``quadrature`` bench was not run at the passive crossings, because each run
-takes about 1,500 CPU seconds, and stays in ``signoff/pending``. The
-detector's own bench covers the detector there.
+takes about 1,300 CPU seconds, and stays in ``signoff/pending``. The
+detector and the phase buffer were redesigned after these runs (60d619e),
+so their crossing rows (``detector`` and ``divider`` benches) are from the
+earlier cells, and rerunning them is listed there too.
 
 The model bench at the passive crossings gives the loop and the jitter
 estimate there:
@@ -894,7 +964,7 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-CI's run on commit d33a1db met every row of the specification and every row
+CI's run on commit 60d619e met every row of the specification and every row
 of the project's own at the three corners. The project's own shortfalls and
 the design review's findings not yet repaired are listed in
 ``signoff/pending``, which CI prints, each with its run.

@@ -655,3 +655,57 @@ that the same slip is not made twice.
        pole with the driver's resistance), which leaves 0.8 % of a step. No
        first decision then goes the wrong way, and the codes equal those of
        a plant that answers at once.
+   * - ``quadrature`` bench, detector deck with doubled wires
+     - With every wire load doubled the detector's reading error after
+       chopping read 2.3 ps σ at ss_125c. The toggles were not the cause: the
+       reading window opened 100 ps after each ``sel`` edge, and at 0.3 fF
+       the one-fin select decoders brought the enable edge 86 ps late, so the
+       multiplexer's glitch ran about 140 ps into the window and read
+       averager A 13 ps long for each select bit (2.5 ps σ on seeds s15, s01
+       and s02). The detector's own matching there was 0.39 ps σ.
+     - The window opens 200 ps after the edge, and the old detector then
+       read 0.18 ps σ on those seeds. The toggles were redesigned as well
+       (below).
+   * - ``quad_detector``, toggle with a ratioed slave write
+     - The slave was written by NMOS stacks against its own cross-coupled
+       pull-ups. With the toggles running the loop bench's transistor runs
+       stopped at ff_m40c 0.25 ns after release, on a step in which ckd rose
+       0.14 V, x was pulled from 0.63 to 0.17 V against its latch pull-up, the
+       write stack's floating node sat at −0.11 V and x was kicked above the
+       supply. The same write set the toggle's share of the matching.
+     - Both toggle stages are clocked inverters with clocked keepers, built
+       once for x and once for y, with the data devices at the rails. No node
+       is written against a latch.
+   * - ``quad_detector``, first cut of the new toggle
+     - When rst rose the slave opened before the master was reset, and the
+       glitch ran down the release chain, so the qb XOR read 193 ps. A second
+       cut left only 3 to 6 ps of release margin.
+     - rst stops ckd through a NOR behind a latch that is open only while the
+       phase is low, and the slave is reset through its keepers. The release
+       has 27 to 34 ps to spare at ss_125c with 0.3 fF.
+   * - ``quadrature`` bench, detector deck at ff_m40c
+     - Runs stopped at node i 13 to 15 ps into the run while the stack and
+       decoder nodes started at 0 V, and later on 2 ps steps (13 of 16 seeds).
+     - Every logic and stack node has a start state, and the deck takes
+       1.5 ps steps. The 2 ps step of the earlier entry is no longer used.
+   * - ``detector`` bench and ``make detector-matching`` at ff_m40c
+     - The new detector stopped with "timestep too small" at 2 ps (trap and
+       gear), and in the start-up case with trap at 1.5 ps.
+     - Gear at 1.5 ps.
+   * - ``quad_detector``, 24-fin multiplexers
+     - The enable gates could not hold their nodes against the kick after a
+       ``sel`` edge, and the deck stopped at ff_m40c.
+     - The multiplexers stay at 16 fins.
+   * - ``quad_detector``, comparator offset
+     - With a 16-fin input pair and a 4-fin latch the offset was 6.0 to
+       7.0 mV σ over 64 draws (worst 16.4 mV at ss_125c), so four sigma was
+       about 17 ps of spacing difference at ss_125c.
+     - A 64-fin pair and a 16-fin latch: 2.6 to 3.0 mV σ (worst 6.6 mV), four
+       sigma about 7 ps at ss_125c. The noise fell to 0.10 to 0.14 ps.
+   * - ``loop`` bench with the detector running
+     - The new detector with its toggles running still stops the 2.5 ps
+       transistor runs (1.16 ns in at ff_m40c, 4.23 ns at tt_25c), on its own
+       fast output and XOR edges, where floating stack nodes are kicked past
+       the rails. It runs through at 1.5 ps steps.
+     - The detector sleeps once the skew loop freezes, and the loop bench runs
+       it asleep, the state in lock.

@@ -122,7 +122,8 @@ ngspice's ``d_cosim`` maps Icarus ports in declaration order.
    * - ``det_rst``
      - out
      - 1
-     - Detector toggle reset, high until the skew loop starts
+     - Detector reset, high until the skew loop starts and again once it
+       freezes, when the detector sleeps
    * - ``locked``
      - out
      - 1
@@ -236,8 +237,10 @@ reverses, first with ``chop`` low and then with ``chop`` high, and takes the
 flip code as the mean of the two codes either side of the reversal. The mean
 of the two flip codes cancels the comparator and averager offsets that
 chopping reverses. After every change of ``sel``, ``chop`` or a trim the
-loop waits 8 cycles for the averagers and reads the decision one cycle
-later, because the comparator's output is registered.
+loop waits 19 cycles (76 ns) for the averagers and reads the decision one
+cycle later, because the comparator's output is registered. The wait is five
+time constants of the averagers' slow pole at ss_125c with R and C +20 %
+(14.9 ns with the driver's resistance).
 
 Once all four pairs are measured, the trims are corrected together. An offset
 common to all four comparisons shifts every pair's null alike, and the
@@ -248,6 +251,12 @@ The correction also leaves the mean of the four trims unchanged, to within
 rounding. Rounds repeat until a round asks for no change, or for at most
 eight rounds, and the loop then freezes. A new lock starts it again from the
 codes it holds.
+
+Once frozen the loop holds ``det_rst`` high, ``sel`` at 0 and ``chop`` low,
+and the detector sleeps: its toggles stop and its comparator is not clocked.
+Its switching would otherwise add supply current and a kick on the sampling
+phases while the trims no longer change. To follow drift, hold and release
+the skew loop (SKEW register) or let a new lock start it again.
 
 Registers
 ---------
@@ -353,12 +362,13 @@ closes the loop with the PFD, the pump into R1 and C1 of the loop filter
 counter on VCO/2, whose counts are truncated as the counter's are. Edges are
 placed to 1 fs. The detector model takes the four spacings from each
 phase's skew and trim step, adds a comparator offset that chopping reverses
-and a common offset that it does not, and holds its previous decision until
-30 ns after any change. The trim steps of 0.18 to 0.21 ps are an estimate
+and a common offset that it does not. Its two averagers settle through the
+detector's two-pole ladder at the plant corner's R and C, with about 3 kΩ of
+driver. The trim steps of 0.18 to 0.21 ps are an estimate
 from the ``phase_buffer`` netlist and its trim sweeps at ss_125c.
 
 The results below are from the ``logic`` bench in CI's run on commit
-d33a1db, on the behavioural plant (model, not transistors).
+60d619e, on the behavioural plant (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -394,9 +404,11 @@ d33a1db, on the behavioural plant (model, not transistors).
      - Loss of lock 0.92 µs after the fault
    * - Skew loop, comparator offset 3 ps, common offset 0.8 ps, phase skews
        up to 2.6 ps
-     - Frozen after two rounds, 8.9 µs after lock. Spacings 100.03, 99.91,
-       99.87 and 100.19 ps, within the 0.31 ps allowed (largest trim step
-       plus 0.1 ps).
+     - Frozen after three rounds, 29.1 µs after lock. Spacings 100.03,
+       99.91, 100.05 and 100.01 ps, within the 0.31 ps allowed (largest trim
+       step plus 0.1 ps). ``det_rst`` high, ``sel`` 0 and ``chop`` low at
+       every one of 2,514 frozen edges; after a hold and a release the loop
+       freezes again 9.1 µs later.
    * - Register write and read
      - Reset values, read-back, overrides and trim hold as in the map
    * - Reset during the band search
@@ -413,7 +425,7 @@ three cycles after release. It prints ``unknown_outputs = 0``.
 
 The planted slip ``tests/faults/band_search_compare.patch`` makes the band
 search keep a bit when the count is below the target. With it applied, the
-bench reports 23 failed checks.
+bench reports 30 failed checks.
 
 Physical implementation
 -----------------------
@@ -469,16 +481,16 @@ The SDC is written in ps and fF, as the platform's Liberty is.
      - slow corner
      - fast corner
    * - Worst setup slack
-     - 245.24 ps
-     - 534.48 ps
+     - 222.97 ps
+     - 521.44 ps
    * - Worst hold slack
-     - 53.06 ps
-     - 17.49 ps
+     - 53.18 ps
+     - 14.59 ps
    * - Route violations (DRC markers and antenna nets)
      - 0
      -
    * - Cells with a timing view, and their area
-     - 3,473 cells, 406.37 µm²
+     - 3,588 cells, 418.05 µm²
      -
 
 The worst setup path runs from ``reg_addr`` to ``reg_rdata`` through the

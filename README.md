@@ -39,7 +39,7 @@ loads (0.15 fF a net), and the logic's are from its routed layout. Each row
 names its bench and whether it comes from the transistors, the model or the
 layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
 --corner CORNER`. The figures are those of CI's run of `.ci/run` on a clean
-clone of commit d33a1db. The datasheet, `doc/datasheet.rst`, has the phase
+clone of commit 60d619e. The datasheet, `doc/datasheet.rst`, has the phase
 noise by source, the other ratios, the quadrature, locking-range, duty cycle,
 logic, doubled-wire and crossing results.
 
@@ -48,11 +48,13 @@ logic, doubled-wire and crossing results.
 | lowest VCO frequency, any band | ≤ 4.0 GHz | 2.78 GHz | 2.08 GHz | 3.71 GHz | `vco`, transistors |
 | highest VCO frequency, any band | ≥ 5.0 GHz | 6.46 GHz | 5.36 GHz | 7.37 GHz | `vco`, transistors |
 | least overlap of adjacent bands | ≥ 20 % | 57.0 % | 45.7 % | 67.7 % | `vco`, transistors |
-| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 52.0 GHz | 2.0 to 38.1 GHz | 2.0 to 67.4 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
+| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 50.8 GHz | 2.0 to 38.3 GHz | 2.0 to 65.8 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
 | runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
-| duty cycle at the divider and at the phase-buffer outputs | | 49.5, 47.5 % | 49.2, 49.2 % | 49.7, 46.5 % | `divider`, transistors |
-| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps | 0.64 ps | 0.72 ps | 0.51 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes |
-| quadrature spacing error before trim | | 5.88 ps | 7.47 ps | 4.53 ps | `quadrature`, transistors |
+| duty cycle at the divider and at the phase-buffer outputs | | 49.5, 48.3 % | 49.2, 49.9 % | 49.7, 47.4 % | `divider`, transistors |
+| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps | 0.82 ps | 0.85 ps | 0.59 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes |
+| quadrature spacing error after trim, 3σ over the seeds | | 0.75 ps | 0.96 ps | 0.58 ps | `quadrature`, transistors |
+| quadrature spacing error after trim, 0.3 fF wires | ≤ 2.0 ps | 0.75 ps | 0.89 ps | 0.72 ps | `quadrature`, transistors, `make wires2x` on 60d619e |
+| quadrature spacing error before trim | | 4.03 ps | 5.19 ps | 3.24 ps | `quadrature`, transistors |
 | reference spur | ≤ −35 dBc | −63.9 dBc | −65.4 dBc | −61.2 dBc | `pump`, transistors |
 | PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
 | PFD and pump static offset | | −2.3 ps | −3.0 ps | −1.2 ps | `pfd`, transistors |
@@ -74,26 +76,27 @@ logic, doubled-wire and crossing results.
 | bandwidth after trim at N = 16 and 18 | 15 to 25 MHz | 19.4, 18.4 MHz | 19.6, 19.0 MHz | 17.4, 18.4 MHz | `model`, sampled loop model |
 | peaking after trim at N = 16 and 18 | ≤ 1.5 dB | 0.54, 0.56 dB | 0.43, 0.44 dB | 0.79, 0.76 dB | `model`, sampled loop model |
 | integrated random jitter, 10 kHz to 100 MHz | ≤ 4 ps | 2.27 ps | 2.66 ps | 1.74 ps | `model`, estimate from impulse sensitivity and .noise |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 2.29 ps | 3.05 ps | 1.16 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 5.22 ps | 7.34 ps | 1.78 ps | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 0.84 % | 2.23 % | 2.46 % | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
-| supply power of the locked IP at 5 GHz, detector in reset | ≤ 20 mW | 1.98 mW | 1.44 mW | 2.88 mW | `loop`, transistors (the limit is at tt_25c) |
-| detector power | | 0.21 mW | 0.18 mW | 0.26 mW | `detector`, transistors |
+| step response, transistors against the model | ≤ 20 % | 1.39 % | 2.23 % | 2.37 % | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
+| supply power of the locked IP at 5 GHz, detector asleep | ≤ 20 mW | 1.97 mW | 1.43 mW | 2.86 mW | `loop`, transistors (the limit is at tt_25c) |
+| detector power running, and asleep | | 0.25, 0.027 mW | 0.22, 0.029 mW | 0.31, 0.033 mW | `detector`, transistors |
+| detector holds with rst high | 1 | 1 | 1 | 1 | `detector`, transistors |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 18, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 | logic route violations after the OpenROAD flow | 0 | 0 | | | `flow`, routed layout of the logic |
-| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 245.24, 17.49 ps | | | `flow`, routed layout with extracted parasitics |
-| logic cells and area | | 3,473, 406.37 µm² | | | `flow`, routed layout |
+| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 222.97, 14.59 ps | | | `flow`, routed layout with extracted parasitics |
+| logic cells and area | | 3,588, 418.05 µm² | | | `flow`, routed layout |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
 silent in transient. The impulse-sensitivity extraction resolves it to about
 3 %: a shift of 1 to 2 µV in the bias point moved it by that much. The reference is taken as noiseless, and the VCO
 buffers, dividers and phase buffers are not in it. The FoM of the locked IP,
-10·log10((jitter/1 s)²·(power/1 mW)), with the detector's power added, is
-−229.5 dB at tt_25c, −229.4 dB at ss_125c and −230.2 dB at ff_m40c, computed
-here from the `model` bench's jitter and the `loop` and `detector` benches'
-power at the same corner.
+10·log10((jitter/1 s)²·(power/1 mW)), with the detector asleep as it is in
+lock, is −230.0 dB at tt_25c, −229.9 dB at ss_125c and −230.6 dB at ff_m40c,
+computed here from the `model` bench's jitter and the `loop` bench's power at
+the same corner.
 
 The whole IP on transistors takes about 25 to 35 s of CPU for each
 nanosecond of simulated time, so a settling run of several hundred
@@ -115,8 +118,8 @@ same way from two runs. The phase error, divider count, first correction and
 power come from the run with the step.
 
 The transistor runs leave out the counter's eleven bit flip-flops (330 of the
-IP's 1,290 transistors), because the count holds while the gate is closed, and
-the detector is held in reset. The counter's input inverter, gate
+IP's 1,532 transistors), because the count holds while the gate is closed, and
+the detector sleeps, as the logic holds it once the skew loop has frozen. The counter's input inverter, gate
 synchroniser and clock gate stay, so ck2 carries its real load. Against a run with
 the whole IP, as `make loop-whole` makes it, every one of the ten phase errors
 came within 0.012 ps and the power within 1 µW at the three corners, and the
@@ -133,35 +136,35 @@ whole IP's transistor runs took about 60 % more CPU.
 ![Routed control logic](doc/plots/routed_logic.png)
 
 The tuning curves and the lock transient are made by `scripts/plots.py` from
-the `vco`, `model` and `loop` runs at tt_25c of CI's run on d33a1db, the
+the `vco`, `model` and `loop` runs at tt_25c of CI's run on 60d619e, the
 locking ranges by the same script from its `divider` runs at the three
 corners, and the phase noise by `python -m mqc.noise --plot` from the noise
 budget of its `model` run at tt_25c. The routed logic is drawn by `make flow`
-(`scripts/plot_routed_logic.py`) from the flow's final GDS.
+(`scripts/plot_routed_logic.py`) from the flow's final GDS; the picture is of
+the logic as routed in CI's run on d33a1db, before the skew loop's wait and
+sleep were added.
 
 ## Sign-off state
 
-CI's run of `.ci/run` on a clean clone of commit d33a1db, with shared/
+CI's run of `.ci/run` on a clean clone of commit 60d619e, with shared/
 beside it and an empty HOME, ended `SIGNOFF PASS` (exit 0). The lock check
-passed, all 39 rows (the specification's 30 and the project's own) were met
-at every corner, the four planted faults were caught, 390 tests passed with
-one listed miss, and CI took 27 minutes on 8 cores. The stretch rows are met too: the 3 ps jitter row at
-2.66 ps at worst (ss_125c) and the 1 ps quadrature row at 0.72 ps. CI's run
-on the next commit, adcb4ed, which changes only documents and comments, ended
-the same way and printed every figure again. The release run, `signoff run
-signoff/magquadclock.toml --release` on a clean clone of adcb4ed with an
-empty HOME, ended `SIGNOFF PASS` with the same figures, in 25 minutes.
+passed, all 40 rows (the specification's 30 and the project's own) were met
+at every corner, the four planted faults were caught, 419 tests passed with
+one listed miss, and CI took 57 minutes on 8 cores, while the doubled-wire
+runs of the quadrature path (about 13,000 CPU seconds) shared the machine. The stretch rows
+are met too: the 3 ps jitter row at 2.66 ps at worst (ss_125c) and the 1 ps
+quadrature row at 0.85 ps. The commit after it changes only documents,
+comments and plots.
 
 `signoff/pending` holds no sign-off item. It is the project's own list, which
-signoff does not judge: measured shortfalls with their runs (doubled wire
-loads, the quadrature bench at the passive crossings, the averager's kT/C
-noise, the divider's static low end, the ring's power against its budget
-line, and others) and the design review's findings on the quadrature path
-that are not yet repaired.
+signoff does not judge: measured shortfalls with their runs (the doubled-wire
+runs of the benches outside the quadrature path, the quadrature bench at the
+passive crossings, the averager's kT/C noise, the divider's static low end,
+the ring's power against its budget line, and others).
 
 | planted fault | slip | caught by |
 |---|---|---|
-| `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (27 failed checks) |
+| `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (30 failed checks) |
 | `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` (8.41 to 11.31 dB) |
 | `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` (7 runs at each corner) |
 | `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3549.56 ps) |
@@ -216,11 +219,15 @@ CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
 `make test` and `signoff run`, and prints the pending list and each bench's
 time. The bench times must sum to less than 12,000 s, counting the CPU time
 of the benches that run workers side by side, so that a 2-core machine
-finishes CI within its two hours. In the CI run on d33a1db they summed to
-4,277 s, and to 6,848 s with that CPU time. The loop bench's second
-transistor run and its own block measurements added 200 to 270 s of CPU a
-corner against the CI run before them. The same code's CPU times have swung by up to 40 % between runs on
-this machine.
+finishes CI within its two hours. In the CI run on 60d619e they summed to
+10,501 s, and to 14,382 s with that CPU time, over the 12,000 s, but that run
+shared the machine with the doubled-wire runs, which inflates every wall time
+that the sum counts. The quadrature bench's CPU time rose from about 560 s to
+about 1,370 s a corner with the larger detector, its 1.5 ps detector steps and
+the comparator search over the whole trim range, and the divider bench's from
+about 85 s to 330 s with the trim drivers; against the run on d33a1db
+(6,848 s) that is about 10,200 s. An uncontended run has not been made. The
+same code's CPU times have swung by up to 40 % between runs on this machine.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
@@ -233,8 +240,10 @@ the datasheet (`doc/datasheet.rst`):
 | `make skew-loop` | the whole skew loop of one mismatch seed on transistors with the logic in d_cosim (`SEED`, `SPAN`) |
 | `make detector-matching` | the detector alone over mismatch seeds, its reading error per spacing |
 | `make comparator-noise` | the detector comparator's input-referred noise at the three corners |
+| `make comparator-offset` | the detector comparator's offset over mismatch seeds at the three corners |
+| `make trim-sweep` | the phase buffer's rising-edge delay at every trim code, through the logic-like bit drivers, at one corner |
 
-The make targets outside CI take `JOBS` (ngspice runs at once, 6 by default), `BENCHES` (a comma list that narrows `wires2x` and `crossings`), `WIRES_BASE` (the sign-off run that the doubled wires are set against), `SEEDS` (detector matching) and `SEED` and `SPAN` (skew loop).
+The make targets outside CI take `JOBS` (ngspice runs at once, 6 by default), `BENCHES` (a comma list that narrows `wires2x` and `crossings`), `WIRES_BASE` (the sign-off run that the doubled wires are set against), `SEEDS` and `CWIRE` (detector matching, `CWIRE=3e-16` doubles its wire loads) and `SEED` and `SPAN` (skew loop).
 
 ## Layout of the repository
 
