@@ -107,15 +107,18 @@ comparator-noise: venv
 comparator-offset: venv
 	$(PYTHON) scripts/comparator_offset.py --jobs $(JOBS)
 
-# Whole skew-loop transient of one seed on transistors, outside CI
-# The loop needs up to about 73 us of reference time, so SPAN can stop it early.
-SEED ?= s01
-SPAN ?= 80e-6
+# Whole skew-loop transient on transistors from ideal phase sources, outside CI
+# SEED is a quadrature seed or nominal, OFFSETS delays the i, q, ib and qb
+# edges (ps, commas between), and the run stops at SPAN if the loop has not
+# frozen by then.
+SEED ?= nominal
+OFFSETS ?=
+SPAN ?= 25e-6
 
 .PHONY: skew-loop
 
 skew-loop: all
-	SKEW_LOOP_SEED=$(SEED) SKEW_LOOP_SPAN=$(SPAN) \
+	SKEW_LOOP_SEED=$(SEED) SKEW_LOOP_OFFSETS=$(OFFSETS) SKEW_LOOP_SPAN=$(SPAN) \
 	    signoff sim benches/skew_loop.toml skew_loop --corner $(CORNER) --out build/skew_loop_$(CORNER)
 
 # Phase-buffer trim at every code, outside CI

@@ -34,7 +34,8 @@ ICP_DEFAULT = 16
 TAPS = (0.35, 0.50, 0.65)
 CURVE_SPAN = (0.2, 0.5)
 COMPLIANCE = (0.2, 0.5)
-WORKERS = 3
+# LOOP_WORKERS caps the ngspice runs at a time, for runs beside other work
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BIAS_LINES = ("vbp", "vbn", "vbp_fixed", "vbn_fixed")
 
 # Oscillator staircase: each level is held for DWELL and measured after SETTLE.
@@ -68,7 +69,7 @@ CONTROL_REGISTER = 0x0
 N_LOOP = 20
 F_TARGET = N_LOOP * F_REF
 NSEL_LOOP = 0b10
-TRIM_CODE = 64
+TRIM_CODE = trim.MIDDLE
 PRESET = 0.5
 PROBE_TIME = 7.5e-9
 PROBE_SETTLE = 3e-9
@@ -80,6 +81,13 @@ EDGE = 20e-12
 MODEL_START_ERROR = 50e-12
 # LOOP_WHOLE=1 runs the whole IP, counter included, to check the idle counter against it.
 WHOLE = os.environ.get("LOOP_WHOLE", "0") == "1"
+# LOOP_SETTLE_CYCLES=N runs the IP N reference cycles from the preset first, and starts the runs with and
+# without the step from its end state. The state is taken a quarter cycle before a reference edge.
+SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "0"))
+# LOOP_MAX_STEP sets the largest time step of the transistor runs.
+MAX_STEP = os.environ.get("LOOP_MAX_STEP", "2.5p")
+SETTLE_LEAD = 0.25 * T_REF
+SETTLE_WINDOW = 0.5e-9
 COUNT_PORTS = tuple(f"count{bit}" for bit in range(10, -1, -1))
 
 
@@ -646,7 +654,7 @@ def model_bench():
 
     # Calibrate from reset and after each ratio change
     print("cold start with the logic in d_cosim, then a write of N = 16 and of N = 18 from lock at N = 20", flush=True)
-    with ThreadPoolExecutor(max_workers=len(OTHER_RATIOS)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(OTHER_RATIOS), WORKERS)) as pool:
         jobs = {ratio: pool.submit(cold_start, WORK, blocks, ratio) for ratio in OTHER_RATIOS}
         runs = {ratio: job.result() for ratio, job in jobs.items()}
     first, second = (runs[ratio][20] for ratio in OTHER_RATIOS)
@@ -665,7 +673,8 @@ def model_bench():
     print("noise budget at the lock point", flush=True)
     result = results[20]
     budget = noise.budget(WORK / "noise", HEADER, NETLIST, VDD, result["band"], result["lock_vctrl"], figures[20][0],
-                          power_w=None, icp_code=result["icp_code"], overlap=blocks["reset_pulse"])
+                          power_w=None, icp_code=result["icp_code"], overlap=blocks["reset_pulse"],
+                          workers=min(2, WORKERS))
 
     print("# cold start: behavioural loop (band oscillator, XSPICE dividers, PFD and pump) fitted to this corner's "
           "transistor runs, logic in d_cosim; N = 16 and 18 each by a register write from lock at N = 20")
@@ -864,8 +873,12 @@ def write_top():
     return path, "magquadclock_idle"
 
 
-def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
-    """The IP with bench drivers and loads, from the top-level netlist that write_top() gives."""
+def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop, start=0.0, warm=None):
+    """The IP with bench drivers and loads, from the top-level netlist that write_top() gives.
+
+    Output starts at start. With warm, the .ic lines of that file replace the preset, and the run starts
+    from an operating point that holds every node at them.
+    """
     path, cell = top
     counts = " ".join(COUNT_PORTS) + " " if WHOLE else ""
     static = {f"band{k}": bit for k, bit in zip((3, 2, 1, 0), bits(band, 4))}
@@ -873,7 +886,7 @@ def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
     static.update({"nsel1": NSEL_LOOP >> 1, "nsel0": NSEL_LOOP & 1, "vsel1": 0, "vsel0": 0, "gate": 0,
                    "sel1": 0, "sel0": 0, "chop": 0})
     for phase in ("i", "q", "ib", "qb"):
-        static.update({f"trim_{phase}{k}": bit for k, bit in zip(range(6, -1, -1), bits(TRIM_CODE, 7))})
+        static.update({f"trim_{phase}{k}": bit for k, bit in zip(range(trim.BITS - 1, -1, -1), bits(TRIM_CODE, trim.BITS))})
     controls = "\n".join(f"V{name} {name} 0 {VDD * value}" for name, value in static.items())
     # With uic, a node without .ic starts at 0 V, supplies included, so a capacitor to vdd would start
     # charged to the wrong voltage and knock the pump's bias off for about 100 ns.
@@ -886,6 +899,10 @@ def ip_deck(top, band, icp_code, vctrl, state, reference, enable, stop):
     for phase in ("i", "q", "ib", "qb"):
         levels = trim.buffer_state(TRIM_CODE, f"xdut.xbuf_{phase}", high=f"{VDD}", low="0")
         preset += "\n" + trim.ic_lines(levels)
+    initial = f".ic v(vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}\n{preset}"
+    # Without uic the device-internal nodes, which take no .ic, start consistent with their terminals.
+    if warm:
+        initial = f"* end state of the settling run\n.include {warm}"
     # KLU factors the whole IP's matrix in half the time of the default solver, with the same waveforms.
     return f""".include {path}
 .options method=trap klu
@@ -903,10 +920,10 @@ Vdrv vdrv 0 {VDD}
 {controls}
 
 Xdut ref en vsel1 vsel0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 nsel1 nsel0 gate
-+ trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
-+ trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
-+ trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
-+ trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
++ trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
++ trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++ trim_ib7 trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
++ trim_qb7 trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
 + sel1 sel0 chop det_rst fb vctrl
 + {counts}dout
 + clk_i clk_q clk_ib clk_qb vdd 0 {cell}
@@ -920,11 +937,10 @@ Cw_fb fb 0 {{cwire}}
 Cw_vctrl vctrl 0 {{cwire}}
 Cl_dout dout 0 0.5f
 
-.ic v(vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
-{preset}
+{initial}
 * 80 steps a cycle at 5 GHz. A largest step of 4 ps stops ngspice at ff_m40c,
 * and 3 ps takes more Newton iterations a step, so it saves only a tenth.
-.tran 2.5p {stop:.6e} uic
+.tran {MAX_STEP} {stop:.6e}{f" {start:.6e}" if start else ""}{"" if warm else " uic"}
 """
 
 
@@ -943,10 +959,71 @@ def run_spice(name, body, vectors):
     return spice.transient(WORK / name, body, vectors, header=(HEADER, NETLIST))
 
 
-def lock_run(name, top, band, icp_code, v_lock, state, reference_first, enable, stop):
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of one real analysis, keyed by name."""
+    data = Path(path).read_bytes()
+    split = data.find(b"Binary:\n")
+    if split < 0:
+        raise spice.SpiceError(f"{path}: no binary data")
+    header = data[:split].decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if fields.get("Flags", "").strip() != "real":
+        raise spice.SpiceError(f"{path}: flags {fields.get('Flags')!r}, real expected")
+    count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    names = [line.split()[1] for line in header[header.index("Variables:") + 1:]]
+    values = np.frombuffer(data, dtype="<f8", offset=split + len("Binary:\n"))
+    if len(names) != count or values.size != count * points:
+        raise spice.SpiceError(f"{path}: {len(names)} names and {values.size} values for {count} x {points}")
+    table = values.reshape(points, count)
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def settle_run(top, band, icp_code, v_lock, state, reference_first, enable):
+    """Run the IP SETTLE_CYCLES reference cycles from the preset and write its end state as .ic lines.
+
+    Returns the state file and the phase errors at the last two reference edges. Only the last
+    two cycles are kept, because the raw file holds every node and device-internal node.
+    """
+    if SETTLE_CYCLES < 2:
+        raise ValueError(f"LOOP_SETTLE_CYCLES={SETTLE_CYCLES}, at least 2 needed to read the settling run's drift")
+    folder = WORK / "settle"
+    end = reference_first + SETTLE_CYCLES * T_REF - SETTLE_LEAD
+    start = reference_first + (SETTLE_CYCLES - 2) * T_REF - SETTLE_WINDOW
+    body = ip_deck(top, band, icp_code, v_lock, state, reference_points(reference_first, SETTLE_CYCLES), enable,
+                   end, start)
+    deck = f"""settling run
+.include {HEADER}
+.include {NETLIST}
+{body}
+.control
+run
+write state.raw
+.endc
+.end
+"""
+    spice.run(folder, deck, outputs=("state.raw",), done_mark=None, quiet=True)
+    vectors = read_raw(folder / "state.raw")
+    t = vectors["time"]
+    if abs(t[-1] - end) > 1e-12:
+        raise spice.SpiceError(f"settling run ends at {t[-1]:.6e} s, not {end:.6e} s")
+    ref_edges = measure.crossings(t, vectors["v(ref)"], VDD / 2, "rise")
+    fb_edges = measure.crossings(t, vectors["v(fb)"], VDD / 2, "rise")
+    errors = measure.phase_error(ref_edges, fb_edges)
+
+    # Write each node's last value; device-internal nodes (name#node) take no .ic
+    lines = [f".ic v({name[2:-1]})={values[-1]:.9g}" for name, values in vectors.items()
+             if name.startswith("v(") and "#" not in name]
+    path = folder / "state.ic"
+    path.write_text(f"* settling run at {end * 1e9:.4f} ns, {SETTLE_CYCLES} reference cycles\n" + "\n".join(lines)
+                    + "\n")
+    (folder / "state.raw").unlink()
+    return path, errors
+
+
+def lock_run(name, top, band, icp_code, v_lock, state, reference_first, enable, stop, warm=None):
     """Ten reference cycles on transistors from lock, with the reference's first edge where given."""
     waves = run_spice(name, ip_deck(top, band, icp_code, v_lock, state, reference_points(reference_first, CYCLES),
-                                    enable, stop),
+                                    enable, stop, warm=warm),
                       ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.ckfb)", "i(vip)"])
     t = waves["time"]
     ref_edges = measure.crossings(t, waves["v(ref)"], VDD / 2, "rise")
@@ -1031,6 +1108,21 @@ def loop_bench():
     print(f"start_vctrl_v = {v_lock:.5f}")
     print(f"reference_driver_ps = {driver_delay * 1e12:.2f}")
 
+    # Settle from the preset first when asked, and move the runs below onto its end state
+    warm = None
+    if SETTLE_CYCLES:
+        print(f"{SETTLE_CYCLES} reference cycles on transistors from the preset, whose end state starts the runs "
+              "below", flush=True)
+        warm, settle_errors = settle_run(top, band, icp_code, v_lock, state, reference_first, enable)
+        reference_first = SETTLE_LEAD
+        enable = f"{VDD}"
+        stop = reference_first + STEP + (CYCLES - 1) * T_REF + LAST_EDGE_MARGIN
+        print("# settle_*: phase error at the settling run's last reference edge, and its change from the edge "
+              "before")
+        print(f"settle_cycles = {SETTLE_CYCLES}")
+        print(f"settle_error_ps = {settle_errors[-1] * 1e12:.3f}")
+        print(f"settle_drift_ps = {(settle_errors[-1] - settle_errors[-2]) * 1e12:.3f}")
+
     # Run from the same start with and without the step, and the behavioural loop the same way
     # The step response is the difference of the two runs, which cancels the start-up transient of the
     # transistor runs to first order.
@@ -1045,9 +1137,9 @@ def loop_bench():
     # the transistor runs, which end after it, are not among them.
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         stepped_job = pool.submit(lock_run, "lock_step", top, band, icp_code, v_lock, state, reference_first + STEP,
-                                  enable, stop)
+                                  enable, stop, warm)
         plain_job = pool.submit(lock_run, "lock_no_step", top, band, icp_code, v_lock, state, reference_first,
-                                enable, stop)
+                                enable, stop, warm)
         model_step_job = pool.submit(behavioural_loop, "model_step", *model_args, STEP)
         model_plain_job = pool.submit(behavioural_loop, "model_no_step", *model_args, 0.0)
         budget_job = pool.submit(noise.budget, WORK / "noise", HEADER, NETLIST, VDD, band, v_estimate, loop_values,
@@ -1093,8 +1185,9 @@ def loop_bench():
         print(f"cycle {k}: transistors {errors[k] * 1e12:.3f} ps with the step, {plain_errors[k] * 1e12:.3f} ps "
               f"without, response {transistor_response[k] * 1e12:.3f} ps; model response "
               f"{model_response[k] * 1e12:.3f} ps")
+    started = f"from the end state of a {SETTLE_CYCLES}-cycle settling run" if warm else "in lock"
     print("# phase_error_ps, power_mw, fb_count_*, correction_right: transistor run with the step, ten reference "
-          "cycles started in lock")
+          f"cycles started {started}")
     print(f"fb_count_min = {min(counts)}")
     print(f"fb_count_max = {max(counts)}")
     print(f"first_correction_mv = {kick * 1e3:.3f}")

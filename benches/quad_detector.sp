@@ -17,7 +17,7 @@ Vdet vdet 0 {vdd}
 .param held_b={spacing_b*(1-chop_bit)+spacing_a*chop_bit}
 
 * Phases
-* Pulse sources with 15 ps edges through 12-fin inverters into 10 fF, as the
+* Pulse sources with 15 ps edges through 24-fin inverters into 10 fF, as the
 * phase buffer's output stage drives them. q is 3 ps late, so i-q is 103 ps
 * and q-ib 97 ps. ib stays high 4 ps longer with its rising edge in place,
 * which a detector of rising edges must not see.
@@ -25,14 +25,14 @@ Vi src_i 0 pulse({vdd} 0 100p 15p 15p 185p 400p)
 Vq src_q 0 pulse({vdd} 0 203p 15p 15p 185p 400p)
 Vib src_ib 0 pulse({vdd} 0 300p 15p 15p 189p 400p)
 Vqb src_qb 0 pulse({vdd} 0 400p 15p 15p 185p 400p)
-Nn_i i src_i 0 0 nmos_lvt l=21n nfin=12
-Np_i i src_i vdd vdd pmos_lvt l=21n nfin=12
-Nn_q q src_q 0 0 nmos_lvt l=21n nfin=12
-Np_q q src_q vdd vdd pmos_lvt l=21n nfin=12
-Nn_ib ib src_ib 0 0 nmos_lvt l=21n nfin=12
-Np_ib ib src_ib vdd vdd pmos_lvt l=21n nfin=12
-Nn_qb qb src_qb 0 0 nmos_lvt l=21n nfin=12
-Np_qb qb src_qb vdd vdd pmos_lvt l=21n nfin=12
+Nn_i i src_i 0 0 nmos_lvt l=21n nfin=24
+Np_i i src_i vdd vdd pmos_lvt l=21n nfin=24
+Nn_q q src_q 0 0 nmos_lvt l=21n nfin=24
+Np_q q src_q vdd vdd pmos_lvt l=21n nfin=24
+Nn_ib ib src_ib 0 0 nmos_lvt l=21n nfin=24
+Np_ib ib src_ib vdd vdd pmos_lvt l=21n nfin=24
+Nn_qb qb src_qb 0 0 nmos_lvt l=21n nfin=24
+Np_qb qb src_qb vdd vdd pmos_lvt l=21n nfin=24
 Cl_i i 0 10f
 Cl_q q 0 10f
 Cl_ib ib 0 10f
@@ -76,29 +76,27 @@ Cw_dout dout 0 {cwire}
 Cw_dout_load dout_load 0 {cwire}
 
 * Start state
-* Averagers at vdd*(1 - spacing/400 ps). Every phase starts low. The i
+* Averagers at vdd*(1 - spacing/400 ps). Every phase starts low. The slot 0
 * toggle starts running, because rst rises only 10 ps into the run, and the
-* others start held by the release chain with their clocks stopped. With wrong = 1 the q toggle starts
-* inverted and every release latch set, as after a bad power-up, so the
-* averagers take the wrong spacings until rst. The result latch starts at
+* others start held by the release chain with their clocks stopped. With
+* wrong = 1 the slot 1 toggle starts inverted and every release latch set,
+* as after a bad power-up, so the averagers take the wrong spacings until
+* rst. The result latch starts at
 * dout = 0 in the sleep case and unset otherwise.
 .ic v(xdet.a1)={vdd*(1-held_a/400p)} v(xdet.a2)={vdd*(1-held_a/400p)}
 .ic v(xdet.b1)={vdd*(1-held_b/400p)} v(xdet.b2)={vdd*(1-held_b/400p)}
-.ic v(xdet.ckb_i)={vdd} v(xdet.ckc_i)=0 v(xdet.ckd_i)=0 v(xdet.cke_i)={vdd} v(xdet.ckb_q)={vdd} v(xdet.ckc_q)=0
-.ic v(xdet.ckd_q)=0 v(xdet.cke_q)={vdd} v(xdet.ckb_ib)={vdd} v(xdet.ckc_ib)=0 v(xdet.ckd_ib)=0 v(xdet.cke_ib)={vdd}
-.ic v(xdet.ckb_qb)={vdd} v(xdet.ckc_qb)=0 v(xdet.ckd_qb)=0 v(xdet.cke_qb)={vdd}
-.ic v(xdet.rl_i)=0 v(xdet.rlb_i)={vdd} v(xdet.rstb_i)={vdd}
-.ic v(xdet.rl_q)={vdd*(1-wrong)} v(xdet.rlb_q)={vdd*wrong} v(xdet.rstb_q)={vdd*wrong}
-.ic v(xdet.rl_ib)={vdd*(1-wrong)} v(xdet.rlb_ib)={vdd*wrong} v(xdet.rstb_ib)={vdd*wrong}
-.ic v(xdet.rl_qb)={vdd*(1-wrong)} v(xdet.rlb_qb)={vdd*wrong} v(xdet.rstb_qb)={vdd*wrong}
-.ic v(xdet.x_i)={vdd} v(xdet.y_i)=0 v(xdet.ma_i)=0 v(xdet.mb_i)={vdd} v(xdet.t_i)=0 v(xdet.tb_i)={vdd} v(xdet.s_i)=0
-.ic v(xdet.x_q)={vdd*(1-wrong)} v(xdet.y_q)={vdd*wrong} v(xdet.ma_q)={vdd*wrong} v(xdet.mb_q)={vdd*(1-wrong)}
-.ic v(xdet.t_q)={vdd*wrong} v(xdet.tb_q)={vdd*(1-wrong)} v(xdet.s_q)={vdd*wrong}
-.ic v(xdet.x_ib)={vdd} v(xdet.y_ib)=0 v(xdet.ma_ib)=0 v(xdet.mb_ib)={vdd} v(xdet.t_ib)=0 v(xdet.tb_ib)={vdd} v(xdet.s_ib)=0
-.ic v(xdet.x_qb)={vdd} v(xdet.y_qb)=0 v(xdet.ma_qb)=0 v(xdet.mb_qb)={vdd} v(xdet.t_qb)=0 v(xdet.tb_qb)={vdd} v(xdet.s_qb)=0
-.ic v(xdet.en_q)={vdd*wrong} v(xdet.rst_q)={vdd*(1-wrong)}
-.ic v(xdet.en_ib)={vdd*wrong} v(xdet.rst_ib)={vdd*(1-wrong)}
-.ic v(xdet.en_qb)={vdd*wrong} v(xdet.rst_qb)={vdd*(1-wrong)}
+.ic v(xdet.ckb_0)={vdd} v(xdet.ckc_0)=0 v(xdet.ckd_0)=0 v(xdet.cke_0)={vdd} v(xdet.ckb_1)={vdd} v(xdet.ckc_1)=0
+.ic v(xdet.ckd_1)=0 v(xdet.cke_1)={vdd} v(xdet.ckb_2)={vdd} v(xdet.ckc_2)=0 v(xdet.ckd_2)=0 v(xdet.cke_2)={vdd}
+.ic v(xdet.ckb_3)={vdd} v(xdet.ckc_3)=0 v(xdet.ckd_3)=0
+.ic v(xdet.rl_0)=0 v(xdet.rlb_0)={vdd} v(xdet.rstb_0)={vdd}
+.ic v(xdet.rl_1)={vdd*(1-wrong)} v(xdet.rlb_1)={vdd*wrong} v(xdet.rstb_1)={vdd*wrong}
+.ic v(xdet.rl_2)={vdd*(1-wrong)} v(xdet.rlb_2)={vdd*wrong} v(xdet.rstb_2)={vdd*wrong}
+.ic v(xdet.x_0)={vdd} v(xdet.y_0)=0 v(xdet.ma_0)=0 v(xdet.mb_0)={vdd} v(xdet.t_0)=0 v(xdet.tb_0)={vdd} v(xdet.s_0)=0
+.ic v(xdet.x_1)={vdd*(1-wrong)} v(xdet.y_1)={vdd*wrong} v(xdet.ma_1)={vdd*wrong} v(xdet.mb_1)={vdd*(1-wrong)}
+.ic v(xdet.t_1)={vdd*wrong} v(xdet.tb_1)={vdd*(1-wrong)} v(xdet.s_1)={vdd*wrong}
+.ic v(xdet.x_2)={vdd} v(xdet.y_2)=0 v(xdet.ma_2)=0 v(xdet.mb_2)={vdd} v(xdet.t_2)=0 v(xdet.tb_2)={vdd} v(xdet.s_2)=0
+.ic v(xdet.en_1)={vdd*wrong} v(xdet.rst_1)={vdd*(1-wrong)}
+.ic v(xdet.en_2)={vdd*wrong} v(xdet.rst_2)={vdd*(1-wrong)}
 .ic v(xdet.run)={vdd*wrong} v(xdet.hold)={vdd*(1-wrong)}
 .ic v(xdet.hr)={vdd*sleep} v(xdet.hs)=0
 
@@ -173,8 +171,9 @@ set r30 = $&reading
 set ok30 = $&right
 
 * Run the start-up case at sel 0, chop 0
-* The q toggle starts inverted and runs so until rst, held from 0.25 ns, is
-* released just after an i edge, where an ungated q toggle would start first.
+* The slot 1 toggle starts inverted and runs so until rst, held from
+* 0.25 ns, is released just after a slot 0 edge, where an ungated slot 1
+* toggle would start first.
 alterparam sel1_bit=0
 alterparam sel0_bit=0
 alterparam spacing_a=103p
@@ -208,14 +207,13 @@ tran 1.5p 2.8n uic
 meas tran out_z find v(dout) at=2.7n
 meas tran op_z min v(xdet.op) from=1.2n to=2.8n
 meas tran on_z min v(xdet.on) from=1.2n to=2.8n
-meas tran t_i_z max v(xdet.t_i) from=1.2n to=2.8n
-meas tran t_q_z max v(xdet.t_q) from=1.2n to=2.8n
-meas tran t_ib_z max v(xdet.t_ib) from=1.2n to=2.8n
-meas tran t_qb_z max v(xdet.t_qb) from=1.2n to=2.8n
+meas tran t_0_z max v(xdet.t_0) from=1.2n to=2.8n
+meas tran t_1_z max v(xdet.t_1) from=1.2n to=2.8n
+meas tran t_2_z max v(xdet.t_2) from=1.2n to=2.8n
 meas tran current_z avg i(vdet) from=1.2n to=2.8n
 let held_dout = out_z lt $vsupply/2
 let held_comparator = (op_z gt 0.9*$vsupply)*(on_z gt 0.9*$vsupply)
-let held_toggles = (t_i_z lt 0.1*$vsupply)*(t_q_z lt 0.1*$vsupply)*(t_ib_z lt 0.1*$vsupply)*(t_qb_z lt 0.1*$vsupply)
+let held_toggles = (t_0_z lt 0.1*$vsupply)*(t_1_z lt 0.1*$vsupply)*(t_2_z lt 0.1*$vsupply)
 let sleep_hold = held_dout*held_comparator*held_toggles
 let sleep_power = -current_z*$vsupply*1e3
 

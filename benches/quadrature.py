@@ -16,8 +16,10 @@ from scipy import linalg
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from mqc import measure, mismatch, quadrature, spice  # noqa: E402
-from mqc.quadrature import PHASES  # noqa: E402
+from mqc.quadrature import PHASES, SLOTS  # noqa: E402
 from mqc import trim  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import comparator_noise  # noqa: E402
 
 # Mismatch seeds
 SEEDS = {
@@ -43,8 +45,8 @@ CASES = {
                       ("quad_detector_0", "Np_va1"): DRIVER_OFFSET_VT},
 }
 
-MIDDLE = 64
-TRIM_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 64, 72, 80, 88, 96, 104, 112, 120, 127)
+MIDDLE = trim.MIDDLE
+TRIM_CODES = tuple(range(0, trim.TOP, 16)) + (trim.TOP,)
 INJECTION = 5e9
 PERIOD = 400e-12
 QUARTER = 100e-12
@@ -53,15 +55,29 @@ LOAD = "10f"
 # 'timestep too small'.
 STOP_OFFSET = 7e-12
 
+# Other ratios at the 250 MHz reference, run at tt_25c only on the first seeds
+RATIOS = {16: 4e9, 18: 4.5e9}
+RATIO_CORNERS = ("tt_25c",)
+RATIO_SEEDS = 4
+
 # Chain run
-# 1 ps steps, because the VCO buffer stops ngspice at ff_m40c with 2 ps.
+# The VCO buffer stops ngspice at ff_m40c with 2 ps steps, and 1.5 ps moved
+# the spacings there by up to 0.03 ps from those with 1 ps, 1.25 ps by up to
+# 0.013 ps (eight runs). At tt_25c 1.5 ps moved those of seed s01 by up to
+# 0.013 ps, at three quarters of the time of 1 ps.
 CHAIN_STEP = 1e-12
-CHAIN_CYCLES = 10
-MEASURE_CYCLES = 3
+CHAIN_STEPS = {"tt_25c": 1.5e-12, "ss_125c": 1.5e-12, "ff_m40c": 1.25e-12}
+# Each run measures its last two output cycles. On every chain run of an
+# earlier sign-off at the three corners, those of a run of 8 injection cycles
+# came within 0.016 ps of the last three of a run of 10.
+CHAIN_CYCLES = 8
+MEASURE_CYCLES = 2
 SETTLED_SPREAD = 0.05e-12
 
 # Trim table run
-TRIM_STEP = 0.5e-12
+# 1 ps steps moved no delay of an earlier table at tt_25c by more than 0.003 ps
+# from those with 0.5 ps.
+TRIM_STEP = 1e-12
 TRIM_EDGE = 30e-12
 TRIM_PERIODS = 4
 
@@ -78,8 +94,18 @@ DETECTOR_FIRST = 0.65e-9
 # The multiplexer's glitch after a sel edge ends about 70 ps after it with
 # 0.15 fF wires and about 140 ps after it with 0.3 fF, where it fell inside a
 # window 100 ps after the edge and read averager A 13 ps long a select bit.
-DETECTOR_SETTLE = 0.2e-9
-DETECTOR_WINDOW = 0.8e-9
+# The detector is read in the four sel states at chop 0 and in sel 0 at
+# chop 1. The input rotator sets the slots and gates by sel alone, and chop
+# only swaps the XORs between the averagers, so at chop 1 each averager reads
+# the other one's chop-0 spacing plus an offset of its path that no sel
+# changes, which the sel 0 chop 1 copy gives. Each state has its own copy of
+# the seed's detector with static controls and its averagers preset to the
+# nominal detector's reading of that state. A reading is the mean of the
+# driver's output, which moves with the averager's distance from its source
+# (0.56k of driver against 12.5k of R1), so one copy stepped through the
+# states read up to 0.2 ps apart at one spacing without mismatch.
+DETECTOR_STATES = ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1))
+DETECTOR_WINDOW_PERIODS = 2
 
 # Comparator runs
 # The integration capacitors on dp and dn slow the decision, so dout is read
@@ -90,13 +116,23 @@ DECISION_READ = 0.7e-9
 # The threshold is bisected on a 0.5 mV grid with one copy a run, because a
 # run costs about the same for each copy it holds. The search spans every
 # difference that the owner phase's trim reaches in some state, from code 0
-# to code 127 with the other phases at the middle code.
+# to the top code with the other phases at the middle code.
 THRESHOLD_STEP = 0.5e-3
 
 # Skew loop
-LOOP_CYCLES = 200000
+# The testbench stops once the loop freezes, so this is only a bound.
+LOOP_CYCLES = 400000
 REFERENCE_PERIOD = 4e-9
 PLANT_END = 5432.0
+
+# Decision noise
+BOLTZMANN = 1.380649e-23
+# Each draw's noise stream is its mismatch seed times eight plus its lane,
+# lane 0 at the main ratio and 1, 2 at the others, and three more for the
+# second pass of each. The planted cases have no mismatch seed and take
+# these numbers, times eight, in its place.
+CASE_NOISE_SEEDS = {"duty_offset": 7201, "common_offset": 7202}
+SECOND_LANE = 3
 
 # Averager ladders
 # Each driver is measured 10 mV from its rail, about the drop that the
@@ -211,7 +247,7 @@ Cw_p p 0 {{cwire}}
 Cw_n n 0 {{cwire}}"""
 
 
-def chain_deck(header, netlist, cells, codes, whole_detector=False):
+def chain_deck(header, netlist, cells, codes, whole_detector=False, frequency=INJECTION):
     lines = []
     starts = {}
     for phase, code in zip(PHASES, codes):
@@ -226,9 +262,9 @@ def chain_deck(header, netlist, cells, codes, whole_detector=False):
             lines.append(f"Xinput_{phase} clk_{phase} vdd_det 0 quad_detector_0_input_{phase}")
     if whole_detector:
         lines.append("Xdet clk_i clk_q clk_ib clk_qb 0 0 0 0 vdd_det dout vdd_det 0 quad_detector_0")
-        lines.append(".ic v(xdet.x_i)={vdd} v(xdet.y_i)=0 v(xdet.x_q)={vdd} v(xdet.y_q)=0")
-        lines.append(".ic v(xdet.x_ib)={vdd} v(xdet.y_ib)=0 v(xdet.x_qb)={vdd} v(xdet.y_qb)=0")
-    stop = CHAIN_CYCLES / INJECTION + STOP_OFFSET
+        lines.append(".ic v(xdet.x_0)={vdd} v(xdet.y_0)=0 v(xdet.x_1)={vdd} v(xdet.y_1)=0")
+        lines.append(".ic v(xdet.x_2)={vdd} v(xdet.y_2)=0")
+    stop = CHAIN_CYCLES / frequency + STOP_OFFSET
     vectors = [f"v(clk_{phase})" for phase in PHASES] + [f"v({phase})" for phase in PHASES]
     return preamble("quadrature chain", header, netlist, cells) + f"""
 * supplies
@@ -239,7 +275,7 @@ Vdd_det vdd_det 0 {{vdd}}
 {trim.supply()}
 
 * injection through the VCO buffer
-{injection(INJECTION)}
+{injection(frequency)}
 Xring_buffer p n ckp ckn vdd_ring 0 vco_buffer_0
 Cw_ckp ckp 0 {{cwire}}
 Cw_ckn ckn 0 {{cwire}}
@@ -257,14 +293,15 @@ Xdivider ckp ckn i q ib qb vdd_div 0 shil_divider_0
 .ic v(xbuf_i.mid)=0 v(xbuf_q.mid)={{vdd}} v(xbuf_ib.mid)={{vdd}} v(xbuf_qb.mid)=0
 .ic v(ckp)=0 v(ckn)={{vdd}} v(xring_buffer.a)={{vdd}} v(xring_buffer.b)=0 v(n)={{vdd}}
 {trim.ic_lines(starts)}
-""" + control(CHAIN_STEP, stop, vectors, uic=True)
+""" + control(CHAIN_STEPS.get(os.environ.get("SIGNOFF_CORNER"), CHAIN_STEP), stop, vectors, uic=True)
 
 
-def chain_spacings(folder, header, netlist, cells, codes, vdd, whole_detector=False):
+def chain_spacings(folder, header, netlist, cells, codes, vdd, whole_detector=False, frequency=INJECTION):
     """Mean rising-edge spacings (ps) and duty cycles (%) at the buffer outputs."""
-    data = transient(folder, chain_deck(header, netlist, cells, codes, whole_detector))
+    data = transient(folder, chain_deck(header, netlist, cells, codes, whole_detector, frequency))
+    period = 2 / frequency
     t = data["time"]
-    start = t[-1] - (MEASURE_CYCLES + 0.9) * PERIOD
+    start = t[-1] - (MEASURE_CYCLES + 0.9) * period
     waves = {phase: data[f"clk_{phase}"] for phase in PHASES}
     divided = {phase: data[phase] for phase in PHASES}
     try:
@@ -272,7 +309,7 @@ def chain_spacings(folder, header, netlist, cells, codes, vdd, whole_detector=Fa
         inner, _ = quadrature.mean_spacings(t, divided, vdd / 2, start, MEASURE_CYCLES)
     except ValueError as error:
         raise RunFailed(f"{folder}: not locked: {error}") from None
-    if abs(means.sum() / PERIOD - 1) > 0.005 or np.any(np.abs(inner / QUARTER - 1) > 0.25):
+    if abs(means.sum() / period - 1) > 0.005 or np.any(np.abs(4 * inner / period - 1) > 0.25):
         raise RunFailed(f"{folder}: not locked: spacings {np.round(means * 1e12, 2)} ps")
     if spread > SETTLED_SPREAD:
         raise RunFailed(f"{folder}: spacings still move by {spread * 1e12:.2f} ps over the last cycles")
@@ -288,11 +325,11 @@ def trim_start(index, code):
     point needs source stepping with the detector's input slice on the output."""
     node = f"xinput_{index}"
     return (f".ic v(in_{index})=0 v(xbuf_{index}.mid)={{vdd}} v(out_{index})=0 "
-            f"v({node}.ckb_i)={{vdd}} v({node}.ckd_i)=0\n"
+            f"v({node}.in_0)=0 v({node}.ckb_0)={{vdd}} v({node}.ckd_0)=0\n"
             + trim.ic_lines(trim.start_state(f"trim_{index}_", code, f"xbuf_{index}")))
 
 
-def trim_table(folder, header, netlist, vdd, codes=TRIM_CODES, falling=False):
+def trim_table(folder, header, netlist, vdd, codes=TRIM_CODES, falling=False, step=TRIM_STEP):
     """Rising-edge delay (ps) of nominal buffers at each code, from one deck.
 
     With falling, the falling-edge delays (ps) follow as a second array.
@@ -319,7 +356,7 @@ Vdd_det vdd_det 0 {{vdd}}
 {trim.supply()}
 {chr(10).join(lines)}
 """ + "\n".join(trim_start(index, code) for index, code in enumerate(codes)) + "\n" \
-        + control(TRIM_STEP, 100e-12 + TRIM_PERIODS * period + STOP_OFFSET, vectors, uic=True)
+        + control(step, 100e-12 + TRIM_PERIODS * period + STOP_OFFSET, vectors, uic=True)
     data = transient(folder, deck)
     t = data["time"]
     delays = {"rise": [], "fall": []}
@@ -343,12 +380,19 @@ Vdd_det vdd_det 0 {{vdd}}
 # averager drivers off and the result latch at dout = 0
 DETECTOR_LOGIC = {"sel1b": 1, "sel1d": 0, "sel0b": 1, "sel0d": 0, "chopb": 1, "chopd": 0,
                   "dec0": 1, "dec1": 0, "dec2": 0, "dec3": 0,
-                  "enba0": 0, "ena0": 1, "enba1": 1, "ena1": 0, "enba2": 1, "ena2": 0, "enba3": 1, "ena3": 0,
-                  "enbb0": 1, "enb0": 0, "enbb1": 0, "enb1": 1, "enbb2": 1, "enb2": 0, "enbb3": 1, "enb3": 0,
-                  "x0": 0, "x1": 0, "x2": 0, "x3": 1, "mxa": 1, "mxb": 1, "ya": 0, "yb": 0,
+                  "rotn0": 0, "rot0": 1, "rotb0": 0, "rotn1": 1, "rot1": 0, "rotb1": 1,
+                  "rotn2": 1, "rot2": 0, "rotb2": 1, "rotn3": 1, "rot3": 0, "rotb3": 1,
+                  "enba0": 0, "ena0": 1, "enba1": 1, "ena1": 0, "enbb1": 0, "enb1": 1, "enbb0": 1, "enb0": 0,
+                  "x0": 0, "x1": 0, "mxa": 1, "mxb": 1, "ya": 0, "yb": 0,
                   "hold_a": 1, "run_a": 0, "hold_ad": 1, "hold_b": 1, "run_b": 0, "hold_bd": 1,
                   "clkb_c": 1, "clk_c": 0, "op": 1, "on": 1, "dp": 1, "dn": 1, "opb": 0, "onb": 0,
                   "hr": 1, "hs": 0, "hsd": 1}
+
+
+# Logic nodes that follow sel and chop, left to settle from the copy's controls
+STATE_LOGIC = {"sel1b", "sel1d", "sel0b", "sel0d", "chopb", "chopd", "dec0", "dec1", "dec2", "dec3",
+               "rotn0", "rot0", "rotb0", "rotn1", "rot1", "rotb1", "rotn2", "rot2", "rotb2", "rotn3", "rot3", "rotb3",
+               "enba0", "ena0", "enba1", "ena1", "enbb1", "enb1", "enbb0", "enb0"}
 
 
 def detector_start(cells):
@@ -368,92 +412,106 @@ def detector_start(cells):
                 kinds.setdefault(node, set()).add("p" if "pmos" in model else "n")
     levels = {node: "{vdd}" if kind == {"p"} else "0" for node, kind in kinds.items()
               if len(kind) == 1 and node not in ports}
-    levels.update({node: "{vdd}" if level else "0" for node, level in DETECTOR_LOGIC.items()})
+    levels.update({node: "{vdd}" if level else "0" for node, level in DETECTOR_LOGIC.items()
+                   if node not in STATE_LOGIC})
     entries = [f"v(xdet.{node})={level}" for node, level in sorted(levels.items())]
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8)) + "\n"
 
 
-def detector_deck(header, netlist, cells, presets):
-    """The whole detector on exact 100 ps spacings, sel stepped 0 to 3 at chop 0.
+def detector_first(period):
+    """Start of the first window, as many periods after the first source edge at every period.
 
-    presets are the start voltages of averagers A and B.
+    At a 500 ps period a fixed 0.65 ns start fell inside the toggles' start
+    and read averager A 2 to 3 ps long at sel 0.
     """
-    width = PERIOD / 2 - DETECTOR_EDGE
-    state_length = DETECTOR_SETTLE + DETECTOR_WINDOW
-    lines = []
-    for index, phase in enumerate(PHASES):
-        delay = DETECTOR_START + index * QUARTER
-        lines += [f"Vsrc_{phase} src_{phase} 0 pulse({{vdd}} 0 {delay:.6g} {DETECTOR_EDGE:.4g} {DETECTOR_EDGE:.4g} "
-                  f"{width:.6g} {PERIOD:.6g})",
-                  f"Nn_{phase} {phase} src_{phase} 0 0 nmos_lvt l=21n nfin=12",
-                  f"Np_{phase} {phase} src_{phase} vdd vdd pmos_lvt l=21n nfin=12",
-                  f"Cl_{phase} {phase} 0 {{{LOAD}*cscale}}",
-                  f"Cw_{phase} {phase} 0 {{cwire}}"]
+    return DETECTOR_START + (DETECTOR_FIRST - DETECTOR_START) * period / PERIOD
 
-    # sel steps 0, 1, 2, 3 through inverters, so the sources hold the complement
-    def select_source(name, bit):
-        points = []
-        for state in range(4):
-            level = "0" if (state >> bit) & 1 else "{vdd}"
-            begin = DETECTOR_FIRST - DETECTOR_SETTLE + state * state_length
-            points.append(f"{max(begin, 0) + 1e-12:.6g} {level}" if state else f"0 {level}")
-            if state < 3:
-                points.append(f"{begin + state_length:.6g} {level}")
-        return f"V{name} src_{name} 0 pwl({' '.join(points)})"
 
-    stop = DETECTOR_FIRST + 4 * state_length - DETECTOR_SETTLE + STOP_OFFSET
-    vectors = [f"v({phase})" for phase in PHASES] + ["v(xdet.va)", "v(xdet.vb)", "v(vdd)"]
+def detector_deck(header, netlist, cells, presets, period=PERIOD, states=None):
+    """A copy of the detector for each (sel, chop) state on exact quarter-period spacings.
+
+    presets holds each state's start voltages of averagers A and B. states,
+    indices into DETECTOR_STATES, narrows the deck to some of them.
+    """
+    width = period / 2 - DETECTOR_EDGE
+    first = detector_first(period)
+    stop = first + DETECTOR_WINDOW_PERIODS * period + STOP_OFFSET
+    sources = []
+    sources.append("Vrst src_rst 0 pwl(0 {vdd} 10p {vdd} 25p 0 100p 0 115p {vdd})")
+    sources.append("Vhigh src_high 0 0")
+    sources.append("Vlow src_low 0 {vdd}")
+    logic = detector_start(cells)
+    copies = []
+    vectors = ["v(vdd)"]
+    for state in range(len(DETECTOR_STATES)) if states is None else states:
+        sel, chop = DETECTOR_STATES[state]
+        x = f"xdet{state}"
+        lines = [f"* state {state}: sel {sel}, chop {chop}"]
+        # The phase in slot 0 rises first, so every copy starts its toggles alike.
+        for index, phase in enumerate(PHASES):
+            node = f"{phase}_{state}"
+            delay = DETECTOR_START + (index - sel) % 4 * period / 4
+            lines += [f"Vsrc_{node} src_{node} 0 pulse({{vdd}} 0 {delay:.6g} {DETECTOR_EDGE:.4g} "
+                      f"{DETECTOR_EDGE:.4g} {width:.6g} {period:.6g})",
+                      f"Nn_{node} {node} src_{node} 0 0 nmos_lvt l=21n nfin=24",
+                      f"Np_{node} {node} src_{node} vdd vdd pmos_lvt l=21n nfin=24",
+                      f"Cl_{node} {node} 0 {{{LOAD}*cscale}}",
+                      f"Cw_{node} {node} 0 {{cwire}}"]
+        levels = {"sel1": sel >> 1 & 1, "sel0": sel & 1, "chop": chop}
+        controls = [(name, "high" if level else "low") for name, level in levels.items()]
+        controls += [("rst", "rst"), ("clk", "low")]
+        for name, source in controls:
+            lines += [f"Nn_{name}_{state} {name}_{state} src_{source} 0 0 nmos_lvt l=21n nfin=2",
+                      f"Np_{name}_{state} {name}_{state} src_{source} vdd vdd pmos_lvt l=21n nfin=2",
+                      f"Cw_{name}_{state} {name}_{state} 0 {{cwire}}"]
+        lines += [f"X{x[1:]} " + " ".join(f"{phase}_{state}" for phase in PHASES)
+                  + f" sel1_{state} sel0_{state} chop_{state} clk_{state} rst_{state} dout_{state} vdet 0 quad_detector_0",
+                  f"Nn_load_{state} dout_load_{state} dout_{state} 0 0 nmos_lvt l=21n nfin=1",
+                  f"Np_load_{state} dout_load_{state} dout_{state} vdd vdd pmos_lvt l=21n nfin=1"]
+        preset_a, preset_b = presets[state]
+        lines += [f".ic v(i_{state})=0 v(q_{state})=0 v(ib_{state})=0 v(qb_{state})=0",
+                  f".ic v({x}.a1)={preset_a:.5f} v({x}.a2)={preset_a:.5f} v({x}.b1)={preset_b:.5f} v({x}.b2)={preset_b:.5f}",
+                  f".ic v({x}.rl_0)=0 v({x}.rlb_0)={{vdd}} v({x}.rstb_0)={{vdd}}"]
+        lines += [f".ic v({x}.rl_{slot})={{vdd}} v({x}.rlb_{slot})=0 v({x}.rstb_{slot})=0" for slot in SLOTS[1:]]
+        lines += [f".ic v({x}.ckb_{slot})={{vdd}} v({x}.ckc_{slot})=0 v({x}.ckd_{slot})=0 v({x}.cke_{slot})={{vdd}} "
+                  f"v({x}.x_{slot})={{vdd}} v({x}.y_{slot})=0 v({x}.ma_{slot})=0 v({x}.mb_{slot})={{vdd}} "
+                  f"v({x}.t_{slot})=0 v({x}.tb_{slot})={{vdd}} v({x}.s_{slot})=0" for slot in SLOTS]
+        lines += [f".ic v({x}.ckb_3)={{vdd}} v({x}.ckc_3)=0 v({x}.ckd_3)=0",
+                  f".ic v({x}.en_1)=0 v({x}.rst_1)={{vdd}} v({x}.en_2)=0 v({x}.rst_2)={{vdd}}",
+                  f".ic v({x}.run)=0 v({x}.hold)={{vdd}}"]
+        lines.append(logic.replace("v(xdet.", f"v({x}."))
+        copies.append("\n".join(lines))
+        vectors += [f"v({phase}_{state})" for phase in PHASES] + [f"v({x}.va)", f"v({x}.vb)"]
     return preamble("quadrature detector", header, netlist, cells, "gear") + f"""
 Vdd vdd 0 {{vdd}}
 Vdet vdet 0 {{vdd}}
 
-* phases, exactly 100 ps apart at the sources
-{chr(10).join(lines)}
+* controls, and a copy for each state with its own phases
+* The phases are exactly a quarter period apart at the sources. Every control
+* reaches a copy through its own inverter, so a source held low gives a high
+* level. rst is released before the first edge, which is slot 0's, so the
+* slot 0 toggle starts running and the release chain holds the others in
+* reset.
+{chr(10).join(sources)}
 
-* controls: chop 0, rst released before the first i edge, clk held low
-{select_source('sel1', 1)}
-{select_source('sel0', 0)}
-Vchop src_chop 0 {{vdd}}
-Vrst src_rst 0 pwl(0 {{vdd}} 10p {{vdd}} 25p 0 100p 0 115p {{vdd}})
-Vclk src_clk 0 {{vdd}}
-""" + "\n".join(f"Nn_{name} {name} src_{name} 0 0 nmos_lvt l=21n nfin=2\n"
-                f"Np_{name} {name} src_{name} vdd vdd pmos_lvt l=21n nfin=2\n"
-                f"Cw_{name} {name} 0 {{cwire}}" for name in ("sel1", "sel0", "chop", "rst", "clk")) + f"""
-Xdet i q ib qb sel1 sel0 chop clk rst dout vdet 0 quad_detector_0
-Nn_load dout_load dout 0 0 nmos_lvt l=21n nfin=1
-Np_load dout_load dout vdd vdd pmos_lvt l=21n nfin=1
-
-* start state: phases low, averagers near their settled value
-* rst rises 25 ps into the run, so the i toggle starts running, and the
-* release chain holds the others in reset with their clocks stopped.
-.ic v(i)=0 v(q)=0 v(ib)=0 v(qb)=0 v(xdet.a1)={presets[0]:.5f} v(xdet.a2)={presets[0]:.5f}
-.ic v(xdet.b1)={presets[1]:.5f} v(xdet.b2)={presets[1]:.5f}
-.ic v(xdet.rl_i)=0 v(xdet.rlb_i)={{vdd}} v(xdet.rstb_i)={{vdd}}
-""" + "\n".join(f".ic v(xdet.rl_{phase})={{vdd}} v(xdet.rlb_{phase})=0 v(xdet.rstb_{phase})=0" for phase in PHASES[1:]) \
-    + "\n" + "\n".join(f".ic v(xdet.ckb_{phase})={{vdd}} v(xdet.ckc_{phase})=0 v(xdet.ckd_{phase})=0 v(xdet.cke_{phase})={{vdd}} "
-                        f"v(xdet.x_{phase})={{vdd}} v(xdet.y_{phase})=0 v(xdet.ma_{phase})=0 v(xdet.mb_{phase})={{vdd}} "
-                        f"v(xdet.t_{phase})=0 v(xdet.tb_{phase})={{vdd}} v(xdet.s_{phase})=0" for phase in PHASES) + f"""
-.ic v(xdet.en_q)=0 v(xdet.rst_q)={{vdd}} v(xdet.en_ib)=0 v(xdet.rst_ib)={{vdd}}
-.ic v(xdet.en_qb)=0 v(xdet.rst_qb)={{vdd}} v(xdet.run)=0 v(xdet.hold)={{vdd}}
-""" + detector_start(cells) + control(DETECTOR_STEP, stop, vectors, uic=True)
+""" + "\n\n".join(copies) + "\n" + control(DETECTOR_STEP, stop, vectors, uic=True)
 
 
-def detector_readings(folder, header, netlist, cells, vdd, presets):
-    """Averager drive means at sel 0 to 3 (V) and the deck's own spacings (ps)."""
-    data = transient(folder, detector_deck(header, netlist, cells, presets))
+def detector_readings(folder, header, netlist, cells, vdd, presets, period=PERIOD, states=None):
+    """Averager drive means of the states of DETECTOR_STATES (V), and the deck's own spacings (ps)."""
+    data = transient(folder, detector_deck(header, netlist, cells, presets, period, states))
     t = data["time"]
-    state_length = DETECTOR_SETTLE + DETECTOR_WINDOW
-    drive_a, drive_b = [], []
-    for state in range(4):
-        start = DETECTOR_FIRST + state * state_length
-        stop = start + DETECTOR_WINDOW
-        drive_a.append(quadrature.window_mean(t, data["xdet.va"], start, stop))
-        drive_b.append(quadrature.window_mean(t, data["xdet.vb"], start, stop))
-    means, _ = quadrature.mean_spacings(t, {phase: data[phase] for phase in PHASES}, vdd / 2,
-                                        DETECTOR_FIRST - 0.05e-9, 8)
-    truth = means * 1e12
-    supply = quadrature.window_mean(t, data["vdd"], DETECTOR_FIRST, t[-1])
-    return np.array(drive_a), np.array(drive_b), truth, supply
+    first = detector_first(period)
+    states = range(len(DETECTOR_STATES)) if states is None else states
+    window = (first, first + DETECTOR_WINDOW_PERIODS * period)
+    drive_a = np.array([quadrature.window_mean(t, data[f"xdet{state}.va"], *window) for state in states])
+    drive_b = np.array([quadrature.window_mean(t, data[f"xdet{state}.vb"], *window) for state in states])
+    spacings = [quadrature.mean_spacings(t, {phase: data[f"{phase}_{state}"] for phase in PHASES}, vdd / 2,
+                                         first - 0.05e-9, DETECTOR_WINDOW_PERIODS - 1)[0]
+                for state in states]
+    truth = np.mean(spacings, axis=0) * 1e12
+    supply = quadrature.window_mean(t, data["vdd"], first, t[-1])
+    return drive_a, drive_b, truth, supply
 
 
 # Comparator decisions
@@ -504,10 +562,10 @@ def comparator_decisions(folder, header, netlist, cells, inputs, vdd):
     return result
 
 
-def threshold_span(untrimmed, delays, states, origins, supply):
+def threshold_span(untrimmed, delays, states, origins, supply, period_ps=1e12 * PERIOD):
     """The a2 - b2 (V) that the trims can reach, widened to the search grid.
 
-    In each state the owner phase (sel + 1) runs from code 0 to code 127 with
+    In each state the owner phase (sel + 1) runs from code 0 to the top code with
     the others at the middle code, around the seed's own untrimmed spacings
     and averager origins. The span covers every state.
     """
@@ -519,7 +577,7 @@ def threshold_span(untrimmed, delays, states, origins, supply):
             codes[owner] = code
             spacings = quadrature.trimmed_spacings(untrimmed, delays, codes)
             origin_a, origin_b = origins[key]
-            differences.append(origin_a - origin_b - supply / 400 * (spacings[spacing_a] - spacings[spacing_b]))
+            differences.append(origin_a - origin_b - supply / period_ps * (spacings[spacing_a] - spacings[spacing_b]))
     low = THRESHOLD_STEP * np.floor(min(differences) / THRESHOLD_STEP)
     high = THRESHOLD_STEP * np.ceil(max(differences) / THRESHOLD_STEP)
     return float(low), float(high)
@@ -674,7 +732,8 @@ def averager_ladders(name, folder, header, netlist, cells):
     """Discrete updates of averagers A and B at the corner, with this draw's drivers.
 
     Each driver's pull-up and pull-down are weighted as the ladder sees them
-    through R1, by the share of the cycle in which each one drives.
+    through R1, by the share of the cycle in which each one drives. Each
+    averager gets (driver ohms, (update, input), slow time constant, C2).
     """
     header_text = Path(header).read_text()
     values = averager_values(Path(netlist).read_text(), header_text)
@@ -683,11 +742,53 @@ def averager_ladders(name, folder, header, netlist, cells):
     for averager, (r1, c1, r2, c2) in values.items():
         up, down = drivers[averager]
         drive = 1 / (PULL_UP_SHARE / (up + r1) + (1 - PULL_UP_SHARE) / (down + r1)) - r1
-        ladders[averager] = (drive, ladder_update(drive, r1, c1, r2, c2))
+        ladders[averager] = (drive, ladder_update(drive, r1, c1, r2, c2), ladder_poles(drive, r1, c1, r2, c2)[1], c2)
     fast, slow = ladder_poles(ladders["a"][0], *values["a"])
     say(f"quadrature: {name}: averager drivers {ladders['a'][0] / 1e3:.2f} and {ladders['b'][0] / 1e3:.2f} kohm, "
         f"poles of A {1e9 * fast:.2f} and {1e9 * slow:.2f} ns")
     return ladders
+
+
+# Decision noise
+
+def header_temperature(header_text):
+    """The corner's temperature (C) from the header's .temp line."""
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise RunFailed(f"the header has {len(found)} '.temp' lines, one expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise RunFailed(f"the header's temperature is not a number: {found[0]}") from None
+
+
+def averager_noise(ladders, temperature):
+    """kT/C2 of each averager (V rms) and the share of it that one reference cycle keeps.
+
+    ladders holds each averager's (drive, update, slow pole, C2).
+    """
+    noise = {}
+    for averager, (_, _, slow, c2) in ladders.items():
+        noise[averager] = (float(np.sqrt(BOLTZMANN * (temperature + 273.15) / c2)),
+                           float(np.exp(-REFERENCE_PERIOD / slow)))
+    return noise
+
+
+def comparator_noise_estimate(folder, header, netlist, vdd):
+    """Input-referred noise (V rms) of the nominal comparator at this corner, from its integration and .noise."""
+    header_text = Path(header).read_text()
+    temperature = header_temperature(header_text)
+    try:
+        figures = comparator_noise.comparator_estimate(folder, f".include {header}\n", vdd, temperature,
+                                                       Path(netlist).read_text())
+    except ValueError as error:
+        raise RunFailed(f"{folder}: comparator noise: {error}") from None
+    if not np.isfinite(figures["comparator"]) or figures["comparator"] <= 0:
+        raise RunFailed(f"{folder}: comparator noise is {figures['comparator']}")
+    say(f"quadrature: comparator integrates for {1e12 * figures['window']:.1f} ps with a gain of "
+        f"{figures['gain']:.2f}, input pair {1e3 * figures['pair']:.3f} mV and reset "
+        f"{1e3 * figures['reset']:.3f} mV rms")
+    return figures["comparator"]
 
 
 # Skew loop in Icarus
@@ -723,20 +824,27 @@ def compile_loop(folder, settle_cycles=None):
     return image
 
 
-def plant_file(path, vdd, threshold, untrimmed, delays, states, ladders):
-    """Write one seed's plant; ladders holds the (update, input) pair of averagers A and B."""
-    numbers = [vdd, threshold, *untrimmed, *delays]
+def plant_file(path, vdd, threshold, untrimmed, delays, states, ladders, noise, period_ps=1e12 * PERIOD):
+    """Write one seed's plant.
+
+    ladders holds the (update, input) pair of averagers A and B; noise is
+    (seed, {averager: (sigma, kept)}, comparator sigma), in volts.
+    """
+    numbers = [vdd, period_ps, threshold, *untrimmed, *delays]
     for sel in range(4):
         for chop in (0, 1):
             numbers += list(states[(sel, chop)])
     for averager in ("a", "b"):
         update, drive = ladders[averager]
         numbers += [*np.asarray(update, dtype=float).ravel(), *np.asarray(drive, dtype=float)]
+    seed, averagers, comparator = noise
+    numbers += [seed, *averagers["a"], *averagers["b"], comparator]
     numbers.append(PLANT_END)
     path.write_text("\n".join(f"{value:.9g}" for value in numbers) + "\n")
 
 
-def run_loop(folder, image, plant):
+def run_loop(folder, image, plant, quiet=False):
+    folder.mkdir(parents=True, exist_ok=True)
     done = subprocess.run(["vvp", "-n", str(image), f"+plant={plant}", f"+cycles={LOOP_CYCLES}"],
                           cwd=folder, capture_output=True, text=True)
     (folder / "vvp.log").write_text(done.stdout + done.stderr)
@@ -754,9 +862,11 @@ def run_loop(folder, image, plant):
         values[name] = int(found[0])
     if len(untrimmed) != 8:
         raise RunFailed(f"{folder}: vvp printed {len(untrimmed)} untrimmed decisions, not 8")
-    say(f"quadrature: {folder.parent.name}: skew loop {'frozen' if values['frozen'] else 'NOT FROZEN'} "
-        f"after {values['calibration_cycles']} reference cycles, {values['unsettled_decisions']} of "
-        f"{values['decisions']} decisions unlike the settled plant's ({values['unsettled_first_decisions']} first)")
+    if not quiet:
+        say(f"quadrature: {folder.parent.name}: skew loop {'frozen' if values['frozen'] else 'NOT FROZEN'} "
+            f"after {values['calibration_cycles']} reference cycles, {values['unsettled_decisions']} of "
+            f"{values['decisions']} majorities unlike the settled plant's without noise "
+            f"({values['unsettled_first_decisions']} first)")
     return untrimmed, values
 
 
@@ -772,17 +882,95 @@ def seed_cells(folder, netlist, seed, sigma, extra):
     return cells
 
 
-def nominal_presets(work, header, netlist, vdd):
-    """Averager start voltages from the detector without mismatch."""
-    cells = seed_cells(work / "nominal", netlist, 0, 0.0, None)
+def nominal_presets(folder, header, netlist, vdd, period=PERIOD):
+    """Each state's averager start voltages, from the detector without mismatch.
+
+    Without mismatch every sel reads alike, so the nominal deck holds the
+    two chop states at sel 0 only. It runs twice, the second time from the
+    first one's readings, because a reading moves with the averager's
+    distance from it.
+    """
+    cells = seed_cells(folder, netlist, 0, 0.0, None)
     start = vdd * (1 - QUARTER / PERIOD)
-    drive_a, drive_b, _, _ = detector_readings(work / "nominal" / "detector", header, netlist, cells, vdd,
-                                               (start, start))
-    return float(np.mean(drive_a)), float(np.mean(drive_b))
+    chop_states = [DETECTOR_STATES.index((0, 0)), DETECTOR_STATES.index((0, 1))]
+    nominal = {0: (start, start), 1: (start, start)}
+    for run in ("first", "second"):
+        presets = [nominal[chop] for _, chop in DETECTOR_STATES]
+        drive_a, drive_b, _, _ = detector_readings(folder / f"detector_{run}", header, netlist, cells, vdd, presets,
+                                                   period, states=chop_states)
+        nominal = {chop: (drive_a[chop], drive_b[chop]) for chop in (0, 1)}
+    return [nominal[chop] for _, chop in DETECTOR_STATES]
+
+
+def detector_paths(folder, header, netlist, cells, vdd, presets, untrimmed, period):
+    """The detector's readings on exact spacings, as the plant and the comparator runs take them.
+
+    Returns the states, each state's averager origins, the averager errors
+    (ps), the supply (V), the comparator inputs at the untrimmed spacings
+    and their common level (V).
+    """
+    period_ps = 1e12 * period
+    drive_a, drive_b, truth, supply = detector_readings(folder, header, netlist, cells, vdd, presets, period)
+    slope = supply / period_ps
+    states = quadrature.state_readings(drive_a, drive_b)
+    error_a = np.array([period_ps * (1 - states[(k, 0)][0] / supply) - truth[k] for k in range(4)])
+    error_b = np.array([period_ps * (1 - states[((k - 1) % 4, 0)][1] / supply) - truth[k] for k in range(4)])
+    residual_ps = quadrature.pair_residual(states, truth, supply, period_ps)
+    origins = {}
+    for key, (a, b, spacing_a, spacing_b) in states.items():
+        origins[key] = (a + slope * truth[spacing_a], b + slope * truth[spacing_b])
+    common = float(np.mean([value for pair in origins.values() for value in pair])) - slope * float(np.mean(untrimmed))
+    inputs = {}
+    for key, (origin_a, origin_b) in origins.items():
+        spacing_a, spacing_b = states[key][2], states[key][3]
+        inputs[key] = (origin_a - slope * untrimmed[spacing_a], origin_b - slope * untrimmed[spacing_b])
+    return states, origins, (error_a, error_b, residual_ps), supply, inputs, common
+
+
+def trim_loops(folder, image, supply, threshold, untrimmed, delays, states, origins, ladders, noise, period):
+    """Run the skew loop against the plant, and again with the comparator's threshold at zero.
+
+    Both runs draw the same noise. Returns the untrimmed decisions and the
+    printed values of the first run, and the codes of the second.
+    """
+    keys = sorted(states)
+    plant_states = {key: (states[key][2], states[key][3], *origins[key]) for key in keys}
+    updates = {averager: ladder[1] for averager, ladder in ladders.items()}
+    plant = folder / "plant.txt"
+    plant_file(plant, supply, threshold, untrimmed, delays, plant_states, updates, noise, 1e12 * period)
+    modelled, values = run_loop(folder / "loop", image, plant)
+    plant_zero = folder / "plant_zero.txt"
+    plant_file(plant_zero, supply, 0.0, untrimmed, delays, plant_states, updates, noise, 1e12 * period)
+    _, zero = run_loop(folder / "loop_zero", image, plant_zero, quiet=True)
+    return modelled, values, tuple(zero[f"trim_{phase}"] for phase in PHASES)
+
+
+def second_pass(folder, context, supply, threshold, measured, codes, delays, states, origins, ladders, noise,
+                period, frequency=INJECTION):
+    """Run the skew loop again against the plant centred on the spacings measured at its first codes.
+
+    The plant moves each edge by the nominal buffers' trim table, while a
+    draw's own buffers move a few percent differently, so far from the
+    middle code the plant's spacings drift from the transistors'. The loop
+    itself reads the real spacings in every round, so the plant is measured
+    again at the codes the first run chose, and the loop runs once more
+    against it. Returns the loop's printed values, its codes and the
+    spacings at them.
+    """
+    base = np.asarray(measured) - quadrature.trimmed_spacings(np.zeros(4), delays, codes)
+    (folder / "second").mkdir(parents=True, exist_ok=True)
+    _, values, _ = trim_loops(folder / "second", context["image"], supply, threshold, base, delays, states,
+                              origins, ladders, noise, period)
+    second = tuple(values[f"trim_{phase}"] for phase in PHASES)
+    if second == tuple(codes):
+        return values, second, np.asarray(measured), base
+    spacings, _, _ = chain_spacings(folder / "chain_second", context["header"], context["netlist"], context["cells"],
+                                    second, context["vdd"], frequency=frequency)
+    return values, second, spacings, base
 
 
 def run_seed(name, seed, sigma, extra, context):
-    work, header, netlist, vdd, table_delays, averager_presets, image = context
+    work, header, netlist, vdd = context["work"], context["header"], context["netlist"], context["vdd"]
     folder = work / name
     cells = seed_cells(folder, netlist, seed, sigma, extra)
 
@@ -790,44 +978,30 @@ def run_seed(name, seed, sigma, extra, context):
     untrimmed, duty, _ = chain_spacings(folder / "chain_middle", header, netlist, cells, (MIDDLE,) * 4, vdd)
 
     # detector readings on exact spacings
-    drive_a, drive_b, truth, supply = detector_readings(folder / "detector", header, netlist, cells, vdd,
-                                                        averager_presets())
-    error_a = 400 * (1 - drive_a / supply) - truth
-    error_b = np.roll(400 * (1 - drive_b / supply) - np.roll(truth, -1), 1)
-    states = quadrature.state_readings(drive_a, drive_b)
-    truth_by_path = {}
-    for key, (a, b, spacing_a, spacing_b) in states.items():
-        truth_by_path[key] = (a + supply / 400 * truth[spacing_a], b + supply / 400 * truth[spacing_b])
+    states, origins, (error_a, error_b, residual_ps), supply, inputs, common = detector_paths(
+        folder / "detector", header, netlist, cells, vdd, context["presets"](), untrimmed, PERIOD)
 
     # comparator threshold and decisions at the untrimmed codes
-    common = float(np.mean([value for pair in truth_by_path.values() for value in pair])) \
-        - supply / 400 * float(np.mean(untrimmed))
-    presets = {}
-    for key, (origin_a, origin_b) in truth_by_path.items():
-        spacing_a, spacing_b = states[key][2], states[key][3]
-        presets[key] = (origin_a - supply / 400 * untrimmed[spacing_a], origin_b - supply / 400 * untrimmed[spacing_b])
-    keys = sorted(presets)
-    delays = table_delays()
-    span = threshold_span(untrimmed, delays, states, truth_by_path, supply)
+    keys = sorted(inputs)
+    delays = context["delays"]()
+    span = threshold_span(untrimmed, delays, states, origins, supply)
     threshold, step, decided, miss = comparator_search(folder / "comparator", header, netlist, cells, common,
-                                                       [presets[key] for key in keys], vdd, span)
+                                                       [inputs[key] for key in keys], vdd, span)
     if miss:
         say(f"quadrature: {name}: MISS: the comparator flips {miss} {1e3 * threshold:+.1f} mV "
             f"({threshold * 400 / supply:+.2f} ps), beyond all that the trims reach "
             f"({1e3 * span[0]:+.1f} to {1e3 * span[1]:+.1f} mV); the loop runs with the threshold at that bound")
 
-    # skew loop against the plant
-    plant = folder / "plant.txt"
-    plant_states = {key: (states[key][2], states[key][3], *truth_by_path[key]) for key in keys}
+    # skew loop against the plant, with its noise
     ladders = averager_ladders(name, folder / "drivers", header, netlist, cells)
-    plant_file(plant, supply, threshold, untrimmed, delays, plant_states,
-               {averager: update for averager, (_, update) in ladders.items()})
-    loop_folder = folder / "loop"
-    loop_folder.mkdir(exist_ok=True)
-    modelled, values = run_loop(loop_folder, image, plant)
+    averagers = averager_noise(ladders, context["temperature"])
+    noise_seed = 8 * (CASE_NOISE_SEEDS[name] if extra else seed)
+    noise = (noise_seed, averagers, context["comparator_noise"]())
+    modelled, values, zero_codes = trim_loops(folder, context["image"], supply, threshold, untrimmed, delays,
+                                              states, origins, ladders, noise, PERIOD)
     mismatches = 0
     for key, transistor in zip(keys, decided):
-        difference = presets[key][0] - presets[key][1]
+        difference = inputs[key][0] - inputs[key][1]
         near = abs(difference - threshold) <= step
         if transistor is None and not near and not miss:
             raise RunFailed(f"{name}: comparator unresolved at sel {key[0]} chop {key[1]}, "
@@ -840,34 +1014,87 @@ def run_seed(name, seed, sigma, extra, context):
 
     # chain at the chosen codes
     # Reuse the middle run when every code is the middle one, since the deck is then the same.
-    codes = tuple(values[f"trim_{phase}"] for phase in PHASES)
-    if codes == (MIDDLE,) * 4:
-        trimmed = untrimmed
+    first_codes = tuple(values[f"trim_{phase}"] for phase in PHASES)
+    calibration = values["calibration_cycles"] * REFERENCE_PERIOD
+    if first_codes == (MIDDLE,) * 4:
+        first = untrimmed
     else:
-        trimmed, _, _ = chain_spacings(folder / "chain_trimmed", header, netlist, cells, codes, vdd)
+        first, _, _ = chain_spacings(folder / "chain_trimmed", header, netlist, cells, first_codes, vdd)
+
+    # skew loop against the plant measured again at the chosen codes
+    second_noise = (noise[0] + SECOND_LANE, noise[1], noise[2])
+    values, codes, trimmed, base = second_pass(folder, dict(context, cells=cells), supply, threshold, first,
+                                               first_codes, delays, states, origins, ladders, second_noise, PERIOD)
     result = {
         "name": name, "untrimmed": untrimmed, "trimmed": trimmed, "codes": codes, "frozen": values["frozen"],
         "rounds": values["rounds"], "mismatches": mismatches, "duty": duty, "threshold": threshold,
-        "step": step, "miss": miss, "span": span, "error_a": error_a, "error_b": error_b, "supply": supply,
-        "predicted": quadrature.trimmed_spacings(untrimmed, delays, codes),
+        "step": step, "miss": miss, "span": span, "error_a": error_a, "error_b": error_b, "residual": residual_ps, "supply": supply,
+        "predicted": quadrature.trimmed_spacings(base, delays, codes), "zero_codes": zero_codes,
+        "first_codes": first_codes, "first": first, "calibration": calibration,
+        "predicted_zero": quadrature.trimmed_spacings(untrimmed, delays, zero_codes), "cells": cells,
+        "ladders": ladders, "noise": noise, "averager_noise": averagers,
     }
-    say(f"quadrature: {name}: untrimmed {format_spacings(untrimmed)}, codes {codes}, "
-        f"{'frozen' if values['frozen'] else 'NOT FROZEN'} after {values['rounds']} rounds, "
+    say(f"quadrature: {name}: untrimmed {format_spacings(untrimmed)}, codes {first_codes}, "
+        f"trimmed {format_spacings(first)}, worst {worst_error(first):.3f} ps; again from the plant at those codes: "
+        f"codes {codes}, {'frozen' if values['frozen'] else 'NOT FROZEN'} after {values['rounds']} rounds, "
         f"trimmed {format_spacings(trimmed)}, worst {worst_error(trimmed):.3f} ps "
         f"(the plant's trim table gives {worst_error(result['predicted']):.3f} ps), "
-        f"{mismatches} decisions unlike the transistors' within the threshold step"
+        f"{mismatches} decisions unlike the transistors' within the threshold step, "
+        f"codes {zero_codes} with the threshold at zero"
         + (f", a MISS whose threshold lies {miss} {1e3 * threshold:+.1f} mV" if miss else ""))
     return result
 
 
-def residual(result):
-    """Spacing error (ps) that a perfect trim to this detector's null would leave.
+def run_ratio(ratio, lane, main, context):
+    """Trim one seed at another ratio, with the draw, threshold and drivers of its main run.
 
-    Chopping cancels the difference of the two averager paths but not their
-    mean error on each spacing, and the loop removes the error common to all four.
+    The comparator and the averager drivers see no clock rate, so their main
+    run's figures serve. The detector and the chain are run again at the
+    ratio's period.
     """
-    error = 0.5 * (result["error_a"] + result["error_b"])
-    return -(error - error.mean())
+    work, header, netlist, vdd = context["work"], context["header"], context["netlist"], context["vdd"]
+    name = f"{main['name']}_n{ratio}"
+    folder = work / name
+    frequency = RATIOS[ratio]
+    period = 2 / frequency
+    cells = main["cells"]
+
+    # chain at the middle code
+    untrimmed, _, _ = chain_spacings(folder / "chain_middle", header, netlist, cells, (MIDDLE,) * 4, vdd,
+                                     frequency=frequency)
+
+    # detector readings on exact spacings
+    states, origins, (error_a, error_b, _), supply, _, _ = detector_paths(
+        folder / "detector", header, netlist, cells, vdd, context["ratio_presets"][ratio](), untrimmed, period)
+
+    # skew loop against the plant, with the noise of the main run's comparator and averagers
+    delays = context["delays"]()
+    noise = (main["noise"][0] + lane, main["noise"][1], main["noise"][2])
+    _, values, _ = trim_loops(folder, context["image"], supply, main["threshold"], untrimmed, delays, states,
+                              origins, main["ladders"], noise, period)
+
+    # chain at the chosen codes
+    first_codes = tuple(values[f"trim_{phase}"] for phase in PHASES)
+    if first_codes == (MIDDLE,) * 4:
+        first = untrimmed
+    else:
+        first, _, _ = chain_spacings(folder / "chain_trimmed", header, netlist, cells, first_codes, vdd,
+                                     frequency=frequency)
+    second_noise = (noise[0] + SECOND_LANE, noise[1], noise[2])
+    values, codes, trimmed, _ = second_pass(folder, dict(context, cells=cells), supply, main["threshold"], first,
+                                            first_codes, delays, states, origins, main["ladders"], second_noise,
+                                            period, frequency)
+    say(f"quadrature: {name}: {1e12 * period:.1f} ps, untrimmed {format_spacings(untrimmed)}, codes {first_codes}, "
+        f"worst {worst_error(first):.3f} ps; again: codes {codes}, "
+        f"{'frozen' if values['frozen'] else 'NOT FROZEN'} after {values['rounds']} rounds, "
+        f"trimmed {format_spacings(trimmed)}, worst {worst_error(trimmed):.3f} ps")
+    return {"name": name, "ratio": ratio, "untrimmed": untrimmed, "trimmed": trimmed, "codes": codes,
+            "frozen": values["frozen"]}
+
+
+def residual(result):
+    """Spacing error (ps) that a trim to this detector's nulls would leave, through the loop's solve."""
+    return result["residual"]
 
 
 def format_spacings(values):
@@ -884,23 +1111,43 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     say(f"quadrature: corner {corner}, vdd {vdd} V, sigma {1e3 * sigma:.1f} mV for one fin, "
         f"{len(SEEDS)} seeds and {len(CASES)} cases, {JOBS} at once")
+    ratios = RATIOS if corner in RATIO_CORNERS else {}
+    ratio_seeds = list(SEEDS)[:RATIO_SEEDS] if ratios else []
+    if ratios:
+        say(f"quadrature: ratios {', '.join(str(ratio) for ratio in ratios)} also run, on the first "
+            f"{len(ratio_seeds)} seeds, with the trim table of the main ratio")
     loop_parameters()
     image = compile_loop(work / "icarus")
 
     with ThreadPoolExecutor(JOBS) as pool:
         table_future = pool.submit(trim_table, work / "trim_table", header, netlist, vdd)
+        noise_future = pool.submit(comparator_noise_estimate, work / "comparator_noise", header, netlist, vdd)
 
         def delays():
             return quadrature.trim_delays(TRIM_CODES, table_future.result())
 
-        presets_future = pool.submit(nominal_presets, work, header, netlist, vdd)
-        context = (work, header, netlist, vdd, delays, presets_future.result, image)
+        presets_future = pool.submit(nominal_presets, work / "nominal", header, netlist, vdd)
+        ratio_presets = {ratio: pool.submit(nominal_presets, work / f"nominal_n{ratio}", header, netlist, vdd,
+                                            2 / frequency).result
+                         for ratio, frequency in ratios.items()}
+        context = {"work": work, "header": header, "netlist": netlist, "vdd": vdd, "delays": delays,
+                   "presets": presets_future.result, "image": image, "comparator_noise": noise_future.result,
+                   "ratio_presets": ratio_presets,
+                   "temperature": header_temperature(Path(header).read_text())}
         jobs = [(name, seed, sigma, None) for name, seed in SEEDS.items()]
         jobs += [(name, 0, 0.0, extra) for name, extra in CASES.items()]
         futures = [pool.submit(run_seed, *job, context) for job in jobs]
         try:
+            # Each ratio run waits in this thread for its main run, so no worker idles on it.
+            ratio_futures = []
+            for name, future in zip(SEEDS, futures):
+                if name in ratio_seeds:
+                    for lane, ratio in enumerate(ratios, start=1):
+                        ratio_futures.append(pool.submit(run_ratio, ratio, lane, future.result(), context))
             results = [future.result() for future in futures]
+            ratio_results = [future.result() for future in ratio_futures]
             table = table_future.result()
+            comparator_sigma = noise_future.result()
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
@@ -927,6 +1174,9 @@ def main():
     trimmed_errors = np.concatenate([result["trimmed"] - np.sum(result["trimmed"]) / 4 for result in seeds])
     print(f"skew_sigma_ps = {float(np.sqrt(np.mean(trimmed_errors ** 2))):.3f}")
     print(f"skew_3sigma_ps = {3 * float(np.sqrt(np.mean(trimmed_errors ** 2))):.3f}")
+    slowest = max(seeds, key=lambda result: result["calibration"])
+    say(f"quadrature: longest calibration from reset: {slowest['name']}")
+    print(f"calibration_us_max = {1e6 * slowest['calibration']:.1f}")
     misses = [result for result in results if result["miss"]]
     for result in misses:
         say(f"quadrature: {result['name']}: threshold miss, flip {result['miss']} {1e3 * result['threshold']:+.1f} mV, "
@@ -946,7 +1196,35 @@ def main():
     print(f"detector_error_sigma_ps = {float(np.std(np.concatenate(residuals))):.3f}")
     print(f"detector_residual_ps = {float(np.max(np.abs(residuals))):.3f}")
     print(f"trim_step_ps = {float(np.max(-np.diff(table) / np.diff(TRIM_CODES))):.3f}")
-    unfrozen = [result["name"] for result in results if not result["frozen"]]
+
+    # decision noise, in ps of spacing difference a decision at the main ratio
+    slope = np.mean([result["supply"] for result in seeds]) / (1e12 * PERIOD)
+    averager_sigma = max(float(np.hypot(result["averager_noise"]["a"][0], result["averager_noise"]["b"][0]))
+                         for result in results)
+    kept = max(max(result["averager_noise"][averager][1] for averager in AVERAGERS) for result in results)
+    say(f"quadrature: averager noise {1e3 * averager_sigma:.3f} mV rms on the difference, "
+        f"{100 * kept:.1f} % of it kept from one reference cycle to the next; comparator noise "
+        f"{1e3 * comparator_sigma:.3f} mV rms, new at every decision")
+    print(f"averager_noise_ps = {averager_sigma / slope:.3f}")
+    print(f"comparator_noise_ps = {comparator_sigma / slope:.3f}")
+
+    # offset left by the chopped search
+    left = [float(np.max(np.abs(result["predicted"] - result["predicted_zero"]))) for result in seeds]
+    worst_left = seeds[int(np.argmax(left))]
+    say(f"quadrature: comparator offset left: largest at {worst_left['name']}, codes {worst_left['codes']} "
+        f"with its threshold and {worst_left['zero_codes']} with zero")
+    print(f"comparator_offset_left_ps = {max(left):.3f}")
+
+    # other ratios
+    for ratio in ratios:
+        found = [result for result in ratio_results if result["ratio"] == ratio]
+        errors = np.concatenate([result["trimmed"] - np.sum(result["trimmed"]) / 4 for result in found])
+        sigma_ratio = float(np.sqrt(np.mean(errors ** 2)))
+        say(f"quadrature: ratio {ratio}: {len(found)} seeds, {sum(result['frozen'] for result in found)} frozen, "
+            f"untrimmed {max(worst_error(result['untrimmed']) for result in found):.3f} ps")
+        print(f"skew_n{ratio}_ps = {max(worst_error(result['trimmed']) for result in found):.3f}")
+        print(f"skew_n{ratio}_3sigma_ps = {3 * sigma_ratio:.3f}")
+    unfrozen = [result["name"] for result in results + ratio_results if not result["frozen"]]
     say(f"quadrature: {time.time() - started:.0f} s of wall time")
     print(f"cpu_seconds = {spice.cpu_seconds():.0f}", flush=True)
     if unfrozen:

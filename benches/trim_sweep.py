@@ -12,11 +12,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import quadrature as bench  # noqa: E402
-from mqc import spice  # noqa: E402
+from mqc import spice, trim  # noqa: E402
 
-CODES = 128
-MIDDLE = 64
+CODES = trim.TOP + 1
+MIDDLE = trim.MIDDLE
 JOBS = int(os.environ.get("TRIM_SWEEP_JOBS", "3"))
+# Half the quadrature bench's step, because the sweep reads steps of about 0.1 ps.
+STEP = 0.5e-12
 
 
 def duty_cycle(rise, fall):
@@ -33,7 +35,8 @@ def main():
     shares = [list(range(start, CODES, JOBS)) for start in range(JOBS)]
 
     def run(index):
-        rise, fall = bench.trim_table(work / f"codes_{index}", header, netlist, vdd, codes=shares[index], falling=True)
+        rise, fall = bench.trim_table(work / f"codes_{index}", header, netlist, vdd, codes=shares[index], falling=True,
+                                      step=STEP)
         print(f"trim_sweep: deck {index} done, {len(shares[index])} codes", flush=True)
         return rise, fall
 
@@ -57,8 +60,8 @@ def main():
     largest = int(np.argmax(steps)) + 1
     smallest = int(np.argmin(steps)) + 1
     print(f"trim_sweep: largest step {steps.max():.3f} ps into code {largest}, smallest {steps.min():.3f} ps "
-          f"into code {smallest}; steps into 8, 16, 32 and 64: "
-          + ", ".join(f"{steps[code - 1]:.3f}" for code in (8, 16, 32, 64)) + " ps")
+          f"into code {smallest}; steps into 8, 16, 32, 64 and 128: "
+          + ", ".join(f"{steps[code - 1]:.3f}" for code in (8, 16, 32, 64, 128)) + " ps")
     print(f"trim_step_max_ps = {steps.max():.4f}")
     print(f"trim_step_min_ps = {steps.min():.4f}")
     print(f"trim_range_ps = {rise[0] - rise[-1]:.3f}")

@@ -5,7 +5,7 @@ magquadclock makes the four 2.5 GHz sampling clocks of a four-way
 time-interleaved ADC at 10 GS/s. An integer-N charge-pump PLL locks a
 three-stage ring VCO at 5 GHz to a 250 MHz reference, a SHIL-MPRO
 divide-by-2 turns the ring's 0° and 180° clock into four phases, and each
-phase leaves through a buffer into 10 fF with its own 7-bit skew trim. A
+phase leaves through a buffer into 10 fF with its own 8-bit skew trim. A
 quadrature-error detector and the control logic balance the four rising-edge
 spacings to 100 ps after lock. The IP is built on the ASAP7 low-threshold
 FinFETs (``nmos_lvt``, ``pmos_lvt``) at 0.7 V and is a pre-layout design on
@@ -19,7 +19,7 @@ wire loads, unless it says that it comes from the model.
             │ fb                            │                                   ▼
     feedback_divider ◄── vco_buffer ◄───────┘ (stage 2)        vco_buffer (stage 1) ──ckp/ckn──►
       nsel[1:0]  └─ ck2 (VCO/2) ──► freq_counter (gate) ──► count[10:0]
-    shil_divider ──i q ib qb──► phase_buffer ×4 (trim[6:0]) ──► clk_i clk_q clk_ib clk_qb (10 fF)
+    shil_divider ──i q ib qb──► phase_buffer ×4 (trim[7:0]) ──► clk_i clk_q clk_ib clk_qb (10 fF)
                                                    └──► quad_detector (sel, chop, det_rst, ref) ──► dout
     control logic (ref clock) ◄── fb, count, dout
 
@@ -86,7 +86,7 @@ and adds a register port, described in the logic's guide (``doc/logic.rst``).
    * - ``gate``
      - in
      - Frequency counter gate. The counter clears as the gate opens.
-   * - ``trim_i[6:0]`` to ``trim_qb[6:0]``
+   * - ``trim_i[7:0]`` to ``trim_qb[7:0]``
      - in
      - Phase-buffer trims. A higher code moves that rising edge earlier.
    * - ``sel[1:0]``, ``chop``, ``det_rst``
@@ -146,8 +146,8 @@ reference edge while ``reg_we`` is high, and a read is combinational.
    * - 0x4 to 0x7
      - TRIM_I to TRIM_QB
      - rw
-     - 0x40
-     - [6:0] trim in use. A write sets it while the skew loop is held.
+     - 0x80
+     - [7:0] trim in use. A write sets it while the skew loop is held.
    * - 0x8, 0x9
      - BAND, ICP
      - ro
@@ -228,22 +228,32 @@ bandwidth holds over supply, passive spread and band.
 Skew loop
 ~~~~~~~~~
 
-Once the loop is locked the skew loop releases ``det_rst``. Each phase
-toggles a flip-flop on its rising edge, so the XOR of two toggled phases is
-high for exactly their rising-edge spacing and duty cycle does not enter. Two
-matched averagers hold adjacent spacings (``sel`` and ``sel`` + 1), and a
-StrongARM comparator clocked by the reference decides which is longer. For
-each pair the loop steps the trim of the edge between the two spacings until
-the decision reverses, once with ``chop`` low and once with the averagers
-swapped, and keeps the mean of the two flip codes, which cancels the
-comparator's and the averagers' offsets. After all four pairs the trims are
-corrected together, so an offset common to all comparisons cancels too.
-Every decision waits 19 reference cycles (76 ns) after a change of ``sel``,
-``chop`` or a trim, five time constants of the averagers' slow pole at
-ss_125c with R and C +20 %. Rounds repeat until no change is asked for, and
-the loop then freezes. Once frozen it holds ``det_rst`` high, and the
-detector sleeps: its toggles stop, its comparator is not clocked, and it
-draws about 0.03 mW instead of 0.2 to 0.3 mW. Each phase sees the same load
+Once the loop is locked the skew loop releases ``det_rst``. The detector's
+input rotator passes phase (``sel`` + k) mod 4 to slot k through
+transmission gates. Slots 0, 1 and 2 each toggle a flip-flop on their phase's
+rising edge, so the XOR of slots 0 and 1 is high for exactly spacing ``sel``
+and that of slots 1 and 2 for spacing ``sel`` + 1, and duty cycle does not
+enter. Two matched averagers hold the two spacings, and a StrongARM
+comparator clocked by the reference decides which is longer. Every pair goes
+through the same toggles, XORs, averagers and comparator, so the detector's
+own offsets are common to the four pairs and only the mismatch of the
+transmission gates remains. Slot 3 is a copy of a toggle's input, so each
+phase always drives one gate and one slot and its load does not change with
+``sel``.
+
+For each pair the loop steps the trim of the edge between the two spacings
+until the decision reverses, once with ``chop`` low and once with the
+averagers swapped, and keeps the mean of the two flip codes. After all four
+pairs the trims are corrected together, and an offset common to all
+comparisons cancels. Every decision waits 19 reference cycles (76 ns) after
+a change of ``sel``, ``chop`` or a trim, five time constants of the
+averagers' slow pole at ss_125c with R and C +20 %, and then takes the
+majority of three comparator results on consecutive cycles, which suppresses
+the comparator's own noise. At each change of ``sel`` the loop holds
+``det_rst`` for one cycle, and the toggles restart in order on their new
+phases. Rounds repeat until no change is asked for, and the loop then
+freezes. Once frozen it holds ``det_rst`` high, and the detector sleeps: its
+toggles stop and its comparator is not clocked. Each phase sees the same load
 from the detector awake or asleep, so the trims hold. To follow drift, hold
 and release the skew loop. To set the trims by hand, write 1 to SKEW and then
 the trim registers.

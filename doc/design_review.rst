@@ -230,10 +230,12 @@ Review of the first loop
      - The detector reads 0.60 ps σ from toggle and XOR mismatch.
      - blocks quadrature
      - Size the toggles and XORs for 0.3 ps σ.
-     - The detector was resized: 0.26 ps σ at tt_25c and 0.36 ps at
-       ss_125c for the detector alone (``make detector-matching``, listed in
-       ``signoff/pending``); the ``quadrature`` bench's worst spacing after
-       trim at every corner.
+     - The detector was resized, and later given an input rotator that
+       reads every pair through the same toggles, XORs and multiplexers, so
+       only the mismatch of its transmission gates is left
+       (``make detector-matching``); the ``quadrature`` bench's rows
+       ``quadrature_converter`` and ``quadrature_converter_3sigma`` at every
+       corner.
 
 Review of the calibrated IP
 ---------------------------

@@ -720,6 +720,34 @@ that the same slip is not made twice.
        1.5e16 ps.
      - The held clock and PFD decks carry the transient's 10 GOhm shunt, and
        a holding source above 10 mA stops the budget.
+   * - ``quadrature`` bench, detector deck with the input rotator
+     - The deck steps ``sel`` through the four pairs on one detector copy.
+       With a 50 ps ``rst`` pulse at each ``sel`` edge, two of the four states
+       read about 191 ps of spacing error, because a toggle takes ``rst``
+       only while its phase is low and a pulse shorter than half a period
+       left some toggles running out of order on their new phases. With a
+       0.9 ns settle after the pulse, path B still read part of the restart.
+     - The deck now reads each state on its own copy (below). The logic
+       holds ``det_rst`` for a whole reference cycle at every ``sel``
+       change, far more than half a period at any output frequency.
+   * - ``make trim-sweep`` with the input rotator
+     - ngspice stopped with ".ic syntax error" on the start state of the
+       detector's input slice, which still named the first toggle's nodes
+       by phase (``ckb_i``). ngspice treats an ``.ic`` on a node that is not
+       in the deck as an error.
+     - The start state names the slot's nodes (``in_0``, ``ckb_0``,
+       ``ckd_0``).
+   * - ``quadrature`` bench, one detector copy stepped through the states
+     - A reading is the mean of the averager driver's output, which moves
+       with the averager's distance from its source through the driver's
+       resistance against R1 (0.56k against 12.5k). With a 0.3 ns ``rst``
+       pulse, a 1.2 ns settle and the averagers preset once, the detector
+       without mismatch read spacings up to 0.2 ps apart, and up to 0.36 ps
+       in path B, from state to state.
+     - The deck has a copy of the detector for each state, with static
+       controls and its averagers preset to the nominal detector's reading
+       of that state, which the nominal deck takes in two runs. Without
+       mismatch every state then reads alike to 1 fs.
 
 Oscillator attempts for noise per power
 ---------------------------------------

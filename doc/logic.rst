@@ -109,8 +109,9 @@ ngspice's ``d_cosim`` maps Icarus ports in declaration order.
      - Counter gate. The counter clears as the gate opens.
    * - ``trim_i``, ``trim_q``, ``trim_ib``, ``trim_qb``
      - out
-     - 7 each
-     - Phase-buffer trims. A higher code moves that rising edge earlier.
+     - 8 each
+     - Phase-buffer trims, codes 0 to 255. A higher code moves that rising
+       edge earlier.
    * - ``sel``
      - out
      - 2
@@ -230,17 +231,34 @@ The skew loop starts when the loop locks, unless it is held. It releases
 ``det_rst``, then works through the four pairs of adjacent spacings. Pair k
 compares spacing k with spacing k + 1 and moves the trim of phase k + 1, the
 edge between them. Raising that code shortens spacing k and lengthens
-spacing k + 1.
+spacing k + 1. Reset sets all four trims to 128, the middle of the range.
 
 For each pair the loop takes sign-sign steps of one code until the decision
 reverses, first with ``chop`` low and then with ``chop`` high, and takes the
 flip code as the mean of the two codes either side of the reversal. The mean
 of the two flip codes cancels the comparator and averager offsets that
 chopping reverses. After every change of ``sel``, ``chop`` or a trim the
-loop waits 19 cycles (76 ns) for the averagers and reads the decision one
-cycle later, because the comparator's output is registered. The wait is five
-time constants of the averagers' slow pole at ss_125c with R and C +20 %
-(14.9 ns with the driver's resistance).
+loop waits 19 cycles (76 ns) for the averagers. It then reads the comparator
+on three consecutive cycles, the first one cycle after the wait because the
+comparator's output is registered, and takes the majority of the three
+results as the decision. A decision therefore takes 22 cycles (88 ns). The
+wait is five time constants of the averagers' slow pole at ss_125c with R
+and C +20 % (about 15 ns with the driver's resistance).
+
+The detector's input rotator gives every pair the same toggles, so a change
+of ``sel`` moves each toggle to another phase. The loop therefore holds
+``det_rst`` high for the first cycle of the wait after every change of
+``sel``, and the toggles restart in order on their new phases. The
+averagers' drivers float for that cycle, so the averagers hold.
+
+The vote is there for the comparator's own noise, 0.10 to 0.14 ps of spacing
+difference a decision, which is independent from cycle to cycle. Near the
+null a single result is often wrong, and the majority of three is wrong far
+less often. The averagers' noise changes slowly and is common to the three
+results, so the vote does not reduce it. The number of results is the
+parameter ``VOTES`` of ``mqc_skew_loop`` (odd, 3 by default). With
+``VOTES`` = 1 the loop reads one result a decision, 20 cycles after each
+change.
 
 Once all four pairs are measured, the trims are corrected together. An offset
 common to all four comparisons shifts every pair's null alike, and the
@@ -248,9 +266,12 @@ correction, the pseudo-inverse of the ring of four pairs, ignores such a
 shift. All four spacings therefore balance, rather than three of them being
 trimmed against a fixed reference with the common error piled on the fourth.
 The correction also leaves the mean of the four trims unchanged, to within
-rounding. Rounds repeat until a round asks for no change, or for at most
-eight rounds, and the loop then freezes. A new lock starts it again from the
-codes it holds.
+rounding, and a trim that it would take outside 0 to 255 is held at the end
+of the range. The nulls are kept in quarter codes relative to the codes the
+search started from, within ±1020, so the correction's weighted sum stays
+within ±10,200 and its step within ±319 codes. Rounds repeat until a round
+asks for no change, or for at most eight rounds, and the loop then freezes.
+A new lock starts it again from the codes it holds.
 
 Once frozen the loop holds ``det_rst`` high, ``sel`` at 0 and ``chop`` low,
 and the detector sleeps: its toggles stop and its comparator is not clocked.
@@ -297,8 +318,8 @@ unused addresses read 0.
    * - 0x4 to 0x7
      - TRIM_I, TRIM_Q, TRIM_IB, TRIM_QB
      - rw
-     - 0x40
-     - [6:0] trim in use. A write sets it while the skew loop is held.
+     - 0x80
+     - [7:0] trim in use. A write sets it while the skew loop is held.
    * - 0x8
      - BAND
      - ro
@@ -349,8 +370,8 @@ Checks
 ``make rtl`` lints the RTL with Verilator (``-Wall``), compiles it with
 Icarus and synthesises it with Yosys (``read_slang``, ``synth``,
 ``check -assert``, ``stat``). Any error, or any warning not waived in
-``rtl/lint.vlt``, fails the target. The one waiver is bit 7 of
-``reg_wdata``, which no register uses.
+``rtl/lint.vlt``, fails the target. The file waives no warning at present,
+since the trim registers use all eight bits of ``reg_wdata``.
 
 The ``logic`` bench (``benches/logic.py``, also ``make logic``) compiles the
 RTL with Icarus against a behavioural plant (``benches/logic/``) and prints
@@ -364,11 +385,20 @@ placed to 1 fs. The detector model takes the four spacings from each
 phase's skew and trim step, adds a comparator offset that chopping reverses
 and a common offset that it does not. Its two averagers settle through the
 detector's two-pole ladder at the plant corner's R and C, with about 3 kΩ of
-driver. The trim steps of 0.18 to 0.21 ps are an estimate
-from the ``phase_buffer`` netlist and its trim sweeps at ss_125c.
+driver. The comparator adds its own noise, a fresh Gaussian draw each cycle
+from a fixed seed. The trim steps of 0.09 to 0.105 ps are an estimate, half
+the steps of the seven-bit trim in its sweeps at ss_125c, since the
+eight-bit ``phase_buffer`` netlist is sized for about 0.1 ps a code.
 
-The results below are from the ``logic`` bench in CI's run on commit
-60d619e, on the behavioural plant (model, not transistors).
+Beside ``mqc_logic`` the testbench holds two ``mqc_skew_loop`` instances of
+its own, one with the default vote and one with ``VOTES`` = 1, both with a
+3-cycle wait and an ideal comparator that is registered as the detector's
+is. They check every correction against integer arithmetic, drive the nulls
+to ±1020 quarter codes for the widest weighted sums, and check the vote.
+
+The results below are from the ``logic`` bench run with ``signoff sim`` on
+the eight-bit trims and the three-result vote before their commit, on the
+behavioural plant (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -377,55 +407,67 @@ The results below are from the ``logic`` bench in CI's run on commit
    * - Case
      - Result
    * - Cold start, tt_25c plant
-     - Lock 2.74 µs after reset, band 3, code 14, vctrl 0.303 V
+     - Lock 2.87 µs after reset, band 4, code 15, vctrl 0.399 V
    * - Cold start, ss_125c plant
-     - Lock 2.74 µs, band 0, code 17, vctrl 0.310 V
+     - Lock 2.74 µs, band 0, code 19, vctrl 0.278 V
    * - Cold start, ff_m40c plant
-     - Lock 2.87 µs, band 8, code 13, vctrl 0.330 V
+     - Lock 2.87 µs, band 9, code 15, vctrl 0.358 V
    * - Target just above band 0 and just below band 15
-     - Bands 0 and 15 kept, lock in 2.87 and 2.74 µs
+     - Bands 0 and 15 kept, lock in 2.74 and 2.87 µs
    * - Target 0.9 and 0.1 of a band step from band 5 towards band 6
      - Bands 6 and 5, the nearer ones
    * - N from 20 to 16 and to 18 while locked, tt_25c plant
      - Relock 2.79 and 2.79 µs after the write, at 4.0 and 4.5 GHz
    * - N from 20 to 16 while locked, ff_m40c plant
-     - Relock 2.66 µs after the write on band 15, the slowest, at 0.350 V
+     - Relock 2.66 µs after the write on band 15, the slowest, at 0.384 V
    * - N from 20 to 18 while locked, ss_125c plant
-     - Relock 2.79 µs after the write on band 2, at 0.367 V
+     - Relock 2.79 µs after the write on band 2, at 0.369 V
    * - ``fb`` 1 ps after and 1 ps before the reference edge, then six
        relocks with each edge 1 ps either side at random
      - Lock 66 cycles after ``en`` each time (two windows and two cycles of
-       latency). In a separate run, a copy of the lock detector that
-       captured on the rising edge took 98 to 386 cycles in four of the six
-       random relocks.
+       latency). In a separate, earlier run, a copy of the lock detector
+       that captured on the rising edge took 98 to 386 cycles in four of
+       the six random relocks.
    * - Oscillator 2 % fast after lock
      - Loss of lock 0.41 µs after the fault
    * - Dead pump after lock, 0.5 µA leaking from the filter
-     - Loss of lock 0.92 µs after the fault
-   * - Skew loop, comparator offset 3 ps, common offset 0.8 ps, phase skews
-       up to 2.6 ps
-     - Frozen after three rounds, 29.1 µs after lock. Spacings 100.03,
-       99.91, 100.05 and 100.01 ps, within the 0.31 ps allowed (largest trim
-       step plus 0.1 ps). ``det_rst`` high, ``sel`` 0 and ``chop`` low at
-       every one of 2,514 frozen edges; after a hold and a release the loop
-       freezes again 9.1 µs later.
+     - Loss of lock 1.05 µs after the fault
+   * - Skew loop, comparator offset 3 ps, common offset 0.8 ps, comparator
+       noise 0.14 ps rms, phase skews up to 2.6 ps
+     - Frozen after three rounds, 60.7 µs after lock, at codes 123, 149,
+       105 and 135. Spacings 100.03, 100.11, 99.86 and 100.00 ps, within
+       the 0.205 ps allowed (largest trim step plus 0.1 ps). ``det_rst``
+       high, ``sel`` 0 and ``chop`` low at every one of 2,511 frozen edges.
+       After a hold and a release the loop freezes again 37.9 µs later.
+   * - Standalone loops, every null at the far end of the trim from its
+       start, positive and then negative
+     - Nulls of +1020 and −1020 quarter codes. The widest sums clamp trim 1
+       to 255 and to 0, and all 24 corrections checked match integer
+       arithmetic.
+   * - Standalone loops, one wrong result in every three cycles for the
+       voted loop and none for the other
+     - Both freeze at codes 125, 138, 116 and 131 after three rounds and
+       335 decisions, the voted loop outvoting 335 wrong results.
+       Decisions are 6 and 4 cycles apart.
    * - Register write and read
-     - Reset values, read-back, overrides and trim hold as in the map
+     - Reset values, read-back of all eight trim bits, overrides and trim
+       hold as in the map
    * - Reset during the band search
      - Outputs at their reset values 10 ps into reset, lock 2.87 µs after
        release
    * - Every band far below the target
      - ``cal_fail`` after 3.4 µs and three tries, cleared by a CONTROL write
 
-The bench ends with ``failures = 0`` and ``cases = 18``. The reset test
+The bench ends with ``failures = 0`` and ``cases = 21``. The reset test
 (``benches/logic/reset_tb.sv``) drives ``count``, ``dout`` and the write
 data unknown, and counts every output bit that is X or Z, ``reg_rdata`` at
 all 16 addresses included, 10 ps into reset, after five cycles of reset and
 three cycles after release. It prints ``unknown_outputs = 0``.
 
 The planted slip ``tests/faults/band_search_compare.patch`` makes the band
-search keep a bit when the count is below the target. With it applied, the
-bench reports 30 failed checks.
+search keep a bit when the count is below the target. With it applied to a
+copy of the RTL, the bench's testbench reported 30 failed checks in 21
+cases under Icarus, on the same tree as the results above.
 
 Physical implementation
 -----------------------
@@ -481,27 +523,32 @@ The SDC is written in ps and fF, as the platform's Liberty is.
      - slow corner
      - fast corner
    * - Worst setup slack
-     - 222.97 ps
-     - 521.44 ps
+     - 194.21 ps
+     - 507.08 ps
    * - Worst hold slack
-     - 53.18 ps
-     - 14.59 ps
+     - 48.56 ps
+     - 13.95 ps
    * - Route violations (DRC markers and antenna nets)
      - 0
      -
    * - Cells with a timing view, and their area
-     - 3,588 cells, 418.05 µm²
+     - 3,648 cells, 427.46 µm²
      -
 
-The worst setup path runs from ``reg_addr`` to ``reg_rdata`` through the
-read multiplexer. The figures are those of the release run on commit fb35a7f,
-and every run of the bench since its last SDC change gave the same. The bench took 9 minutes and 1,258 CPU seconds on four
-cores in the release run, most of it in detailed routing.
+The figures are from the ``flow`` bench run with ``signoff sim`` on the
+eight-bit trims and the three-result vote before their commit. In the
+flow's own final report of that run, the worst path of the ``ref`` clock
+runs from ``reg_addr`` to ``reg_rdata`` through the read multiplexer. The
+bench took 17 minutes and 834 CPU seconds there, confined to one core, most
+of it in detailed routing.
 
 .. image:: plots/routed_logic.png
 
 The plot is made by ``make flow`` with ``scripts/plot_routed_logic.py`` from
-the final GDS. The planted slip ``tests/faults/flow_period_ns.patch`` writes
-the reference period as 4 in the picosecond SDC. In the release run the flow
+the final GDS. The one shown is from the release run on commit fb35a7f,
+with seven-bit trims and no vote, and was not redrawn.
+
+The planted slip ``tests/faults/flow_period_ns.patch`` writes the reference
+period as 4 in the picosecond SDC. In the release run the flow
 then read −3549.56 ps of setup slack and −73.67 ps of hold slack at the slow
 corner with 4,397 cells, and the ``flow_setup`` row failed.

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mqc import loopmodel, measure, spice
+from mqc import loopmodel, measure, spice, trim
 from mqc.mismatch import cell_lines
 from mqc.quadrature import element_nodes
 
@@ -691,7 +691,7 @@ Hcurrent current 0 Vh_ctrl 1
 CLOCK_CYCLES = 12
 CLOCK_SAMPLES = 200
 CLOCK_HARMONICS = 15
-CLOCK_TRIM = 64
+CLOCK_TRIM = trim.MIDDLE
 OUTPUT_LOAD = 10e-15
 
 # Held nodes of the clock path. Buffer b1 drives the SHIL divider and
@@ -781,8 +781,8 @@ def _clock_cells(netlist_text, vdd, loads=True):
     divider, flattened where a held node lies inside; with loads, the other
     three phase buffers and the loads of the IP too."""
     buffer_ports = ("p", "n", "ckp", "ckn", "vdd", "vss")
-    trims = [f"trim{bit}" for bit in range(6, -1, -1)]
-    levels = "\n".join(f"V{name} {name} 0 {vdd * bit}" for name, bit in zip(trims, bits(CLOCK_TRIM, 7)))
+    trims = [f"trim{bit}" for bit in range(trim.BITS - 1, -1, -1)]
+    levels = "\n".join(f"V{name} {name} 0 {vdd * bit}" for name, bit in zip(trims, bits(CLOCK_TRIM, trim.BITS)))
     divider_ports = ("ck", "nsel1", "nsel0", "fb", "ck2", "vdd", "vss")
     text = [levels,
             flatten(netlist_text, "vco_buffer", "b1", dict(zip(buffer_ports, ("p1", "n1", "ckp", "ckn", "vdd", "0")))),
@@ -940,7 +940,7 @@ def clock_noise_deck(netlist_text, vdd, targets):
     # Hold the trim load's static nodes too. Left free at ff_m40c, its
     # capacitor devices leave the first operating point singular.
     holds += "\n" + "\n".join(f"Vs_{kind}{bit} pi_{kind}{bit} 0 {vdd * (level if kind == 'plate' else 1 - level)}"
-                               for bit, level in zip(range(6, -1, -1), bits(CLOCK_TRIM, 7))
+                               for bit, level in zip(range(trim.BITS - 1, -1, -1), bits(CLOCK_TRIM, trim.BITS))
                                for kind in ("trimb", "plate"))
     senses = "\n".join(f"Hcur_{node} cur_{node} 0 Vh_{node} 1" for node in sorted({node for _, node, _ in targets}))
     lines = _held_edges("clock", CLOCK_NODES, targets)

@@ -2,10 +2,11 @@
 
 import numpy as np
 
-from mqc import measure
+from mqc import measure, trim
 from mqc.mismatch import cell_lines
 
 PHASES = ("i", "q", "ib", "qb")
+SLOTS = ("0", "1", "2")
 
 
 # Netlist cuts
@@ -37,36 +38,61 @@ def elements(netlist_text, cell):
 
 
 def input_slice(netlist_text, cell, phase, name):
-    """A subcircuit NAME (phase, vdd, vss) of the detector's input on one phase.
+    """A subcircuit NAME (phase, vdd, vss) of the detector's input on one phase, at sel 0.
 
-    It holds the devices gated by the phase and those gated by their output,
-    with the wire on that local clock and on the nodes its devices drive. The
-    cut fails when the phase reaches anything but gates, or other than one
-    inverter's worth of them. A device on the local clock that sits in a
-    series stack keeps its drain, and its other stack node goes to its own
-    rail, where the series device holds it while the toggle runs.
+    The phase reaches one transmission gate of the input rotator for each
+    slot. At sel 0 phase k drives slot k, so that gate is kept on, with the
+    slot's first clock inverter and the devices its output gates, and the
+    wire on those nodes. The other gates are kept off, with their slot side
+    at vss. The cut fails when the phase reaches anything but those gates.
+    A device on the local clock that sits in a series stack keeps its drain,
+    and its other stack node goes to its own rail, where the series device
+    holds it while the toggle runs.
     """
     ports, found = elements(netlist_text, cell)
     for port in (phase, "vdd", "vss"):
         if port not in ports:
             raise ValueError(f"{cell} has no port {port}")
+    slot = PHASES.index(phase)
+    touching = [(element, nodes, line) for element, nodes, line in found if phase in nodes]
+    gates = [(element, nodes, line) for element, nodes, line in touching
+             if element[0].lower() in "nm" and nodes[1] != phase and phase in (nodes[0], nodes[2])]
+    if len(gates) != len(touching) or len(gates) != 8:
+        raise ValueError(f"{cell}: phase {phase} reaches {len(touching)} devices, not the four gates' eight")
+    lines = []
+    inside = None
+    joined = 0
+    for element, nodes, line in gates:
+        tokens = line.split("$", 1)[0].split()
+        far = nodes[2] if nodes[0] == phase else nodes[0]
+        model = tokens[5].lower() if len(tokens) > 5 else ""
+        if "nmos" not in model and "pmos" not in model:
+            raise ValueError(f"{cell}: {element} does not tell its type")
+        on = far == f"in_{slot}"
+        if on:
+            inside = far
+            joined += 1
+        high, low = ("vdd", "vss") if "nmos" in model else ("vss", "vdd")
+        tokens[2] = high if on else low
+        if not on:
+            tokens[1 if nodes[0] != phase else 3] = "vss"
+        lines.append(" ".join(tokens))
+    if joined != 2:
+        raise ValueError(f"{cell}: {joined} devices, not one gate's two, join phase {phase} to in_{slot}")
     gated = [(element, nodes, line) for element, nodes, line in found
-             if element[0].lower() in "nm" and nodes[1] == phase]
-    touching = [element for element, nodes, _ in found if phase in nodes]
-    if len(gated) != 2 or len(touching) != 2:
-        raise ValueError(f"{cell}: phase {phase} reaches {', '.join(touching) or 'nothing'}, not one inverter's gates")
-    if any(nodes[0] == phase or nodes[2] == phase for _, nodes, _ in gated):
-        raise ValueError(f"{cell}: phase {phase} is on a source or drain")
+             if element[0].lower() in "nm" and nodes[1] == inside]
+    if len(gated) != 2 or any(inside in (nodes[0], nodes[2]) for _, nodes, _ in gated):
+        raise ValueError(f"{cell}: {inside} gates {len(gated)} devices, not one inverter")
     first = {nodes[0] for _, nodes, _ in gated}
     if len(first) != 1:
-        raise ValueError(f"{cell}: the devices on {phase} drive {sorted(first)}, not one node")
+        raise ValueError(f"{cell}: the devices on {inside} drive {sorted(first)}, not one node")
     local = first.pop()
     second = [(element, nodes, line) for element, nodes, line in found
               if element[0].lower() in "nm" and nodes[1] == local]
     if len(second) < 2:
         raise ValueError(f"{cell}: {local} gates {len(second)} devices, less than one inverter")
     outer = {nodes[0] for _, nodes, _ in second}
-    keep = {local, *outer, phase, "vdd", "vss"}
+    keep = {inside, local, *outer, phase, "vdd", "vss"}
     wires = [(element, nodes, line) for element, nodes, line in found
              if element[0].lower() == "c" and set(nodes) <= keep]
     tied = []
@@ -79,7 +105,7 @@ def input_slice(netlist_text, cell, phase, name):
                                  "does not tell its type")
             tokens[3] = "vss" if "nmos" in model else "vdd"
         tied.append(" ".join(tokens))
-    lines = [line for _, _, line in gated] + tied + [line for _, _, line in wires]
+    lines += [line for _, _, line in gated] + tied + [line for _, _, line in wires]
     return f".subckt {name} {phase} vdd vss\n" + "\n".join(lines) + f"\n.ends {name}\n"
 
 
@@ -153,23 +179,51 @@ def state_paths(sel, chop):
 
 
 def state_readings(drive_a, drive_b):
-    """Each state's averager drives from the four chop-0 states.
+    """Each state's averager drives, from the four sel states at chop 0 and sel 0 at chop 1.
 
-    drive_a[k] and drive_b[k] are the drive means at sel k, chop 0, where A
-    takes spacing k and B spacing k + 1. The multiplexer gate of a spacing
-    is the same at either chop, so chop 1 reuses them. Returns
+    drive_a[k] and drive_b[k] are the drive means at sel k, chop 0, for k
+    from 0 to 3, and at sel 0, chop 1, for k = 4. The input rotator sets the
+    slots by sel alone, and chop only swaps the two XORs between the
+    averagers, so at chop 1 each averager reads the other one's chop-0
+    spacing plus its own path's offset, the same at every sel. Returns
     {(sel, chop): (a, b, spacing_a, spacing_b)}.
     """
-    if len(drive_a) != 4 or len(drive_b) != 4:
-        raise ValueError("four readings of each averager are needed")
-    by_spacing_a = {k: drive_a[k] for k in range(4)}
-    by_spacing_b = {(k + 1) % 4: drive_b[k] for k in range(4)}
+    if len(drive_a) != 5 or len(drive_b) != 5:
+        raise ValueError("five readings of each averager are needed, four sel states at chop 0 and sel 0 at chop 1")
+    offset_a = drive_a[4] - drive_b[0]
+    offset_b = drive_b[4] - drive_a[0]
     states = {}
     for sel in range(4):
         for chop in (0, 1):
             spacing_a, spacing_b = state_paths(sel, chop)
-            states[(sel, chop)] = (by_spacing_a[spacing_a], by_spacing_b[spacing_b], spacing_a, spacing_b)
+            if chop:
+                a, b = drive_b[sel] + offset_a, drive_a[sel] + offset_b
+            else:
+                a, b = drive_a[sel], drive_b[sel]
+            states[(sel, chop)] = (a, b, spacing_a, spacing_b)
     return states
+
+
+def pair_residual(states, truth, supply, period_ps):
+    """Spacing errors (ps) that a trim to this detector's nulls leaves, through the loop's solve.
+
+    Each pair's null error is the mean over chop of the error of the
+    difference it reads. The spacings that make every pair read its null
+    sum to the period, so they follow from the pseudo-inverse of the ring
+    of pairs, as the loop's correction does.
+    """
+    null = np.zeros(4)
+    for k in range(4):
+        errors = []
+        for chop in (0, 1):
+            a, b, spacing_a, spacing_b = states[(k, chop)]
+            read_a = period_ps * (1 - a / supply) - truth[spacing_a]
+            read_b = period_ps * (1 - b / supply) - truth[spacing_b]
+            errors.append(read_a - read_b if chop == 0 else read_b - read_a)
+        null[k] = np.mean(errors)
+    ring = np.eye(4) - np.roll(np.eye(4), 1, axis=1)
+    residual = -np.linalg.pinv(ring) @ null
+    return residual - residual.mean()
 
 
 def flash_threshold(differences, decisions):
@@ -270,7 +324,7 @@ def threshold_search(decide, low, high, step):
 
 # Trim
 
-def trim_delays(codes, delays, top=127):
+def trim_delays(codes, delays, top=trim.TOP):
     """Delay at every code 0 to top, linear between the measured codes."""
     codes = np.asarray(codes, dtype=float)
     delays = np.asarray(delays, dtype=float)
@@ -285,7 +339,7 @@ def trim_delays(codes, delays, top=127):
     return np.interp(np.arange(top + 1), codes, delays)
 
 
-def trimmed_spacings(untrimmed, delays, codes, middle=64):
+def trimmed_spacings(untrimmed, delays, codes, middle=trim.MIDDLE):
     """Spacings after moving each phase's edge by its delay change.
 
     untrimmed holds the spacings at the middle code; delays is indexed by

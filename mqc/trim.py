@@ -1,6 +1,8 @@
 """Trim-bit drivers"""
 
-BITS = 7
+BITS = 8
+MIDDLE = 2 ** (BITS - 1)
+TOP = 2 ** BITS - 1
 SUPPLY = "vlogic"
 # Drive each line as a small logic buffer would: a one-fin inverter, then a
 # two-fin one, the weak end of the logic's output cells.
@@ -42,7 +44,7 @@ def driver(line, level):
 
 
 def drivers(prefix, code):
-    """The drivers of one buffer's seven lines at code, and the lines in port order."""
+    """The drivers of one buffer's lines at code, and the lines in port order."""
     lines = line_names(prefix)
     return "\n".join(driver(line, level) for line, level in zip(lines, bits(code))), " ".join(lines)
 

@@ -17,10 +17,10 @@ module mqc_logic (
     output logic [3:0]  band,
     output logic [1:0]  nsel,
     output logic        gate,
-    output logic [6:0]  trim_i,
-    output logic [6:0]  trim_q,
-    output logic [6:0]  trim_ib,
-    output logic [6:0]  trim_qb,
+    output logic [7:0]  trim_i,
+    output logic [7:0]  trim_q,
+    output logic [7:0]  trim_ib,
+    output logic [7:0]  trim_qb,
     output logic [1:0]  sel,
     output logic        chop,
     output logic        det_rst,
@@ -38,7 +38,7 @@ module mqc_logic (
     logic [4:0]  icp_value;
     logic        skew_hold;
     logic [3:0]  trim_we;
-    logic [6:0]  trim_wdata;
+    logic [7:0]  trim_wdata;
     logic        restart;
 
     logic        band_active;

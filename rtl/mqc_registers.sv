@@ -16,15 +16,15 @@ module mqc_registers (
     output logic [4:0]  icp_value,
     output logic        skew_hold,
     output logic [3:0]  trim_we,
-    output logic [6:0]  trim_wdata,
+    output logic [7:0]  trim_wdata,
     output logic        restart,
 
     input  logic [3:0]  band,
     input  logic [4:0]  icp,
-    input  logic [6:0]  trim_i,
-    input  logic [6:0]  trim_q,
-    input  logic [6:0]  trim_ib,
-    input  logic [6:0]  trim_qb,
+    input  logic [7:0]  trim_i,
+    input  logic [7:0]  trim_q,
+    input  logic [7:0]  trim_ib,
+    input  logic [7:0]  trim_qb,
     input  logic [10:0] count_low,
     input  logic [10:0] count_high,
     input  logic [3:0]  state,
@@ -80,7 +80,7 @@ module mqc_registers (
     always @(*) begin
         restart = reg_we && (reg_addr == ADDR_CONTROL || reg_addr == ADDR_BAND_VALUE
                              || reg_addr == ADDR_ICP_VALUE);
-        trim_wdata = reg_wdata[6:0];
+        trim_wdata = reg_wdata;
         trim_we = 4'b0000;
         if (reg_we) begin
             case (reg_addr)
@@ -100,10 +100,10 @@ module mqc_registers (
             ADDR_BAND_VALUE: reg_rdata = {4'b0000, band_value};
             ADDR_ICP_VALUE:  reg_rdata = {3'b000, icp_value};
             ADDR_SKEW:       reg_rdata = {7'b0000000, skew_hold};
-            ADDR_TRIM_I:     reg_rdata = {1'b0, trim_i};
-            ADDR_TRIM_Q:     reg_rdata = {1'b0, trim_q};
-            ADDR_TRIM_IB:    reg_rdata = {1'b0, trim_ib};
-            ADDR_TRIM_QB:    reg_rdata = {1'b0, trim_qb};
+            ADDR_TRIM_I:     reg_rdata = trim_i;
+            ADDR_TRIM_Q:     reg_rdata = trim_q;
+            ADDR_TRIM_IB:    reg_rdata = trim_ib;
+            ADDR_TRIM_QB:    reg_rdata = trim_qb;
             ADDR_BAND:       reg_rdata = {4'b0000, band};
             ADDR_ICP:        reg_rdata = {3'b000, icp};
             ADDR_COUNT_LOW:  reg_rdata = count_low[7:0];

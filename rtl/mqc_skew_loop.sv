@@ -2,11 +2,17 @@
 
 `timescale 1ps/1ps
 module mqc_skew_loop #(
-    // The averagers' slow pole is 14.9 ns at ss_125c, from R1 60k plus about
-    // 3k of driver, C1 120f, R2 120k and C2 60f (R and C +20 %). Five time
-    // constants are 74 ns, so each decision waits 19 reference cycles (76 ns),
-    // which leaves 0.8 % of the step between two states.
+    // The averagers' slow pole is about 15 ns at ss_125c, from R1 15k plus
+    // about 1k of driver, C1 480f, R2 30k and C2 240f (R and C +20 %). Five
+    // time constants are 75 ns, so each decision waits 19 reference cycles
+    // (76 ns), which leaves under 1 % of the step between two states.
     parameter int SETTLE_CYCLES = 19,
+    // Each decision is the majority of VOTES comparator results on consecutive
+    // cycles, because the comparator's own noise (0.10 to 0.14 ps of spacing
+    // difference a decision) is independent from cycle to cycle, and the
+    // majority of three cuts the chance of a wrong step near the null. The
+    // averagers' own noise moves with their slow pole and is not reduced.
+    parameter int VOTES         = 3,
     parameter int MAX_ROUNDS    = 8
 ) (
     input  logic       clk,
@@ -14,12 +20,12 @@ module mqc_skew_loop #(
     input  logic       enable,
     input  logic       hold,
     input  logic [3:0] trim_we,
-    input  logic [6:0] trim_wdata,
+    input  logic [7:0] trim_wdata,
     input  logic       dout,
-    output logic [6:0] trim_i,
-    output logic [6:0] trim_q,
-    output logic [6:0] trim_ib,
-    output logic [6:0] trim_qb,
+    output logic [7:0] trim_i,
+    output logic [7:0] trim_q,
+    output logic [7:0] trim_ib,
+    output logic [7:0] trim_qb,
     output logic [1:0] sel,
     output logic       chop,
     output logic       det_rst,
@@ -42,6 +48,14 @@ module mqc_skew_loop #(
     // of pairs, (5, -1, -3, -1) / 16, times two because one code moves the pair's
     // difference by two steps. Its rows sum to zero, so it ignores the common shift
     // and holds the mean of the four trims to within rounding.
+    //
+    // Widths hold the extremes of codes 0 to 255. A flip code lies in 0 to 510,
+    // a null in -1020 to 1020 quarter codes, the weighted sum within
+    // +/-10 x 1020 = +/-10200, the step within +/-319 and the target in -319 to 574.
+
+    if (VOTES < 1 || VOTES % 2 == 0) begin : g_votes_odd
+        $error("VOTES must be odd and at least 1");
+    end
 
     typedef enum logic [2:0] {
         IDLE   = 3'd0,
@@ -49,30 +63,34 @@ module mqc_skew_loop #(
         WAIT   = 3'd2,
         DECIDE = 3'd3,
         SOLVE  = 3'd4,
-        FROZEN = 3'd5
+        FROZEN = 3'd5,
+        VOTE   = 3'd6
     } phase_t;
 
-    localparam int TIMER_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int TIMER_BITS = $clog2((SETTLE_CYCLES > VOTES ? SETTLE_CYCLES : VOTES) + 1);
+    localparam int TALLY_BITS = $clog2(VOTES + 1);
 
-    phase_t            phase;
-    logic [3:0][6:0]   trim;
-    logic [3:0][10:0]  measured;
-    logic [1:0]        solve_pair;
-    logic              moved;
-    logic signed [13:0] weighted;
-    logic signed [13:0] step;
-    logic signed [9:0] target;
-    logic [6:0]        corrected;
+    phase_t                phase;
+    logic [3:0][7:0]       trim;
+    logic [3:0][10:0]      measured;
+    logic [1:0]            solve_pair;
+    logic                  moved;
+    logic signed [14:0]    weighted;
+    logic signed [14:0]    step;
+    logic signed [10:0]    target;
+    logic [7:0]            corrected;
     logic [TIMER_BITS-1:0] timer;
-    logic [1:0]        owner;
-    logic [6:0]        base;
-    logic [6:0]        code;
-    logic [7:0]        flip_chop0;
-    logic [7:0]        flip;
-    logic              first;
-    logic              last_longer;
-    logic              longer;
-    logic              at_end;
+    logic [TALLY_BITS-1:0] tally;
+    logic [TALLY_BITS:0]   highs;
+    logic [1:0]            owner;
+    logic [7:0]            base;
+    logic [7:0]            code;
+    logic [8:0]            flip_chop0;
+    logic [8:0]            flip;
+    logic                  first;
+    logic                  last_longer;
+    logic                  longer;
+    logic                  at_end;
 
     assign trim_i  = trim[0];
     assign trim_q  = trim[1];
@@ -81,49 +99,51 @@ module mqc_skew_loop #(
     assign running = (phase != IDLE) && (phase != FROZEN);
     assign frozen  = (phase == FROZEN);
 
-    // decode the decision and flip code of the current search
+    // decode the majority, the decision and the flip code of the current search
     always @(*) begin
         owner  = sel + 2'd1;
         code   = trim[owner];
-        longer = dout ^ chop;
-        at_end = (longer && code == 7'd127) || (!longer && code == 7'd0);
+        highs  = {1'b0, tally} + (TALLY_BITS + 1)'(dout);
+        longer = (highs > (TALLY_BITS + 1)'(VOTES / 2)) ^ chop;
+        at_end = (longer && code == 8'd255) || (!longer && code == 8'd0);
         if (first || longer == last_longer) begin
             flip = {code, 1'b0};
         end else if (last_longer) begin
-            flip = {code, 1'b0} - 8'd1;
+            flip = {code, 1'b0} - 9'd1;
         end else begin
-            flip = {code, 1'b0} + 8'd1;
+            flip = {code, 1'b0} + 9'd1;
         end
     end
 
     // correct one pair's trim, in codes rounded to the nearest
-    function automatic logic signed [13:0] widen(input logic [10:0] value);
-        return {{3{value[10]}}, value};
+    function automatic logic signed [14:0] widen(input logic [10:0] value);
+        return {{4{value[10]}}, value};
     endfunction
 
     always @(*) begin
-        weighted = 14'sd5 * widen(measured[solve_pair]) - widen(measured[solve_pair - 2'd1])
-                 - widen(measured[solve_pair + 2'd1]) - 14'sd3 * widen(measured[solve_pair + 2'd2]);
-        step = (weighted + 14'sd16) >>> 5;
-        target = $signed({3'b000, trim[solve_pair + 2'd1]}) + step[9:0];
-        if (target < 10'sd0) begin
-            corrected = 7'd0;
-        end else if (target > 10'sd127) begin
-            corrected = 7'd127;
+        weighted = 15'sd5 * widen(measured[solve_pair]) - widen(measured[solve_pair - 2'd1])
+                 - widen(measured[solve_pair + 2'd1]) - 15'sd3 * widen(measured[solve_pair + 2'd2]);
+        step = (weighted + 15'sd16) >>> 5;
+        target = $signed({3'b000, trim[solve_pair + 2'd1]}) + step[10:0];
+        if (target < 11'sd0) begin
+            corrected = 8'd0;
+        end else if (target > 11'sd255) begin
+            corrected = 8'd255;
         end else begin
-            corrected = target[6:0];
+            corrected = target[7:0];
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase       <= IDLE;
-            trim        <= {4{7'd64}};
+            trim        <= {4{8'd128}};
             measured    <= '0;
             solve_pair  <= '0;
             moved       <= 1'b0;
             timer       <= '0;
-            base        <= 7'd64;
+            tally       <= '0;
+            base        <= 8'd128;
             flip_chop0  <= '0;
             first       <= 1'b1;
             last_longer <= 1'b0;
@@ -150,7 +170,11 @@ module mqc_skew_loop #(
                 end
 
                 // start the first pair of a round
+                // The detector's input rotator moves every toggle to another
+                // phase when sel changes, so det_rst is held for the first
+                // cycle of the wait and the toggles restart in order.
                 START: begin
+                    det_rst <= (sel != 2'd0);
                     sel   <= 2'd0;
                     chop  <= 1'b0;
                     base  <= trim[1];
@@ -161,7 +185,20 @@ module mqc_skew_loop #(
 
                 // let the averagers settle, then one cycle for the comparator
                 WAIT: begin
+                    det_rst <= 1'b0;
                     if (timer == TIMER_BITS'(SETTLE_CYCLES - 1)) begin
+                        timer <= '0;
+                        tally <= '0;
+                        phase <= (VOTES > 1) ? VOTE : DECIDE;
+                    end else begin
+                        timer <= timer + TIMER_BITS'(1);
+                    end
+                end
+
+                // count the comparator's high results before the last vote
+                VOTE: begin
+                    tally <= tally + TALLY_BITS'(dout);
+                    if (timer == TIMER_BITS'(VOTES - 2)) begin
                         timer <= '0;
                         phase <= DECIDE;
                     end else begin
@@ -172,7 +209,7 @@ module mqc_skew_loop #(
                 DECIDE: begin
                     phase <= WAIT;
                     if ((first || longer == last_longer) && !at_end) begin
-                        trim[owner] <= longer ? code + 7'd1 : code - 7'd1;
+                        trim[owner] <= longer ? code + 8'd1 : code - 8'd1;
                         first       <= 1'b0;
                         last_longer <= longer;
                     end else if (!chop) begin
@@ -180,7 +217,7 @@ module mqc_skew_loop #(
                         chop       <= 1'b1;
                         first      <= 1'b1;
                     end else begin
-                        measured[sel] <= 11'({3'b000, flip_chop0} + {3'b000, flip}) - {2'b00, base, 2'b00};
+                        measured[sel] <= {2'b00, flip_chop0} + {2'b00, flip} - {1'b0, base, 2'b00};
                         trim[owner]   <= base;
                         chop          <= 1'b0;
                         first         <= 1'b1;
@@ -189,8 +226,9 @@ module mqc_skew_loop #(
                             moved      <= 1'b0;
                             phase      <= SOLVE;
                         end else begin
-                            sel  <= sel + 2'd1;
-                            base <= trim[owner + 2'd1];
+                            det_rst <= 1'b1;
+                            sel     <= sel + 2'd1;
+                            base    <= trim[owner + 2'd1];
                         end
                     end
                 end
@@ -201,7 +239,7 @@ module mqc_skew_loop #(
                     solve_pair <= solve_pair + 2'd1;
                     if (solve_pair == 2'd3) begin
                         rounds <= rounds + 4'd1;
-                        if ((!moved && step == 14'sd0) || rounds == 4'(MAX_ROUNDS - 1)) begin
+                        if ((!moved && step == 15'sd0) || rounds == 4'(MAX_ROUNDS - 1)) begin
                             det_rst <= 1'b1;
                             sel     <= 2'd0;
                             chop    <= 1'b0;
@@ -209,7 +247,7 @@ module mqc_skew_loop #(
                         end else begin
                             phase <= START;
                         end
-                    end else if (step != 14'sd0) begin
+                    end else if (step != 15'sd0) begin
                         moved <= 1'b1;
                     end
                 end
@@ -228,7 +266,7 @@ module mqc_skew_loop #(
 
             // stop on loss of lock or hold, and put back a trim left mid-search
             if ((!enable || hold) && phase != IDLE) begin
-                if (phase == WAIT || phase == DECIDE) begin
+                if (phase == WAIT || phase == VOTE || phase == DECIDE) begin
                     trim[owner] <= base;
                 end
                 chop  <= 1'b0;

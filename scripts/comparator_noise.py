@@ -142,7 +142,7 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {PDK}/osdi/bsimcmg.osdi\n")
 
 
-def integration(folder, header, devices, vdd, vin):
+def integration(folder, header, devices, vdd, vin, own_init=True):
     """One decision from reset with a differential input vin; returns the waveforms."""
     common = vdd * (1 - SPACING / PERIOD)
     body = f"""{header}Vdd vdd 0 {{vdd}}
@@ -156,12 +156,15 @@ Np_clk clk src_clk vdd vdd pmos_lvt l=21n nfin=4
 {devices}.options method=trap
 .tran {STEP * 1e12:g}p 1200p
 """
-    spiceinit(folder)
+    if own_init:
+        spiceinit(folder)
+    else:
+        Path(folder).mkdir(parents=True, exist_ok=True)
     names = ["v(clk_c)", "v(dp)", "v(dn)", "v(op)", "v(on)", "v(tail)", "i(vsense)"]
     return spice.transient(folder, body, names, title="comparator integration", quiet=True)
 
 
-def device_noise(folder, header, vdd, fins, gate, source, drain):
+def device_noise(folder, header, vdd, fins, gate, source, drain, own_init=True):
     """Gate-referred noise density of one input device at a bias point, and its gm.
 
     The drain is held by a source and its current read through a noiseless
@@ -185,21 +188,35 @@ wrdata noise.dat density gm
 .endc
 .end
 """
-    spiceinit(folder)
+    if own_init:
+        spiceinit(folder)
     spice.run(folder, deck, outputs=("noise.dat",), done_mark="No. of Data Rows", quiet=True)
     data = noise_table(folder / "noise.dat")
     return data["frequency"], data["density"], float(data["gm"][0])
 
 
 def estimate(work, name, text):
-    """Noise figures of the comparator at one corner, in volts and seconds."""
+    """Noise figures of the comparator at one corner of the specification, in volts and seconds."""
     header, vdd, temperature, cscale = corner(name)
+    figures = comparator_estimate(work, header, vdd, temperature, text, own_init=True)
+    figures["averager"] = np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (averager_capacitance(text) * cscale))
+    return figures
+
+
+def comparator_estimate(work, header, vdd, temperature, text, own_init=False):
+    """Input-referred noise (V rms) of the comparator in the netlist text, with its parts.
+
+    header is the text that opens each deck (models, .temp and parameters).
+    With own_init each run folder gets a .spiceinit that loads the models,
+    for a run outside sign-off, which brings its own.
+    """
+    work = Path(work)
     devices = comparator_lines(text)
     fins = int(re.search(r"nfin=(\d+)", devices.split("Nn_inp", 1)[1]).group(1))
 
     # Time the integration and read the gain at its end
-    plus = integration(work / "plus", header, devices, vdd, VIN)
-    minus = integration(work / "minus", header, devices, vdd, -VIN)
+    plus = integration(work / "plus", header, devices, vdd, VIN, own_init)
+    minus = integration(work / "minus", header, devices, vdd, -VIN, own_init)
     t = plus["time"]
     start = float(measure.crossings(t, plus["clk_c"], vdd / 2, "rise")[0])
     common = (plus["dp"] + plus["dn"]) / 2
@@ -219,14 +236,12 @@ def estimate(work, name, text):
     common_in = vdd * (1 - SPACING / PERIOD)
     frequency, density, gm = device_noise(work / "device", header, vdd, fins, common_in,
                                           float(np.interp(middle, t, plus["tail"])),
-                                          float(np.interp(middle, t, common)))
+                                          float(np.interp(middle, t, common)), own_init)
 
     pair = pair_noise(frequency, density, window)
     reset = reset_noise(temperature, capacitance, gain)
-    comparator = np.hypot(pair, reset)
-    averager = np.sqrt(2 * BOLTZMANN * (temperature + 273.15) / (averager_capacitance(text) * cscale))
     return {"window": window, "gain": gain, "capacitance": capacitance, "gm": gm, "pair": pair,
-            "reset": reset, "comparator": comparator, "averager": averager, "slope": vdd / PERIOD}
+            "reset": reset, "comparator": float(np.hypot(pair, reset)), "slope": vdd / PERIOD}
 
 
 def main():

@@ -14,9 +14,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from wires2x import (CONFIG, ROOT, ValuesError, commit_text, failure_lines, folder_name, gather,  # noqa: E402
-                     load_config, number, parse_printed, project_text, read_commit, read_values, rst_table,
-                     run_state, sim_command, verdict)
+from wires2x import (CONFIG, ROOT, ValuesError, commit_text, cpu_seconds, failure_lines, folder_name,  # noqa: E402
+                     gather, load_config, number, parse_printed, project_text, read_commit, read_values, rst_table,
+                     run_counted, run_state, sim_command, verdict)
 
 RUNS = "build/crossings"
 TABLE = "doc/crossings.rst"
@@ -208,7 +208,7 @@ def plain_folder(out, bench, corner):
 
 
 def rerun(config, bench, corner, at, out, log):
-    """Rerun the deck of a plain signoff run at another spread; the exit status."""
+    """Rerun the deck of a plain signoff run at another spread; the exit status and the CPU seconds."""
     from mqc import spice
 
     source = plain_folder(out, bench, corner)
@@ -231,25 +231,27 @@ def rerun(config, bench, corner, at, out, log):
     except ValuesError as error:
         say(f"{bench} rerun: {error}")
         (target / "exits.txt").write_text("setup 2\n")
-        return 2
+        return 2, 0.0
     say(f"rerun {folder_name(target, False)} with {', '.join(f'{key}={value:g}' for key, value in at.items())}")
 
     # Run the deck, then the bench's post script
+    # ngspice can abort and still exit 0, so its log is searched as spice.run does.
     exits = []
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(init))
-    try:
-        spice.run(target, deck, env=environment, done_mark=None, quiet=True)
-        exits.append("ngspice 0")
-    except spice.SpiceError as error:
-        say(f"{bench} rerun: {error}")
-        exits.append("ngspice 1")
+    (target / "run.sp").write_text(deck)
+    with open(target / "run.log", "w") as stream:
+        code, cpu = run_counted(["ngspice", "-b", "run.sp"], stream, cwd=target, env=environment)
+    said = [line.strip() for line in spice.FAILED.findall((target / "run.log").read_text(errors="replace"))]
+    if code or said:
+        say(f"{bench} rerun: ngspice failed in {folder_name(target, False)}: exit {code}, {said[:3]}")
+    exits.append(f"ngspice {int(bool(code or said))}")
     post = bench_of(config, bench).get("post")
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(target), SIGNOFF_CORNER=corner)
         with open(target / "post.log", "w") as stream:
-            done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=ROOT, env=environment,
-                                  stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        exits.append(f"post {done.returncode}")
+            code, used = run_counted(["bash", "-e", "-o", "pipefail", "-c", post], stream, env=environment)
+        cpu += used
+        exits.append(f"post {code}")
     (target / "exits.txt").write_text("\n".join(exits) + "\n")
 
     # Judge the figures as the table will
@@ -261,9 +263,10 @@ def rerun(config, bench, corner, at, out, log):
     if moved:
         say(f"rerun moved {len(moved)} figures from the plain run, for example {moved[0]}")
     if problems:
-        return 2
+        return 2, cpu
     rows = [row for row in config.rows if row.bench == bench and corner in row.corners and not row.stretch]
-    return 1 if any(verdict(row, figures.get(row.figure.split(".", 1)[1], []))[0] != "met" for row in rows) else 0
+    missed = any(verdict(row, figures.get(row.figure.split(".", 1)[1], []))[0] != "met" for row in rows)
+    return int(missed), cpu
 
 
 def printed_figures(folder, strict=()):
@@ -336,14 +339,15 @@ def run_job(config, job):
     with open(f"{out}.log", "w") as log:
         log.write(" ".join(command) + "\n")
         log.flush()
-        done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-        code = done.returncode
+        code, cpu = run_counted(command, log)
         if method == "own":
             log.write(f"plain run exit {code}\n")
             log.flush()
-            code = 2 if code == 2 else rerun(config, bench, corner, at, out, log)
-        log.write(f"exit {code}\n")
-    print(f"done  {bench} {name}: exit {code}", flush=True)
+            if code != 2:
+                code, used = rerun(config, bench, corner, at, out, log)
+                cpu += used
+        log.write(f"cpu {cpu:.0f} s\nexit {code}\n")
+    print(f"done  {bench} {name}: exit {code}, {cpu:.0f} CPU seconds", flush=True)
     return code
 
 
@@ -391,12 +395,13 @@ def crossing_table(config, runs, conditions, folder_of):
         if state != "not run":
             where = folder_name(folder_of(bench, name) / RERUN) if method == "own" else ""
             lines.append([f"``{bench}``", f"``{name}``", read_commit(folder_of(bench, name)), state,
-                          where or "signoff"])
+                          where or "signoff", cpu_seconds(folder_of(bench, name)) or "not recorded"])
     text += ["Runs", "----", "",
              "Each run is ``build/crossings/BENCH_CROSSING``. Exit 1 means a row was missed",
              "and exit 2 that signoff refused or could not start the run, or that an own",
-             "rerun failed or left a figure out.", ""]
-    text += rst_table(["Bench", "Crossing", "Commit", "Result", "Judged by"], lines) if lines \
+             "rerun failed or left a figure out. The CPU time is that of the run and every",
+             "process under it, the own rerun included.", ""]
+    text += rst_table(["Bench", "Crossing", "Commit", "Result", "Judged by", "CPU s"], lines) if lines \
         else ["No run has been made.", ""]
 
     # Rows at each crossing

@@ -24,7 +24,7 @@ SIGMA_ONE_FIN = 0.015
 WINDOW = (0.8e-9, 1.6e-9)
 
 # Phase drivers as the phase buffer's output stage, which sets the input edge rate
-DRIVER_FINS = 12
+DRIVER_FINS = 24
 
 # 1.5 ps steps with gear, because ngspice stopped with 'timestep too small' at ff_m40c
 # with 2 ps steps, and the detector bench did with trap at 1.5 ps
@@ -32,12 +32,13 @@ STEP = 1.5e-12
 
 # Device groups, by instance name inside quad_detector
 GROUPS = {
-    "toggle": r"N[np]_\w+_(?:i|q|ib|qb)",
-    "xor": r"N[np]_x[0-3][a-d]",
-    "mux": r"N[np]_[ab][0-3][de]",
+    "rotator": r"N[np]_(?:g[0-3](?:i|q|ib|qb)|d[0-3][ab]|r[noc][0-3]|s[01][bd])",
+    "toggle": r"N[np]_\w+_[0-3]",
+    "xor": r"N[np]_x[01][a-d]",
+    "mux": r"N[np]_[ab][01][de]",
     "driver": r"N[np]_(?:y[ab]|v[ab][12]|h[ab]|r[ab]|p[ab])",
     "comparator": r"N[np]_(?:k[1-3]|tail|in[pn]|l[pn]|r[od][pn]|b[pn]|l[ab][12]|od?)",
-    "logic": r"N[np]_(?:s[01][bd]|c[bd]|g[0-3][ab]|o[ab][0-3][a-d]|e[ab][0-3]|e(?:q|ib|qb|e)[12]|r(?:q|ib|qb|e)[12])",
+    "logic": r"N[np]_(?:c[bd]|o[ab][01]|e[ab][01]|e[12e][12]|r[12e][12])",
 }
 
 
@@ -189,13 +190,13 @@ def instance(index, cell, vdd):
     start = " ".join(f"v(xdet{k}.{node})={held:.6f}" for node in ("a1", "a2", "b1", "b2"))
     text.append(f".ic {start}")
     # Toggles in reset, as rst holds them until 35 ps, with the phases low
-    for phase in ("i", "q", "ib", "qb"):
+    for phase in ("0", "1", "2"):
         state = (("x", vdd), ("y", 0), ("ma", 0), ("mb", vdd), ("t", 0), ("tb", vdd), ("s", 0), ("ckb", vdd),
                  ("ckc", 0), ("ckd", 0), ("cke", vdd), ("rl", vdd), ("rlb", 0), ("rstb", 0))
         text.append(".ic " + " ".join(f"v(xdet{k}.{node}_{phase})={value}" for node, value in state))
     latches = " ".join(f"v(xdet{k}.{node})={value}" for node, value in
-                       (("en_q", 0), ("rst_q", vdd), ("en_ib", 0), ("rst_ib", vdd),
-                        ("en_qb", 0), ("rst_qb", vdd), ("run", 0), ("hold", vdd)))
+                       (("en_1", 0), ("rst_1", vdd), ("en_2", 0), ("rst_2", vdd),
+                        ("run", 0), ("hold", vdd)))
     text.append(f".ic {latches}")
     return "\n".join(text) + "\n"
 

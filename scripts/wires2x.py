@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -19,6 +20,18 @@ CONFIG = "signoff/magquadclock.toml"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 BASE_WIRE = {}
 DOUBLED_WIRE = {"cwire": 3e-16}
+# The loop bench's doubled runs start in lock: a settling run from the preset
+# hands its end state to the runs with and without the step.
+SETTLE_CYCLES = 16
+BENCH_SETTINGS = {"loop": {"LOOP_SETTLE_CYCLES": str(SETTLE_CYCLES)}}
+SETTING_NOTES = {
+    "loop": f"The bench then runs the IP for {SETTLE_CYCLES} reference cycles from its preset first, writes "
+            "every node's voltage at the end of that run into ``settle/state.ic`` of its run folder, and starts "
+            "the runs with and without the reference step from that state, so the phase error is read from a "
+            "start in lock. The settling run's last phase error and its change over the last cycle are printed "
+            "as ``settle_error_ps`` and ``settle_drift_ps``. The run at 0.15 fF starts from the preset, as CI's "
+            "does, so the change of the loop rows holds that difference too.",
+}
 RUNS = "build/wires2x"
 TABLE = "doc/wires2x.rst"
 
@@ -296,22 +309,32 @@ def sim_command(bench, corner, at, out):
     return command
 
 
+def run_counted(command, log, cwd=ROOT, env=None):
+    """Run a command into an open log; its exit status and the CPU seconds of it and its children."""
+    process = subprocess.Popen(command, cwd=cwd, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                               env=env)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
 def run_all(jobs, workers):
     """Run (label, command, out) jobs, a log and a commit file beside each folder."""
     commit = commit_text()
 
     def one(job):
         label, command, out = job
+        settings = BENCH_SETTINGS.get(command[command.index(CONFIG) + 1], {})
         Path(out).parent.mkdir(parents=True, exist_ok=True)
         Path(f"{out}.commit").write_text(commit + "\n")
         print(f"start {label}", flush=True)
         with open(f"{out}.log", "w") as log:
-            log.write(" ".join(command) + "\n")
+            log.write("".join(f"{name}={value} " for name, value in settings.items()) + " ".join(command) + "\n")
             log.flush()
-            done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
-            log.write(f"exit {done.returncode}\n")
-        print(f"done  {label}: exit {done.returncode}", flush=True)
-        return done.returncode
+            code, cpu = run_counted(command, log, env=dict(os.environ, **settings))
+            log.write(f"cpu {cpu:.0f} s\nexit {code}\n")
+        print(f"done  {label}: exit {code}, {cpu:.0f} CPU seconds", flush=True)
+        return code
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(one, jobs))
@@ -324,6 +347,14 @@ def run_state(folder):
         return "not run"
     exits = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("exit ")]
     return exits[-1] if exits else "no exit status"
+
+
+def cpu_seconds(folder):
+    """CPU seconds that a run's log records, or an empty string."""
+    log = Path(f"{folder}.log")
+    lines = log.read_text(errors="replace").splitlines() if log.is_file() else []
+    found = [line.split()[1] for line in lines if re.fullmatch(r"cpu \d+ s", line)]
+    return found[-1] if found else ""
 
 
 def failure_lines(folder, bench):
@@ -361,8 +392,32 @@ def rst_table(header, lines, widths=None):
     return text + [""]
 
 
-def wire_table(config, rows, base, doubled, base_folders, runs, logs, scope=""):
-    """doc/wires2x.rst from the figures at 0.15 fF and at 0.3 fF."""
+def written_causes(text):
+    """Cause paragraphs of a table, keyed by the line that names the row, its corner and state."""
+    causes = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if not (line.startswith("``") and line.endswith(" fF.")) or index + 2 >= len(lines):
+            continue
+        paragraph = []
+        for later in lines[index + 2:]:
+            if not later.strip():
+                break
+            paragraph.append(later)
+        if paragraph and paragraph[0].startswith("Cause:") and paragraph[0] != "Cause: not yet stated.":
+            causes[line] = paragraph
+    return causes
+
+
+def wire_table(config, rows, base, doubled, bases, runs, logs, scope="", kept=None, unloaded=None):
+    """doc/wires2x.rst from the figures at 0.15 fF and at 0.3 fF.
+
+    bases lists (folder, benches) of the runs at 0.15 fF, benches None for all. kept maps a line that
+    names a row missed at 0.3 fF to the cause paragraph that an earlier table gave it, and unloaded maps a
+    bench left out of the doubled runs to the reason that no corner bears on it.
+    """
+    covered = {bench for _, benches in bases for bench in benches or [row.bench for row in config.rows]}
+    unbased = list(dict.fromkeys(row.bench for row in rows if row.bench not in covered))
     lines = []
     shortfalls = []
     missing = 0
@@ -377,16 +432,17 @@ def wire_table(config, rows, base, doubled, base_folders, runs, logs, scope=""):
             missing += "missing" in (state_base, state)
             lines.append([f"``{row.name}``", corner, row.limit, number(value_base), number(value),
                           number(margin_base), number(distance), change or "missing", status])
-            if state_base != "met" and not row.stretch:
+            if state_base != "met" and not row.stretch and row.bench not in unbased:
                 shortfalls.append((row, corner, f"{state_base} at 0.15 fF", []))
             if state != "met" and not row.stretch:
                 causes = failure_lines(logs[(row.bench, corner)], row.bench) if state == "missing" else []
                 shortfalls.append((row, corner, f"{state} at 0.3 fF", causes))
 
+    folders = [folder for folder, _ in bases]
     text = [
         ".. Generated by scripts/wires2x.py (make wires2x). Do not edit by hand, except the cause lines.",
-        f".. At 0.15 fF: {', '.join(folder_name(folder, False) for folder in base_folders)}"
-        f" (commit {commits(base_folders)}).",
+        f".. At 0.15 fF: {', '.join(folder_name(folder, False) for folder in folders) or 'no run'}"
+        f" (commit {commits(folders)}).",
         f".. At 0.3 fF: {RUNS}/BENCH_CORNER (commit {commits([folder for _, folder in runs])}).",
         "",
         "Margins with every wire load doubled",
@@ -402,11 +458,25 @@ def wire_table(config, rows, base, doubled, base_folders, runs, logs, scope=""):
     ]
     if scope:
         text += [f"This table covers the benches {scope} only.", ""]
-    text += rst_table(["Wire load", "Run", "Commit"],
-                      [["0.15 fF", folder_name(folder), read_commit(folder)] for folder in base_folders])
-    text += rst_table(["Bench and corner at 0.3 fF", "Run", "Commit", "Result"],
-                      [[label, folder_name(folder), read_commit(folder), run_state(folder)]
-                       for label, folder in runs])
+    text += rst_table(["Wire load", "Benches", "Run", "Commit"],
+                      [["0.15 fF", ", ".join(benches) if benches else "every bench", folder_name(folder),
+                        read_commit(folder)] for folder, benches in bases])
+    if unbased:
+        text += textwrap.wrap(
+            f"No run at 0.15 fF is named for the benches {', '.join(unbased)}. Their 0.15 fF figures must come "
+            "from a sign-off run of the same cells as their 0.3 fF runs, so those columns stay missing until "
+            "such a run is named with ``--base`` and the table is written again with ``--no-run``.", 78) + [""]
+    for bench, reason in (unloaded or {}).items():
+        text += textwrap.wrap(f"The ``{bench}`` bench has no corners in the configuration ({reason}), so no "
+                              "wire load bears on it either, and it is left out with its rows.", 78) + [""]
+    text += rst_table(["Bench and corner at 0.3 fF", "Run", "Commit", "Result", "CPU s"],
+                      [[label, folder_name(folder), read_commit(folder), run_state(folder),
+                        cpu_seconds(folder) or "not recorded"] for label, folder in runs])
+    for bench, settings in BENCH_SETTINGS.items():
+        if any(row.bench == bench for row in rows):
+            named = ", ".join(f"``{name}={value}``" for name, value in settings.items())
+            text += textwrap.wrap(f"The ``{bench}`` bench runs at 0.3 fF with {named}. {SETTING_NOTES[bench]}", 78)
+            text += [""]
     text += [
         "The margin is the distance of the worst figure inside its limit, in the",
         "row's unit, and is negative when the row is missed. A row that names its",
@@ -423,7 +493,9 @@ def wire_table(config, rows, base, doubled, base_folders, runs, logs, scope=""):
             text += [f"``{row.name}`` at {corner} is {state}. The run's log says::", ""]
             text += [f"   {cause}" for cause in causes] + [""]
         else:
-            text += [f"``{row.name}`` at {corner} is {state}.", "", "Cause: not yet stated.", ""]
+            heading = f"``{row.name}`` at {corner} is {state}."
+            cause = (kept or {}).get(heading) if state.endswith("at 0.3 fF") else None
+            text += [heading, ""] + (cause or ["Cause: not yet stated."]) + [""]
     return "\n".join(text), missing
 
 
@@ -431,11 +503,37 @@ def commits(folders):
     return ", ".join(sorted({read_commit(folder) for folder in folders})) or "none"
 
 
+def base_runs(entries, names):
+    """(folder, benches) of each --base entry, FOLDER for every bench or BENCH,BENCH=FOLDER."""
+    bases = []
+    for entry in entries:
+        chosen, equals, folder = entry.rpartition("=")
+        benches = chosen.split(",") if equals else None
+        unknown = [bench for bench in benches or [] if bench not in names]
+        if unknown or (equals and not chosen):
+            raise ValuesError(f"base {entry!r} names no bench or unknown benches {unknown}; there are {names}")
+        bases.append((ROOT / folder, benches))
+    return bases
+
+
+def read_bases(bases, config):
+    """Figures at 0.15 fF, each base run giving those of its own benches."""
+    base = {}
+    bench_of_row = {row.name: row.bench for row in config.rows}
+    for folder, benches in bases:
+        # keep a row the configuration lacks, so that gather names it
+        records = [record for record in read_values(folder)
+                   if benches is None or bench_of_row.get(record[0], benches[0]) in benches]
+        gather(records, config, BASE_WIRE, base, str(Path(folder) / "spec" / "values.csv"))
+    return base
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--base", nargs="+", default=["build/signoff/magquadclock"],
-                        help="run folders with every row's figure at 0.15 fF")
+                        help="run folders with figures at 0.15 fF, each FOLDER or BENCH,BENCH=FOLDER")
     parser.add_argument("--benches", nargs="+", help="these benches only (default every bench of the configuration)")
+    parser.add_argument("--corners", nargs="+", help="run these corners only (the table still shows every corner)")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--no-run", action="store_true", help="write the table from runs already made")
     parser.add_argument("--out", default=TABLE)
@@ -446,13 +544,21 @@ def main():
     names = [bench["name"] for bench in config.benches]
     chosen = args.benches or names
     unknown = [name for name in chosen if name not in names]
+    unknown += [corner for corner in args.corners or [] if corner not in config.corners]
     if unknown:
-        sys.exit(f"error: no bench {unknown} in {CONFIG}; there are {names}")
+        sys.exit(f"error: no bench or corner {unknown} in {CONFIG}; there are {names} and {config.corners}")
+    # Leave out the benches that no corner bears on, since they carry no wire load either
+    unloaded = {bench["name"]: bench["no_corners"] for bench in config.benches
+                if bench["name"] in chosen and "no_corners" in bench}
+    chosen = [name for name in chosen if name not in unloaded]
     rows = [row for row in config.rows if row.bench in chosen]
 
     # Name the base runs before running anything
-    base_folders = [ROOT / folder for folder in args.base]
-    for folder in base_folders:
+    try:
+        bases = base_runs(args.base, names)
+    except ValuesError as error:
+        sys.exit(f"error: {error}")
+    for folder, _ in bases:
         try:
             where = folder_name(folder, False)
         except ValuesError as error:
@@ -474,19 +580,21 @@ def main():
         for corner in config.corners:
             logs[(name, corner)] = ROOT / RUNS / f"{name}_{corner}"
     if not args.no_run:
-        print(f"{len(jobs)} runs, {args.jobs} at once", flush=True)
-        run_all(jobs, args.jobs)
+        chosen_jobs = [job for job in jobs if not args.corners or job[0].split()[1] in args.corners]
+        print(f"{len(chosen_jobs)} runs, {args.jobs} at once", flush=True)
+        run_all(chosen_jobs, args.jobs)
 
     # Read both runs
-    base = {}
-    for folder in base_folders:
-        gather(read_values(folder), config, BASE_WIRE, base, str(Path(folder) / "spec" / "values.csv"))
+    base = read_bases(bases, config)
     doubled = read_runs([out for _, _, out in jobs], config, DOUBLED_WIRE)
 
     # Write the table
     runs = [(label, out) for label, _, out in jobs]
     scope = ", ".join(chosen) if args.benches else ""
-    text, missing = wire_table(config, rows, base, doubled, base_folders, runs, logs, scope)
+    # A table written again from the same doubled runs keeps their written causes
+    table = ROOT / args.out
+    kept = written_causes(table.read_text()) if args.no_run and table.is_file() else {}
+    text, missing = wire_table(config, rows, base, doubled, bases, runs, logs, scope, kept, unloaded)
     (ROOT / args.out).write_text(text)
     print(f"wrote {args.out}: {len(rows)} rows, {missing} with a figure missing")
     if missing:

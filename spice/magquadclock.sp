@@ -2,10 +2,10 @@
 
 .subckt magquadclock ref en vsel1 vsel0 icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0
 + nsel1 nsel0 gate
-+ trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
-+ trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
-+ trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
-+ trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
++ trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0
++ trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++ trim_ib7 trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0
++ trim_qb7 trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
 + sel1 sel0 chop det_rst
 + fb vctrl count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 dout
 + clk_i clk_q clk_ib clk_qb vdd vss
@@ -29,10 +29,10 @@ Xcount ck2 gate count10 count9 count8 count7 count6 count5 count4 count3 count2 
 
 * quadrature divider and phase buffers
 Xshil ckp ckn i q ib qb vdd vss shil_divider
-Xbuf_i i trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i vdd vss phase_buffer
-Xbuf_q q trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q vdd vss phase_buffer
-Xbuf_ib ib trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 clk_ib vdd vss phase_buffer
-Xbuf_qb qb trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_qb vdd vss phase_buffer
+Xbuf_i i trim_i7 trim_i6 trim_i5 trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 clk_i vdd vss phase_buffer
+Xbuf_q q trim_q7 trim_q6 trim_q5 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0 clk_q vdd vss phase_buffer
+Xbuf_ib ib trim_ib7 trim_ib6 trim_ib5 trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 clk_ib vdd vss phase_buffer
+Xbuf_qb qb trim_qb7 trim_qb6 trim_qb5 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 clk_qb vdd vss phase_buffer
 
 * quadrature detector, clocked by the reference
 Xdet clk_i clk_q clk_ib clk_qb sel1 sel0 chop ref det_rst dout vdd vss quad_detector

@@ -66,17 +66,59 @@ def test_window_mean():
         quadrature.window_mean(t, v, 100e-12, 5 * PERIOD)
 
 
-def test_state_readings_swap_at_chop():
-    drive_a = [10.0, 11.0, 12.0, 13.0]
-    drive_b = [21.0, 22.0, 23.0, 20.0]
+def test_state_readings_from_five_states():
+    drive_a = [10.0, 11.0, 12.0, 13.0, 20.5]
+    drive_b = [20.0, 21.0, 22.0, 23.0, 10.25]
     states = quadrature.state_readings(drive_a, drive_b)
-    assert states[(0, 0)] == (10.0, 21.0, 0, 1)
-    assert states[(0, 1)] == (11.0, 20.0, 1, 0)
-    assert states[(3, 0)] == (13.0, 20.0, 3, 0)
-    assert states[(3, 1)] == (10.0, 23.0, 0, 3)
+    print(states)
+    assert states[(0, 0)] == (10.0, 20.0, 0, 1)
+    assert states[(0, 1)] == (20.5, 10.25, 1, 0)
+    assert states[(3, 0)] == (13.0, 23.0, 3, 0)
+    # chop 1 swaps the averagers, with A 0.5 above B's reading and B 0.25 above A's
+    assert states[(3, 1)] == (23.5, 13.25, 0, 3)
     assert len(states) == 8
     with pytest.raises(ValueError):
-        quadrature.state_readings(drive_a[:3], drive_b)
+        quadrature.state_readings(drive_a[:4], drive_b[:4])
+
+
+def ideal_states(errors_a, errors_b, truth, supply=0.7, period_ps=400.0):
+    """Readings of a detector whose A and B paths add errors (ps) to the spacing they read.
+
+    The errors are those of the five states the bench reads.
+    """
+    drive_a, drive_b = [], []
+    for sel, chop in ((0, 0), (1, 0), (2, 0), (3, 0), (0, 1)):
+        spacing_a, spacing_b = quadrature.state_paths(sel, chop)
+        drive_a.append(supply * (1 - (truth[spacing_a] + errors_a[(sel, chop)]) / period_ps))
+        drive_b.append(supply * (1 - (truth[spacing_b] + errors_b[(sel, chop)]) / period_ps))
+    return quadrature.state_readings(drive_a, drive_b)
+
+
+def test_pair_residual_ignores_offsets_common_to_every_pair():
+    truth = np.array([99.0, 101.0, 100.5, 99.5])
+    errors_a = {(sel, chop): -1.5 - 1.7 * chop for sel in range(4) for chop in (0, 1)}
+    errors_b = {(sel, chop): -3.2 + 1.7 * chop for sel in range(4) for chop in (0, 1)}
+    residual = quadrature.pair_residual(ideal_states(errors_a, errors_b, truth), truth, 0.7, 400.0)
+    print(f"residual {residual}")
+    assert residual == pytest.approx(np.zeros(4), abs=1e-9)
+
+
+def test_pair_residual_of_one_pair():
+    truth = np.full(4, 100.0)
+    errors_a = {(sel, chop): 0.0 for sel in range(4) for chop in (0, 1)}
+    errors_b = dict(errors_a)
+    errors_a[(1, 0)] = 0.4
+    residual = quadrature.pair_residual(ideal_states(errors_a, errors_b, truth), truth, 0.7, 400.0)
+    print(f"residual {residual}")
+    # A reads spacing 1 0.4 ps long at sel 1, and so does B at chop 1, because
+    # the rotator sets the slots by sel alone. A quarter of pair 1's 0.4 ps is
+    # common to the four pairs and is dropped, as the loop's solve drops it,
+    # so spacing 1 ends 0.3 ps short of spacing 2 and each other pair 0.1 ps
+    # long.
+    assert residual[1] - residual[2] == pytest.approx(-0.3, abs=1e-9)
+    assert residual.sum() == pytest.approx(0, abs=1e-9)
+    for pair in (0, 2, 3):
+        assert residual[pair] - residual[(pair + 1) % 4] == pytest.approx(0.1, abs=1e-9)
 
 
 def test_flash_threshold():
@@ -152,43 +194,56 @@ def test_threshold_search_fails_on_bad_decisions():
 
 
 def test_trim_delays_and_spacings():
-    delays = quadrature.trim_delays([0, 64, 127], [80.0, 67.2, 54.6])
-    assert delays[32] == pytest.approx(73.6)
-    assert delays[127] == pytest.approx(54.6)
+    print("delays at codes 0, 128 and 255, each code 0.1 ps")
+    delays = quadrature.trim_delays([0, 128, 255], [80.0, 67.2, 54.5])
+    assert delays[64] == pytest.approx(73.6)
+    assert delays[255] == pytest.approx(54.5)
 
     # raise q's code: its edge comes earlier, so i-q shortens and q-ib lengthens
-    spacings = quadrature.trimmed_spacings([100, 100, 100, 100], delays, (64, 74, 64, 64))
+    spacings = quadrature.trimmed_spacings([100, 100, 100, 100], delays, (128, 148, 128, 128))
     assert spacings == pytest.approx([98.0, 102.0, 100.0, 100.0])
-    spacings = quadrature.trimmed_spacings([100, 100, 100, 100], delays, (54, 64, 64, 64))
+    spacings = quadrature.trimmed_spacings([100, 100, 100, 100], delays, (108, 128, 128, 128))
     assert spacings == pytest.approx([98.0, 100.0, 100.0, 102.0])
 
 
 @pytest.mark.parametrize("codes, values", [
-    ([0, 64], [80.0, 70.0]),
-    ([0, 64, 127], [80.0, 81.0, 60.0]),
-    ([0, 64, 127], [80.0, np.nan, 60.0]),
-    ([0, 64, 127], [80.0, 70.0]),
-    ([0, 127, 64], [80.0, 60.0, 70.0]),
+    ([0, 128], [80.0, 70.0]),
+    ([0, 128, 255], [80.0, 81.0, 60.0]),
+    ([0, 128, 255], [80.0, np.nan, 60.0]),
+    ([0, 128, 255], [80.0, 70.0]),
+    ([0, 255, 128], [80.0, 60.0, 70.0]),
 ])
 def test_trim_delays_fail(codes, values):
     with pytest.raises(ValueError):
         quadrature.trim_delays(codes, values)
 
 
-CELL = """.subckt det i q vdd vss a b
-Nn_ck1_i ckb_i i vss vss nmos_lvt l=21n nfin=8
-Np_ck1_i ckb_i i vdd vdd pmos_lvt l=21n nfin=8 $ comment
-Nn_ck2_i ckd_i ckb_i vss vss nmos_lvt l=21n nfin=16
-Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=16
-Nn_w x ckd_i vss vss nmos_lvt l=21n nfin=24
-Nn_ck1_q ckb_q q vss vss nmos_lvt l=21n nfin=8
-Np_ck1_q ckb_q q vdd vdd pmos_lvt l=21n nfin=8
-Nn_ck2_q ckd_q ckb_q vss vss nmos_lvt l=21n nfin=16
-Np_ck2_q ckd_q ckb_q vdd vdd pmos_lvt l=21n nfin=16
+def rotator(phases=("i", "q", "ib", "qb")):
+    """Transmission gates from every phase to every slot, slot k taking phase k at sel 0."""
+    lines = []
+    for slot in range(4):
+        for index, phase in enumerate(phases):
+            select = (index - slot) % 4
+            lines.append(f"Nn_g{slot}{phase} {phase} rot{select} in_{slot} vss nmos_lvt l=21n nfin=16")
+            lines.append(f"Np_g{slot}{phase} {phase} rotb{select} in_{slot} vdd pmos_lvt l=21n nfin=16")
+    return "\n".join(lines) + "\n"
+
+
+CELL = """.subckt det i q ib qb vdd vss a b
+""" + rotator() + """Nn_ck1_0 ckb_0 in_0 vss vss nmos_lvt l=21n nfin=8
+Np_ck1_0 ckb_0 in_0 vdd vdd pmos_lvt l=21n nfin=8 $ comment
+Nn_ck2_0 ckd_0 ckb_0 vss vss nmos_lvt l=21n nfin=16
+Np_ck2_0 ckd_0 ckb_0 vdd vdd pmos_lvt l=21n nfin=16
+Nn_w x ckd_0 vss vss nmos_lvt l=21n nfin=24
+Nn_ck1_1 ckb_1 in_1 vss vss nmos_lvt l=21n nfin=8
+Np_ck1_1 ckb_1 in_1 vdd vdd pmos_lvt l=21n nfin=8
+Nn_ck2_1 ckd_1 ckb_1 vss vss nmos_lvt l=21n nfin=16
+Np_ck2_1 ckd_1 ckb_1 vdd vdd pmos_lvt l=21n nfin=16
 Nn_cmp out a tail vss nmos_lvt l=21n nfin=4
 Nn_tail tail b vss vss nmos_lvt l=21n nfin=4
-Cw_ckb_i ckb_i vss {cwire}
-Cw_ckd_i ckd_i vss {cwire}
+Cw_in_0 in_0 vss {cwire}
+Cw_ckb_0 ckb_0 vss {cwire}
+Cw_ckd_0 ckd_0 vss {cwire}
 Cw_x x vss {cwire}
 Cw_tail tail vss {cwire}
 .ends det
@@ -197,16 +252,22 @@ Cw_tail tail vss {cwire}
 
 def test_input_slice():
     text = quadrature.input_slice(CELL, "det", "i", "slice_i")
+    print(text)
     lines = text.splitlines()
     assert lines[0] == ".subckt slice_i i vdd vss"
     names = [line.split()[0] for line in lines[1:-1]]
-    assert names == ["Nn_ck1_i", "Np_ck1_i", "Nn_ck2_i", "Np_ck2_i", "Cw_ckb_i", "Cw_ckd_i"]
+    assert names == ["Nn_g0i", "Np_g0i", "Nn_g1i", "Np_g1i", "Nn_g2i", "Np_g2i", "Nn_g3i", "Np_g3i",
+                     "Nn_ck1_0", "Np_ck1_0", "Nn_ck2_0", "Np_ck2_0", "Cw_in_0", "Cw_ckb_0", "Cw_ckd_0"]
+    assert "Nn_g0i i vdd in_0 vss nmos_lvt l=21n nfin=16" in lines
+    assert "Np_g0i i vss in_0 vdd pmos_lvt l=21n nfin=16" in lines
+    assert "Nn_g1i i vss vss vss nmos_lvt l=21n nfin=16" in lines
+    assert "Np_g1i i vdd vss vdd pmos_lvt l=21n nfin=16" in lines
 
 
 @pytest.mark.parametrize("text", [
-    CELL.replace("Nn_w x ckd_i", "Nn_w i ckd_i"),
-    CELL.replace("Np_ck1_i ckb_i i", "Np_ck1_i ckx_i i"),
-    CELL.replace("Np_ck2_i ckd_i ckb_i", "Np_ck2_i ckd_i ckx_i"),
+    CELL.replace("Nn_w x ckd_0", "Nn_w i ckd_0"),
+    CELL.replace("Np_ck1_0 ckb_0 in_0", "Np_ck1_0 ckx_0 in_0"),
+    CELL.replace("Nn_g0i i rot0 in_0", "Nn_g0i i rot0 in_9"),
     CELL.replace(".ends det\n", ""),
     CELL.replace("Cw_x x", "Ew_x x"),
 ])
@@ -234,12 +295,12 @@ def test_threshold_search_tells_the_side_of_a_miss(threshold):
     assert caught.value.side == ("above" if threshold > 0 else "below")
 
 
-GATED = CELL.replace("Np_ck2_i ckd_i ckb_i vdd vdd", "Np_ck2_i ckd_i ckb_i ckr_i vdd").replace(".ends det\n", """\
-Np_cr_i ckr_i rl_i vdd vdd pmos_lvt l=21n nfin=16
-Nn_lc_i rlb_i ckb_i nl_i vss nmos_lvt l=21n nfin=2
-Nn_ld_i nl_i a vss vss nmos_lvt l=21n nfin=2
-Cw_rlb_i rlb_i vss {cwire}
-Cw_ckr_i ckr_i vss {cwire}
+GATED = CELL.replace("Np_ck2_0 ckd_0 ckb_0 vdd vdd", "Np_ck2_0 ckd_0 ckb_0 ckr_0 vdd").replace(".ends det\n", """\
+Np_cr_0 ckr_0 rl_0 vdd vdd pmos_lvt l=21n nfin=16
+Nn_lc_0 rlb_0 ckb_0 nl_0 vss nmos_lvt l=21n nfin=2
+Nn_ld_0 nl_0 a vss vss nmos_lvt l=21n nfin=2
+Cw_rlb_0 rlb_0 vss {cwire}
+Cw_ckr_0 ckr_0 vss {cwire}
 .ends det
 """)
 
@@ -248,13 +309,13 @@ def test_input_slice_ties_stacked_devices_to_their_rails():
     text = quadrature.input_slice(GATED, "det", "i", "slice_i")
     print(text)
     lines = text.splitlines()
-    assert "Np_ck2_i ckd_i ckb_i vdd vdd pmos_lvt l=21n nfin=16" in lines
-    assert "Nn_lc_i rlb_i ckb_i vss vss nmos_lvt l=21n nfin=2" in lines
+    assert "Np_ck2_0 ckd_0 ckb_0 vdd vdd pmos_lvt l=21n nfin=16" in lines
+    assert "Nn_lc_0 rlb_0 ckb_0 vss vss nmos_lvt l=21n nfin=2" in lines
     names = [line.split()[0] for line in lines[1:-1]]
-    assert "Np_cr_i" not in names and "Nn_ld_i" not in names and "Cw_ckr_i" not in names
-    assert "Cw_rlb_i" in names
+    assert "Np_cr_0" not in names and "Nn_ld_0" not in names and "Cw_ckr_0" not in names
+    assert "Cw_rlb_0" in names
 
 
 def test_input_slice_needs_the_model_of_a_stacked_device():
     with pytest.raises(ValueError):
-        quadrature.input_slice(GATED.replace("nl_i vss nmos_lvt", "nl_i vss unknown"), "det", "i", "slice_i")
+        quadrature.input_slice(GATED.replace("nl_0 vss nmos_lvt", "nl_0 vss unknown"), "det", "i", "slice_i")

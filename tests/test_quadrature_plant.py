@@ -15,9 +15,9 @@ from mqc import quadrature  # noqa: E402
 VDD = 0.7
 DETECTOR = ROOT / "spice" / "quad_detector.sp"
 
-# The driver's on resistance is taken as about 3k, as the detector's netlist
-# gives it.
-DRIVER_OHMS = 3e3
+# The driver's on resistance is taken as about 0.6k, as the bench measured it at tt_25c.
+DRIVER_OHMS = 0.6e3
+QUIET = (1, {"a": (0.0, 0.0), "b": (0.0, 0.0)}, 0.0)
 
 
 @pytest.fixture(scope="module")
@@ -36,17 +36,18 @@ def ladder(scale=1.0):
     return bench.ladder_update(DRIVER_OHMS, *values["a"])
 
 
-def plant(folder, untrimmed, offsets=(0.0, 0.0), threshold=-0.002, scale=1.0):
+def plant(folder, untrimmed, offsets=(0.0, 0.0), threshold=-0.002, scale=1.0, noise=QUIET, period_ps=400.0,
+          name="plant.txt"):
     """A plant with an ideal detector, apart from offsets on the A and B readings (V)."""
-    delays = quadrature.trim_delays([0, 127], [80.0, 80.0 - 0.18 * 127])
+    delays = quadrature.trim_delays([0, 255], [80.0, 80.0 - 0.09 * 255])
     states = {}
     for sel in range(4):
         for chop in (0, 1):
             spacing_a, spacing_b = quadrature.state_paths(sel, chop)
             states[(sel, chop)] = (spacing_a, spacing_b, VDD + offsets[0], VDD + offsets[1])
-    path = folder / "plant.txt"
+    path = folder / name
     update = ladder(scale)
-    bench.plant_file(path, VDD, threshold, untrimmed, delays, states, {"a": update, "b": update})
+    bench.plant_file(path, VDD, threshold, untrimmed, delays, states, {"a": update, "b": update}, noise, period_ps)
     return path, delays
 
 
@@ -71,11 +72,11 @@ def test_loop_trims_a_known_skew(tmp_path, image, untrimmed):
 def test_old_wait_decides_first_the_wrong_way_at_ss(tmp_path, image):
     # Spacings 3 and 0 differ by 7 ps untrimmed. Through the solve cycles of the
     # first round the detector reads pair 3 at its old codes, and pair 0 then
-    # starts 0.04 ps from its threshold on the other side, so 8 cycles at
-    # ss_125c leave the averagers on the wrong side for its first decision.
+    # starts just past its threshold on the other side, so a wait of 8 cycles
+    # at ss_125c leaves the averagers on the wrong side for its first decision.
     untrimmed = (103.5, 99.0, 101.0, 96.5)
     print(f"untrimmed {untrimmed}, ss_125c ladder (R and C +20 %)")
-    path, delays = plant(tmp_path, untrimmed, threshold=-0.25e-3, scale=1.2)
+    path, delays = plant(tmp_path, untrimmed, threshold=0.5e-3, scale=1.2)
     old = bench.compile_loop(tmp_path / "old", settle_cycles=8)
     _, before = bench.run_loop(tmp_path / "old", old, path)
     _, after = bench.run_loop(tmp_path, image, path)
@@ -95,7 +96,8 @@ def test_old_wait_decides_first_the_wrong_way_at_ss(tmp_path, image):
 def test_ladder_update_follows_the_step_response():
     print("unit step into the ss_125c ladder from rest, against the two-pole response")
     r1, c1, r2, c2 = bench.averager_values(DETECTOR.read_text(), corner_header(1.2))["a"]
-    assert (r1, c1, r2, c2) == pytest.approx((60e3, 120e-15, 120e3, 60e-15))
+    typical = bench.averager_values(DETECTOR.read_text(), corner_header(1.0))["a"]
+    assert (r1, c1, r2, c2) == pytest.approx(tuple(1.2 * value for value in typical))
     update, drive = bench.ladder_update(DRIVER_OHMS, r1, c1, r2, c2)
     g1, g2 = 1 / (DRIVER_OHMS + r1), 1 / r2
     fast, slow = np.roots([1, (g1 + g2) / c1 + g2 / c2, g1 * g2 / (c1 * c2)])
@@ -120,6 +122,84 @@ def test_garbled_plant_fails(tmp_path, image):
     path.write_text("\n".join(lines[:-1] + ["1234"]) + "\n")
     with pytest.raises(bench.RunFailed):
         bench.run_loop(tmp_path, image, path)
+
+
+def test_loop_trims_at_another_period(tmp_path, image):
+    untrimmed = (127.0, 122.5, 125.4, 125.1)
+    print(f"500 ps period, untrimmed {untrimmed}")
+    path, delays = plant(tmp_path, untrimmed, offsets=(0.003, 0.0), period_ps=500.0)
+    _, values = bench.run_loop(tmp_path, image, path)
+    codes = tuple(values[f"trim_{phase}"] for phase in quadrature.PHASES)
+    trimmed = quadrature.trimmed_spacings(untrimmed, delays, codes)
+    print(f"codes {codes}, trimmed {np.round(trimmed, 3)}")
+    assert values["frozen"] == 1
+    assert np.max(np.abs(trimmed - 125)) < 0.2
+
+
+# Decision noise
+
+def test_averager_noise_is_kt_over_c2_with_the_slow_pole():
+    print("C2 of 200 fF at 25 C, slow pole 10 ns")
+    ladders = {"a": (600.0, None, 10e-9, 200e-15), "b": (600.0, None, 20e-9, 100e-15)}
+    found = bench.averager_noise(ladders, 25.0)
+    assert found["a"][0] == pytest.approx(0.1435e-3, rel=1e-3)
+    assert found["b"][0] == pytest.approx(0.1435e-3 * np.sqrt(2), rel=1e-3)
+    assert found["a"][1] == pytest.approx(np.exp(-0.4))
+    assert found["b"][1] == pytest.approx(np.exp(-0.2))
+
+
+def test_header_temperature():
+    assert bench.header_temperature("* ss_125c\n.temp 125\n.param vdd=0.63\n") == 125.0
+    with pytest.raises(bench.RunFailed):
+        bench.header_temperature(".param vdd=0.63\n")
+
+
+NOISY = (4 * 7101, {"a": (0.2e-3, 0.68), "b": (0.2e-3, 0.68)}, 0.2e-3)
+
+
+def test_noise_repeats_with_its_seed(tmp_path, image):
+    untrimmed = (101.0, 99.0, 100.5, 99.5)
+    print(f"untrimmed {untrimmed}, 0.2 mV of noise on each averager and on the comparator")
+    logs = []
+    for run, seed in enumerate((NOISY[0], NOISY[0], NOISY[0] + 1)):
+        folder = tmp_path / f"run{run}"
+        folder.mkdir()
+        path, _ = plant(folder, untrimmed, noise=(seed, *NOISY[1:]))
+        bench.run_loop(folder, image, path)
+        logs.append((folder / "vvp.log").read_text())
+    assert logs[0] == logs[1]
+    assert logs[0] != logs[2]
+
+
+def test_noise_moves_decisions_near_the_null(tmp_path, image):
+    untrimmed = (101.0, 99.0, 100.5, 99.5)
+    print(f"untrimmed {untrimmed}, with and without noise")
+    quiet, _ = plant(tmp_path, untrimmed, name="quiet.txt")
+    noisy, _ = plant(tmp_path, untrimmed, noise=NOISY, name="noisy.txt")
+    _, without = bench.run_loop(tmp_path / "quiet", image, quiet)
+    _, with_noise = bench.run_loop(tmp_path / "noisy", image, noisy)
+    print(f"{without['unsettled_decisions']} and {with_noise['unsettled_decisions']} majorities unlike the "
+          "settled plant's without noise")
+    assert without["unsettled_decisions"] == 0
+    assert with_noise["unsettled_decisions"] > 0
+    assert with_noise["frozen"] == 1
+
+
+def test_chopping_cancels_the_comparator_offset(tmp_path, image):
+    untrimmed = (102.0, 98.5, 100.2, 99.3)
+    print(f"untrimmed {untrimmed}, comparator threshold -3 mV (1.7 ps) and zero, same noise")
+    delays = None
+    codes = {}
+    for threshold in (-3e-3, 0.0):
+        folder = tmp_path / f"at_{1e3 * threshold:.0f}mv"
+        folder.mkdir()
+        path, delays = plant(folder, untrimmed, threshold=threshold, noise=NOISY)
+        _, values = bench.run_loop(folder, image, path)
+        codes[threshold] = tuple(values[f"trim_{phase}"] for phase in quadrature.PHASES)
+    left = quadrature.trimmed_spacings(untrimmed, delays, codes[-3e-3]) \
+        - quadrature.trimmed_spacings(untrimmed, delays, codes[0.0])
+    print(f"codes {codes[-3e-3]} and {codes[0.0]}, {np.max(np.abs(left)):.3f} ps apart")
+    assert np.max(np.abs(left)) < 0.3
 
 
 # Runs of the bench

@@ -13,12 +13,12 @@ from mqc import quadrature  # noqa: E402
 
 VDD = 0.7
 
-# Trim table of 0.2 ps a code, falling with the code
-DELAYS = 80.0 - 0.2 * np.arange(128)
+# Trim table of 0.1 ps a code, falling with the code
+DELAYS = 80.0 - 0.1 * np.arange(256)
 
 
 def states(drive=0.525):
-    return quadrature.state_readings([drive] * 4, [drive] * 4)
+    return quadrature.state_readings([drive] * 5, [drive] * 5)
 
 
 def origins(table):
@@ -27,8 +27,8 @@ def origins(table):
 
 # Span of the search
 
-def test_span_covers_codes_0_to_127_of_the_owner():
-    print("equal spacings, 0.2 ps a code")
+def test_span_covers_codes_0_to_255_of_the_owner():
+    print("equal spacings, 0.1 ps a code")
     table = states()
     low, high = bench.threshold_span([100.0] * 4, DELAYS, table, origins(table), VDD)
 
@@ -45,6 +45,15 @@ def test_span_follows_the_untrimmed_spacings():
     skewed = bench.threshold_span([103.0, 97.0, 100.0, 100.0], DELAYS, table, origins(table), VDD)
     assert skewed[0] < even[0] and skewed[1] > even[1]
     assert skewed[1] - even[1] == pytest.approx(VDD / 400 * 6, abs=bench.THRESHOLD_STEP)
+
+
+def test_span_follows_the_period():
+    print("equal spacings at 400 and 500 ps")
+    table = states()
+    low, high = bench.threshold_span([125.0] * 4, DELAYS, table, origins(table), VDD, period_ps=500.0)
+    reach = VDD / 500 * 2 * 12.8
+    assert low == pytest.approx(bench.THRESHOLD_STEP * np.floor(-reach / bench.THRESHOLD_STEP))
+    assert high == pytest.approx(bench.THRESHOLD_STEP * np.ceil(reach / bench.THRESHOLD_STEP))
 
 
 def test_span_is_on_the_grid():

@@ -39,15 +39,16 @@ def sources(text):
 # Bits and lines
 
 def test_bits_most_significant_first():
-    print("codes 64, 0, 127 and 5")
-    assert trim.bits(64) == [1, 0, 0, 0, 0, 0, 0]
-    assert trim.bits(0) == [0] * 7
-    assert trim.bits(127) == [1] * 7
-    assert trim.bits(5) == [0, 0, 0, 0, 1, 0, 1]
-    assert trim.line_names("trim_q") == [f"trim_q{bit}" for bit in range(6, -1, -1)]
+    print("codes 128, 0, 255 and 5")
+    assert trim.bits(128) == [1, 0, 0, 0, 0, 0, 0, 0]
+    assert trim.bits(0) == [0] * 8
+    assert trim.bits(255) == [1] * 8
+    assert trim.bits(5) == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert trim.line_names("trim_q") == [f"trim_q{bit}" for bit in range(7, -1, -1)]
+    assert (trim.MIDDLE, trim.TOP) == (128, 255)
 
 
-@pytest.mark.parametrize("code", [-1, 128, 3.0, True, "64"])
+@pytest.mark.parametrize("code", [-1, 256, 3.0, True, "128"])
 def test_bits_refuse_a_bad_code(code):
     print(f"code {code!r}")
     with pytest.raises(ValueError):
@@ -85,35 +86,35 @@ def test_drivers_give_every_line_its_own_source():
     text, nets = trim.drivers("trim_q", 5)
     assert nets.split() == trim.line_names("trim_q")
     found = sources(text)
-    assert len(found) == 7
+    assert len(found) == 8
     levels = {node.replace("_source", ""): value for node, value in found.values()}
-    assert [levels[line] for line in nets.split()] == ["0", "0", "0", "0", "{vdd}", "0", "{vdd}"]
+    assert [levels[line] for line in nets.split()] == ["0", "0", "0", "0", "0", "{vdd}", "0", "{vdd}"]
 
 
-def test_logic_has_one_supply_and_28_drivers():
-    codes = {f"trim_{phase}": code for phase, code in zip(quadrature.PHASES, (0, 64, 100, 127))}
+def test_logic_has_one_supply_and_32_drivers():
+    codes = {f"trim_{phase}": code for phase, code in zip(quadrature.PHASES, (0, 128, 200, 255))}
     text = trim.logic(codes)
     found = sources(text)
     print(f"{len(found)} sources")
     assert found.pop(f"V{trim.SUPPLY}") == (trim.SUPPLY, "{vdd}")
-    assert len(found) == 28
-    assert len({node for node, _ in found.values()}) == 28
-    assert len(devices(text)) == 4 * 28
+    assert len(found) == 32
+    assert len({node for node, _ in found.values()}) == 32
+    assert len(devices(text)) == 4 * 32
 
 
 # Start state
 
 def test_start_state_follows_the_inversions():
-    print("trim_ib at code 64 into xbuf_ib")
-    levels = trim.start_state("trim_ib", 64, "xbuf_ib")
-    assert len(levels) == 4 * 7
-    assert levels["trim_ib6"] == "{vdd}" and levels["trim_ib6_inner"] == "0"
-    assert levels["xbuf_ib.trimb6"] == "0" and levels["xbuf_ib.plate6"] == "{vdd}"
+    print("trim_ib at code 128 into xbuf_ib")
+    levels = trim.start_state("trim_ib", 128, "xbuf_ib")
+    assert len(levels) == 4 * 8
+    assert levels["trim_ib7"] == "{vdd}" and levels["trim_ib7_inner"] == "0"
+    assert levels["xbuf_ib.trimb7"] == "0" and levels["xbuf_ib.plate7"] == "{vdd}"
     assert levels["trim_ib0"] == "0" and levels["trim_ib0_inner"] == "{vdd}"
     assert levels["xbuf_ib.trimb0"] == "{vdd}" and levels["xbuf_ib.plate0"] == "0"
-    inside = trim.buffer_state(64, "xdut.xbuf_i", high=0.7, low=0.0)
-    assert len(inside) == 2 * 7
-    assert inside["xdut.xbuf_i.plate6"] == 0.7 and inside["xdut.xbuf_i.trimb6"] == 0.0
+    inside = trim.buffer_state(128, "xdut.xbuf_i", high=0.7, low=0.0)
+    assert len(inside) == 2 * 8
+    assert inside["xdut.xbuf_i.plate7"] == 0.7 and inside["xdut.xbuf_i.trimb7"] == 0.0
     assert inside["xdut.xbuf_i.plate3"] == 0.0 and inside["xdut.xbuf_i.trimb3"] == 0.7
 
 
@@ -130,7 +131,7 @@ def test_ic_lines_hold_every_node():
 def test_trim_ports_reach_gates_only():
     print("every trim port of phase_buffer drives one local inverter's gates")
     ports, found = quadrature.elements(BUFFER, "phase_buffer")
-    for bit in range(7):
+    for bit in range(trim.BITS):
         port = f"trim{bit}"
         assert port in ports
         touching = [nodes for _, nodes, _ in found if port in nodes]
@@ -142,7 +143,7 @@ def test_trim_ports_reach_gates_only():
 def test_start_state_nodes_are_the_buffers_own():
     print("trimb drives plate through an inverter, and plate is the source and drain of a capacitor on mid")
     _, found = quadrature.elements(BUFFER, "phase_buffer")
-    for bit in range(7):
+    for bit in range(trim.BITS):
         gated = [nodes for _, nodes, _ in found if nodes[1] == f"trimb{bit}"]
         assert {nodes[0] for nodes in gated} == {f"plate{bit}"}
         assert sorted(nodes[2] for nodes in gated) == ["vdd", "vss"]
@@ -158,24 +159,24 @@ def test_start_state_nodes_are_the_buffers_own():
 def test_divider_bench_drives_each_buffer_from_its_own_lines():
     text = divider.trim_sources() + "\n" + divider.output_stage()
     buffers = [line.split() for line in text.splitlines() if line.startswith("Xbuf_")]
-    lines = [words[2:9] for words in buffers]
+    lines = [words[2:2 + trim.BITS] for words in buffers]
     print(lines[0])
     assert len(buffers) == 4
-    assert len({line for group in lines for line in group}) == 28
+    assert len({line for group in lines for line in group}) == 4 * trim.BITS
     assert all(sources(text)[f"V{line}"][1] == "0" for group in lines for line in group[1:])
     assert all(sources(text)[f"V{group[0]}"][1] == "{vdd}" for group in lines)
     nodesets = set(re.findall(r"v\(([\w.]+)\)=", "\n".join(line for line in text.splitlines()
                                                            if line.startswith(".nodeset"))))
     for phase in quadrature.PHASES:
-        assert set(trim.start_state(f"trim_{phase}", 64, f"xbuf_{phase}")) <= nodesets
+        assert set(trim.start_state(f"trim_{phase}", trim.MIDDLE, f"xbuf_{phase}")) <= nodesets
 
 
 def test_chain_deck_starts_every_trim_node(tmp_path):
-    print("chain at codes 0, 64, 100 and 127")
-    deck = bench.chain_deck(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "slices.sp", (0, 64, 100, 127))
+    print("chain at codes 0, 128, 200 and 255")
+    deck = bench.chain_deck(tmp_path / "header.sp", tmp_path / "cells.sp", tmp_path / "slices.sp", (0, 128, 200, 255))
     assert "trim_high" not in deck and "trim_low" not in deck
     started = set(re.findall(r"v\(([\w.]+)\)=", deck))
-    for phase, code in zip(quadrature.PHASES, (0, 64, 100, 127)):
+    for phase, code in zip(quadrature.PHASES, (0, 128, 200, 255)):
         assert set(trim.start_state(f"trim_{phase}", code, f"xbuf_{phase}")) <= started
         assert f"Vtrim_{phase}0 trim_{phase}0_source 0 {'{vdd}' if code & 1 else '0'}" in deck
     assert deck.count(f"V{trim.SUPPLY} ") == 1

@@ -1,6 +1,7 @@
 """Values parsing and margin tests"""
 
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import crossings  # noqa: E402
+import loop  # noqa: E402
 import wires2x  # noqa: E402
 from wires2x import ValuesError  # noqa: E402
 
@@ -169,7 +172,7 @@ def test_table_marks_missed_and_missing(config):
     rows = [row(config, name) for name in names]
     logs = {(one.bench, corner): CASES / f"{one.bench}_{corner}" for one in rows for corner in config.corners}
     text, missing = wires2x.wire_table(config, rows, figures(config, "base", {}),
-                                       figures(config, "doubled", {"cwire": 3e-16}), [CASES / "base"], [], logs)
+                                       figures(config, "doubled", {"cwire": 3e-16}), [(CASES / "base", None)], [], logs)
     print(text)
     assert "``vco_low`` at tt_25c is missed at 0.3 fF." in text
     assert "Cause: not yet stated." in text
@@ -223,15 +226,16 @@ def test_table_names_runs_by_project_folder_and_commit(config, project, tmp_path
     run.parent.mkdir(parents=True)
     Path(f"{run}.commit").write_text("3b63567c5e2b with uncommitted changes\n")
     Path(f"{run}.log").write_text(f"pump tt_25c cwire=3e-16: ngspice failed in {run}/spec/pump/tt_25c_cwire_3e-16\n"
-                                  "exit 1\n")
+                                  "cpu 75 s\nexit 1\n")
     logs = {("pump", corner): run.parent / f"pump_{corner}" for corner in config.corners}
-    text, _ = wires2x.wire_table(config, [row(config, "spur")], figures(config, "base", {}), {}, [base],
+    text, _ = wires2x.wire_table(config, [row(config, "spur")], figures(config, "base", {}), {}, [(base, None)],
                                  [("pump tt_25c", run)], logs)
     print(text)
     assert str(tmp_path) not in text
     assert ".. At 0.15 fF: build/signoff/magquadclock in another checkout (commit ae1670e83bbd)." in text
     assert "     - ``build/signoff/magquadclock`` in another checkout\n     - ae1670e83bbd\n" in text
-    assert "     - ``build/wires2x/pump_tt_25c``\n     - 3b63567c5e2b with uncommitted changes\n" in text
+    assert "     - ``build/wires2x/pump_tt_25c``\n     - 3b63567c5e2b with uncommitted changes\n     - exit 1\n" \
+        "     - 75\n" in text
     assert "ngspice failed in build/wires2x/pump_tt_25c/spec/pump/tt_25c_cwire_3e-16" in text
 
 
@@ -246,6 +250,87 @@ def test_base_run_without_a_name_is_refused(config, project, tmp_path, monkeypat
     with pytest.raises(SystemExit, match=message):
         wires2x.main()
     assert not (project / wires2x.TABLE).exists()
+
+
+def test_base_entries_name_their_benches(config):
+    names = [bench["name"] for bench in config.benches]
+    bases = wires2x.base_runs(["build/signoff/magquadclock", "vco,pump=build/wires2x/base"], names)
+    print(bases)
+    assert bases == [(wires2x.ROOT / "build/signoff/magquadclock", None),
+                     (wires2x.ROOT / "build/wires2x/base", ["vco", "pump"])]
+    for entry in ["nokit=build/wires2x/base", "=build/wires2x/base", "vco,=build/wires2x/base"]:
+        with pytest.raises(ValuesError):
+            wires2x.base_runs([entry], names)
+
+
+def test_base_gives_only_its_own_benches(config):
+    base = wires2x.read_bases([(CASES / "base", ["pfd"])], config)
+    print(sorted(base))
+    assert base and {name for name, _ in base} == {"pfd_dead_zone"}
+    both = wires2x.read_bases([(CASES / "base", ["pfd"]), (CASES / "base", ["pump", "vco"])], config)
+    assert {row(config, name).bench for name, _ in both} == {"pfd", "pump", "vco"}
+    with pytest.raises(ValuesError, match="two runs"):
+        wires2x.read_bases([(CASES / "base", None), (CASES / "base", ["pfd"])], config)
+
+
+def test_bench_without_a_base_is_named_once(config):
+    rows = [row(config, name) for name in ["pfd_dead_zone", "spur"]]
+    logs = {(one.bench, corner): CASES / f"{one.bench}_{corner}" for one in rows for corner in config.corners}
+    bases = [(CASES / "base", ["pfd"])]
+    text, missing = wires2x.wire_table(config, rows, wires2x.read_bases(bases, config),
+                                       figures(config, "doubled", {"cwire": 3e-16}), bases, [], logs)
+    print(text)
+    assert "No run at 0.15 fF is named for the benches pump. Their" in text
+    assert "``spur`` at tt_25c is missing at 0.15 fF" not in text
+    assert "     - pfd\n" in text
+    assert missing >= 3
+
+
+def test_written_causes_of_doubled_runs_are_kept(config):
+    rows = [row(config, name) for name in ["vco_low", "spur"]]
+    logs = {(one.bench, corner): CASES / f"{one.bench}_{corner}" for one in rows for corner in config.corners}
+    before, _ = wires2x.wire_table(config, rows, figures(config, "base", {}),
+                                   figures(config, "doubled", {"cwire": 3e-16}), [(CASES / "base", None)], [], logs)
+    heading = "``vco_low`` at tt_25c is missed at 0.3 fF."
+    edited = before.replace(f"{heading}\n\nCause: not yet stated.", f"{heading}\n\nCause: the ring's\nwire load.")
+    kept = wires2x.written_causes(edited)
+    print(kept)
+    assert kept == {heading: ["Cause: the ring's", "wire load."]}
+    after, _ = wires2x.wire_table(config, rows, {}, figures(config, "doubled", {"cwire": 3e-16}), [], [], logs,
+                                  kept=kept)
+    assert f"{heading}\n\nCause: the ring's\nwire load.\n" in after
+
+
+def test_benches_without_corners_are_left_out(config, project, monkeypatch):
+    base = project / "build" / "signoff" / "magquadclock"
+    (base / "spec").mkdir(parents=True)
+    (base / "spec" / "values.csv").write_text((CASES / "base" / "spec" / "values.csv").read_text())
+    Path(f"{base}.commit").write_text("ae1670e83bbd\n")
+    (project / "doc").mkdir()
+    monkeypatch.setattr(wires2x, "load_config", lambda: config)
+    monkeypatch.setattr(sys, "argv", ["wires2x.py", "--no-run", "--benches", "pfd", "logic", "--base", str(base)])
+    print("pfd and logic from runs already made")
+    with pytest.raises(SystemExit):
+        wires2x.main()
+    text = (project / wires2x.TABLE).read_text()
+    assert "The ``logic`` bench has no corners in the configuration" in text
+    assert "``logic_bench``" not in text and "``pfd_dead_zone``" in text
+
+
+def test_cpu_seconds_come_from_the_log(tmp_path):
+    run = tmp_path / "pfd_tt_25c"
+    Path(f"{run}.log").write_text("signoff sim ...\ncpu_seconds = 5\ncpu 412 s\nexit 0\n")
+    assert wires2x.cpu_seconds(run) == "412"
+    assert wires2x.cpu_seconds(tmp_path / "vco_tt_25c") == ""
+
+
+def test_loop_runs_carry_their_settling(config, project, tmp_path):
+    rows = [row(config, "lock_corners")]
+    logs = {("loop", corner): project / f"loop_{corner}" for corner in config.corners}
+    text, _ = wires2x.wire_table(config, rows, {}, {}, [], [], logs)
+    print(text)
+    assert f"``LOOP_SETTLE_CYCLES={wires2x.SETTLE_CYCLES}``" in text
+    assert "No run at 0.15 fF is named for the benches loop." in text
 
 
 def test_crossing_table_names_folders_from_the_root(config, project):
@@ -407,3 +492,61 @@ def test_failed_rerun_counts_no_figure(config, project):
     assert counts == {"met": 0, "missed": 0, "missing": 1}
     assert "ngspice exited 1" in text and "source stepping failed" in text
     assert "printed spur_dbc = -59.9 in a run that does not count" in text
+
+
+# Loop bench started from a settling run
+
+TOP = (Path("magquadclock_idle.sp"), "magquadclock_idle")
+
+
+def test_plain_loop_deck_keeps_its_preset():
+    deck = loop.ip_deck(TOP, 3, 16, 0.4, {"xpump.nbias": 0.3}, "0 0", "0", 1e-8)
+    print(deck.splitlines()[-1])
+    assert deck.splitlines()[-1] == ".tran 2.5p 1.000000e-08 uic"
+    assert ".ic v(vctrl)=0.400000 v(xdut.vc1)=0.400000" in deck and ".ic v(xdut.xpump.nbias)=0.300000" in deck
+    assert ".include settle" not in deck
+
+
+def test_settling_deck_keeps_only_its_end():
+    deck = loop.ip_deck(TOP, 3, 16, 0.4, {}, "0 0", "0", 1e-8, start=5e-9)
+    assert deck.splitlines()[-1] == ".tran 2.5p 1.000000e-08 5.000000e-09 uic"
+
+
+def test_warm_deck_starts_from_the_written_state():
+    deck = loop.ip_deck(TOP, 3, 16, 0.4, {"xpump.nbias": 0.3}, "0 0", "0.7", 1e-8, warm=Path("settle/state.ic"))
+    print(deck.splitlines()[-1])
+    assert deck.splitlines()[-1] == ".tran 2.5p 1.000000e-08"
+    assert ".include settle/state.ic" in deck
+    assert not [line for line in deck.splitlines() if line.startswith(".ic")]
+
+
+def test_raw_file_is_read(tmp_path):
+    (tmp_path / "run.sp").write_text("""raw file case
+V1 a 0 pwl(0 0 1n 0.7)
+R1 a b 1k
+C1 b 0 1p
+.tran 10p 3n 2n
+.control
+run
+write state.raw
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, check=True, capture_output=True)
+    vectors = loop.read_raw(tmp_path / "state.raw")
+    print({name: values[-1] for name, values in vectors.items()})
+    assert vectors["time"][0] >= 2e-9 and vectors["time"][-1] == pytest.approx(3e-9)
+    assert vectors["v(a)"][-1] == pytest.approx(0.7)
+    assert vectors["i(v1)"] == pytest.approx((vectors["v(b)"] - vectors["v(a)"]) / 1e3, abs=1e-9)
+
+
+def test_cut_raw_file_fails(tmp_path):
+    test_raw_file_is_read(tmp_path)
+    data = (tmp_path / "state.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:-8])
+    print("raw file without its last number")
+    with pytest.raises(loop.spice.SpiceError, match="values"):
+        loop.read_raw(tmp_path / "cut.raw")
+    (tmp_path / "text.raw").write_bytes(data[:data.find(b"Binary:")])
+    with pytest.raises(loop.spice.SpiceError, match="no binary"):
+        loop.read_raw(tmp_path / "text.raw")

@@ -19,7 +19,7 @@ module logic_tb;
     wire  [1:0]  vsel, nsel, sel;
     wire  [4:0]  icp;
     wire  [3:0]  band;
-    wire  [6:0]  trim_i, trim_q, trim_ib, trim_qb;
+    wire  [7:0]  trim_i, trim_q, trim_ib, trim_qb;
     wire         fb_plant, dout;
     wire  [10:0] count;
     wire         fb = (fb_mode != 0) ? fb_forced : fb_plant;
@@ -32,6 +32,37 @@ module logic_tb;
     int          frozen_edges = 0;
     int          frozen_awake = 0;
 
+    // Two skew loops stand alone beside the DUT, one with the default vote and
+    // one with a single result, on a short wait against an ideal comparator.
+    localparam int UNIT_SETTLE = 3;
+    logic        unit_rst_n = 1'b0;
+    logic        unit_enable = 1'b0;
+    logic        unit_hold = 1'b0;
+    logic [3:0]  unit_we = 4'b0000;
+    logic [7:0]  unit_wdata = 8'd0;
+    logic        voted_dout = 1'b0;
+    logic        single_dout = 1'b0;
+    logic        unit_scripted = 1'b0;
+    logic [3:0]  unit_longer = 4'b0000;
+    logic        unit_wrong = 1'b0;
+    real         unit_skew_ps [0:3];
+    real         unit_offset_ps = 0.0;
+    int          unit_cycle = 0;
+    int          wrong_votes = 0;
+    int          solve_checks = 0;
+    int          voted_decisions = 0;
+    int          single_decisions = 0;
+    int          voted_gap = 0;
+    int          single_gap = 0;
+    int          voted_last = 0;
+    int          single_last = 0;
+
+    wire  [3:0][7:0] voted_trim, single_trim;
+    wire  [1:0]  voted_sel, single_sel;
+    wire         voted_chop, voted_det_rst, voted_running, voted_frozen;
+    wire         single_chop, single_det_rst, single_running, single_frozen;
+    wire  [3:0]  voted_rounds, single_rounds;
+
     always #(REF_PERIOD / 2.0) clk = ~clk;
 
     mqc_logic dut (
@@ -40,6 +71,22 @@ module logic_tb;
         .en (en), .vsel (vsel), .icp (icp), .band (band), .nsel (nsel), .gate (gate),
         .trim_i (trim_i), .trim_q (trim_q), .trim_ib (trim_ib), .trim_qb (trim_qb),
         .sel (sel), .chop (chop), .det_rst (det_rst), .locked (locked), .cal_fail (cal_fail)
+    );
+
+    mqc_skew_loop #(.SETTLE_CYCLES (UNIT_SETTLE)) voted (
+        .clk (clk), .rst_n (unit_rst_n), .enable (unit_enable), .hold (unit_hold),
+        .trim_we (unit_we), .trim_wdata (unit_wdata), .dout (voted_dout),
+        .trim_i (voted_trim[0]), .trim_q (voted_trim[1]), .trim_ib (voted_trim[2]), .trim_qb (voted_trim[3]),
+        .sel (voted_sel), .chop (voted_chop), .det_rst (voted_det_rst), .running (voted_running),
+        .frozen (voted_frozen), .rounds (voted_rounds)
+    );
+
+    mqc_skew_loop #(.SETTLE_CYCLES (UNIT_SETTLE), .VOTES (1)) single (
+        .clk (clk), .rst_n (unit_rst_n), .enable (unit_enable), .hold (unit_hold),
+        .trim_we (unit_we), .trim_wdata (unit_wdata), .dout (single_dout),
+        .trim_i (single_trim[0]), .trim_q (single_trim[1]), .trim_ib (single_trim[2]), .trim_qb (single_trim[3]),
+        .sel (single_sel), .chop (single_chop), .det_rst (single_det_rst), .running (single_running),
+        .frozen (single_frozen), .rounds (single_rounds)
     );
 
     mqc_plant plant (
@@ -65,6 +112,73 @@ module logic_tb;
         if (dut.skew_frozen === 1'b1) begin
             frozen_edges++;
             if (det_rst !== 1'b1 || sel !== 2'b00 || chop !== 1'b0) frozen_awake++;
+        end
+    end
+
+    // decide as an ideal, registered comparator for the standalone loops
+    function automatic real unit_spacing(input int k, input logic [3:0][7:0] trim);
+        real edge_a, edge_b;
+        edge_a = 100.0 * k + unit_skew_ps[k] - 0.1 * (trim[k] - 128.0);
+        edge_b = 100.0 * ((k + 1) % 4) + unit_skew_ps[(k + 1) % 4] - 0.1 * (trim[(k + 1) % 4] - 128.0);
+        if (k == 3) edge_b = edge_b + 400.0;
+        return edge_b - edge_a;
+    endfunction
+
+    function automatic logic unit_decision(input logic [1:0] sel_now, input logic chop_now, input logic [3:0][7:0] trim);
+        real difference;
+        if (unit_scripted) return unit_longer[sel_now] ^ chop_now;
+        difference = unit_spacing(int'(sel_now), trim) - unit_spacing((int'(sel_now) + 1) % 4, trim);
+        return chop_now ? (unit_offset_ps - difference > 0.0) : (unit_offset_ps + difference > 0.0);
+    endfunction
+
+    // feed the standalone loops, one result in three wrong for the voted one, and time their decisions
+    always @(posedge clk) begin
+        unit_cycle++;
+        voted_dout <= #(100.0) unit_decision(voted_sel, voted_chop, voted_trim) ^ (unit_wrong && unit_cycle % 3 == 0);
+        single_dout <= #(100.0) unit_decision(single_sel, single_chop, single_trim);
+        if (voted.phase == 3'd3) begin
+            voted_decisions++;
+            if (voted_last > 0 && (voted_gap == 0 || unit_cycle - voted_last < voted_gap)) voted_gap = unit_cycle - voted_last;
+            voted_last = unit_cycle;
+        end
+        if (single.phase == 3'd3) begin
+            single_decisions++;
+            if (single_last > 0 && (single_gap == 0 || unit_cycle - single_last < single_gap)) single_gap = unit_cycle - single_last;
+            single_last = unit_cycle;
+        end
+        if ((voted.phase == 3'd6 || voted.phase == 3'd3) && unit_wrong && unit_cycle % 3 == 1) wrong_votes++;
+    end
+
+    // check every correction of the standalone loops against integer arithmetic
+    function automatic int expected_trim(input logic [3:0][10:0] measured, input logic [3:0][7:0] trim, input int pair);
+        int weighted, target;
+        weighted = 5 * int'($signed(measured[pair])) - int'($signed(measured[(pair + 3) % 4]))
+                 - int'($signed(measured[(pair + 1) % 4])) - 3 * int'($signed(measured[(pair + 2) % 4]));
+        target = int'(trim[(pair + 1) % 4]) + ((weighted + 16) >>> 5);
+        return (target < 0) ? 0 : ((target > 255) ? 255 : target);
+    endfunction
+
+    always @(posedge clk) begin
+        int voted_pair, single_pair, voted_expected, single_expected;
+        logic voted_solving, single_solving;
+        voted_solving = (voted.phase == 3'd4);
+        single_solving = (single.phase == 3'd4);
+        voted_pair = int'(voted.solve_pair);
+        single_pair = int'(single.solve_pair);
+        voted_expected = expected_trim(voted.measured, voted.trim, voted_pair);
+        single_expected = expected_trim(single.measured, single.trim, single_pair);
+        #(1.0);
+        if (voted_solving) begin
+            solve_checks++;
+            check(int'(voted.trim[(voted_pair + 1) % 4]) == voted_expected,
+                  $sformatf("voted loop corrected trim %0d to %0d, integer arithmetic gives %0d",
+                            (voted_pair + 1) % 4, voted.trim[(voted_pair + 1) % 4], voted_expected));
+        end
+        if (single_solving) begin
+            solve_checks++;
+            check(int'(single.trim[(single_pair + 1) % 4]) == single_expected,
+                  $sformatf("single loop corrected trim %0d to %0d, integer arithmetic gives %0d",
+                            (single_pair + 1) % 4, single.trim[(single_pair + 1) % 4], single_expected));
         end
     end
 
@@ -307,26 +421,28 @@ module logic_tb;
         real taken, worst, spacing, limit;
         int  edges;
         logic [7:0] state;
-        start_case("skew loop, detector offset 3 ps and common offset 0.8 ps");
+        start_case("skew loop, detector offset 3 ps, common offset 0.8 ps and comparator noise 0.14 ps");
         plant.offset_ps = 3.0;
         plant.common_ps = 0.8;
+        plant.noise_ps = 0.14;
         plant.skew_ps[0] = 0.0;  plant.skew_ps[1] = 2.6;  plant.skew_ps[2] = -1.8; plant.skew_ps[3] = 1.1;
 
-        // Trim steps are estimates: about 0.2 ps a code in the phase_buffer netlist,
-        // 0.170 to 0.213 ps in its trim sweeps at ss_125c.
-        plant.lsb_ps[0] = 0.19;  plant.lsb_ps[1] = 0.20;  plant.lsb_ps[2] = 0.21;  plant.lsb_ps[3] = 0.18;
+        // Trim steps are estimates: about 0.1 ps a code in the phase_buffer netlist,
+        // half the 0.170 to 0.213 ps of its seven-bit trim sweeps at ss_125c.
+        plant.lsb_ps[0] = 0.095; plant.lsb_ps[1] = 0.100; plant.lsb_ps[2] = 0.105; plant.lsb_ps[3] = 0.090;
         power_up("tt_25c", 1.0);
         wait_locked(2.0 * LOCK_LIMIT, taken);
         check(locked === 1'b1, "no lock, so the skew loop never starts");
         taken = $realtime;
         state = 8'h00;
-        while (!state[1] && $realtime - taken < 60.0e6) begin
+        // Noise can keep a round asking for a step, so allow all eight rounds.
+        while (!state[1] && $realtime - taken < 250.0e6) begin
             wait_cycles(25);
             read_reg(4'hE, state);
         end
-        check(state[1] === 1'b1, "skew loop not frozen within 60 us of lock");
+        check(state[1] === 1'b1, "skew loop not frozen within 250 us of lock");
         // largest trim step plus a margin of 0.1 ps
-        limit = 0.21 + 0.1;
+        limit = 0.105 + 0.1;
         worst = 0.0;
         for (int k = 0; k < 4; k++) begin
             spacing = plant.spacing(k);
@@ -355,15 +471,16 @@ module logic_tb;
         check(det_rst === 1'b0 && dut.skew_running === 1'b1, "det_rst not released when the hold is cleared");
         taken = $realtime;
         state = 8'h00;
-        while (!state[1] && $realtime - taken < 60.0e6) begin
+        while (!state[1] && $realtime - taken < 250.0e6) begin
             wait_cycles(25);
             read_reg(4'hE, state);
         end
-        check(state[1] === 1'b1 && det_rst === 1'b1, "skew loop not frozen again within 60 us of the release");
+        check(state[1] === 1'b1 && det_rst === 1'b1, "skew loop not frozen again within 250 us of the release");
         $display("  held and released: frozen again %s later, detector awake at %0d of %0d frozen edges",
                  us($realtime - taken), frozen_awake, frozen_edges);
         plant.offset_ps = 0.0;
         plant.common_ps = 0.0;
+        plant.noise_ps = 0.0;
         for (int k = 0; k < 4; k++) plant.skew_ps[k] = 0.0;
         end_case();
     endtask
@@ -378,7 +495,7 @@ module logic_tb;
         read_reg(4'h2, value); check(value == 8'h10, $sformatf("ICP_VALUE reset value %h", value));
         read_reg(4'h3, value); check(value == 8'h00, $sformatf("SKEW reset value %h", value));
         for (int k = 4; k < 8; k++) begin
-            read_reg(4'(k), value); check(value == 8'd64, $sformatf("trim register %0d reset value %h", k, value));
+            read_reg(4'(k), value); check(value == 8'd128, $sformatf("trim register %0d reset value %h", k, value));
         end
         read_reg(4'hF, value); check(value == 8'h00, $sformatf("unused address reads %h", value));
         write_reg(4'h1, 8'hFB);
@@ -391,7 +508,9 @@ module logic_tb;
         check(band == 4'hB && icp == 5'h13 && nsel == 2'b01, $sformatf("overrides not applied: band %0d icp %0d nsel %b", band, icp, nsel));
         write_reg(4'h3, 8'h01);
         write_reg(4'h5, 8'hD0);
-        read_reg(4'h5, value); check(value == 8'h50 && trim_q == 7'h50, $sformatf("TRIM_Q reads %h, output %h after writing D0 on hold", value, trim_q));
+        read_reg(4'h5, value); check(value == 8'hD0 && trim_q == 8'hD0, $sformatf("TRIM_Q reads %h, output %h after writing D0 on hold", value, trim_q));
+        write_reg(4'h7, 8'h2C);
+        read_reg(4'h7, value); check(value == 8'h2C && trim_qb == 8'h2C, $sformatf("TRIM_QB reads %h, output %h after writing 2C on hold", value, trim_qb));
         write_reg(4'h8, 8'h03);
         read_reg(4'h8, value); check(value == 8'h0B, $sformatf("read-only BAND changed to %h by a write", value));
         read_reg(4'hD, value); check(value[3:0] != 4'd0 && value[5] == 1'b0, $sformatf("STATUS reads %h", value));
@@ -444,6 +563,107 @@ module logic_tb;
         end_case();
     endtask
 
+    // reset the standalone loops, set their trims through a hold and start them
+    task automatic unit_start(input logic [3:0][7:0] codes);
+        unit_enable = 1'b0;
+        unit_rst_n = 1'b0;
+        wait_cycles(2);
+        @(negedge clk);
+        unit_rst_n = 1'b1;
+        unit_hold = 1'b1;
+        for (int k = 0; k < 4; k++) begin
+            @(negedge clk);
+            unit_we = 4'(1 << k);
+            unit_wdata = codes[k];
+        end
+        @(negedge clk);
+        unit_we = 4'b0000;
+        unit_hold = 1'b0;
+        unit_enable = 1'b1;
+        voted_decisions = 0;
+        single_decisions = 0;
+        voted_gap = 0;
+        single_gap = 0;
+        voted_last = 0;
+        single_last = 0;
+        wrong_votes = 0;
+    endtask
+
+    // Drive each pair's null to the far end of the trim from its start, so
+    // that the nulls reach +/-1020 quarter codes and the weighted sum +/-10200.
+    task automatic extreme_case(input logic positive);
+        logic [3:0][7:0] codes;
+        int  sign, checks, cycle;
+        start_case(positive ? "skew loop solve at the widest positive null"
+                            : "skew loop solve at the widest negative null");
+        unit_scripted = 1'b1;
+        unit_wrong = 1'b0;
+        sign = positive ? 1 : -1;
+        if (positive) begin
+            codes = {8'd255, 8'd255, 8'd0, 8'd255};
+            unit_longer = 4'b0001;
+        end else begin
+            codes = {8'd0, 8'd0, 8'd255, 8'd0};
+            unit_longer = 4'b1110;
+        end
+        checks = solve_checks;
+        unit_start(codes);
+
+        // check each loop's nulls and its clamped correction after the first round
+        for (cycle = 0; cycle < 20000 && single.rounds == 4'd0; cycle++) @(posedge clk);
+        #(2.0);
+        check(single.rounds != 4'd0, "single-result loop ended no round within 20000 cycles");
+        for (int k = 0; k < 4; k++) begin
+            check(int'($signed(single.measured[k])) == ((k == 0) ? sign : -sign) * 1020,
+                  $sformatf("single-result loop measured pair %0d at %0d quarter codes", k, $signed(single.measured[k])));
+        end
+        check(single_trim[1] == (positive ? 8'd255 : 8'd0), $sformatf("single-result loop left trim 1 at %0d", single_trim[1]));
+        for (cycle = 0; cycle < 40000 && voted.rounds == 4'd0; cycle++) @(posedge clk);
+        #(2.0);
+        check(voted.rounds != 4'd0, "voted loop ended no round within 40000 cycles");
+        for (int k = 0; k < 4; k++) begin
+            check(int'($signed(voted.measured[k])) == ((k == 0) ? sign : -sign) * 1020,
+                  $sformatf("voted loop measured pair %0d at %0d quarter codes", k, $signed(voted.measured[k])));
+        end
+        check(voted_trim[1] == (positive ? 8'd255 : 8'd0), $sformatf("voted loop left trim 1 at %0d", voted_trim[1]));
+        check(solve_checks - checks >= 8, $sformatf("only %0d corrections checked", solve_checks - checks));
+        $display("  nulls %0d %0d %0d %0d quarter codes, trims after the first round %0d %0d %0d %0d, %0d corrections checked",
+                 $signed(voted.measured[0]), $signed(voted.measured[1]), $signed(voted.measured[2]), $signed(voted.measured[3]),
+                 voted_trim[0], voted_trim[1], voted_trim[2], voted_trim[3], solve_checks - checks);
+        unit_enable = 1'b0;
+        unit_scripted = 1'b0;
+        wait_cycles(2);
+    endtask
+
+    // Give the voted loop one wrong result in every three cycles and the
+    // single-result loop none, which must lead both to the same codes.
+    task automatic vote_case();
+        int cycle;
+        start_case("skew loop majority vote, one wrong result in every three cycles");
+        unit_scripted = 1'b0;
+        unit_wrong = 1'b1;
+        unit_offset_ps = 1.5;
+        unit_skew_ps[0] = 0.0; unit_skew_ps[1] = 1.3; unit_skew_ps[2] = -0.9; unit_skew_ps[3] = 0.6;
+        unit_start({4{8'd128}});
+        for (cycle = 0; cycle < 40000 && !(voted_frozen && single_frozen); cycle++) @(posedge clk);
+        check(voted_frozen === 1'b1 && single_frozen === 1'b1, "standalone loops not frozen within 40000 cycles");
+        check(voted_trim == single_trim, $sformatf("voted loop froze at %0d %0d %0d %0d, single-result loop at %0d %0d %0d %0d",
+                                                   voted_trim[0], voted_trim[1], voted_trim[2], voted_trim[3],
+                                                   single_trim[0], single_trim[1], single_trim[2], single_trim[3]));
+        check(voted_rounds == single_rounds && voted_decisions == single_decisions,
+              $sformatf("voted loop took %0d rounds and %0d decisions, single-result loop %0d and %0d",
+                        voted_rounds, voted_decisions, single_rounds, single_decisions));
+        check(voted_gap == UNIT_SETTLE + 3 && single_gap == UNIT_SETTLE + 1,
+              $sformatf("decisions %0d and %0d cycles apart, expected %0d and %0d",
+                        voted_gap, single_gap, UNIT_SETTLE + 3, UNIT_SETTLE + 1));
+        check(wrong_votes > 0, "no wrong result reached the voted loop");
+        $display("  both frozen at %0d %0d %0d %0d after %0d rounds and %0d decisions, %0d wrong results outvoted",
+                 voted_trim[0], voted_trim[1], voted_trim[2], voted_trim[3], voted_rounds, voted_decisions, wrong_votes);
+        unit_enable = 1'b0;
+        unit_wrong = 1'b0;
+        wait_cycles(2);
+    endtask
+
     // stop a run that never finishes, so that its figures are missing
     initial begin
         #(1.0e9);
@@ -454,6 +674,7 @@ module logic_tb;
     initial begin
         real f5, f6;
         $display("logic bench: mqc_logic against the behavioural plant");
+        for (int k = 0; k < 4; k++) unit_skew_ps[k] = 0.0;
         cold_start("tt_25c");
         cold_start("ss_125c");
         cold_start("ff_m40c");
@@ -475,6 +696,9 @@ module logic_tb;
         fault_case("oscillator 2 % fast after lock", 1'b0);
         fault_case("dead pump after lock, 0.5 uA leakage", 1'b1);
         skew_case();
+        extreme_case(1'b1);
+        extreme_case(1'b0);
+        vote_case();
         register_case();
         reset_case();
         impossible_case();

@@ -8,10 +8,10 @@ module mqc_plant (
     input  logic [3:0]  band,
     input  logic [1:0]  nsel,
     input  logic        gate,
-    input  logic [6:0]  trim_i,
-    input  logic [6:0]  trim_q,
-    input  logic [6:0]  trim_ib,
-    input  logic [6:0]  trim_qb,
+    input  logic [7:0]  trim_i,
+    input  logic [7:0]  trim_q,
+    input  logic [7:0]  trim_ib,
+    input  logic [7:0]  trim_qb,
     input  logic [1:0]  sel,
     input  logic        chop,
     input  logic        det_rst,
@@ -50,6 +50,8 @@ module mqc_plant (
     real    lsb_ps [0:3];
     real    offset_ps;
     real    common_ps;
+    real    noise_ps;
+    int     noise_seed;
 
     // state
     real    now_ps;
@@ -72,7 +74,7 @@ module mqc_plant (
     logic [1:0] vsel_s, nsel_s, sel_s;
     logic [4:0] icp_s;
     logic [3:0] band_s;
-    logic [6:0] trim_s [0:3];
+    logic [7:0] trim_s [0:3];
     real    update [0:5];
     real    a1, a2, b1, b2;
     logic   decision;
@@ -254,8 +256,8 @@ module mqc_plant (
     // decide as the detector does from the four spacings
     function automatic real spacing(input int k);
         real edge_a, edge_b;
-        edge_a = 100.0 * k + skew_ps[k] - lsb_ps[k] * (trim_s[k] - 64.0);
-        edge_b = 100.0 * ((k + 1) % 4) + skew_ps[(k + 1) % 4] - lsb_ps[(k + 1) % 4] * (trim_s[(k + 1) % 4] - 64.0);
+        edge_a = 100.0 * k + skew_ps[k] - lsb_ps[k] * (trim_s[k] - 128.0);
+        edge_b = 100.0 * ((k + 1) % 4) + skew_ps[(k + 1) % 4] - lsb_ps[(k + 1) % 4] * (trim_s[(k + 1) % 4] - 128.0);
         if (k == 3) edge_b = edge_b + 400.0;
         return edge_b - edge_a;
     endfunction
@@ -270,9 +272,10 @@ module mqc_plant (
         return ((chop_s ? second : first) + 0.5 * offset_ps);
     endfunction
 
-    // step the averagers over the cycle just ended, then compare; both hold in reset
+    // Step the averagers over the cycle just ended, then compare with the
+    // comparator's own noise, a fresh draw each cycle. Both hold in reset.
     task automatic step_detector();
-        real input_a, input_b, next;
+        real input_a, input_b, next, noise;
         if (det_rst_s) return;
         input_a = averager_input(1'b0);
         input_b = averager_input(1'b1);
@@ -282,7 +285,8 @@ module mqc_plant (
         next = update[0] * b1 + update[1] * b2 + update[4] * input_b;
         b2 = update[2] * b1 + update[3] * b2 + update[5] * input_b;
         b1 = next;
-        decision = (a2 - b2) > 0.0;
+        noise = noise_ps * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
+        decision = (a2 - b2 + noise) > 0.0;
     endtask
 
     task automatic reset_state();
@@ -313,10 +317,12 @@ module mqc_plant (
         leak_ua = 0.0;
         offset_ps = 0.0;
         common_ps = 0.0;
+        noise_ps = 0.0;
+        noise_seed = 11;
         for (int k = 0; k < 4; k++) begin
             skew_ps[k] = 0.0;
-            lsb_ps[k] = 0.2;
-            trim_s[k] = 7'd64;
+            lsb_ps[k] = 0.1;
+            trim_s[k] = 8'd128;
         end
         en_s = 1'b0; det_rst_s = 1'b1; chop_s = 1'b0;
         vsel_s = 2'b10; nsel_s = 2'b10; sel_s = 2'b00; icp_s = 5'd16; band_s = 4'd8;

@@ -17,7 +17,7 @@ module reset_tb;
     wire  [1:0]  vsel, nsel, sel;
     wire  [4:0]  icp;
     wire  [3:0]  band;
-    wire  [6:0]  trim_i, trim_q, trim_ib, trim_qb;
+    wire  [7:0]  trim_i, trim_q, trim_ib, trim_qb;
 
     int          unknown = 0;
 
@@ -51,7 +51,7 @@ module reset_tb;
             bad += unknown_bits(64'(reg_rdata), 8);
         end
         bad += unknown_bits(64'({en, vsel, icp, band, nsel, gate}), 16);
-        bad += unknown_bits(64'({trim_i, trim_q, trim_ib, trim_qb}), 28);
+        bad += unknown_bits(64'({trim_i, trim_q, trim_ib, trim_qb}), 32);
         bad += unknown_bits(64'({sel, chop, det_rst, locked, cal_fail}), 6);
         if (counted) begin
             $display("reset test %s: %0d unknown output bits", when, bad);

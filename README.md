@@ -6,7 +6,7 @@ time-interleaved ADC at 10 GS/s, on the ASAP7 low-threshold FinFETs
 three-stage pseudo-differential ring VCO at 4.0 to 5.0 GHz to a 250 MHz
 reference. A superharmonic injection-locked multipath ring oscillator
 (SHIL-MPRO) divides the ring's 0°/180° clock by two into four phases, each
-driven into 10 fF through a buffer with a 7-bit skew trim. A quadrature-error
+driven into 10 fF through a buffer with an 8-bit skew trim. A quadrature-error
 detector and SystemVerilog control logic close the skew loop and run start-up,
 band search and pump-current trim.
 
@@ -16,7 +16,7 @@ ref ──► pfd ──up/dn──► charge_pump ──► vctrl ──► vco
          │ fb                            │                                   ▼         ▼       ▼
  feedback_divider ◄─────────────────── vco_buffer (stage 2)      vco_buffer (1)   vco_buffer (3, dummy)
    nsel[1:0]  └─ ck2 (VCO/2) ──► freq_counter (gate) ──► count[10:0]   ckp/ckn ▼
-                                           shil_divider ──i q ib qb──► phase_buffer ×4 (trim[6:0]) ──► clk_i clk_q clk_ib clk_qb (10 fF)
+                                           shil_divider ──i q ib qb──► phase_buffer ×4 (trim[7:0]) ──► clk_i clk_q clk_ib clk_qb (10 fF)
                                                                               └──► quad_detector (sel, chop, rst, clk) ──► dout
 logic (ref clock): sequencer, band search, pump trim, skew loop, lock detect, registers ◄── fb, count, dout
 ```
