@@ -84,8 +84,12 @@ WHOLE = os.environ.get("LOOP_WHOLE", "0") == "1"
 # LOOP_SETTLE_CYCLES=N runs the IP N reference cycles from the preset first, and starts the runs with and
 # without the step from its end state. The state is taken a quarter cycle before a reference edge.
 SETTLE_CYCLES = int(os.environ.get("LOOP_SETTLE_CYCLES", "0"))
-# LOOP_MAX_STEP sets the largest time step of the transistor runs.
-MAX_STEP = os.environ.get("LOOP_MAX_STEP", "2.5p")
+# LOOP_MAX_STEP sets the largest time step of the transistor runs. At ff_m40c
+# the IP with the eight-bit phase buffers and the rotating detector stopped on
+# a step too small at 2.5 ps and 2 ps (and with gear), and runs through at
+# 1.5 ps.
+MAX_STEPS = {"ff_m40c": "1.5p"}
+MAX_STEP = os.environ.get("LOOP_MAX_STEP") or MAX_STEPS.get(os.environ.get("SIGNOFF_CORNER"), "2.5p")
 SETTLE_LEAD = 0.25 * T_REF
 SETTLE_WINDOW = 0.5e-9
 COUNT_PORTS = tuple(f"count{bit}" for bit in range(10, -1, -1))

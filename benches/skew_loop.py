@@ -30,11 +30,14 @@ OFFSETS = os.environ.get("SKEW_LOOP_OFFSETS") or ("0,1,0,0" if SEED == "nominal"
 SPAN = float(os.environ.get("SKEW_LOOP_SPAN") or "25e-6")
 
 # Phase sources
-# The VCO buffer and divider are left out and ideal sources drive the phase
-# buffers, because on transistors they need 1 ps steps and took most of the
-# run's CPU. Their ramps of 13 ps give the 10 to 90 % rise of 10.7 ps that the
-# divider's outputs have at tt_25c.
-EDGE = 13e-12
+# The VCO buffer and divider are left out, because on transistors they need
+# 1 ps steps and took most of the run's CPU. Each phase comes from a pulse
+# through its own two-fin inverter, whose edges on the buffer input take
+# 11.4 ps rising and 10.2 ps falling (10 to 90 %) at tt_25c, against 10.7 and
+# 9.4 ps at the divider's outputs. A pulse straight on the phase node stopped
+# the loop run with 'timestep too small' 477 ns in, at the end of a ramp.
+EDGE = 30e-12
+SOURCE_FINS = 2
 FIRST_EDGE = 200e-12
 
 # Loop run
@@ -61,8 +64,10 @@ def sources(offsets):
     lines = []
     for index, (phase, offset) in enumerate(zip(PHASES, offsets)):
         delay = FIRST_EDGE + index * bench.QUARTER + offset - EDGE / 2
-        lines += [f"Vsrc_{phase} {phase} 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:.4g} {EDGE:.4g} {width:.6g} "
+        lines += [f"Vsrc_{phase} src_{phase} 0 pulse({{vdd}} 0 {delay:.6g} {EDGE:.4g} {EDGE:.4g} {width:.6g} "
                   f"{bench.PERIOD:.6g})",
+                  f"Nn_src_{phase} {phase} src_{phase} 0 0 nmos_lvt l=21n nfin={SOURCE_FINS}",
+                  f"Np_src_{phase} {phase} src_{phase} vdd vdd pmos_lvt l=21n nfin={SOURCE_FINS}",
                   f"Cw_{phase} {phase} 0 {{cwire}}"]
     return "\n".join(lines)
 
@@ -81,6 +86,7 @@ def buffer_start(code):
     """.ic lines of every buffer and its trim lines at code, with its input low."""
     levels = {}
     for phase in PHASES:
+        levels[phase] = "0"
         levels[f"xbuf_{phase}.mid"] = "{vdd}"
         levels[f"clk_{phase}"] = "0"
         for line, level in zip(trim.line_names(f"trim_{phase}"), trim.bits(code)):
@@ -137,20 +143,10 @@ def detector_start(cells, vdd):
     return "\n".join(lines) + "\n" + bench.detector_start(cells)
 
 
-def loop_deck(header, netlist, cells, vdd, offsets, span, step=STEP, method=METHOD, vectors=()):
-    """The loop on transistors, stopped at the freeze; vectors are written to wave.dat for comparisons."""
+def loop_deck(header, netlist, cells, vdd, offsets, span):
+    """The loop on transistors, stopped two reference cycles after the freeze."""
     trims = {phase: " ".join(trim.line_names(f"trim_{phase}")) for phase in PHASES}
-    if vectors:
-        ending = f"""set wr_singlescale
-set wr_vecnames
-save {' '.join(vectors)}
-tran {step:.4g} {span:.6g} 0 {step:.4g} uic
-wrdata wave.dat {' '.join(vectors)}"""
-    else:
-        ending = f"""save v(finished_a)
-stop when v(finished_a) > {0.5 * vdd:.4f}
-tran {step:.4g} {span:.6g} 0 {step:.4g} uic"""
-    return bench.preamble("whole skew-loop transient", header, netlist, cells, method) + f""".options klu
+    return bench.preamble("whole skew-loop transient", header, netlist, cells, METHOD) + f""".options klu
 Vdd vdd 0 {{vdd}}
 
 * phase sources
@@ -170,7 +166,9 @@ Cw_dout dout 0 {{cwire}}
 {detector_start(cells, vdd)}
 .control
 set num_threads=1
-{ending}
+save v(finished_a)
+stop when v(finished_a) > {0.5 * vdd:.4f}
+tran {STEP:.4g} {span:.6g} 0 {STEP:.4g} uic
 let reached = time[length(time) - 1]
 echo "reached $&reached"
 .endc
@@ -188,6 +186,7 @@ def spacing_deck(header, netlist, cells, offsets, codes):
     levels = {}
     for phase, code in zip(PHASES, codes):
         levels.update(trim.start_state(f"trim_{phase}", code, f"xbuf_{phase}"))
+        levels[phase] = "0"
         levels[f"xbuf_{phase}.mid"] = "{vdd}"
         levels[f"clk_{phase}"] = "0"
     stop = bench.CHAIN_CYCLES * bench.PERIOD + FIRST_EDGE + bench.STOP_OFFSET

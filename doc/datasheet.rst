@@ -421,38 +421,40 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
    * - PFD phase error, last five of ten cycles after a 20 ps step
      - ≤ 10 ps
      - 6.73 ps
-     - 7.27 ps
-     - 7.08 ps
+     - 7.26 ps
+     - none
      - ``loop``, transistors
    * - Step response, transistors against the model, each the difference
        of runs with and without the step
      - ≤ 20 %
-     - 1.55 %
-     - 5.20 %
-     - 1.86 %
+     - 1.60 %
+     - 5.21 %
+     - none
      - ``loop``, transistors and the behavioural loop
    * - Supply power of the locked IP at 5 GHz, detector asleep
      - ≤ 20 mW at tt
-     - 0.97 mW
-     - 0.69 mW
-     - 1.35 mW
+     - 1.04 mW
+     - 0.75 mW
+     - none
      - ``loop``, transistors
    * - Detector power running, and asleep
      -
-     - 0.25, 0.027 mW
-     - 0.22, 0.029 mW
-     - 0.31, 0.033 mW
+     - 0.21, 0.032 mW
+     - 0.19, 0.033 mW
+     - 0.27, 0.039 mW
      - ``detector``, transistors
    * - Phase buffers, VCO buffer and divider
      -
-     - 91, 11, 7 µW
-     - 90, 10, 6 µW
-     - 97, 15, 9 µW
+     - 135, 11, 9 µW
+     - 130, 10, 7 µW
+     - 153, 15, 11 µW
      - ``divider``, transistors
 
 The figures are from CI's run of ``.ci/run`` on a clean clone of commit
-670e60e (see the README's sign-off state). The random jitter, its sources and
-the FoM are in a section of their own, and the other ratios in the next.
+a581fb3 (see the README's sign-off state). In that run the loop bench stopped
+at ff_m40c in its first transistor run, so its ff_m40c figures are missing.
+The random jitter, its sources and the FoM are in a section of their own, and
+the other ratios in the next.
 
 The loop bench runs the detector asleep, as the logic holds it once the skew
 loop has frozen, so its power is that of the IP in use. The detector bench
@@ -645,7 +647,9 @@ edges of ``clk_i``.
      - −157.79 dBc/Hz
      - −157.47 dBc/Hz
 
-The figures are from CI's run on 670e60e. The ring's thermal noise is 84 %
+The figures are from CI's run on 670e60e. CI's run on a581fb3, with the
+eight-bit phase buffers, moved the clock path by under 0.002 ps and the total
+by under 0.001 ps, and its loop bench gave no figure at ff_m40c. The ring's thermal noise is 84 %
 of the variance at tt_25c, the pump 8 %, the filter resistor 4 %, the
 clock path 2.5 % and flicker noise 1.1 %. The ring with its bias is over
 its 1.5 ps share at ss_125c (1.78 ps), and the total misses the project's
@@ -691,14 +695,14 @@ power of its own transistor run, the detector asleep as it is in lock:
      - 1.02 ps
    * - Supply power, transistors
      - 
-     - 0.972 mW
-     - 0.693 mW
-     - 1.349 mW
+     - 1.040 mW
+     - 0.752 mW
+     - none
    * - FoM
      - ≤ −233 dB
-     - −236.39 dB
-     - −235.78 dB
-     - −238.50 dB
+     - −236.10 dB
+     - −235.42 dB
+     - none
 
 Every point at which the noise budget holds the ring is judged before its
 noise is summed: its free nodes must lie within 30 mV of the free-running
@@ -719,100 +723,137 @@ Quadrature
 The quadrature bench draws a threshold offset for every device of the VCO
 buffer, the divider, the four phase buffers and the detector, 15 mV/√nfin,
 for 16 named seeds. For each seed it measures the four spacings at the
-middle trim code, the detector's reading of each spacing through each
-averager, and the comparator's threshold and its eight decisions, all on
-transistors. ``mqc_skew_loop`` then runs in Icarus against that seed's
+middle trim code, the detector's readings in the four ``sel`` states at
+``chop`` low and in ``sel`` 0 at ``chop`` high, each on its own copy of the
+seed's detector, and the comparator's threshold and its eight decisions, all
+on transistors. ``mqc_skew_loop`` then runs in Icarus against that seed's
 measured plant, and the divider and buffers are rerun at the codes it
-chooses. Two planted cases without random mismatch check the design
-review's cases D8 and D9: a duty offset on one buffer and an offset common
-to every comparison.
+chooses. The plant adds the decision noise that no transient carries: each
+averager's kT/C noise as a process with the averager's slow pole, and the
+comparator's own noise, new at every decision, which the bench estimates at
+its corner from the comparator's integration and ``.noise``. The noise has
+a fixed seed for each draw. Two planted cases without random mismatch check
+the design review's cases D8 and D9: a duty offset on one buffer and an
+offset common to every comparison. Every seed's loop also runs with the
+comparator's threshold at zero, and the bench prints the largest difference
+that this makes to the spacings after trim.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (``quadrature`` bench, transistors)
+   * - Figure (``quadrature`` bench, transistors and the logic against the measured plant)
      - tt_25c
      - ss_125c
      - ff_m40c
-   * - Worst spacing error after trim, 16 seeds and two cases
-     - 0.820 ps
-     - 0.853 ps
-     - 0.594 ps
-   * - Spacing error after trim, σ over the seeds, and 3σ
-     - 0.250, 0.751 ps
-     - 0.320, 0.961 ps
-     - 0.194, 0.581 ps
-   * - Worst spacing error before trim (code 64)
-     - 4.034 ps
-     - 5.185 ps
-     - 3.236 ps
+   * - Worst spacing error after trim, 16 seeds and two cases (≤ 0.5 ps)
+     - 0.253 ps
+     - 0.272 ps
+     - 0.272 ps
+   * - Spacing error after trim, σ over the seeds, and 3σ (3σ ≤ 0.3 ps)
+     - 0.081, 0.244 ps
+     - 0.094, 0.282 ps
+     - 0.079, 0.236 ps
+   * - Worst spacing error before trim (code 128)
+     - 3.621 ps
+     - 4.792 ps
+     - 3.009 ps
    * - Seeds frozen by ``mqc_skew_loop``
      - 16 of 16
      - 16 of 16
      - 16 of 16
+   * - Longest calibration from reset, over the seeds
+     - 155 µs
+     - 186 µs
+     - 84 µs
+   * - Averager kT/C noise and comparator noise, a decision
+     - 0.116, 0.110 ps
+     - 0.129, 0.139 ps
+     - 0.109, 0.098 ps
+   * - Detector residual through the loop's solve, σ (worst) over the seeds
+     - 0.060 (0.115) ps
+     - 0.073 (0.140) ps
+     - 0.058 (0.125) ps
    * - Comparator offset, σ over the seeds
-     - 2.44 mV, 1.39 ps
-     - 2.78 mV, 1.67 ps
-     - 2.40 mV, 1.31 ps
+     - 2.66 mV, 1.52 ps
+     - 2.97 mV, 1.78 ps
+     - 2.51 mV, 1.37 ps
+   * - Largest change to the spacings after trim with the threshold at zero
+     - 0.168 ps
+     - 0.205 ps
+     - 0.146 ps
    * - Seeds whose comparator flip lies beyond the trim's reach
      - 0
      - 0
      - 0
    * - Case ``duty_offset``: duty offset on one buffer, error after trim
-     - 0.52 %, 0.016 ps
-     - 0.73 %, 0.171 ps
-     - 0.39 %, 0.005 ps
+     - 0.47 %, 0.014 ps
+     - 0.67 %, 0.045 ps
+     - 0.36 %, 0.048 ps
    * - Case ``common_offset``: comparator offset, error after trim
      - −3.57 ps, 0.000 ps
-     - −3.76 ps, 0.000 ps
-     - −3.13 ps, 0.002 ps
-   * - Detector residual after chopping, σ (worst) over the seeds
-     - 0.211 (0.608) ps
-     - 0.291 (0.785) ps
-     - 0.143 (0.417) ps
-   * - Largest trim step over the table's codes
-     - 0.193 ps
-     - 0.192 ps
-     - 0.194 ps
+     - −3.76 ps, 0.001 ps
+     - −3.13 ps, 0.094 ps
+   * - Trim step, largest over the table's 16-code intervals
+     - 0.096 ps
+     - 0.096 ps
+     - 0.096 ps
 
-These figures are from CI's run on commit 60d619e, on the schematic, and CI's run on 670e60e printed the same figures. The
-plant that the skew loop runs against carries both averagers' two poles at
-the corner's R and C and the seed's measured driver resistance, and the
-comparator's threshold is searched over every code that the trim can reach.
-Sixteen draws say little about the tail, so the σ and 3σ of the trimmed
-spacing error are printed beside the worst seed.
+In CI's run on a581fb3 the bench ran past signoff's 30 minutes at every
+corner, beside other runs on the machine. The figures are therefore from
+runs of the same bench from a working tree, on the schematic: ss_125c with
+a581fb3's bench, and tt_25c and ff_m40c with its 60-minute limit, the same
+code. The plant is measured at the middle code, and once the loop has chosen
+its codes the divider and buffers are run again there and the loop runs once
+more against the plant centred on those spacings, because the plant moves
+each edge by the nominal buffers' trim table while a draw's own buffers move
+a few percent differently, and the loop itself reads the real spacings in
+every round. The figures after trim are those of the second run. Sixteen
+draws say little about the tail, so the σ and 3σ of the trimmed spacing
+error are printed beside the worst seed. For a four-way interleaved
+converter at 10 GS/s with a 5 GHz input, 0.3 ps of skew allows about 40 dB
+of SNR, which sets the project's rows ``quadrature_converter`` (0.5 ps worst)
+and ``quadrature_converter_3sigma`` (0.3 ps).
 
-Three estimates outside the bench complete the budget, all on the
-schematic. ``make detector-matching`` runs the detector alone on exact
-spacings over 12 seeds: its reading error after chopping is 0.185, 0.270 and
-0.142 ps σ at tt_25c, ss_125c and ff_m40c (0.207, 0.285 and 0.155 ps with
-doubled wires). ``make comparator-offset`` draws the comparator alone 64
-times: 2.69, 3.00 and 2.63 mV σ, at worst 6.6 mV, so four sigma is about 7 ps
-of spacing difference at ss_125c against about 25 ps that the trim reaches
-either side of code 64. ``make comparator-noise`` estimates the comparator's
-input-referred noise from ``.noise`` at its integration bias: 0.110, 0.139
-and 0.098 ps. The averager's own kT/C noise, about 0.23 ps a decision, is not
-in the bench. The bench's comparator is noiseless, as every ngspice device
-is in transient.
+At tt_25c the bench also trims the first six seeds at 2.0 and 2.25 GHz
+outputs (4.0 and 4.5 GHz injection, N = 16 and 18), because a write of the
+ratio moves the output frequency. The trim table and each seed's comparator
+threshold are those of the 2.5 GHz run.
+
+At tt_25c the worst spacing error after trim is 0.259 ps at N = 16 and 0.159 ps at N = 18, and the 3σ 0.321 and 0.254 ps, over four seeds.
 
 ``make trim-sweep`` measures the phase buffer's rising-edge delay at every
-code through the bench's bit drivers. The largest step is 0.193, 0.193 and
-0.195 ps at tt_25c, ss_125c and ff_m40c (0.193, 0.192 and 0.195 ps with
-doubled wires), the range is 23.1, 21.1 and 24.0 ps, and no step is
-negative. These are the working-tree runs that led to 60d619e, on the
-schematic.
+code through the bench's bit drivers. The largest step is 0.096, 0.097 and
+0.097 ps at tt_25c, ss_125c and ff_m40c, the range is 23.0, 21.1 and
+23.9 ps, and no step is negative. ``make detector-matching`` runs the
+detector alone on exact spacings over 12 seeds: its reading error after
+chopping, with the part common to every spacing removed, is 0.048, 0.055 and
+0.036 ps σ at tt_25c, ss_125c and ff_m40c, with phase drivers of 12 fins
+where the buffers now have 24. These are working-tree runs that led to
+a581fb3, on the schematic.
 
-The whole skew loop on transistors, with ``mqc_skew_loop`` in d_cosim, is
-``make skew-loop``. With the 19-cycle wait the loop needs 4 to 73 µs of
-reference time at tt_25c (the quadrature bench's Icarus runs), at about 23 s
-of CPU a nanosecond, so it has not been run to the freeze. A run of its
-first 100 ns at tt_25c for seed s01 with the earlier detector and phase
-buffer read two decisions that agreed with the quadrature bench's.
+The whole skew loop on transistors is ``make skew-loop``: the four phase
+buffers and the detector on transistors, ``mqc_skew_loop`` in d_cosim, and
+ideal 2.5 GHz phases through inverters, with the divider's edge rate, in
+place of the VCO buffer and divider. Gear at 1.5 ps steps runs at 8.6 to
+10.5 s of CPU a nanosecond of reference time (2 ps moved the averagers'
+difference by 0.14 ps). For the draw without mismatch with the q edge 1 ps
+late the loop needs an estimated 5 to 21 µs to freeze (Icarus against an
+ideal plant, without and with the 1.6 ps offset between the averagers that
+the transistor run showed), 12 to 50 hours of CPU, so it was not run to the
+freeze. The runs made took five decisions in their first 454 ns, each with
+three alike votes, and stepped the q trim from 128 to 132, the way that
+shortens the long i-q spacing; one stopped at 477 ns on a step too small,
+which led to the inverters on the sources. They also showed each comparator
+clock edge dipping a2 and b2 by about 7 mV for about 3 ns, which the
+quadrature bench's plant does not carry (``signoff/pending``).
 
-The error left after trim is set by the detector's reading error that
-chopping does not remove (the residual above) and by the trim step of about
-0.2 ps.
+The error left after trim is set by the decision noise, by the part of the
+detector's reading that the rotator leaves (its transmission gates), and by
+the trim step of about 0.1 ps. The calibration from reset grows with the
+comparator's offset, which every search walks away from and back at each
+``chop``, and with the finer step.
+
 
 Divider locking range
 ---------------------
@@ -835,25 +876,25 @@ clock switch held on and its real loads.
      - ss_125c
      - ff_m40c
    * - Locked range, injection (low end a bound)
-     - 2.0 to 52.04 GHz
-     - 2.0 to 38.15 GHz
-     - 2.0 to 67.39 GHz
+     - 2.0 to 40.87 GHz
+     - 2.0 to 30.97 GHz
+     - 2.0 to 52.33 GHz
    * - Free-running frequency, every clock switch held on
-     - 31.35 GHz
-     - 23.37 GHz
-     - 40.22 GHz
+     - 24.43 GHz
+     - 18.31 GHz
+     - 31.09 GHz
    * - τ from it
-     - 10.15 ps
-     - 13.62 ps
-     - 7.91 ps
+     - 13.03 ps
+     - 17.38 ps
+     - 10.24 ps
    * - Unswitched inverter DC gain a0
      - 31.4
      - 24.5
      - 33.3
    * - Phase-limited range (PLLR), model
-     - 10.3 to 95.1 GHz
-     - 7.7 to 70.9 GHz
-     - 13.3 to 122.0 GHz
+     - 8.1 to 74.1 GHz
+     - 6.0 to 55.5 GHz
+     - 10.3 to 94.3 GHz
    * - Gain- and mode-limited ranges, model
      - do not bind
      - do not bind
@@ -861,7 +902,10 @@ clock switch held on and its real loads.
 
 .. image:: plots/locking_ranges.png
 
-The measured top ends lie at 54 to 55 % of the phase-limited range's top.
+These figures are from CI's run on a581fb3. The phase buffers' input stage
+is twice the earlier one, for the eight-bit trim, so the divider carries more
+load and its range lies lower than with the earlier buffers. The measured top
+ends lie at 55 to 56 % of the phase-limited range's top.
 The model assumes a square clock, while at the top end the clock's edges
 take about a third of its half period. The gain- and mode-limited ranges do
 not bind, because h = 2 leaves the undesired mode no positive mode gain.
@@ -879,16 +923,18 @@ Duty cycle
      - ff_m40c
    * - Divider outputs i, q, ib, qb
      - 49.49 %
-     - 49.18 %
-     - 49.68 %
-   * - Phase-buffer outputs into 10 fF
-     - 47.46 %
-     - 49.21 %
-     - 46.49 %
+     - 49.14 %
+     - 49.70 %
+   * - Phase-buffer outputs into 10 fF, code 128
+     - 47.89 %
+     - 49.37 %
+     - 47.13 %
 
-The divider's own outputs are within 1 % of 50 %. The phase buffers add up
-to 3.5 %, because the trim load slows one edge of the input stage more than
-the other. The ADC samples on rising edges only, which the skew loop aligns.
+These are from CI's run on a581fb3. The divider's own outputs are within 1 %
+of 50 %. The phase buffers add up to 2.9 % at the middle code, and
+``make trim-sweep`` shows the duty cycle moving by 2.0 to 4.0 % over the
+trim codes, because the trim load slows one edge of the input stage more
+than the other. The ADC samples on rising edges only, which the skew loop aligns.
 
 Control logic
 -------------
@@ -907,16 +953,16 @@ worst paths are in the logic's guide (``doc/logic.rst``).
      - slow corner
      - fast corner
    * - Worst setup slack at 4000 ps, 5 % derate
-     - 222.97 ps
-     - 521.44 ps
+     - 210.77 ps
+     - 519.76 ps
    * - Worst hold slack, 5 % derate
-     - 53.18 ps
-     - 14.59 ps
+     - 53.26 ps
+     - 19.27 ps
    * - Route violations (DRC markers and antenna nets)
      - 0
      -
    * - Cells with a timing view, and their area
-     - 3,588 cells, 418.05 µm²
+     - 3,791 cells, 444.08 µm²
      -
 
 .. image:: plots/routed_logic.png
@@ -929,10 +975,15 @@ double the estimated wire load on every local net, from 0.15 fF to 0.3 fF.
 ``make wires2x`` reruns every bench at the three corners that way and
 writes the table in ``doc/wires2x.rst`` from the two runs that it names.
 
-The quadrature path was rerun this way on commit 60d619e, with its
-0.15 fF figures from CI's run on the same commit (``scripts/wires2x.py
---benches quadrature detector divider --out doc/wires2x_quadrature.rst``,
-which is what ``make wires2x`` runs for those benches), on the schematic.
+Every bench was rerun this way with the present cells, from a working tree
+whose quadrature bench read eight detector states and had no second pass,
+and the 0.15 fF column is CI's run on a581fb3, on the schematic. The
+quadrature rows hold at tt_25c (0.22 ps worst, 0.24 ps 3σ). At ss_125c the
+3σ reads 0.37 ps against the project's 0.3 ps, and at ff_m40c the bench
+stopped on its own check that the chain had settled. The loop bench's phase
+error at ss_125c, from a start in lock (``LOOP_SETTLE_CYCLES``), reads
+2.03 ps. The loop bench at ff_m40c and the pfd bench at tt_25c stopped on a
+step too small. These are listed in ``signoff/pending``.
 The detector and divider rows hold there too:
 
 .. list-table::
@@ -1079,8 +1130,11 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-CI's run on commit 670e60e met every row of the specification and every row
-of the project's own at the three corners. The project's aims of 1.5 ps of
+CI's run on commit a581fb3 ended ``SIGNOFF FAIL``: the quadrature bench ran
+past signoff's 30 minutes at every corner on a shared machine, and the loop
+bench stopped at ff_m40c. The next commit gives the quadrature bench 60
+minutes and the loop bench a 1.5 ps largest step at ff_m40c, and has not been
+through CI. The project's aims of 1.5 ps of
 jitter and a −158 dBc/Hz VCO FoM at every corner are not rows, and are missed
 at tt_25c and ss_125c and at tt_25c and ff_m40c. The project's own shortfalls and
 the design review's findings not yet repaired are listed in

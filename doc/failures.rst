@@ -749,6 +749,57 @@ that the same slip is not made twice.
        of that state, which the nominal deck takes in two runs. Without
        mismatch every state then reads alike to 1 fs.
 
+Quadrature attempts for the converter
+-------------------------------------
+
+A four-way interleaved converter at 10 GS/s with a 5 GHz input needs about
+0.3 ps of quadrature skew for 40 dB of SNR. The quadrature bench on commit
+670e60e read 0.820 / 0.853 / 0.594 ps worst and 0.751 / 0.961 / 0.581 ps 3σ
+after trim (tt / ss / ff). Its budget was the detector's reading error after
+chopping, 0.211 / 0.291 / 0.143 ps σ, the 0.193 ps trim step, and, outside
+the bench, about 0.23 ps of kT/C noise and 0.10 to 0.14 ps of comparator noise
+a decision. ``make detector-matching`` at tt_25c split the reading error
+after chopping into 0.135 ps from the toggles, 0.088 ps from the
+multiplexers and 0.048 ps from the XORs (12 seeds each, 12-fin phase
+drivers).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 32 40 20
+
+   * - Attempt
+     - Change
+     - Result
+     - Outcome
+   * - Q1
+     - Eight-bit trim of about 0.1 ps a code over the same reach (twice the
+       capacitor fins, twice the input stage), averager capacitors four
+       times larger with a quarter of the resistance, a majority of three
+       comparator results a decision, and a 24-fin output stage so the
+       detector trips on a faster edge
+     - ``make trim-sweep``: largest step 0.096 / 0.097 / 0.097 ps, reach
+       23.0 / 21.1 / 23.9 ps. kT/C noise halved. The toggles' share fell from
+       0.135 to 0.111 ps with the faster edge (tt_25c), so the detector's
+       reading error stays near 0.15 ps σ, which alone gives about 0.45 ps
+       3σ.
+     - Kept, but not enough alone.
+   * - Q2
+     - Q1 with a 128-fin trip device in each toggle, and 32-fin
+       multiplexers with 4-fin enable gates
+     - ``make detector-matching`` at tt_25c: toggles 0.107 ps, multiplexers
+       0.082 ps, against 0.111 and 0.088 ps. The phase load grows by about
+       2 fF a phase.
+     - Dropped. Size buys little, because each spacing keeps its own toggles,
+       XOR and multiplexers.
+   * - Q3
+     - Q1 with an input rotator: transmission gates pass phase (sel + k)
+       mod 4 to slot k, and every pair is read through the same three
+       toggles, two XORs, averagers and comparator
+     - ``make detector-matching`` (12 seeds, before the slot names were
+       final): reading error after chopping, common part removed, 0.048 /
+       0.055 / 0.036 ps σ. ``quadrature`` bench (working-tree runs of the final bench, datasheet): worst 0.253 / 0.272 / 0.272 ps and 3σ 0.244 / 0.282 / 0.236 ps after trim, decision noise included.
+     - Kept.
+
 Oscillator attempts for noise per power
 ---------------------------------------
 

@@ -296,10 +296,24 @@ def folder_name(folder, literal=True):
     return name + " in another checkout" * elsewhere
 
 
+ABSOLUTE = re.compile(r"/[\w.+-]+(?:/[\w.+-]+)*/?")
+
+
 def project_text(text):
-    """A log line with the project's root taken off every folder in it."""
-    return re.sub(re.escape(str(ROOT)) + r"(?:/|(?![\w.-]))", lambda match: "" if match[0].endswith("/") else ".",
-                  text)
+    """A log line with the root of a checkout of the project taken off every folder in it.
+
+    Runs made in another checkout and copied here keep that checkout's folders
+    in their logs, so any checkout's root is taken off, not only this one's.
+    """
+    def relative(match):
+        path = Path(match[0])
+        for parent in [path, *path.parents]:
+            if parent == ROOT or (parent / CONFIG).is_file():
+                rest = path.relative_to(parent).as_posix()
+                return "." if rest == "." else rest + "/" * match[0].endswith("/")
+        return match[0]
+
+    return ABSOLUTE.sub(relative, text)
 
 
 def sim_command(bench, corner, at, out):
@@ -393,19 +407,27 @@ def rst_table(header, lines, widths=None):
 
 
 def written_causes(text):
-    """Cause paragraphs of a table, keyed by the line that names the row, its corner and state."""
+    """Cause paragraphs of a table, keyed by the line that names the row, its corner and state.
+
+    A row without a figure names its state in a line that ends with the log's quote, and its cause
+    follows the quoted lines.
+    """
     causes = {}
     lines = text.splitlines()
     for index, line in enumerate(lines):
-        if not (line.startswith("``") and line.endswith(" fF.")) or index + 2 >= len(lines):
+        if not line.startswith("``") or not line.endswith((" fF.", " fF. The run's log says::")):
             continue
+        later = index + 1
+        # step over the quoted log lines
+        while later < len(lines) and (not lines[later].strip() or lines[later].startswith("   ")):
+            later += 1
         paragraph = []
-        for later in lines[index + 2:]:
-            if not later.strip():
+        for following in lines[later:]:
+            if not following.strip():
                 break
-            paragraph.append(later)
+            paragraph.append(following)
         if paragraph and paragraph[0].startswith("Cause:") and paragraph[0] != "Cause: not yet stated.":
-            causes[line] = paragraph
+            causes[line.removesuffix(" The run's log says::")] = paragraph
     return causes
 
 
@@ -461,6 +483,11 @@ def wire_table(config, rows, base, doubled, bases, runs, logs, scope="", kept=No
     text += rst_table(["Wire load", "Benches", "Run", "Commit"],
                       [["0.15 fF", ", ".join(benches) if benches else "every bench", folder_name(folder),
                         read_commit(folder)] for folder, benches in bases])
+    text += textwrap.wrap(
+        "To set the 0.3 fF runs against another sign-off run at 0.15 fF, write the commit it ran on into "
+        "FOLDER.commit beside its folder and run ``build/venv/bin/python scripts/wires2x.py --no-run --base "
+        "FOLDER``. Each base may be narrowed to some benches as ``BENCH,BENCH=FOLDER``. The written causes of "
+        "rows missed at 0.3 fF are kept.", 78) + [""]
     if unbased:
         text += textwrap.wrap(
             f"No run at 0.15 fF is named for the benches {', '.join(unbased)}. Their 0.15 fF figures must come "
@@ -489,12 +516,12 @@ def wire_table(config, rows, base, doubled, bases, runs, logs, scope="", kept=No
     if not shortfalls:
         text += ["Every binding row is met at both wire loads.", ""]
     for row, corner, state, causes in shortfalls:
+        heading = f"``{row.name}`` at {corner} is {state}."
+        cause = (kept or {}).get(heading) if state.endswith("at 0.3 fF") else None
         if causes:
-            text += [f"``{row.name}`` at {corner} is {state}. The run's log says::", ""]
-            text += [f"   {cause}" for cause in causes] + [""]
+            text += [f"{heading} The run's log says::", ""]
+            text += [f"   {line}" for line in causes] + [""] + (cause + [""] if cause else [])
         else:
-            heading = f"``{row.name}`` at {corner} is {state}."
-            cause = (kept or {}).get(heading) if state.endswith("at 0.3 fF") else None
             text += [heading, ""] + (cause or ["Cause: not yet stated."]) + [""]
     return "\n".join(text), missing
 

@@ -217,6 +217,14 @@ def test_log_lines_lose_the_project_root(project):
         f"ngspice failed in build/wires2x/pump_tt_25c/spec; cd . && ngspice; {project}2/spec"
 
 
+def test_log_lines_lose_another_checkouts_root(project, tmp_path):
+    clone = checkout(tmp_path / "snapshot")
+    line = f"quadrature: {clone}/build/wires2x/quadrature_ff_m40c/spec/s04: spacings still move by 0.05 ps/cycle"
+    print(wires2x.project_text(line))
+    assert wires2x.project_text(line) == \
+        "quadrature: build/wires2x/quadrature_ff_m40c/spec/s04: spacings still move by 0.05 ps/cycle"
+
+
 def test_table_names_runs_by_project_folder_and_commit(config, project, tmp_path):
     base = checkout(tmp_path / "ci" / "main") / "build" / "signoff" / "magquadclock"
     (base / "spec").mkdir(parents=True)
@@ -315,6 +323,21 @@ def test_benches_without_corners_are_left_out(config, project, monkeypatch):
     text = (project / wires2x.TABLE).read_text()
     assert "The ``logic`` bench has no corners in the configuration" in text
     assert "``logic_bench``" not in text and "``pfd_dead_zone``" in text
+
+
+def test_written_causes_of_missing_rows_are_kept(config):
+    rows = [row(config, "spur")]
+    logs = {("pump", corner): CASES / f"pump_{corner}" for corner in config.corners}
+    before, _ = wires2x.wire_table(config, rows, {}, {}, [], [], logs)
+    heading = "``spur`` at tt_25c is missing at 0.3 fF."
+    quoted = before.index(f"{heading} The run's log says::")
+    end = before.index("\n\n", before.index("\n\n", quoted) + 2)
+    edited = before[:end] + "\n\nCause: the pump bench's\nsolver." + before[end:]
+    kept = wires2x.written_causes(edited)
+    print(kept)
+    assert kept == {heading: ["Cause: the pump bench's", "solver."]}
+    after, _ = wires2x.wire_table(config, rows, {}, {}, [], [], logs, kept=kept)
+    assert after == edited
 
 
 def test_cpu_seconds_come_from_the_log(tmp_path):

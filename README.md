@@ -39,7 +39,13 @@ loads (0.15 fF a net), and the logic's are from its routed layout. Each row
 names its bench and whether it comes from the transistors, the model or the
 layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
 --corner CORNER`. The figures are those of CI's run of `.ci/run` on a clean
-clone of commit 670e60e. The datasheet, `doc/datasheet.rst`, has the phase
+clone of commit a581fb3, except the quadrature rows. In that run the
+quadrature bench ran past signoff's 30 minutes at every corner, with other
+runs on the machine, so its rows are from runs of the same bench from a
+working tree (ss_125c: a581fb3's bench; tt_25c and ff_m40c: the bench with
+its 60-minute limit, the same code). The loop bench stopped at ff_m40c in
+its first transistor run, so its ff_m40c rows have no figure (see the
+sign-off state). The datasheet, `doc/datasheet.rst`, has the phase
 noise by source, the other ratios, the quadrature, locking-range, duty cycle,
 logic, doubled-wire and crossing results.
 
@@ -48,13 +54,14 @@ logic, doubled-wire and crossing results.
 | lowest VCO frequency, any band | ≤ 4.0 GHz | 2.55 GHz | 1.80 GHz | 3.70 GHz | `vco`, transistors |
 | highest VCO frequency, any band | ≥ 5.0 GHz | 6.72 GHz | 5.40 GHz | 8.07 GHz | `vco`, transistors |
 | least overlap of adjacent bands | ≥ 20 % | 45.6 % | 31.1 % | 54.7 % | `vco`, transistors |
-| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 50.8 GHz | 2.0 to 38.3 GHz | 2.0 to 65.8 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
+| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 40.9 GHz | 2.0 to 31.0 GHz | 2.0 to 52.3 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
 | runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
-| duty cycle at the divider and at the phase-buffer outputs | | 49.5, 48.3 % | 49.2, 49.9 % | 49.7, 47.4 % | `divider`, transistors |
-| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps | 0.82 ps | 0.85 ps | 0.59 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes |
-| quadrature spacing error after trim, 3σ over the seeds | | 0.75 ps | 0.96 ps | 0.58 ps | `quadrature`, transistors |
-| quadrature spacing error after trim, 0.3 fF wires | ≤ 2.0 ps | 0.75 ps | 0.89 ps | 0.72 ps | `quadrature`, transistors, `make wires2x` on 60d619e |
-| quadrature spacing error before trim | | 4.03 ps | 5.19 ps | 3.24 ps | `quadrature`, transistors |
+| duty cycle at the divider and at the phase-buffer outputs | | 49.5, 47.9 % | 49.1, 49.4 % | 49.7, 47.1 % | `divider`, transistors |
+| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps, and the project's 0.5 ps | 0.25 ps | 0.27 ps | 0.27 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes and decision noise, working-tree runs (see below) |
+| quadrature spacing error after trim, 3σ over the seeds | the project's 0.3 ps | 0.24 ps | 0.28 ps | 0.24 ps | `quadrature`, as above |
+| quadrature spacing error after trim at N = 16 and 18 (2.0 and 2.25 GHz), four seeds | | 0.26, 0.16 ps worst (3σ 0.32, 0.25 ps) | | | `quadrature`, as above |
+| quadrature spacing error after trim, 0.3 fF wires, and 3σ | the project's 0.5 and 0.3 ps | 0.22, 0.24 ps | 0.29, 0.37 ps | none (the bench stopped) | `quadrature`, `make wires2x`, with the bench before its second pass |
+| quadrature spacing error before trim (code 128) | | 3.62 ps | 4.79 ps | 3.01 ps | `quadrature`, transistors |
 | reference spur | ≤ −35 dBc | −66.3 dBc | −67.5 dBc | −67.6 dBc | `pump`, transistors |
 | PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
 | PFD and pump static offset | | −1.6 ps | −2.0 ps | −1.1 ps | `pfd`, transistors |
@@ -76,21 +83,21 @@ logic, doubled-wire and crossing results.
 | bandwidth after trim at N = 16 and 18 | 15 to 25 MHz | 18.1, 18.0 MHz | 17.6, 19.5 MHz | 18.7, 18.8 MHz | `model`, sampled loop model |
 | peaking after trim at N = 16 and 18 | ≤ 1.5 dB | 0.57, 0.57 dB | 0.46, 0.43 dB | 0.75, 0.75 dB | `model`, sampled loop model |
 | integrated random jitter, 10 kHz to 100 MHz, at `clk_i` | ≤ 4 ps | 1.54 ps | 1.95 ps | 1.02 ps | `model`, estimate from simulated sensitivities and device noise |
-| of it, the clock path (buffers, dividers, phase buffer, PFD) | | 0.24 ps | 0.38 ps | 0.17 ps | `model`, estimate |
+| of it, the clock path (buffers, dividers, phase buffer, PFD) | | 0.24 ps | 0.38 ps | 0.16 ps | `model`, estimate |
 | reference's share at −155 dBc/Hz, an input, not in the total | | 0.08 ps | 0.08 ps | 0.08 ps | `model`, estimate |
 | VCO figure of merit, ring and bias | ≤ −155 dBc/Hz | −156.8 dBc/Hz | −157.8 dBc/Hz | −157.5 dBc/Hz | `model`, estimate, with the ring and bias power of the same run |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.73 ps | 7.27 ps | 7.08 ps | `loop`, transistors, started in lock with a 20 ps reference step |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.73 ps | 7.26 ps | none (see below) | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 1.55 % | 5.20 % | 1.86 % | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
-| supply power of the locked IP at 5 GHz, detector asleep | ≤ 20 mW | 0.97 mW | 0.69 mW | 1.35 mW | `loop`, transistors (the limit is at tt_25c) |
-| FoM of the locked IP | ≤ −233 dB | −236.4 dB | −235.8 dB | −238.5 dB | `loop`, its own jitter estimate and transistor power |
-| detector power running, and asleep | | 0.25, 0.027 mW | 0.22, 0.029 mW | 0.31, 0.033 mW | `detector`, transistors |
+| step response, transistors against the model | ≤ 20 % | 1.60 % | 5.21 % | none | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
+| supply power of the locked IP at 5 GHz, detector asleep | ≤ 20 mW | 1.04 mW | 0.75 mW | none | `loop`, transistors (the limit is at tt_25c) |
+| FoM of the locked IP | ≤ −233 dB | −236.1 dB | −235.4 dB | none | `loop`, its own jitter estimate and transistor power |
+| detector power running, and asleep | | 0.21, 0.032 mW | 0.19, 0.033 mW | 0.27, 0.039 mW | `detector`, transistors |
 | detector holds with rst high | 1 | 1 | 1 | 1 | `detector`, transistors |
-| logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 18, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
+| logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 21, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 | logic route violations after the OpenROAD flow | 0 | 0 | | | `flow`, routed layout of the logic |
-| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 222.97, 14.59 ps | | | `flow`, routed layout with extracted parasitics |
-| logic cells and area | | 3,588, 418.05 µm² | | | `flow`, routed layout |
+| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 210.77, 19.27 ps | | | `flow`, routed layout with extracted parasitics |
+| logic cells and area | | 3,791, 444.08 µm² | | | `flow`, routed layout |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
@@ -156,20 +163,23 @@ sleep were added.
 
 ## Sign-off state
 
-CI's run of `.ci/run` on a clean clone of commit 670e60e, with shared/
-beside it and an empty HOME, ended `SIGNOFF PASS` (exit 0). The lock check
-passed, all 42 rows (the specification's 30 and the project's own) were met
-at every corner, the four planted faults were caught, 451 tests passed with
-one listed miss, and CI took 2,019 s (34 minutes) on 8 cores with nothing
-else running on the machine. The stretch rows are met too: the 3 ps jitter
-row at 1.95 ps at worst (ss_125c) and the 1 ps quadrature row at 0.85 ps. The
-commit after it changes only documents and plots.
+CI's run of `.ci/run` on a clean clone of commit a581fb3, with shared/
+beside it and an empty HOME, ended `SIGNOFF FAIL` (exit 1), so that commit is
+not signed off. The lock check passed, the four planted faults were caught,
+472 tests passed with one listed miss, and 35 of the 44 rows were met at
+every corner they were run at. Two benches gave no figure. The quadrature
+bench ran past signoff's 30 minutes at every corner, because other runs
+shared the machine (CI took 3,162 s), and the loop bench at ff_m40c stopped
+in its first transistor run with a time step too small at the reference
+driver. The commit after it gives the quadrature bench 60 minutes and the
+loop bench's transistor runs a 1.5 ps largest step at ff_m40c, which in a working-tree run read 7.25 ps of phase error, 1.84 % of step error, 1.43 mW and −238.2 dB of FoM at ff_m40c with every loop row met (1,602 CPU s), and
+has not been through CI.
 
-`signoff/pending` holds no sign-off item. It is the project's own list, which
-signoff does not judge: measured shortfalls with their runs (the 1.5 ps
-jitter aim, the −158 dBc/Hz VCO aim, the replica bias that the specification
-names and the filtered bias left out, the doubled-wire and crossing runs that
-predate the present cells, the averager's kT/C noise, the divider's static
+`signoff/pending` holds no sign-off item. It is the project's own list,
+which signoff does not judge: measured shortfalls with their runs (the 1.5 ps jitter aim, the −158 dBc/Hz VCO aim,
+the replica bias that the specification names, the quadrature runs at the
+passive crossings and with doubled wires at ss_125c and ff_m40c, the whole
+skew loop on transistors, the comparator's kickback, the divider's static
 low end, and others).
 
 | planted fault | slip | caught by |
@@ -224,17 +234,18 @@ another corner for `make loop` and `make model-bench`. If your Python lacks
 `venv`, install Debian's `python3-venv` or give another Python with
 `PYTHON_BASE=/usr/bin/python3`, as `.ci/run` does. `make signoff` runs the
 whole sign-off, every bench at every corner and the planted faults, which
-took 33 minutes on 8 cores in the last CI run.
+took 34 minutes on 8 cores in the run on 6cf73f9, the last one with the
+machine to itself.
 
 CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
 `make test` and `signoff run` with as many benches at once as the machine has
 cores, and prints the pending list and each bench's time. In the run on
-670e60e the specification's benches took 1,424 s and the planted faults
-544 s. The bench times summed to 11,052 s, and to 12,243 s counting the CPU
-time of the benches that run workers side by side (quadrature 1,180 s, loop
-1,091 to 1,197 s a corner). With one bench a core, every bench's wall time
-also counts the time it waited for a core, so the sum overstates the CPU that
-a 2-core machine would spend; no 2-core run has been made.
+a581fb3 the bench times summed to 18,822 s and CI took 3,162 s, with other
+runs on the machine, so these times overstate the benches' own cost. The
+quadrature bench now takes about 1,400 to 2,300 CPU s a corner (1,180 s
+before the detector's states were read on copies of their own and the
+trims at N = 16 and 18 were added). With one bench a core, every bench's
+wall time also counts the time it waited for a core.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
@@ -244,13 +255,13 @@ the datasheet (`doc/datasheet.rst`):
 | `make wires2x` | every bench at the three corners with every wire load doubled, and the table `doc/wires2x.rst` against a whole sign-off run (`WIRES_BASE`) |
 | `make crossings` | each block's shortest bench at the corner crossings, and the table `doc/crossings.rst` |
 | `make loop-whole` | the loop bench at one corner with the whole IP in its transistor runs, counter flip-flops included |
-| `make skew-loop` | the whole skew loop of one mismatch seed on transistors with the logic in d_cosim (`SEED`, `SPAN`) |
+| `make skew-loop` | the whole skew loop on transistors (phase buffers and detector, with ideal phases in place of the VCO and divider) with the logic in d_cosim, for a mismatch seed or the draw without mismatch (`SEED`, `OFFSETS`, `SPAN`) |
 | `make detector-matching` | the detector alone over mismatch seeds, its reading error per spacing |
 | `make comparator-noise` | the detector comparator's input-referred noise at the three corners |
 | `make comparator-offset` | the detector comparator's offset over mismatch seeds at the three corners |
 | `make trim-sweep` | the phase buffer's rising-edge delay at every trim code, through the logic-like bit drivers, at one corner |
 
-The make targets outside CI take `JOBS` (ngspice runs at once, 6 by default), `BENCHES` (a comma list that narrows `wires2x` and `crossings`), `WIRES_BASE` (the sign-off run that the doubled wires are set against), `SEEDS` and `CWIRE` (detector matching, `CWIRE=3e-16` doubles its wire loads) and `SEED` and `SPAN` (skew loop).
+The make targets outside CI take `JOBS` (ngspice runs at once, 6 by default), `BENCHES` (a comma list that narrows `wires2x` and `crossings`), `WIRES_BASE` (the sign-off run that the doubled wires are set against), `SEEDS` and `CWIRE` (detector matching, `CWIRE=3e-16` doubles its wire loads) and `SEED`, `OFFSETS` and `SPAN` (skew loop: `SEED=nominal` is the draw without mismatch, `OFFSETS` delays the i, q, ib and qb edges in ps).
 
 ## Layout of the repository
 
