@@ -614,15 +614,20 @@ def comparator_search(folder, header, netlist, cells, common, inputs, vdd, span)
 
 # Averager ladders
 
-def header_parameter(header_text, name):
-    """One '.param name=value' of the corner's header."""
-    found = re.findall(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+def header_number(header_text, pattern, what):
+    """The number that pattern's one group takes on exactly one line of the corner's header."""
+    found = re.findall(pattern, header_text, re.MULTILINE | re.IGNORECASE)
     if len(found) != 1:
-        raise RunFailed(f"the header has {len(found)} lines '.param {name}=...', one expected")
+        raise RunFailed(f"the header has {len(found)} lines of {what}, one expected")
     try:
         return float(found[0])
     except ValueError:
-        raise RunFailed(f"the header's {name} is not a number: {found[0]}") from None
+        raise RunFailed(f"the header's {what} is not a number: {found[0]}") from None
+
+
+def header_parameter(header_text, name):
+    """One '.param name=value' of the corner's header."""
+    return header_number(header_text, rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", f"'.param {name}=...'")
 
 
 def scaled_value(token, header_text):
@@ -753,13 +758,7 @@ def averager_ladders(name, folder, header, netlist, cells):
 
 def header_temperature(header_text):
     """The corner's temperature (C) from the header's .temp line."""
-    found = re.findall(r"^\.temp\s+(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise RunFailed(f"the header has {len(found)} '.temp' lines, one expected")
-    try:
-        return float(found[0])
-    except ValueError:
-        raise RunFailed(f"the header's temperature is not a number: {found[0]}") from None
+    return header_number(header_text, r"^\.temp\s+(\S+)\s*$", "'.temp'")
 
 
 def averager_noise(ladders, temperature):
@@ -927,11 +926,13 @@ def detector_paths(folder, header, netlist, cells, vdd, presets, untrimmed, peri
     return states, origins, (error_a, error_b, residual_ps), supply, inputs, common
 
 
-def trim_loops(folder, image, supply, threshold, untrimmed, delays, states, origins, ladders, noise, period):
-    """Run the skew loop against the plant, and again with the comparator's threshold at zero.
+def trim_loops(folder, image, supply, threshold, untrimmed, delays, states, origins, ladders, noise, period,
+               zero_threshold=True):
+    """Run the skew loop against the plant, and with zero_threshold again with the comparator's threshold at zero.
 
     Both runs draw the same noise. Returns the untrimmed decisions and the
-    printed values of the first run, and the codes of the second.
+    printed values of the first run, and the codes of the second (None
+    without it).
     """
     keys = sorted(states)
     plant_states = {key: (states[key][2], states[key][3], *origins[key]) for key in keys}
@@ -939,6 +940,8 @@ def trim_loops(folder, image, supply, threshold, untrimmed, delays, states, orig
     plant = folder / "plant.txt"
     plant_file(plant, supply, threshold, untrimmed, delays, plant_states, updates, noise, 1e12 * period)
     modelled, values = run_loop(folder / "loop", image, plant)
+    if not zero_threshold:
+        return modelled, values, None
     plant_zero = folder / "plant_zero.txt"
     plant_file(plant_zero, supply, 0.0, untrimmed, delays, plant_states, updates, noise, 1e12 * period)
     _, zero = run_loop(folder / "loop_zero", image, plant_zero, quiet=True)
@@ -960,7 +963,7 @@ def second_pass(folder, context, supply, threshold, measured, codes, delays, sta
     base = np.asarray(measured) - quadrature.trimmed_spacings(np.zeros(4), delays, codes)
     (folder / "second").mkdir(parents=True, exist_ok=True)
     _, values, _ = trim_loops(folder / "second", context["image"], supply, threshold, base, delays, states,
-                              origins, ladders, noise, period)
+                              origins, ladders, noise, period, zero_threshold=False)
     second = tuple(values[f"trim_{phase}"] for phase in PHASES)
     if second == tuple(codes):
         return values, second, np.asarray(measured), base
@@ -1071,7 +1074,7 @@ def run_ratio(ratio, lane, main, context):
     delays = context["delays"]()
     noise = (main["noise"][0] + lane, main["noise"][1], main["noise"][2])
     _, values, _ = trim_loops(folder, context["image"], supply, main["threshold"], untrimmed, delays, states,
-                              origins, main["ladders"], noise, period)
+                              origins, main["ladders"], noise, period, zero_threshold=False)
 
     # chain at the chosen codes
     first_codes = tuple(values[f"trim_{phase}"] for phase in PHASES)
