@@ -1130,11 +1130,10 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-CI's run on commit a581fb3 ended ``SIGNOFF FAIL``: the quadrature bench ran
-past signoff's 30 minutes at every corner on a shared machine, and the loop
-bench stopped at ff_m40c. The next commit gives the quadrature bench 60
-minutes and the loop bench a 1.5 ps largest step at ff_m40c, and has not been
-through CI. The project's aims of 1.5 ps of
+CI's run on commit 99a1752 met every row of the specification and every row
+of the project's own at the three corners, and its quadrature figures equal
+those of the working-tree runs above. The run before it, on a581fb3, ended
+``SIGNOFF FAIL`` on a shared machine (see the README's sign-off state). The project's aims of 1.5 ps of
 jitter and a −158 dBc/Hz VCO FoM at every corner are not rows, and are missed
 at tt_25c and ss_125c and at tt_25c and ff_m40c. The project's own shortfalls and
 the design review's findings not yet repaired are listed in

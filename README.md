@@ -163,17 +163,19 @@ sleep were added.
 
 ## Sign-off state
 
-CI's run of `.ci/run` on a clean clone of commit a581fb3, with shared/
-beside it and an empty HOME, ended `SIGNOFF FAIL` (exit 1), so that commit is
-not signed off. The lock check passed, the four planted faults were caught,
-472 tests passed with one listed miss, and 35 of the 44 rows were met at
-every corner they were run at. Two benches gave no figure. The quadrature
-bench ran past signoff's 30 minutes at every corner, because other runs
-shared the machine (CI took 3,162 s), and the loop bench at ff_m40c stopped
-in its first transistor run with a time step too small at the reference
-driver. The commit after it gives the quadrature bench 60 minutes and the
-loop bench's transistor runs a 1.5 ps largest step at ff_m40c, which in a working-tree run read 7.25 ps of phase error, 1.84 % of step error, 1.43 mW and −238.2 dB of FoM at ff_m40c with every loop row met (1,602 CPU s), and
-has not been through CI.
+CI's run of `.ci/run` on a clean clone of commit 99a1752, with shared/
+beside it, an empty HOME and the machine to itself, ended `SIGNOFF PASS`
+(exit 0). The lock check passed, all 44 rows were met at every corner, the
+four planted faults were caught, 474 tests passed with one listed miss, and
+CI took 2,422 s on 8 cores, more than the 2,046 s of the run on 6cf73f9
+(`signoff/pending`). Its quadrature figures equal those in the table above
+to the last digit. The run before it, on a581fb3, ended `SIGNOFF FAIL` with
+other runs on the machine: the quadrature bench ran past signoff's 30
+minutes and the loop bench at ff_m40c stopped on a step too small, which
+99a1752 mends with a 60-minute limit and a 1.5 ps largest step at ff_m40c.
+The commit after 99a1752 only shares a header-reading helper in the
+quadrature bench and skips zero-threshold loop runs whose codes were not
+used, and was not run through CI again.
 
 `signoff/pending` holds no sign-off item. It is the project's own list,
 which signoff does not judge: measured shortfalls with their runs (the 1.5 ps jitter aim, the −158 dBc/Hz VCO aim,
