@@ -748,6 +748,20 @@ that the same slip is not made twice.
        controls and its averagers preset to the nominal detector's reading
        of that state, which the nominal deck takes in two runs. Without
        mismatch every state then reads alike to 1 fs.
+   * - ``loop`` bench at ff_m40c with the eight-bit buffers and the rotator
+     - In CI's run on a581fb3 the first transistor run (the IP with the pump
+       disabled) stopped on a step too small at the reference driver at
+       1.02 ns, after singular-matrix warnings at the internal drain nodes of
+       devices with drain and source on one rail (a phase buffer's Nfix, the
+       detector's dummies). Gear, a 2 ps step and rshunt 1e9 stopped too.
+     - The loop bench's transistor runs take a 1.5 ps largest step at
+       ff_m40c, which met every loop row there (1,651 CPU s in CI's run on
+       99a1752, against 1,302 s before).
+   * - ``quadrature`` bench in CI beside other runs
+     - With eight detector copies and the ratio runs, and other runs sharing
+       the machine, the bench ran past signoff's 30 minutes at every corner.
+     - Five copies a seed, a two-copy nominal deck and four ratio seeds, and
+       a 60-minute limit in the configuration.
 
 Quadrature attempts for the converter
 -------------------------------------
