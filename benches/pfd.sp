@@ -4,9 +4,14 @@ magquadclock pfd dead-zone bench
 vdd vdd 0 {vdd}
 
 * reference and feedback clocks
-* fb is shifted by the offset under test before its kit inverter.
-vrs rs 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
-vfs fs 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+* fb is shifted by the offset under test before its kit inverter. Each source
+* reaches its inverter through 1 ohm, as en does below, because with doubled
+* wire loads the bare source node stopped ngspice at tt_25c on a too-small
+* step at vrs.
+vrs rssrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+Rrs rssrc rs 1
+vfs fssrc 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)
+Rfs fssrc fs 1
 Nprs ref rs vdd vdd pmos_lvt l=21n nfin=2
 Nnrs ref rs 0 0 nmos_lvt l=21n nfin=2
 Npfs fb fs vdd vdd pmos_lvt l=21n nfin=2
