@@ -30,7 +30,10 @@ SWEEP_CENTRE = 5.0e9
 SWEEP_FLOOR = 2.0e9
 SWEEP_CEILING = 100e9
 SWEEP_RATIO = 1.5
-SWEEP_RESOLUTION = 50e6
+# Resolve the top end to 250 MHz. Near it the lock judgement flips with the
+# solver's rounding by about 1 GHz (see KLU_LIMIT), so a finer bisection only
+# adds runs to the bench's longest chain.
+SWEEP_RESOLUTION = 250e6
 DUTY_FREQUENCY = 5.0e9
 
 SWEEP_CYCLES = 22

@@ -28,6 +28,11 @@ NUM_CORES = max(1, min(4, (os.cpu_count() or 2) // 2))
 
 # A slack this large means that no path was timed.
 NO_PATH_PS = 1e6
+# Stop after clock-tree synthesis when its worst setup slack is below this,
+# because repair after global route recovers tens of ps, not an eighth of the
+# reference period, and routing such a block takes most of the flow's time.
+ROUTE_SLACK_FLOOR_PS = -500.0
+CTS_SLACK = re.compile(r"^worst slack max (-?\d+(?:\.\d+)?)$", re.M)
 
 MARKER_TYPE = re.compile(r"^\s*violation type: \S.*$")
 MARKER_SOURCES = re.compile(r"^\s*srcs:.*$")
@@ -132,6 +137,14 @@ def read(path, what):
     return path.read_text(errors="replace")
 
 
+def cts_slack(reports):
+    """Worst setup slack of the clock-tree stage's final report."""
+    found = CTS_SLACK.findall(read(reports / "4_cts_final.rpt", "clock-tree report"))
+    if len(found) != 1:
+        raise FlowFailed(f"the clock-tree report gives {len(found)} worst setup slacks, one expected")
+    return float(found[0])
+
+
 def time_block(folder, results, reports):
     """Time the routed block at both corners in a session of its own."""
     for name in ("6_final.odb", "6_final.spef"):
@@ -185,6 +198,17 @@ def main():
         begun = time.time()
         make(folder, target, folder / f"make_{name}.log")
         print(f"flow: {name} done in {time.time() - begun:.0f} s", flush=True)
+
+        # give up before routing a block that misses setup by far
+        if name == "cts":
+            slack = cts_slack(reports)
+            if slack < ROUTE_SLACK_FLOOR_PS:
+                print(f"flow: stopped after cts, worst setup slack {slack:.2f} ps is below "
+                      f"{ROUTE_SLACK_FLOOR_PS:.0f} ps, so the block is not routed", flush=True)
+                print("# setup_slack_ps: worst setup slack after clock-tree synthesis; no routed figure is made")
+                print(f"setup_slack_ps = {slack:.2f}")
+                print(f"cpu_seconds = {cpu_seconds():.0f}", flush=True)
+                return
 
     # count what the router and the antenna check left
     markers = drc_markers(read(reports / "5_route_drc.rpt", "DRC report"))

@@ -81,3 +81,20 @@ def test_worst_slack_at_the_slow_corner(values):
 def test_worst_of_no_corner_fails():
     with pytest.raises(flow.FlowFailed):
         flow.worst({})
+
+
+def test_cts_slack_of_a_known_report():
+    print("worst setup slack -812.35 ps after clock-tree synthesis")
+    assert flow.CTS_SLACK.findall(case("cts_final.rpt")) == ["-812.35"]
+
+
+def test_cts_report_without_slack_fails(tmp_path):
+    (tmp_path / "4_cts_final.rpt").write_text(case("cts_final_no_slack.rpt"))
+    with pytest.raises(flow.FlowFailed):
+        flow.cts_slack(tmp_path)
+
+
+def test_cts_slack_is_read_from_the_report(tmp_path):
+    (tmp_path / "4_cts_final.rpt").write_text(case("cts_final.rpt"))
+    assert flow.cts_slack(tmp_path) == pytest.approx(-812.35, abs=1e-9)
+    assert flow.cts_slack(tmp_path) < flow.ROUTE_SLACK_FLOOR_PS
