@@ -64,9 +64,11 @@ RATIO_SEEDS = 4
 # The VCO buffer stops ngspice at ff_m40c with 2 ps steps, and 1.5 ps moved
 # the spacings there by up to 0.03 ps from those with 1 ps, 1.25 ps by up to
 # 0.013 ps (eight runs). At tt_25c 1.5 ps moved those of seed s01 by up to
-# 0.013 ps, at three quarters of the time of 1 ps.
+# 0.013 ps, at three quarters of the time of 1 ps. With doubled wire loads at
+# ff_m40c, 1.25 ps made the q and ib edges hop 0.054 ps every other cycle, which
+# the settling check stopped on, and 1 ps held them within 0.001 ps.
 CHAIN_STEP = 1e-12
-CHAIN_STEPS = {"tt_25c": 1.5e-12, "ss_125c": 1.5e-12, "ff_m40c": 1.25e-12}
+CHAIN_STEPS = {"tt_25c": 1.5e-12, "ss_125c": 1.5e-12, "ff_m40c": 1e-12}
 # Each run measures its last two output cycles. On every chain run of an
 # earlier sign-off at the three corners, those of a run of 8 injection cycles
 # came within 0.016 ps of the last three of a run of 10.
@@ -803,18 +805,19 @@ def loop_parameters():
         raise RunFailed("rtl/mqc_logic.sv sets mqc_skew_loop parameters, which the testbench does not copy")
 
 
-def compile_loop(folder, settle_cycles=None):
-    """Compile the skew loop against the plant; settle_cycles sets another wait, for the tests."""
+def compile_loop(folder, settle_cycles=None, votes=None):
+    """Compile the skew loop against the plant; settle_cycles and votes set another wait and vote, for the tests."""
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "quadrature_tb.vvp"
     sources = [ROOT / "rtl" / "mqc_skew_loop.sv", ROOT / "benches" / "quadrature" / "quadrature_plant.sv",
                ROOT / "benches" / "quadrature" / "quadrature_tb.sv"]
     tops = ["-s", "quadrature_tb"]
-    if settle_cycles is not None:
+    overrides = {"SETTLE_CYCLES": settle_cycles, "VOTES": votes}
+    lines = [f"    defparam quadrature_tb.skew_loop.{name} = {int(value)};\n"
+             for name, value in overrides.items() if value is not None]
+    if lines:
         override = folder / "settle_override.sv"
-        override.write_text("module settle_override;\n"
-                            f"    defparam quadrature_tb.skew_loop.SETTLE_CYCLES = {int(settle_cycles)};\n"
-                            "endmodule\n")
+        override.write_text("module settle_override;\n" + "".join(lines) + "endmodule\n")
         sources.append(override)
         tops += ["-s", "settle_override"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *tops, *map(str, sources)],

@@ -248,8 +248,8 @@ pairs the trims are corrected together, and an offset common to all
 comparisons cancels. Every decision waits 19 reference cycles (76 ns) after
 a change of ``sel``, ``chop`` or a trim, five time constants of the
 averagers' slow pole at ss_125c with R and C +20 %, and then takes the
-majority of three comparator results on consecutive cycles, which suppresses
-the comparator's own noise. At each change of ``sel`` the loop holds
+majority of seven comparator results on consecutive cycles, which suppresses
+the comparator's own noise and part of the averagers'. At each change of ``sel`` the loop holds
 ``det_rst`` for one cycle, and the toggles restart in order on their new
 phases. Rounds repeat until no change is asked for, and the loop then
 freezes. Once frozen it holds ``det_rst`` high, and the detector sleeps: its
@@ -859,7 +859,7 @@ Divider locking range
 ---------------------
 
 The divider bench sweeps the injection frequency through the VCO buffer
-until lock is lost and resolves the end to 50 MHz. The cross-coupling cells
+until lock is lost and resolves the end to 250 MHz. The cross-coupling cells
 are held on, so the divider is static: every latch holds its state for 1 µs
 with the clock stopped, and the divider keeps dividing down to the sweep's
 2.0 GHz floor, below the oscillator's lowest band. The low end is therefore a

@@ -754,6 +754,12 @@ that the same slip is not made twice.
        1.02 ns, after singular-matrix warnings at the internal drain nodes of
        devices with drain and source on one rail (a phase buffer's Nfix, the
        detector's dummies). Gear, a 2 ps step and rshunt 1e9 stopped too.
+       In copies of that probe deck at 2.5 ps, inverter dummies in the
+       detector moved the stop to 1.83 ns, and 1 Ω in series with the drain
+       of every such device removed the warnings but stopped at 0.22 ns, so
+       the warnings are not the cause. gmin 1e-10, a lower pivot tolerance
+       and 1 Ω on the drivers' sources stopped too, and the lock run with
+       the step stopped at 3.4 ns.
      - The loop bench's transistor runs take a 1.5 ps largest step at
        ff_m40c, which met every loop row there (1,651 CPU s in CI's run on
        99a1752, against 1,302 s before).

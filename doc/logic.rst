@@ -239,9 +239,9 @@ flip code as the mean of the two codes either side of the reversal. The mean
 of the two flip codes cancels the comparator and averager offsets that
 chopping reverses. After every change of ``sel``, ``chop`` or a trim the
 loop waits 19 cycles (76 ns) for the averagers. It then reads the comparator
-on three consecutive cycles, the first one cycle after the wait because the
-comparator's output is registered, and takes the majority of the three
-results as the decision. A decision therefore takes 22 cycles (88 ns). The
+on seven consecutive cycles, the first one cycle after the wait because the
+comparator's output is registered, and takes the majority of the seven
+results as the decision. A decision therefore takes 26 cycles (104 ns). The
 wait is five time constants of the averagers' slow pole at ss_125c with R
 and C +20 % (about 15 ns with the driver's resistance).
 
@@ -253,12 +253,14 @@ averagers' drivers float for that cycle, so the averagers hold.
 
 The vote is there for the comparator's own noise, 0.10 to 0.14 ps of spacing
 difference a decision, which is independent from cycle to cycle. Near the
-null a single result is often wrong, and the majority of three is wrong far
-less often. The averagers' noise changes slowly and is common to the three
-results, so the vote does not reduce it. The number of results is the
-parameter ``VOTES`` of ``mqc_skew_loop`` (odd, 3 by default). With
-``VOTES`` = 1 the loop reads one result a decision, 20 cycles after each
-change.
+null a single result is often wrong, and the majority of seven is wrong far
+less often. The averagers' noise changes with their slow pole (5 to 15 ns),
+so seven results 4 ns apart average part of it as well. On the quadrature
+bench's plants at ss_125c with the passives at 0.8, the majority of seven
+gave 0.257 ps of skew after trim (3σ over 16 draws) where three gave
+0.358 ps. The number of results is the parameter ``VOTES`` of
+``mqc_skew_loop`` (odd, 7 by default). With ``VOTES`` = 1 the loop reads one
+result a decision, 20 cycles after each change.
 
 Once all four pairs are measured, the trims are corrected together. An offset
 common to all four comparisons shifts every pair's null alike, and the
@@ -482,6 +484,12 @@ times the routed block again in OpenROAD, with both corners' Liberty, the
 extracted parasitics of the final layout and the project's SDC. Built files
 stay in the bench's run folder, or in ``build/flow`` for ``make flow``, and
 are never committed.
+
+The bench stops after clock-tree synthesis when the worst setup slack of that
+stage's report is below −500 ps. Such a block can't be closed by the repair
+after global route, and routing it would take most of the flow's time. The
+bench then prints that slack as ``setup_slack_ps`` and no routed figure, so
+every other flow row fails for want of a figure.
 
 The SDC is written in ps and fF, as the platform's Liberty is.
 

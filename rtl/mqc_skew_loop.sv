@@ -8,11 +8,14 @@ module mqc_skew_loop #(
     // (76 ns), which leaves under 1 % of the step between two states.
     parameter int SETTLE_CYCLES = 19,
     // Each decision is the majority of VOTES comparator results on consecutive
-    // cycles, because the comparator's own noise (0.10 to 0.14 ps of spacing
-    // difference a decision) is independent from cycle to cycle, and the
-    // majority of three cuts the chance of a wrong step near the null. The
-    // averagers' own noise moves with their slow pole and is not reduced.
-    parameter int VOTES         = 3,
+    // cycles. The comparator's own noise (0.10 to 0.14 ps of spacing
+    // difference a decision) is independent from cycle to cycle, and seven
+    // results (28 ns) span about two time constants of the averagers' slow
+    // pole at ss_125c, so part of their kT/C noise averages out too. On the
+    // quadrature bench's plants of 16 draws at ss_125c with the passives at
+    // 0.8, seven results gave 0.257 ps of skew after trim (3 sigma) where
+    // three gave 0.358 ps.
+    parameter int VOTES         = 7,
     parameter int MAX_ROUNDS    = 8
 ) (
     input  logic       clk,

@@ -73,11 +73,12 @@ def test_old_wait_decides_first_the_wrong_way_at_ss(tmp_path, image):
     # Spacings 3 and 0 differ by 7 ps untrimmed. Through the solve cycles of the
     # first round the detector reads pair 3 at its old codes, and pair 0 then
     # starts just past its threshold on the other side, so a wait of 8 cycles
-    # at ss_125c leaves the averagers on the wrong side for its first decision.
+    # at ss_125c, with the earlier majority of three results, leaves the
+    # averagers on the wrong side for its first decision.
     untrimmed = (103.5, 99.0, 101.0, 96.5)
     print(f"untrimmed {untrimmed}, ss_125c ladder (R and C +20 %)")
     path, delays = plant(tmp_path, untrimmed, threshold=0.5e-3, scale=1.2)
-    old = bench.compile_loop(tmp_path / "old", settle_cycles=8)
+    old = bench.compile_loop(tmp_path / "old", settle_cycles=8, votes=3)
     _, before = bench.run_loop(tmp_path / "old", old, path)
     _, after = bench.run_loop(tmp_path, image, path)
     for name, values in (("8 cycles", before), ("default", after)):

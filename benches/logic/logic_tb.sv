@@ -653,9 +653,9 @@ module logic_tb;
         check(voted_rounds == single_rounds && voted_decisions == single_decisions,
               $sformatf("voted loop took %0d rounds and %0d decisions, single-result loop %0d and %0d",
                         voted_rounds, voted_decisions, single_rounds, single_decisions));
-        check(voted_gap == UNIT_SETTLE + 3 && single_gap == UNIT_SETTLE + 1,
+        check(voted_gap == UNIT_SETTLE + voted.VOTES && single_gap == UNIT_SETTLE + 1,
               $sformatf("decisions %0d and %0d cycles apart, expected %0d and %0d",
-                        voted_gap, single_gap, UNIT_SETTLE + 3, UNIT_SETTLE + 1));
+                        voted_gap, single_gap, UNIT_SETTLE + voted.VOTES, UNIT_SETTLE + 1));
         check(wrong_votes > 0, "no wrong result reached the voted loop");
         $display("  both frozen at %0d %0d %0d %0d after %0d rounds and %0d decisions, %0d wrong results outvoted",
                  voted_trim[0], voted_trim[1], voted_trim[2], voted_trim[3], voted_rounds, voted_decisions, wrong_votes);
