@@ -90,6 +90,11 @@ TRIM_PERIODS = 4
 # small' on a phase node at ff_m40c otherwise. With 2 ps it stopped so at
 # ff_m40c on 13 of the 16 seeds.
 DETECTOR_STEP = 1.5e-12
+# KLU factors the five copies' matrix in four fifths of the default solver's
+# time, with the same waveforms to 0.1 uV. At ff_m40c with the passives at 1.2
+# it stopped one draw's deck on a too-small step that the default solver ran
+# through, so a deck that KLU stops runs again without it.
+DETECTOR_SOLVER = ".options klu"
 DETECTOR_EDGE = 30e-12
 DETECTOR_START = 200e-12
 DETECTOR_FIRST = 0.65e-9
@@ -439,9 +444,10 @@ def detector_deck(header, netlist, cells, presets, period=PERIOD, states=None):
     first = detector_first(period)
     stop = first + DETECTOR_WINDOW_PERIODS * period + STOP_OFFSET
     sources = []
-    sources.append("Vrst src_rst 0 pwl(0 {vdd} 10p {vdd} 25p 0 100p 0 115p {vdd})")
-    sources.append("Vhigh src_high 0 0")
-    sources.append("Vlow src_low 0 {vdd}")
+    sources.append("Vrst src_rst_v 0 pwl(0 {vdd} 10p {vdd} 25p 0 100p 0 115p {vdd})")
+    sources.append("Vhigh src_high_v 0 0")
+    sources.append("Vlow src_low_v 0 {vdd}")
+    sources += [f"R{name} src_{name}_v src_{name} 1" for name in ("rst", "high", "low")]
     logic = detector_start(cells)
     copies = []
     vectors = ["v(vdd)"]
@@ -453,8 +459,9 @@ def detector_deck(header, netlist, cells, presets, period=PERIOD, states=None):
         for index, phase in enumerate(PHASES):
             node = f"{phase}_{state}"
             delay = DETECTOR_START + (index - sel) % 4 * period / 4
-            lines += [f"Vsrc_{node} src_{node} 0 pulse({{vdd}} 0 {delay:.6g} {DETECTOR_EDGE:.4g} "
+            lines += [f"Vsrc_{node} src_{node}_v 0 pulse({{vdd}} 0 {delay:.6g} {DETECTOR_EDGE:.4g} "
                       f"{DETECTOR_EDGE:.4g} {width:.6g} {period:.6g})",
+                      f"Rsrc_{node} src_{node}_v src_{node} 1",
                       f"Nn_{node} {node} src_{node} 0 0 nmos_lvt l=21n nfin=24",
                       f"Np_{node} {node} src_{node} vdd vdd pmos_lvt l=21n nfin=24",
                       f"Cl_{node} {node} 0 {{{LOAD}*cscale}}",
@@ -484,12 +491,14 @@ def detector_deck(header, netlist, cells, presets, period=PERIOD, states=None):
         lines.append(logic.replace("v(xdet.", f"v({x}."))
         copies.append("\n".join(lines))
         vectors += [f"v({phase}_{state})" for phase in PHASES] + [f"v({x}.va)", f"v({x}.vb)"]
-    # KLU factors the five copies' matrix in four fifths of the default solver's time, with the same waveforms.
-    return preamble("quadrature detector", header, netlist, cells, "gear") + f""".options klu
+    return preamble("quadrature detector", header, netlist, cells, "gear") + f"""{DETECTOR_SOLVER}
 Vdd vdd 0 {{vdd}}
 Vdet vdet 0 {{vdd}}
 
 * controls, and a copy for each state with its own phases
+* Every source reaches its inverters' gates through 1 ohm, because at
+* ff_m40c with the passives at 1.2 a bare source node stopped ngspice on a
+* too-small step at a pulse corner.
 * The phases are exactly a quarter period apart at the sources. Every control
 * reaches a copy through its own inverter, so a source held low gives a high
 * level. rst is released before the first edge, which is slot 0's, so the
@@ -500,9 +509,20 @@ Vdet vdet 0 {{vdd}}
 """ + "\n\n".join(copies) + "\n" + control(DETECTOR_STEP, stop, vectors, uic=True)
 
 
+def detector_transient(folder, deck):
+    """Run a detector deck with KLU, and once more with the default solver if KLU stops on a too-small step."""
+    try:
+        return transient(folder, deck)
+    except spice.SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+    say(f"quadrature: {folder}: KLU stopped on a too-small step, run again with the default solver")
+    return transient(folder, deck.replace(DETECTOR_SOLVER + "\n", "", 1))
+
+
 def detector_readings(folder, header, netlist, cells, vdd, presets, period=PERIOD, states=None):
     """Averager drive means of the states of DETECTOR_STATES (V), and the deck's own spacings (ps)."""
-    data = transient(folder, detector_deck(header, netlist, cells, presets, period, states))
+    data = detector_transient(folder, detector_deck(header, netlist, cells, presets, period, states))
     t = data["time"]
     first = detector_first(period)
     states = range(len(DETECTOR_STATES)) if states is None else states
