@@ -373,7 +373,11 @@ def state_held(extremes, i_high, q_high, vdd):
 
 def free_running_deck(header, netlist, vdd):
     """The divider with its clock switches tied on, loaded as in the sweep, started in quadrature."""
-    return preamble("divider free running", header, netlist) + free_running_subckt(netlist.read_text()) + f"""
+    # Factor this deck without KLU. At ss_125c and -40 °C, KLU's operating point
+    # through the singular trim capacitors of xbuf_ib drew 7.8 MA from vdd_out,
+    # and the run stopped at its first time point.
+    subckt = free_running_subckt(netlist.read_text())
+    return preamble("divider free running", header, netlist, klu=False) + subckt + f"""
 
 Vdd_div vdd_div 0 {{vdd}}
 Vdd_out vdd_out 0 {{vdd}}
