@@ -768,6 +768,36 @@ that the same slip is not made twice.
        the machine, the bench ran past signoff's 30 minutes at every corner.
      - Five copies a seed, a two-copy nominal deck and four ratio seeds, and
        a 60-minute limit in the configuration.
+   * - ``quadrature`` bench at ff_m40c with doubled wires
+     - The chain's settling check stopped on draw s04, whose q and ib edges
+       hopped 0.054 ps every other cycle at the 1.25 ps step. At 1 ps they
+       held within 0.001 ps.
+     - The chain runs take 1 ps steps at ff_m40c.
+   * - ``quadrature`` bench at ff_m40c with the passives at 1.2
+     - The detector decks of two draws stopped on a too-small step at a
+       pulse corner, after singular-matrix warnings at the internal drain
+       nodes of the detector's dummy loads (capacitors with drain, source
+       and bulk on one rail). KLU stopped one of them where the default
+       solver ran through.
+     - The deck's sources reach their gates through 1 Ω, and a deck that
+       KLU stops runs again with the default solver, which ran one of the
+       two. Dummy loads made inverters with outputs of their own ran both
+       decks with either solver in scratch copies, but in CI's run on
+       a68110a the unloaded outputs stopped three detector decks at
+       ff_m40c with KLU and one with the default solver, and the loop
+       bench's run with the step at tt_25c, so the dummies are capacitors
+       again and the crossing stays open.
+   * - ``divider`` bench at ss_125c and −40 °C
+     - The free-running deck's operating point with KLU went through the
+       trim capacitors' singular nodes to 7.8 MA from the output supply,
+       and the run stopped at its first time point.
+     - That deck runs without KLU, which gives the same frequency to
+       0.1 MHz at the three corners.
+   * - ``quadrature`` rows at the margins with a vote of three
+     - 3σ after trim read 0.311 ps with doubled wires and 0.359 ps with the
+       passives at 0.8, both at ss_125c, against 0.3 ps, from the averagers'
+       kT/C noise that three results 4 ns apart hardly average.
+     - A majority of seven results (quadrature attempt Q4).
 
 Quadrature attempts for the converter
 -------------------------------------
@@ -819,6 +849,20 @@ drivers).
        final): reading error after chopping, common part removed, 0.048 /
        0.055 / 0.036 ps σ. ``quadrature`` bench (working-tree runs of the final bench, datasheet): worst 0.253 / 0.272 / 0.272 ps and 3σ 0.244 / 0.282 / 0.236 ps after trim, decision noise included.
      - Kept.
+   * - Q4
+     - Q3 with a majority of seven comparator results a decision in place of
+       three
+     - Against the quadrature bench's plants of the same draws: 3σ after
+       trim 0.358 to 0.257 ps at ss_125c with the passives at 0.8, 0.304
+       to 0.259 ps at ss_125c with doubled wires, 0.283 to 0.282, 0.225 to
+       0.219 and 0.218 to 0.228 ps at ss_125c, tt_25c and ff_m40c. Five
+       results gave 0.287 ps and nine 0.260 ps at the low passives. Without
+       decision noise the plants read 0.266 to 0.270 ps at ss_125c, so the
+       rest is the detector's reading error and the trim step. The bench
+       with seven (commit 40e19d1) read 0.263 / 0.210 ps 3σ at ss_125c and
+       ff_m40c with doubled wires and 0.267 ps at ss_125c with the passives
+       at 0.8, where three had read 0.311 ps, no figure and 0.359 ps.
+     - Kept. A decision takes 26 reference cycles in place of 22.
 
 Oscillator attempts for noise per power
 ---------------------------------------

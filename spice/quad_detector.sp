@@ -134,8 +134,8 @@ Np_ck2_3 ckd_3 ckb_3 vdd vdd pmos_lvt l=21n nfin=56
 Nn_ck2_3 ckd_3 ckb_3 vss vss nmos_lvt l=21n nfin=16
 Nn_cb_3 ckc_3 ckb_3 vss vss nmos_lvt l=21n nfin=6
 Np_cb_3 ckc_3 ckb_3 vdd vdd pmos_lvt l=21n nfin=6
-Nn_lc_3 lcd_3 ckb_3 vss vss nmos_lvt l=21n nfin=6 $ an inverter, not a capacitor with drain and source on a rail, which ngspice can't solve at -40 C
-Np_lkc_3 lcd_3 ckb_3 vdd vdd pmos_lvt l=21n nfin=6
+Nn_lc_3 vss ckb_3 vss vss nmos_lvt l=21n nfin=6
+Np_lkc_3 vdd ckb_3 vdd vdd pmos_lvt l=21n nfin=6
 
 * slot 0 toggle
 Nn_ck1_0 ckb_0 in_0 vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins
@@ -202,8 +202,8 @@ Nn_tb_0 tb_0 y_0 vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_0 tb_0 y_0 vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_0 s_0 x_0 vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_0 s_0 x_0 vdd vdd pmos_lvt l=21n nfin=2
-Nn_sd_0 sd_0 y_0 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x, with an output of its own
-Np_sd_0 sd_0 y_0 vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_0 vss y_0 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_0 vdd y_0 vdd vdd pmos_lvt l=21n nfin=2
 
 * slot 1 toggle
 Nn_ck1_1 ckb_1 in_1 vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins
@@ -270,8 +270,8 @@ Nn_tb_1 tb_1 y_1 vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_1 tb_1 y_1 vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_1 s_1 x_1 vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_1 s_1 x_1 vdd vdd pmos_lvt l=21n nfin=2
-Nn_sd_1 sd_1 y_1 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x, with an output of its own
-Np_sd_1 sd_1 y_1 vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_1 vss y_1 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_1 vdd y_1 vdd vdd pmos_lvt l=21n nfin=2
 
 * slot 2 toggle
 Nn_ck1_2 ckb_2 in_2 vss vss nmos_lvt l=21n nfin=64 $ trip point on the rising phase, 0.10 ps a sigma with 64 fins
@@ -338,8 +338,8 @@ Nn_tb_2 tb_2 y_2 vss vss nmos_lvt l=21n nfin=32 $ complement, as t
 Np_tb_2 tb_2 y_2 vdd vdd pmos_lvt l=21n nfin=32
 Nn_s_2 s_2 x_2 vss vss nmos_lvt l=21n nfin=2 $ state for the release chain
 Np_s_2 s_2 x_2 vdd vdd pmos_lvt l=21n nfin=2
-Nn_sd_2 sd_2 y_2 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x, with an output of its own
-Np_sd_2 sd_2 y_2 vdd vdd pmos_lvt l=21n nfin=2
+Nn_sd_2 vss y_2 vss vss nmos_lvt l=21n nfin=2 $ loads y as s loads x
+Np_sd_2 vdd y_2 vdd vdd pmos_lvt l=21n nfin=2
 
 * Release chain
 * Each SR latch holds the next toggle in reset until the previous slot has
