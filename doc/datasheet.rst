@@ -841,8 +841,9 @@ difference by 0.14 ps). For the draw without mismatch with the q edge 1 ps
 late the loop needs an estimated 5 to 21 µs to freeze (Icarus against an
 ideal plant, without and with the 1.6 ps offset between the averagers that
 the transistor run showed), 12 to 50 hours of CPU, so it was not run to the
-freeze. The runs made took five decisions in their first 454 ns, each with
-three alike votes, and stepped the q trim from 128 to 132, the way that
+freeze. The runs made, with the earlier vote of three results a decision,
+took five decisions in their first 454 ns, each with three alike results,
+and stepped the q trim from 128 to 132, the way that
 shortens the long i-q spacing; one stopped at 477 ns on a step too small,
 which led to the inverters on the sources. They also showed each comparator
 clock edge dipping a2 and b2 by about 7 mV for about 3 ns, which the

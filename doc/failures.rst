@@ -783,10 +783,11 @@ that the same slip is not made twice.
        KLU stops runs again with the default solver, which ran one of the
        two. Dummy loads made inverters with outputs of their own ran both
        decks with either solver in scratch copies, but in CI's run on
-       a68110a the unloaded outputs stopped three detector decks at
-       ff_m40c with KLU and one with the default solver, and the loop
-       bench's run with the step at tt_25c, so the dummies are capacitors
-       again and the crossing stays open.
+       a68110a, with those dummies, KLU stopped three detector decks at
+       ff_m40c and the default solver one of them, and the loop bench's run
+       with the step at tt_25c stopped after singular-matrix warnings at a
+       phase buffer's trim capacitor. The dummies are capacitors again, and
+       the crossing stays open.
    * - ``divider`` bench at ss_125c and −40 °C
      - The free-running deck's operating point with KLU went through the
        trim capacitors' singular nodes to 7.8 MA from the output supply,
