@@ -34,9 +34,8 @@ ICP_DEFAULT = 16
 TAPS = (0.35, 0.50, 0.65)
 CURVE_SPAN = (0.2, 0.5)
 COMPLIANCE = (0.2, 0.5)
-# LOOP_WORKERS caps the ngspice runs at a time, for runs beside other work.
-# Six take the sixteen band runs in three rounds, where three took six.
-WORKERS = int(os.environ.get("LOOP_WORKERS", "6"))
+# LOOP_WORKERS caps the ngspice runs at a time, for runs beside other work
+WORKERS = int(os.environ.get("LOOP_WORKERS", "3"))
 BIAS_LINES = ("vbp", "vbn", "vbp_fixed", "vbn_fixed")
 
 # Oscillator staircase: each level is held for DWELL and measured after SETTLE.
