@@ -342,9 +342,9 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``vco``, transistors
    * - Divider locked range, injection
      - 3.6 to 5.5 GHz
-     - 2.0 to 50.8 GHz
-     - 2.0 to 38.3 GHz
-     - 2.0 to 65.8 GHz
+     - 2.0 to 40.7 GHz
+     - 2.0 to 30.9 GHz
+     - 2.0 to 52.2 GHz
      - ``divider``, transistors (2.0 GHz is the sweep's floor)
    * - Runs with the undesired divider mode
      - 0
@@ -354,15 +354,15 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``divider``, transistors
    * - Quadrature spacing error after trim, worst of 16 seeds and two cases
      - ≤ 2.0 ps (1.0 ps stretch)
-     - 0.82 ps
-     - 0.85 ps
-     - 0.59 ps
+     - 0.25 ps
+     - 0.27 ps
+     - 0.28 ps
      - ``quadrature``, transistors with the logic's codes
    * - Quadrature spacing error before trim
      -
-     - 4.03 ps
-     - 5.19 ps
-     - 3.24 ps
+     - 3.62 ps
+     - 4.79 ps
+     - 2.99 ps
      - ``quadrature``, transistors
    * - Reference spur
      - ≤ −35 dBc
@@ -422,20 +422,20 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ≤ 10 ps
      - 6.73 ps
      - 7.26 ps
-     - none
+     - 7.25 ps
      - ``loop``, transistors
    * - Step response, transistors against the model, each the difference
        of runs with and without the step
      - ≤ 20 %
      - 1.60 %
      - 5.21 %
-     - none
+     - 1.84 %
      - ``loop``, transistors and the behavioural loop
    * - Supply power of the locked IP at 5 GHz, detector asleep
      - ≤ 20 mW at tt
      - 1.04 mW
      - 0.75 mW
-     - none
+     - 1.43 mW
      - ``loop``, transistors
    * - Detector power running, and asleep
      -
@@ -451,9 +451,7 @@ signoff/magquadclock.toml BENCH --corner CORNER``.
      - ``divider``, transistors
 
 The figures are from CI's run of ``.ci/run`` on a clean clone of commit
-a581fb3 (see the README's sign-off state). In that run the loop bench stopped
-at ff_m40c in its first transistor run, so its ff_m40c figures are missing.
-The random jitter, its sources and the FoM are in a section of their own, and
+6cd220d (see the README's sign-off state). The random jitter, its sources and the FoM are in a section of their own, and
 the other ratios in the next.
 
 The loop bench runs the detector asleep, as the logic holds it once the skew
@@ -647,9 +645,9 @@ edges of ``clk_i``.
      - −157.79 dBc/Hz
      - −157.47 dBc/Hz
 
-The figures are from CI's run on 670e60e. CI's run on a581fb3, with the
-eight-bit phase buffers, moved the clock path by under 0.002 ps and the total
-by under 0.001 ps, and its loop bench gave no figure at ff_m40c. The ring's thermal noise is 84 %
+The figures are from CI's run on 670e60e. In CI's run on 6cd220d, with the
+eight-bit phase buffers, the totals and the pump and resistor terms read the
+same to 0.01 ps, and the clock path 0.24 / 0.38 / 0.16 ps. The ring's thermal noise is 84 %
 of the variance at tt_25c, the pump 8 %, the filter resistor 4 %, the
 clock path 2.5 % and flicker noise 1.1 %. The ring with its bias is over
 its 1.5 ps share at ss_125c (1.78 ps), and the total misses the project's
@@ -697,12 +695,12 @@ power of its own transistor run, the detector asleep as it is in lock:
      - 
      - 1.040 mW
      - 0.752 mW
-     - none
+     - 1.432 mW
    * - FoM
      - ≤ −233 dB
      - −236.10 dB
      - −235.42 dB
-     - none
+     - −238.24 dB
 
 Every point at which the noise budget holds the ring is judged before its
 noise is summed: its free nodes must lie within 30 mV of the free-running
@@ -749,23 +747,23 @@ that this makes to the spacings after trim.
    * - Worst spacing error after trim, 16 seeds and two cases (≤ 0.5 ps)
      - 0.253 ps
      - 0.272 ps
-     - 0.272 ps
+     - 0.282 ps
    * - Spacing error after trim, σ over the seeds, and 3σ (3σ ≤ 0.3 ps)
-     - 0.081, 0.244 ps
-     - 0.094, 0.282 ps
-     - 0.079, 0.236 ps
+     - 0.090, 0.270 ps
+     - 0.091, 0.274 ps
+     - 0.084, 0.253 ps
    * - Worst spacing error before trim (code 128)
      - 3.621 ps
      - 4.792 ps
-     - 3.009 ps
+     - 2.986 ps
    * - Seeds frozen by ``mqc_skew_loop``
      - 16 of 16
      - 16 of 16
      - 16 of 16
    * - Longest calibration from reset, over the seeds
-     - 155 µs
-     - 186 µs
-     - 84 µs
+     - 140 µs
+     - 232 µs
+     - 87 µs
    * - Averager kT/C noise and comparator noise, a decision
      - 0.116, 0.110 ps
      - 0.129, 0.139 ps
@@ -779,31 +777,27 @@ that this makes to the spacings after trim.
      - 2.97 mV, 1.78 ps
      - 2.51 mV, 1.37 ps
    * - Largest change to the spacings after trim with the threshold at zero
+     - 0.163 ps
+     - 0.204 ps
      - 0.168 ps
-     - 0.205 ps
-     - 0.146 ps
    * - Seeds whose comparator flip lies beyond the trim's reach
      - 0
      - 0
      - 0
    * - Case ``duty_offset``: duty offset on one buffer, error after trim
-     - 0.47 %, 0.014 ps
-     - 0.67 %, 0.045 ps
-     - 0.36 %, 0.048 ps
+     - 0.48 %, 0.014 ps
+     - 0.67 %, 0.041 ps
+     - 0.37 %, 0.048 ps
    * - Case ``common_offset``: comparator offset, error after trim
      - −3.57 ps, 0.000 ps
      - −3.76 ps, 0.001 ps
-     - −3.13 ps, 0.094 ps
+     - −3.13 ps, 0.000 ps
    * - Trim step, largest over the table's 16-code intervals
      - 0.096 ps
      - 0.096 ps
      - 0.096 ps
 
-In CI's run on a581fb3 the bench ran past signoff's 30 minutes at every
-corner, beside other runs on the machine. The figures are therefore from
-runs of the same bench from a working tree, on the schematic: ss_125c with
-a581fb3's bench, and tt_25c and ff_m40c with its 60-minute limit, the same
-code. The plant is measured at the middle code, and once the loop has chosen
+The figures are from CI's run on 6cd220d, on the schematic. The plant is measured at the middle code, and once the loop has chosen
 its codes the divider and buffers are run again there and the loop runs once
 more against the plant centred on those spacings, because the plant moves
 each edge by the nominal buffers' trim table while a draw's own buffers move
@@ -815,12 +809,13 @@ converter at 10 GS/s with a 5 GHz input, 0.3 ps of skew allows about 40 dB
 of SNR, which sets the project's rows ``quadrature_converter`` (0.5 ps worst)
 and ``quadrature_converter_3sigma`` (0.3 ps).
 
-At tt_25c the bench also trims the first six seeds at 2.0 and 2.25 GHz
+At tt_25c the bench also trims the first four seeds at 2.0 and 2.25 GHz
 outputs (4.0 and 4.5 GHz injection, N = 16 and 18), because a write of the
 ratio moves the output frequency. The trim table and each seed's comparator
 threshold are those of the 2.5 GHz run.
 
-At tt_25c the worst spacing error after trim is 0.259 ps at N = 16 and 0.159 ps at N = 18, and the 3σ 0.321 and 0.254 ps, over four seeds.
+At tt_25c the worst spacing error after trim is 0.130 ps at N = 16 and
+0.260 ps at N = 18, and the 3σ 0.153 and 0.373 ps, over four seeds.
 
 ``make trim-sweep`` measures the phase buffer's rising-edge delay at every
 code through the bench's bit drivers. The largest step is 0.096, 0.097 and
@@ -877,9 +872,9 @@ clock switch held on and its real loads.
      - ss_125c
      - ff_m40c
    * - Locked range, injection (low end a bound)
-     - 2.0 to 40.87 GHz
-     - 2.0 to 30.97 GHz
-     - 2.0 to 52.33 GHz
+     - 2.0 to 40.68 GHz
+     - 2.0 to 30.89 GHz
+     - 2.0 to 52.21 GHz
    * - Free-running frequency, every clock switch held on
      - 24.43 GHz
      - 18.31 GHz
@@ -903,7 +898,7 @@ clock switch held on and its real loads.
 
 .. image:: plots/locking_ranges.png
 
-These figures are from CI's run on a581fb3. The phase buffers' input stage
+These figures are from CI's run on 6cd220d. The phase buffers' input stage
 is twice the earlier one, for the eight-bit trim, so the divider carries more
 load and its range lies lower than with the earlier buffers. The measured top
 ends lie at 55 to 56 % of the phase-limited range's top.
@@ -931,7 +926,7 @@ Duty cycle
      - 49.37 %
      - 47.13 %
 
-These are from CI's run on a581fb3. The divider's own outputs are within 1 %
+These are from CI's run on 6cd220d. The divider's own outputs are within 1 %
 of 50 %. The phase buffers add up to 2.9 % at the middle code, and
 ``make trim-sweep`` shows the duty cycle moving by 2.0 to 4.0 % over the
 trim codes, because the trim load slows one edge of the input stage more
@@ -954,16 +949,16 @@ worst paths are in the logic's guide (``doc/logic.rst``).
      - slow corner
      - fast corner
    * - Worst setup slack at 4000 ps, 5 % derate
-     - 210.77 ps
-     - 519.76 ps
+     - 205.59 ps
+     - 511.33 ps
    * - Worst hold slack, 5 % derate
-     - 53.26 ps
-     - 19.27 ps
+     - 49.60 ps
+     - 10.69 ps
    * - Route violations (DRC markers and antenna nets)
      - 0
      -
    * - Cells with a timing view, and their area
-     - 3,791 cells, 444.08 µm²
+     - 3,710 cells, 432.60 µm²
      -
 
 .. image:: plots/routed_logic.png
@@ -974,87 +969,50 @@ Wire loads doubled
 No analog block is drawn on ASAP7, so the layout step of this IP is to
 double the estimated wire load on every local net, from 0.15 fF to 0.3 fF.
 ``make wires2x`` reruns every bench at the three corners that way and
-writes the table in ``doc/wires2x.rst`` from the two runs that it names.
+writes the table in ``doc/wires2x.rst``, against CI's run on 6cd220d at
+0.15 fF. Every row that binds is met at 0.3 fF, on the schematic.
 
-Every bench was rerun this way with the present cells, from a working tree
-whose quadrature bench read eight detector states and had no second pass,
-and the 0.15 fF column is CI's run on a581fb3, on the schematic. The
-quadrature rows hold at tt_25c (0.22 ps worst, 0.24 ps 3σ). At ss_125c the
-3σ reads 0.37 ps against the project's 0.3 ps, and at ff_m40c the bench
-stopped on its own check that the chain had settled. The loop bench's phase
-error at ss_125c, from a start in lock (``LOOP_SETTLE_CYCLES``), reads
-2.03 ps. The loop bench at ff_m40c and the pfd bench at tt_25c stopped on a
-step too small. These are listed in ``signoff/pending``.
-The detector and divider rows hold there too:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 46 18 18 18
-
-   * - Figure (``quadrature`` bench, transistors), 0.15 fF and 0.3 fF
-     - tt_25c
-     - ss_125c
-     - ff_m40c
-   * - Worst spacing error after trim (≤ 2.0 ps, stretch 1.0 ps)
-     - 0.820, 0.753 ps
-     - 0.853, 0.893 ps
-     - 0.594, 0.719 ps
-   * - Spacing error after trim, 3σ over the seeds
-     - 0.751, 0.747 ps
-     - 0.961, 0.959 ps
-     - 0.581, 0.583 ps
-   * - Detector residual after chopping, σ over the seeds
-     - 0.211, 0.195 ps
-     - 0.291, 0.295 ps
-     - 0.143, 0.135 ps
-   * - Seeds frozen, threshold misses
-     - 16, 0 and 16, 0
-     - 16, 0 and 16, 0
-     - 16, 0 and 16, 0
-
-The row and its stretch hold at every corner with doubled wires. Before the
-detector's deck and toggle were mended, the row read 4.73 ps at ss_125c and
-gave no figure at ff_m40c with doubled wires (``make wires2x`` on ae1670e).
-
-The other benches were last run with doubled wires on commit ae1670e, before
-the band bank's move, the step comparison by difference and the present
-detector and phase buffer; their table is ``doc/wires2x.rst``. On those runs
-most margins shrank a little: the highest VCO frequency fell by about
-0.35 GHz, the divider's top end by about 17 %, the spur rose by 3 to 4 dB,
-the jitter estimate by 0.04 to 0.23 ps and the loop's phase error by about
-2 ps, and every one of those rows was still met. Rerunning them on the
-present design is listed in ``signoff/pending``.
-
-The loop bench was rerun once at each corner with doubled wires
-(``signoff sim signoff/magquadclock.toml loop --corner CORNER --at
-cwire=3e-16``), on the schematic. tt_25c and ff_m40c ran on commit 41a6106,
-and ss_125c on the working tree just before it, with the same cells and loop
-bench. The step comparison holds:
+The quadrature runs are on 40e19d1, whose quadrature bench, logic and cells
+are those of 6cd220d. The loop run at ff_m40c and the pfd runs are on
+1fc8c80, with the same loop bench, pfd deck and cells. The other benches ran
+from the working tree that led to a581fb3, with the same cells. Its divider
+bench resolved the top end to 50 MHz and factored the free-running deck with
+KLU. The loop bench's doubled runs start in lock from a 16-cycle settling
+run, while CI's start from the preset, so the loop rows' change holds that
+difference too.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Figure (``loop`` bench, transistors, 0.3 fF)
+   * - Figure, 0.15 fF and 0.3 fF
      - tt_25c
      - ss_125c
      - ff_m40c
-   * - Step response, transistors against the model (≤ 20 %)
-     - 0.86 %
-     - 3.69 %
-     - 0.74 %
-   * - PFD phase error, last five of ten cycles (≤ 10 ps)
-     - 6.39 ps
-     - 13.02 ps
-     - 2.73 ps
-   * - Power of the locked IP
-     - 2.02 mW
-     - 1.50 mW
-     - 2.93 mW
-
-The phase error at ss_125c is over 10 ps there, because the transistor run
-does not start in lock: the run without the step reads −10.89 ps in the same
-cycle, so the step adds only 2.1 ps. It is listed in ``signoff/pending``.
+   * - Quadrature, worst spacing error after trim (≤ 0.5 ps)
+     - 0.253, 0.249 ps
+     - 0.272, 0.198 ps
+     - 0.282, 0.168 ps
+   * - Quadrature, 3σ over the seeds (≤ 0.3 ps)
+     - 0.270, 0.225 ps
+     - 0.274, 0.263 ps
+     - 0.253, 0.210 ps
+   * - Quadrature, longest calibration from reset
+     - 140, 185 µs
+     - 232, 238 µs
+     - 87, 148 µs
+   * - Loop, PFD phase error, last five of ten cycles (≤ 10 ps)
+     - 6.73, 4.71 ps
+     - 7.26, 2.03 ps
+     - 7.25, 3.77 ps
+   * - Loop, step response against the model (≤ 20 %)
+     - 1.60, 3.69 %
+     - 5.21, 3.61 %
+     - 1.84, 1.10 %
+   * - Loop, power of the locked IP
+     - 1.04, 1.01 mW
+     - 0.75, 0.81 mW
+     - 1.43, 1.48 mW
 
 Corner crossings
 ----------------
@@ -1063,67 +1021,49 @@ Each block's shortest bench was run once at the crossings that the
 specification's ranges allow: the slow corner at −40 °C, the fast corner at
 125 °C and 0.665 V, and each corner with the opposite passive spread. The
 full table, with each run, is in ``doc/crossings.rst`` (``make crossings``).
+Where a deck bench's passives are spread, signoff does not take the change,
+so the script reruns the deck that signoff wrote with only the two scale
+parameters changed and marks those rows as its own rerun.
 
-The runs were made with ``make crossings`` on commit 41a6106 (the vco bench
-at ss_125c taken to −40 °C again with the mend of its last window, which
-17efb09 holds), on the schematic. Where a deck bench's passives are spread,
-signoff does not take the change, so the script reruns the deck that signoff
-wrote with only the two scale parameters changed and marks those rows as its
-own rerun. Every row of every run that gave a figure is met. The
-``quadrature`` bench was not run at the passive crossings, because each run
-takes about 1,300 CPU seconds, and stays in ``signoff/pending``. The
-detector and the phase buffer were redesigned after these runs (60d619e),
-so their crossing rows (``detector`` and ``divider`` benches) are from the
-earlier cells, and rerunning them is listed there too.
-
-The model bench at the passive crossings gives the loop and the jitter
-estimate there:
+The quadrature runs at the passive crossings are on 40e19d1, the divider at
+ss_125c and −40 °C on 6cd220d and the pfd runs on 11a6f3c, with the cells
+of 6cd220d. The other runs are from the working tree that led to a581fb3,
+with the same cells. Every row of every run that gave a figure is met. At
+ff_m40c with the passives at 1.2 the quadrature bench stopped on a
+too-small step in the detector deck of one draw (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
    :widths: 34 16 16 16 16
 
-   * - Figure (``model`` bench, model and estimate)
+   * - Figure
      - tt_25c, 0.8
      - tt_25c, 1.2
      - ss_125c, 0.8
      - ff_m40c, 1.2
-   * - Band; vctrl in lock at N = 20
-     - 8; 0.367 V
-     - 1; 0.376 V
-     - 4; 0.273 V
-     - 0; 0.454 V
-   * - Lock time; bandwidth; peaking
-     - 2.86 µs; 18.1 MHz; 0.77 dB
-     - 2.86 µs; 18.6 MHz; 0.44 dB
-     - 2.86 µs; 19.1 MHz; 0.74 dB
-     - 2.86 µs; 18.8 MHz; 0.44 dB
-   * - Integrated random jitter (≤ 4 ps)
-     - 1.77 ps
-     - 2.30 ps
-     - 2.25 ps
-     - 2.12 ps
-   * - The same corner with its own passives (CI run on 17efb09)
-     - 2.25 ps
-     - 2.25 ps
-     - 2.66 ps
-     - 1.84 ps
+   * - Quadrature, worst after trim; 3σ (``quadrature``, transistors)
+     - 0.187; 0.212 ps
+     - 0.237; 0.249 ps
+     - 0.220; 0.267 ps
+     - no figure
+   * - Band; vctrl in lock at N = 20 (``model``)
+     - 6; 0.342 V
+     - 2; 0.349 V
+     - 3; 0.296 V
+     - 3; 0.306 V
+   * - Lock time; bandwidth; peaking (``model``)
+     - 2.86 µs; 18.2 MHz; 0.77 dB
+     - 2.86 µs; 18.9 MHz; 0.44 dB
+     - 2.73 µs; 19.6 MHz; 0.73 dB
+     - 2.86 µs; 17.1 MHz; 0.47 dB
+   * - Integrated random jitter, estimate (≤ 4 ps)
+     - 1.31 ps
+     - 1.70 ps
+     - 1.82 ps
+     - 1.45 ps
 
-The jitter moves by −21 to +15 % against its corner. With the capacitors
-+20 % the logic picks a faster band to reach 5 GHz, so the ring runs with
-less band capacitance on its nodes and the same bias, and its noise rises.
-With them −20 % it picks a slower one. At ff_m40c with passives +20 % the
-fastest band is needed, at 0.454 V, inside the pump's 0.2 to 0.5 V window.
-
-At ss_125c taken to −40 °C the model bench's divider-delay deck now finds its
-operating point (48.23 ps). Run there once (``signoff sim ... model --corner
-ss_125c --at temp=-40`` on 17efb09's loop bench and cells) the loop locks at
-every ratio: 2.86 µs to lock at N = 20 on band 1 at 0.406 V, phase within
-10 ps from 3.37 µs, bandwidth 17.1 MHz, peaking 0.47 dB, jitter 2.53 ps, and
-after the writes 2.80 µs (N = 16, band 4, margin 11 counts) and 2.80 µs
-(N = 18, band 2, margin 18 counts). At the lock flag the phase error was
-still about 100 ps at N = 20 and 90 ps at N = 16 there, and it took 0.50 and
-0.47 µs more to come within 10 ps.
+At ss_125c and −40 °C the divider locks from the sweep's 2.0 GHz floor to
+35.46 GHz and shows no undesired mode.
 
 Blocks without a resistor or capacitor of the kit (pfd, feedback divider,
 counter, VCO buffer, divider and phase buffer) get no passive crossing.
@@ -1131,10 +1071,8 @@ counter, VCO buffer, divider and phase buffer) get no passive crossing.
 Open items
 ----------
 
-CI's run on commit 99a1752 met every row of the specification and every row
-of the project's own at the three corners, and its quadrature figures equal
-those of the working-tree runs above. The run before it, on a581fb3, ended
-``SIGNOFF FAIL`` on a shared machine (see the README's sign-off state). The project's aims of 1.5 ps of
+CI's run on commit 6cd220d met every row of the specification and every row
+of the project's own at the three corners (see the README's sign-off state). The project's aims of 1.5 ps of
 jitter and a −158 dBc/Hz VCO FoM at every corner are not rows, and are missed
 at tt_25c and ss_125c and at tt_25c and ff_m40c. The project's own shortfalls and
 the design review's findings not yet repaired are listed in

@@ -398,9 +398,8 @@ its own, one with the default vote and one with ``VOTES`` = 1, both with a
 is. They check every correction against integer arithmetic, drive the nulls
 to ±1020 quarter codes for the widest weighted sums, and check the vote.
 
-The results below are from the ``logic`` bench run with ``signoff sim`` on
-the eight-bit trims and the three-result vote before their commit, on the
-behavioural plant (model, not transistors).
+The results below are from the ``logic`` bench in CI's run on 6cd220d, on
+the behavioural plant (model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -436,11 +435,11 @@ behavioural plant (model, not transistors).
      - Loss of lock 1.05 µs after the fault
    * - Skew loop, comparator offset 3 ps, common offset 0.8 ps, comparator
        noise 0.14 ps rms, phase skews up to 2.6 ps
-     - Frozen after three rounds, 60.7 µs after lock, at codes 123, 149,
-       105 and 135. Spacings 100.03, 100.11, 99.86 and 100.00 ps, within
+     - Frozen after eight rounds, 182.9 µs after lock, at codes 123, 149,
+       106 and 135. Spacings 100.03, 100.01, 99.96 and 100.00 ps, within
        the 0.205 ps allowed (largest trim step plus 0.1 ps). ``det_rst``
        high, ``sel`` 0 and ``chop`` low at every one of 2,511 frozen edges.
-       After a hold and a release the loop freezes again 37.9 µs later.
+       After a hold and a release the loop freezes again 22.5 µs later.
    * - Standalone loops, every null at the far end of the trim from its
        start, positive and then negative
      - Nulls of +1020 and −1020 quarter codes. The widest sums clamp trim 1
@@ -449,8 +448,8 @@ behavioural plant (model, not transistors).
    * - Standalone loops, one wrong result in every three cycles for the
        voted loop and none for the other
      - Both freeze at codes 125, 138, 116 and 131 after three rounds and
-       335 decisions, the voted loop outvoting 335 wrong results.
-       Decisions are 6 and 4 cycles apart.
+       335 decisions, the voted loop outvoting 781 wrong results.
+       Decisions are 10 and 4 cycles apart.
    * - Register write and read
      - Reset values, read-back of all eight trim bits, overrides and trim
        hold as in the map

@@ -39,13 +39,8 @@ loads (0.15 fF a net), and the logic's are from its routed layout. Each row
 names its bench and whether it comes from the transistors, the model or the
 layout. A bench is run with `signoff sim signoff/magquadclock.toml BENCH
 --corner CORNER`. The figures are those of CI's run of `.ci/run` on a clean
-clone of commit a581fb3, except the quadrature rows. In that run the
-quadrature bench ran past signoff's 30 minutes at every corner, with other
-runs on the machine, so its rows are from runs of the same bench from a
-working tree (ss_125c: a581fb3's bench; tt_25c and ff_m40c: the bench with
-its 60-minute limit, the same code). The loop bench stopped at ff_m40c in
-its first transistor run, so its ff_m40c rows have no figure (see the
-sign-off state). The datasheet, `doc/datasheet.rst`, has the phase
+clone of commit 6cd220d, except the doubled-wire row, which is from
+`make wires2x`. The datasheet, `doc/datasheet.rst`, has the phase
 noise by source, the other ratios, the quadrature, locking-range, duty cycle,
 logic, doubled-wire and crossing results.
 
@@ -54,14 +49,14 @@ logic, doubled-wire and crossing results.
 | lowest VCO frequency, any band | ≤ 4.0 GHz | 2.55 GHz | 1.80 GHz | 3.70 GHz | `vco`, transistors |
 | highest VCO frequency, any band | ≥ 5.0 GHz | 6.72 GHz | 5.40 GHz | 8.07 GHz | `vco`, transistors |
 | least overlap of adjacent bands | ≥ 20 % | 45.6 % | 31.1 % | 54.7 % | `vco`, transistors |
-| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 40.9 GHz | 2.0 to 31.0 GHz | 2.0 to 52.3 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
+| divider locked range, injection | 3.6 to 5.5 GHz | 2.0 to 40.7 GHz | 2.0 to 30.9 GHz | 2.0 to 52.2 GHz | `divider`, transistors (2.0 GHz is the sweep's floor; the divider is static) |
 | runs with the undesired divider mode | 0 | 0 | 0 | 0 | `divider`, transistors |
 | duty cycle at the divider and at the phase-buffer outputs | | 49.5, 47.9 % | 49.1, 49.4 % | 49.7, 47.1 % | `divider`, transistors |
-| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps, and the project's 0.5 ps | 0.25 ps | 0.27 ps | 0.27 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes and decision noise, working-tree runs (see below) |
-| quadrature spacing error after trim, 3σ over the seeds | the project's 0.3 ps | 0.24 ps | 0.28 ps | 0.24 ps | `quadrature`, as above |
-| quadrature spacing error after trim at N = 16 and 18 (2.0 and 2.25 GHz), four seeds | | 0.26, 0.16 ps worst (3σ 0.32, 0.25 ps) | | | `quadrature`, as above |
-| quadrature spacing error after trim, 0.3 fF wires, and 3σ | the project's 0.5 and 0.3 ps | 0.22, 0.24 ps | 0.29, 0.37 ps | none (the bench stopped) | `quadrature`, `make wires2x`, with the bench before its second pass |
-| quadrature spacing error before trim (code 128) | | 3.62 ps | 4.79 ps | 3.01 ps | `quadrature`, transistors |
+| quadrature spacing error after trim, worst of 16 seeds and two cases | ≤ 2.0 ps, and the project's 0.5 ps | 0.25 ps | 0.27 ps | 0.28 ps | `quadrature`, transistors with `mqc_skew_loop`'s codes and decision noise |
+| quadrature spacing error after trim, 3σ over the seeds | the project's 0.3 ps | 0.27 ps | 0.27 ps | 0.25 ps | `quadrature`, as above |
+| quadrature spacing error after trim at N = 16 and 18 (2.0 and 2.25 GHz), four seeds | | 0.13, 0.26 ps worst (3σ 0.15, 0.37 ps) | | | `quadrature`, as above |
+| quadrature spacing error after trim, 0.3 fF wires, and 3σ | the project's 0.5 and 0.3 ps | 0.25, 0.23 ps | 0.20, 0.26 ps | 0.17, 0.21 ps | `quadrature`, `make wires2x` on 40e19d1, the bench and cells of 6cd220d |
+| quadrature spacing error before trim (code 128) | | 3.62 ps | 4.79 ps | 2.99 ps | `quadrature`, transistors |
 | reference spur | ≤ −35 dBc | −66.3 dBc | −67.5 dBc | −67.6 dBc | `pump`, transistors |
 | PFD dead zone | ≤ 1 ps | 0 ps | 0 ps | 0 ps | `pfd`, transistors |
 | PFD and pump static offset | | −1.6 ps | −2.0 ps | −1.1 ps | `pfd`, transistors |
@@ -86,18 +81,18 @@ logic, doubled-wire and crossing results.
 | of it, the clock path (buffers, dividers, phase buffer, PFD) | | 0.24 ps | 0.38 ps | 0.16 ps | `model`, estimate |
 | reference's share at −155 dBc/Hz, an input, not in the total | | 0.08 ps | 0.08 ps | 0.08 ps | `model`, estimate |
 | VCO figure of merit, ring and bias | ≤ −155 dBc/Hz | −156.8 dBc/Hz | −157.8 dBc/Hz | −157.5 dBc/Hz | `model`, estimate, with the ring and bias power of the same run |
-| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.73 ps | 7.26 ps | none (see below) | `loop`, transistors, started in lock with a 20 ps reference step |
+| PFD phase error, last five of ten cycles | ≤ 10 ps | 6.73 ps | 7.26 ps | 7.25 ps | `loop`, transistors, started in lock with a 20 ps reference step |
 | oscillator cycles between feedback edges | 20 | 20 | 20 | 20 | `loop`, transistors |
 | first correction of the right sign | 1 | 1 | 1 | 1 | `loop`, transistors |
-| step response, transistors against the model | ≤ 20 % | 1.60 % | 5.21 % | none | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
-| supply power of the locked IP at 5 GHz, detector asleep | ≤ 20 mW | 1.04 mW | 0.75 mW | none | `loop`, transistors (the limit is at tt_25c) |
-| FoM of the locked IP | ≤ −233 dB | −236.1 dB | −235.4 dB | none | `loop`, its own jitter estimate and transistor power |
+| step response, transistors against the model | ≤ 20 % | 1.60 % | 5.21 % | 1.84 % | `loop`, difference of the transistor runs with and without the step, against the behavioural loop's |
+| supply power of the locked IP at 5 GHz, detector asleep | ≤ 20 mW | 1.04 mW | 0.75 mW | 1.43 mW | `loop`, transistors (the limit is at tt_25c) |
+| FoM of the locked IP | ≤ −233 dB | −236.1 dB | −235.4 dB | −238.2 dB | `loop`, its own jitter estimate and transistor power |
 | detector power running, and asleep | | 0.21, 0.032 mW | 0.19, 0.033 mW | 0.27, 0.039 mW | `detector`, transistors |
 | detector holds with rst high | 1 | 1 | 1 | 1 | `detector`, transistors |
 | logic bench failures, cases, unknown outputs after reset | 0, ≥ 6, 0 | 0, 21, 0 | | | `logic`, RTL in Icarus against a behavioural plant |
 | logic route violations after the OpenROAD flow | 0 | 0 | | | `flow`, routed layout of the logic |
-| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 210.77, 19.27 ps | | | `flow`, routed layout with extracted parasitics |
-| logic cells and area | | 3,791, 444.08 µm² | | | `flow`, routed layout |
+| logic setup and hold slack, worst of the slow and fast corners, 5 % derate | ≥ 0 ps | 205.59, 10.69 ps | | | `flow`, routed layout with extracted parasitics |
+| logic cells and area | | 3,710, 432.60 µm² | | | `flow`, routed layout |
 
 The jitter is an estimate from simulated impulse sensitivities and device
 noise, because ngspice has no periodic noise analysis and its devices are
@@ -151,45 +146,44 @@ whole IP's transistor runs took about 60 % more CPU.
 
 ![Routed control logic](doc/plots/routed_logic.png)
 
-The tuning curves and the lock transient are made by `scripts/plots.py` from
-the `vco`, `model` and `loop` runs at tt_25c of CI's run on 670e60e, and the
-phase noise by `python -m mqc.noise --plot` from the noise budget of its
-`model` run at tt_25c. The locking ranges are drawn by the same script from
-the `divider` runs of CI's run on 60d619e, which 670e60e repeats figure for
-figure. The routed logic is drawn by `make flow`
+The tuning curves, the lock transient and the locking ranges are made by
+`scripts/plots.py` from the `vco`, `model` and `loop` runs at tt_25c and the
+`divider` runs of CI's run on 6cd220d. The phase noise is drawn by
+`python -m mqc.noise --plot` from the noise budget of the `model` run at
+tt_25c of CI's run on 670e60e, whose jitter totals 6cd220d repeats to
+0.01 ps. The routed logic is drawn by `make flow`
 (`scripts/plot_routed_logic.py`) from the flow's final GDS; the picture is of
 the logic as routed in CI's run on d33a1db, before the skew loop's wait and
 sleep were added.
 
 ## Sign-off state
 
-CI's run of `.ci/run` on a clean clone of commit 99a1752, with shared/
+CI's run of `.ci/run` on a clean clone of commit 6cd220d, with shared/
 beside it, an empty HOME and the machine to itself, ended `SIGNOFF PASS`
 (exit 0). The lock check passed, all 44 rows were met at every corner, the
-four planted faults were caught, 474 tests passed with one listed miss, and
-CI took 2,422 s on 8 cores, more than the 2,046 s of the run on 6cf73f9
-(`signoff/pending`). Its quadrature figures equal those in the table above
-to the last digit. The run before it, on a581fb3, ended `SIGNOFF FAIL` with
-other runs on the machine: the quadrature bench ran past signoff's 30
-minutes and the loop bench at ff_m40c stopped on a step too small, which
-99a1752 mends with a 60-minute limit and a 1.5 ps largest step at ff_m40c.
-The commit after 99a1752 only shares a header-reading helper in the
-quadrature bench and skips zero-threshold loop runs whose codes were not
-used, and was not run through CI again.
+four planted faults were caught, 477 tests passed with one listed miss, and
+CI took 2,119 s on 8 cores (spec 1,756 s, faults 311 s), against 2,422 s
+for the run on 99a1752 and 2,046 s for the run on 6cf73f9 (`signoff/pending`).
+The commits after 6cd220d change documents only, apart from 66c9c37, which
+ran six of the loop and model benches' ngspice runs at a time: in its CI
+run the first benches ended later, the loop bench at ff_m40c started 86 s
+later and the spec took 2,050 s, so cb1f22d takes it back. The run on
+a68110a, whose detector had inverter dummy loads, stopped in the quadrature
+bench at ff_m40c and in the loop bench at tt_25c (`doc/failures.rst`).
 
 `signoff/pending` holds no sign-off item. It is the project's own list,
 which signoff does not judge: measured shortfalls with their runs (the 1.5 ps jitter aim, the −158 dBc/Hz VCO aim,
-the replica bias that the specification names, the quadrature runs at the
-passive crossings and with doubled wires at ss_125c and ff_m40c, the whole
-skew loop on transistors, the comparator's kickback, the divider's static
-low end, and others).
+the replica bias that the specification names, the quadrature run at
+ff_m40c with the passives at 1.2, the trim at N = 18, the whole skew loop on
+transistors, the comparator's kickback, the divider's static low end, and
+others).
 
 | planted fault | slip | caught by |
 |---|---|---|
 | `tests/faults/band_search_compare.patch` | the band search compares the wrong way | `logic_bench` (30 failed checks) |
 | `tests/faults/filter_resistor_1k.patch` | filter zero resistor written 1 kΩ for 10 kΩ | `peaking` (8.52 to 11.35 dB) |
 | `tests/faults/shil_phases.patch` | one SHIL cell's clock phases swapped | `divider_mode` (7 runs at each corner) |
-| `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3526.68 ps) |
+| `tests/faults/flow_period_ns.patch` | reference period written as 4 (ns) in the picosecond SDC | `flow_setup` (−3540.24 ps after clock-tree synthesis) |
 
 ## Setting up and running
 
@@ -236,18 +230,19 @@ another corner for `make loop` and `make model-bench`. If your Python lacks
 `venv`, install Debian's `python3-venv` or give another Python with
 `PYTHON_BASE=/usr/bin/python3`, as `.ci/run` does. `make signoff` runs the
 whole sign-off, every bench at every corner and the planted faults, which
-took 34 minutes on 8 cores in the run on 6cf73f9, the last one with the
-machine to itself.
+took 35 minutes on 8 cores in CI's run on 6cd220d.
 
 CI runs `.ci/run`, which builds everything (`make all`, `make rtl`), runs
 `make test` and `signoff run` with as many benches at once as the machine has
 cores, and prints the pending list and each bench's time. In the run on
-a581fb3 the bench times summed to 18,822 s and CI took 3,162 s, with other
-runs on the machine, so these times overstate the benches' own cost. The
-quadrature bench now takes about 1,400 to 2,300 CPU s a corner (1,180 s
-before the detector's states were read on copies of their own and the
-trims at N = 16 and 18 were added). With one bench a core, every bench's
-wall time also counts the time it waited for a core.
+6cd220d the bench times summed to 12,673 s, and to 14,202 s with the CPU of
+the benches that run workers side by side. The quadrature bench takes
+2,015, 1,368 and 1,550 CPU s at tt_25c, ss_125c and ff_m40c, and the loop
+bench 1,122, 1,068 and 1,586 s, where ff_m40c takes a 1.5 ps largest step
+and is the last bench to end. The planted faults take 311 s, because the
+flow stops after clock-tree synthesis when setup misses by over 500 ps, and
+the model bench's fault is the longest. With one bench a core, every
+bench's wall time also counts the time it waited for a core.
 
 Longer runs are make targets outside CI, and their results are recorded in
 the datasheet (`doc/datasheet.rst`):
