@@ -836,10 +836,10 @@ def compile_loop(folder, settle_cycles=None, votes=None):
     lines = [f"    defparam quadrature_tb.skew_loop.{name} = {int(value)};\n"
              for name, value in overrides.items() if value is not None]
     if lines:
-        override = folder / "settle_override.sv"
-        override.write_text("module settle_override;\n" + "".join(lines) + "endmodule\n")
+        override = folder / "loop_override.sv"
+        override.write_text("module loop_override;\n" + "".join(lines) + "endmodule\n")
         sources.append(override)
-        tops += ["-s", "settle_override"]
+        tops += ["-s", "loop_override"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(image), *tops, *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:
