@@ -758,8 +758,8 @@ that the same slip is not made twice.
        detector moved the stop to 1.83 ns, and 1 Ω in series with the drain
        of every such device removed the warnings but stopped at 0.22 ns, so
        the warnings are not the cause. gmin 1e-10, a lower pivot tolerance
-       and 1 Ω on the drivers' sources stopped too, and the lock run with
-       the step stopped at 3.4 ns.
+       and 1 Ω on the drivers' sources stopped too, and the lock runs
+       stopped at 3.4 ns with a 2.5 ps step and at 1.41 ns with 2 ps.
      - The loop bench's transistor runs take a 1.5 ps largest step at
        ff_m40c, which met every loop row there (1,651 CPU s in CI's run on
        99a1752, against 1,302 s before).
@@ -768,6 +768,12 @@ that the same slip is not made twice.
        the machine, the bench ran past signoff's 30 minutes at every corner.
      - Five copies a seed, a two-copy nominal deck and four ratio seeds, and
        a 60-minute limit in the configuration.
+   * - ``pfd`` bench at tt_25c with doubled wires
+     - The run stopped on a too-small step at ``vrs``, a source node that
+       only carried the gates of the reference inverter.
+     - ``vrs`` and ``vfs`` reach their inverters through 1 Ω, as ``ven``
+       already did. The doubled-wire runs then met the dead-zone row at the
+       three corners.
    * - ``quadrature`` bench at ff_m40c with doubled wires
      - The chain's settling check stopped on draw s04, whose q and ib edges
        hopped 0.054 ps every other cycle at the 1.25 ps step. At 1 ps they
