@@ -164,6 +164,10 @@ beside it, an empty HOME and the machine to itself, ended `SIGNOFF PASS`
 four planted faults were caught, 477 tests passed with one listed miss, and
 CI took 2,119 s on 8 cores (spec 1,756 s, faults 311 s), against 2,422 s
 for the run on 99a1752 and 2,046 s for the run on 6cf73f9 (`signoff/pending`).
+CI's run on 6853d87, whose code is that of 6cd220d, printed the same figures
+and also ended `SIGNOFF PASS`, but took 2,332 s (spec 1,956 s, faults
+323 s): every bench's CPU time was 5 to 15 % higher on the same code, so
+the machine's own speed moves CI's time by about a tenth.
 The commits after 6cd220d change documents only, apart from 66c9c37, which
 ran six of the loop and model benches' ngspice runs at a time: in its CI
 run the first benches ended later, the loop bench at ff_m40c started 86 s
