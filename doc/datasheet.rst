@@ -175,6 +175,12 @@ Operation
 Start-up
 ~~~~~~~~
 
+Hold ``rst_n`` low for at least 200 µs after the supply is within range, so
+that the fixed bias lines have settled before the band search counts.
+Released sooner after a supply ramp slower than about a nanosecond,
+calibration runs on a ring that is still far off its settled frequency, and it
+can end in ``cal_fail`` or lose lock as the lines settle.
+
 After reset the logic holds the PFD off and presets vctrl to the mid tap.
 It then searches the oscillator band by counting VCO/2 edges over 32
 reference cycles, trims the pump current from the counts at the low and high
@@ -201,12 +207,13 @@ the loop. The resistors stop at 1 MΩ because the ring's gate leakage, up to
 about 1 nA at ss_125c, flows through them.
 
 The fixed lines would take tens of microseconds to charge from a supply ramp.
-For about 1.3 ns after the supply comes up (tt_25c), a copy of the fixed
+When the supply rises within about a nanosecond, a copy of the fixed
 branches at 80 times the current drives each line through a switch and then
 turns off. It draws 9 to 13 mA while it is on. The lines then sit within
 0.4 to 2 mV of their final level, which the leakage sets over about 10 µs, so
 the first microseconds run 0.15 to 0.5 % fast, well inside the band search's
-margin.
+margin. A slower supply ramp does not fire the copy, and the lines then settle
+through their filters, which is why reset is held for 200 µs after power-up.
 
 The PFD resets as soon as both latches are set, through the NAND of the two
 pre-drivers and the NAND with ``en``, with no delay line. The pump's unit

@@ -52,7 +52,8 @@ ngspice's ``d_cosim`` maps Icarus ports in declaration order.
    * - ``rst_n``
      - in
      - 1
-     - Asynchronous reset, active low
+     - Asynchronous reset, active low. Hold it low for at least 200 µs after
+       the supply is within range.
    * - ``fb``
      - in
      - 1

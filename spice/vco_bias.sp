@@ -23,7 +23,7 @@ Ndnf nfix nfix vss vss nmos_lvt l=42n nfin=33  $ 1/17 of the ring's starving foo
 
 * fixed line filters
 * Each capacitor is split between the rails near the ratio of the line's level
-* to vdd, so a supply ramp starts the line within about 20 mV of it.
+* to vdd, so a supply ramp starts the line near its level rather than at a rail.
 Rfp pfix vbp_fixed {1meg*rscale}
 Cfp1 vbp_fixed vdd {5.1p*cscale}
 Cfp2 vbp_fixed vss {4.9p*cscale}
@@ -32,11 +32,13 @@ Cfn1 vbn_fixed vdd {8.7p*cscale}
 Cfn2 vbn_fixed vss {11.3p*cscale}
 
 * start-up drive of the filtered lines
-* The filters take tens of microseconds to settle. For about 1.3 ns (tt) after
-* the supply ramp, a copy of the fixed branches at 80 times the current, and so at
-* the same current density and gate voltages, drives each filtered line through
-* an NMOS switch. The copy turns off two inverters after the switches, and its
-* nodes then go to vdd, which leaves each switch reverse biased by about 0.3 V.
+* The filters take tens of microseconds to settle. When the supply rises within
+* about a nanosecond, for about 1.3 ns (tt) a copy of the fixed branches at 80
+* times the current, and so at the same current density and gate voltages,
+* drives each filtered line through an NMOS switch. The copy turns off two
+* inverters after the switches, and its nodes then go to vdd, which leaves each
+* switch reverse biased by about 0.3 V. A slower ramp does not fire the copy
+* (Cstart and Rstart, about 1.2 ns), so reset is held until the lines settle.
 Cstart start vdd {15f*cscale}
 Rstart start vss {80k*rscale}
 Ninv1_n startb start vss vss nmos_lvt l=21n nfin=2

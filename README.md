@@ -63,7 +63,7 @@ logic, doubled-wire and crossing results.
 | feedback ratio errors (16, 18, 20 at 3 and 7 GHz, 20 at 5 GHz) | 0 | 0 | 0 | 0 | `fbdiv`, transistors |
 | count over 32 reference cycles, less 320 | ±1 | 0 | 0 | 0 | `counter`, transistors |
 | right detector decisions | 5 of 5 | 5 | 5 | 5 | `detector`, transistors |
-| lock time from reset release | ≤ 5 µs | 2.86 µs | 2.73 µs | 2.73 µs | `model`, model with the logic in d_cosim |
+| lock time from reset release (reset held 200 µs after power-up) | ≤ 5 µs | 2.86 µs | 2.73 µs | 2.73 µs | `model`, model with the logic in d_cosim |
 | phase error within 10 ps from | | 3.10 µs | 2.97 µs | 2.70 µs | `model`, model |
 | band and pump code that the logic chose | | 4, 15 | 0, 20 | 9, 15 | `model`, model |
 | band search's margin to its fail limit | ≥ 4 counts | 12 | 15 | 20 | `model`, model |
