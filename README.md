@@ -174,6 +174,11 @@ run the first benches ended later, the loop bench at ff_m40c started 86 s
 later and the spec took 2,050 s, so cb1f22d takes it back. The run on
 a68110a, whose detector had inverter dummy loads, stopped in the quadrature
 bench at ff_m40c and in the loop bench at tt_25c (`doc/failures.rst`).
+CI's run on 411fc92, which changes documents and comments only, ended
+`SIGNOFF PASS` with the same figures, 44/44 rows, four faults caught and
+477 tests passed with one listed miss, in 2,681 s (spec 2,200 s, faults
+419 s), with the bench times summing to 15,759 s (17,725 s with the workers'
+CPU), again the machine's speed on the same code.
 
 `signoff/pending` holds no sign-off item. It is the project's own list,
 which signoff does not judge: measured shortfalls with their runs (the 1.5 ps jitter aim, the −158 dBc/Hz VCO aim,
