@@ -178,7 +178,10 @@ CI's run on 411fc92, which changes documents and comments only, ended
 `SIGNOFF PASS` with the same figures, 44/44 rows, four faults caught and
 477 tests passed with one listed miss, in 2,681 s (spec 2,200 s, faults
 419 s), with the bench times summing to 15,759 s (17,725 s with the workers'
-CPU), again the machine's speed on the same code.
+CPU), again the machine's speed on the same code. CI's run on a276d0d,
+whose circuits are the same, ended `SIGNOFF PASS` with the same figures but
+took 3,217 s (spec 2,713 s, faults 432 s, 22,027 s of bench CPU), over the
+project's 45 minutes (`signoff/pending`, `ci_bench_time_sum`).
 
 `signoff/pending` holds no sign-off item. It is the project's own list,
 which signoff does not judge: measured shortfalls with their runs (the 1.5 ps jitter aim, the −158 dBc/Hz VCO aim,
